@@ -1,0 +1,248 @@
+#!/usr/bin/env python3
+"""Bench loop: the closed khutap loop with every analog block as transistors, at one corner.
+
+Run by signoff (signoff/khutap.toml, bench loop), which sets $SIGNOFF_HEADER (models, corner,
+vdd), $SIGNOFF_NETLIST (the ten blocks), $SIGNOFF_DIR and the conditions $SIGNOFF_FIN_MHZ and
+$SIGNOFF_DUTY_IN. Three steps, each an ngspice run in $SIGNOFF_DIR:
+
+1. band search: the loop's own netlist, the pump's preset holding vctrl at the ladder's vtest,
+   one transient a band, each from its own operating point (the line's bias takes ~10 ns to
+   follow a step, so a staircase would read it unsettled). The architecture's rule: the first
+   band whose line is not shorter than T at vtest stops the search; the one before is kept.
+2. curve: the same netlist with the pump left out and vctrl held by the bench at five values
+   around vtest in the kept band, so the line sees every load it has in the loop; the vctrl at
+   which the line is 0.1 T short is interpolated (never long: the pfd counts fb first). Each
+   point's delay is the sum of its eight stage delays, read in its third cycle.
+3. loop: the whole transistor deck, from vctrl at that preset, start released after three
+   cycles, for a fixed count of cycles. Lock is judged on the last 64 cycles (khutap/wave.py).
+
+Prints `name = value` figures: locked, spe_ps, vctrl_v, power_mw, duty_pct (untrimmed: there is
+no logic yet to run the trim), each block's power, and the minutes each run took.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from khutap import deck, raw, wave  # noqa: E402
+
+LINE_CYCLES = 4         # cycles a line point runs; its delay is read in the third
+CURVE_STEPS = [0.1, -0.1, -0.25, -0.45, -0.7]  # vctrl points of the kept band, from vtest
+START_SHORT = 0.10      # the line starts this share of T short of lock
+START_CYCLE = 3         # start rises after this many input cycles
+LOOP_CYCLES = 200       # fixed length of the loop run, in input cycles
+WINDOW = 64             # lock is judged on the last WINDOW cycles
+TAPS = [f"ck{k}" for k in range(9)]
+
+
+def header_lines(folder):
+    return [f'.include "{deck.env("SIGNOFF_HEADER")}"', f'.include "{deck.env("SIGNOFF_NETLIST")}"',
+            f'.include "{folder / "top.spice"}"']
+
+
+def instance(top_ports, instances):
+    """The metered top, with every port on a node of the same name and each block's supply
+    through its own 0 V ammeter."""
+    lines = [f"xk {' '.join(top_ports)} " + " ".join(f"vdd_{one}" for one in instances) + " khutap_metered"]
+    lines += [f"vam_{one} vdd vdd_{one} 0" for one in instances]
+    lines += ["vdd vdd 0 {vdd}", "vss vss 0 0", "cl ckout vss 250f"]
+    return lines
+
+
+def controls(period, band, extra, bands="fixed"):
+    """Every control pin of the top, static but for those in extra (pin: steps). With
+    bands="param" the band pins follow the deck parameters b0, b1, b2 (0 or 1) instead."""
+    pins = {"pol": 0, **{f"t{k}": 0 for k in range(7)}, **{f"s{k}": 0 for k in range(6)},
+            "preset": 0, "psel": 0, "start": 0, "wsel": 0}
+    if bands == "param":
+        lines = [f"vc_bt{k} bt{k}_drv 0 {{b{k}*vdd}}" for k in range(3)]
+        lines += [f"rc_bt{k} bt{k}_drv bt{k} {deck.CONTROL_R}" for k in range(3)]
+    else:
+        pins |= deck.thermometer(band)
+        lines = []
+    for pin, level in pins.items():
+        lines += deck.control(pin, extra.get(pin, [(0, level)]))
+    # div8 out of reset after two cycles; strobe for the detector every 64 cycles.
+    lines += deck.control("rst_n", [(0, 0), (2 * period, 1)])
+    strobes = [(0, 0)]
+    for k in range(1, int(LOOP_CYCLES // 64) + 1):
+        strobes += [(k * 64 * period, 1), (k * 64 * period + 2e-9, 0)]
+    lines += deck.control("strobe", extra.get("strobe", strobes))
+    return lines
+
+
+def line_runs(folder, name, fin, duty, points, pump):
+    """One transient a point, each from its own operating point, so the line's bias has settled
+    (the bias takes ~10 ns to follow a vctrl step, eight cycles at 800 MHz). A point is
+    (band, vctrl); vctrl None means the pump's preset holds vctrl at vtest (psel = 0) instead of
+    a source. Returns the line delay at each point (inf where the clock did not get through) and
+    the ladder's vtest."""
+    period = 1 / fin
+    text, instances = deck.metered_top(drop=() if pump else ("xcp",))
+    (folder / "top.spice").write_text(text)
+    ports = deck.ports_of_top()
+    lines = [f"* khutap bench loop: the line in its loop, {name}", *header_lines(folder)]
+    lines += instance(ports, instances)
+    lines += deck.clock("ck", "ckin", fin, duty)
+    held = {"preset": [(0, 1)]} if pump else {}
+    lines += controls(period, 0, held, bands="param")
+    lines += [".param vc=1.25 b0=0 b1=0 b2=0"]
+    if not pump:
+        lines += ["vvc vctrl 0 {vc}"]
+    saves = " ".join(f"v(xk.{tap})" for tap in TAPS)
+    lines += [".control", "set filetype=binary"]
+    for index, (band, volts) in enumerate(points):
+        code = deck.thermometer(band)
+        lines += [f"alterparam b0 = {code['bt0']}", f"alterparam b1 = {code['bt1']}", f"alterparam b2 = {code['bt2']}"]
+        if volts is not None:
+            lines.append(f"alterparam vc = {volts:.4f}")
+        lines += ["reset", f"tran {period / 50:.4e} {LINE_CYCLES * period:.6e}", f"write {name}{index}.raw {saves} v(xk.vtest) v(vctrl)"]
+    lines += [".endc", ".end"]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    minutes = deck.run(path, folder / f"{name}.log", folder / f"{name}0.raw")
+    delays, vtest = [], None
+    for index in range(len(points)):
+        plot = raw.last(folder / f"{name}{index}.raw")
+        vdd = float(deck.env("SIGNOFF_VDD"))
+        taps = [wave.edges(plot.time, plot[f"v(xk.{tap})"], vdd / 2) for tap in TAPS]
+        start = (LINE_CYCLES - 2) * period
+        try:
+            delays.append(sum(wave.stage_delays(taps, start, start + period * 1.1)))
+        except wave.MeasureError:
+            # The clock's pulse did not get through the line at this point (too slow a band
+            # for this rate and duty): it counts as longer than any delay measured.
+            delays.append(np.inf)
+        vtest = float(np.mean(plot["v(xk.vtest)"]))
+    return delays, vtest, minutes
+
+
+def measure_line(folder, fin, duty):
+    """The band search at vtest (held by the pump's preset), then the kept band's delay curve.
+    Returns (band, [(vctrl, Td), ...], vtest, minutes)."""
+    period = 1 / fin
+    search, vtest, first = line_runs(folder, "search", fin, duty, [(band, None) for band in range(4)], pump=True)
+    for band, td in enumerate(search):
+        print(f"line band {band} at vtest: {td * 1e12:.0f} ps")
+    band = pick_band(search, period)
+    volts = [min(max(vtest + step, 0.35), 1.5) for step in CURVE_STEPS]
+    curve, _, second = line_runs(folder, "curve", fin, duty, [(band, v) for v in volts], pump=False)
+    print(f"line band {band}: " + ", ".join(f"{v:.3f} V {td * 1e12:.0f} ps" for v, td in zip(volts, curve)))
+    return band, list(zip(volts, curve)), vtest, first + second
+
+
+def vctrl_for(curve, target):
+    """The vctrl at which the line's delay is target, on one band's measured (vctrl, Td) points;
+    None where target lies outside them."""
+    points = sorted((v, td) for v, td in curve if np.isfinite(td))
+    xs, ys = np.array([p[0] for p in points]), np.array([p[1] for p in points])
+    if len(ys) < 2 or not np.all(np.diff(ys) < 0):
+        raise wave.MeasureError(f"the line's delay does not fall with vctrl: {[(round(x, 3), round(y * 1e12)) for x, y in points]}")
+    if not ys[-1] <= target <= ys[0]:
+        return None
+    return float(np.interp(target, ys[::-1], xs[::-1]))
+
+
+def td_at(curve, volts):
+    points = sorted((v, td) for v, td in curve if np.isfinite(td))
+    return float(np.interp(volts, [p[0] for p in points], [p[1] for p in points]))
+
+
+def pick_band(at_vtest, period):
+    """The architecture's band search: upward, stop at the first band whose line is not shorter
+    than T at vtest, keep the one before it (band 0 if band 0 is already long)."""
+    for band, td in enumerate(at_vtest):
+        if td >= period:
+            return max(band - 1, 0)
+    return 3
+
+
+def run_loop(folder, fin, duty, vdd, band, v0):
+    period = 1 / fin
+    text, instances = deck.metered_top()
+    (folder / "top.spice").write_text(text)
+    ports = deck.ports_of_top()
+    stop = LOOP_CYCLES * period
+    lines = ["* khutap bench loop, step 3: the whole transistor loop", *header_lines(folder)]
+    lines += instance(ports, instances)
+    lines += deck.clock("ck", "ckin", fin, duty)
+    lines += controls(period, band, {"start": [(0, 0), (START_CYCLE * period, 1)]})
+    lines += [f".ic v(vctrl)={v0:.5f}"]
+    saves = " ".join([f"v(xk.{tap})" for tap in TAPS] + ["v(vctrl)", "v(ckout)"] + [f"i(vam_{one})" for one in instances])
+    lines += [f".tran {period / 50:.4e} {stop:.6e}", ".control", "set filetype=binary", "run",
+              f"write loop.raw {saves}", ".endc", ".end"]
+    path = folder / "loop.sp"
+    path.write_text("\n".join(lines) + "\n")
+    minutes = deck.run(path, folder / "loop.log", folder / "loop.raw")
+    return raw.last(folder / "loop.raw"), instances, minutes
+
+
+def main():
+    folder = Path(deck.env("SIGNOFF_DIR")).resolve()
+    fin = float(deck.env("SIGNOFF_FIN_MHZ")) * 1e6
+    duty = float(deck.env("SIGNOFF_DUTY_IN"))
+    vdd = float(deck.env("SIGNOFF_VDD"))
+    period = 1 / fin
+
+    band, curve, vtest, line_minutes = measure_line(folder, fin, duty)
+    print(f"line_minutes = {line_minutes:.2f}")
+    print(f"vtest_v = {vtest:.4f}")
+    v0 = vctrl_for(curve, (1 - START_SHORT) * period)
+    if v0 is None:
+        # No measured vctrl in the kept band starts the line 0.1 T short: start from the
+        # shortest point measured, which is still short of T by the band search's rule.
+        v0 = max(v for v, td in curve if np.isfinite(td))
+        print(f"note: band {band} cannot start 0.1 T short; starting at vctrl {v0:.3f} V")
+    print(f"band = {band}")
+    print(f"vctrl_start_v = {v0:.4f}")
+    print(f"td_start_ps = {td_at(curve, v0) * 1e12:.1f}")
+
+    plot, instances, loop_minutes = run_loop(folder, fin, duty, vdd, band, v0)
+    print(f"loop_minutes = {loop_minutes:.2f}")
+    ck0 = wave.edges(plot.time, plot["v(xk.ck0)"], vdd / 2)
+    ck8 = wave.edges(plot.time, plot["v(xk.ck8)"], vdd / 2)
+    started = (START_CYCLE + 1) * period
+    at, errors = wave.phase_errors(ck0[ck0 > started], ck8[ck8 > started])
+    np.savetxt(folder / "phase_error.csv", np.column_stack([at, errors]), header="time_s error_s", fmt="%.6e")
+    if len(errors) < WINDOW:
+        print(f"note: only {len(errors)} cycles of phase error; the line or the pfd stopped")
+        print("locked = 0")
+        return 0
+    locked, spe, moved = wave.lock(errors, WINDOW)
+    begin, end = at[-WINDOW], at[-1]
+    inside = (plot.time >= begin) & (plot.time <= end)
+    print(f"locked = {int(locked)}")
+    print(f"spe_ps = {spe * 1e12:.2f}")
+    print(f"drift_ps = {abs(moved) * 1e12:.2f}")
+    print(f"start_error_ps = {abs(errors[0]) * 1e12:.1f}")
+    try:
+        print(f"settle_cycles = {wave.settle_cycles(errors)}")
+    except wave.MeasureError as error:
+        print(f"note: {error}")
+    print(f"vctrl_v = {np.mean(plot['v(vctrl)'][inside]):.4f}")
+    rises = wave.edges(plot.time, plot["v(ckout)"], vdd / 2)
+    falls = wave.edges(plot.time, plot["v(ckout)"], vdd / 2, rising=False)
+    try:
+        print(f"duty_pct = {wave.duty(rises, falls, begin, end):.2f}")
+    except wave.MeasureError as error:
+        # A dead or glitching output is the circuit's failure: no duty is printed, so the
+        # duty rows fail as unmeasured.
+        print(f"note: no output duty: {error}")
+    total = 0.0
+    for one in instances:
+        current = np.trapezoid(plot[f"i(vam_{one})"][inside], plot.time[inside]) / (plot.time[inside][-1] - plot.time[inside][0])
+        total += current * vdd
+        print(f"power_{one[1:]}_mw = {current * vdd * 1e3:.4f}")
+    print(f"power_mw = {total * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (deck.SimError, raw.RawError, wave.MeasureError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

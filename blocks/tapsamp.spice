@@ -1,0 +1,38 @@
+* tapsamp: eight rising-edge TSPC samplers of ck1..ck8 on ck0 (clk), then a second TSPC rank, so q1..q8 are settled, full-swing levels.
+.include ../build/xschem/tapsamp_clkbuf.spice
+.include ../build/xschem/tapsamp_smp.spice
+.include ../build/xschem/tapsamp_tspc.spice
+.subckt tapsamp clk ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 q1 q2 q3 q4 q5 q6 q7 q8 vdd vss
+* clock: ck0 sees one small inverter (clkb, which also freezes the rank-1 x pull-downs); its buffer drives rank 1 (clki has clk's polarity), and
+* clk2 = not clki clocks rank 2 on clki's falling edge, half a cycle after rank 1 has settled
+xclk clk clkb clki clk2 vdd vss tapsamp_clkbuf
+* rank 1: samples tap k on clk's rising edge; nk = not ck_k, held while clk is low
+xs1 ck1 clki clkb n1 vdd vss tapsamp_smp
+xs2 ck2 clki clkb n2 vdd vss tapsamp_smp
+xs3 ck3 clki clkb n3 vdd vss tapsamp_smp
+xs4 ck4 clki clkb n4 vdd vss tapsamp_smp
+xs5 ck5 clki clkb n5 vdd vss tapsamp_smp
+xs6 ck6 clki clkb n6 vdd vss tapsamp_smp
+xs7 ck7 clki clkb n7 vdd vss tapsamp_smp
+xs8 ck8 clki clkb n8 vdd vss tapsamp_smp
+* rank 2: samples nk on clki's falling edge, while rank 1 holds it; qk = tap k as sampled, held a cycle
+xr1 n1 clk2 q1 vdd vss tapsamp_tspc
+xr2 n2 clk2 q2 vdd vss tapsamp_tspc
+xr3 n3 clk2 q3 vdd vss tapsamp_tspc
+xr4 n4 clk2 q4 vdd vss tapsamp_tspc
+xr5 n5 clk2 q5 vdd vss tapsamp_tspc
+xr6 n6 clk2 q6 vdd vss tapsamp_tspc
+xr7 n7 clk2 q7 vdd vss tapsamp_tspc
+xr8 n8 clk2 q8 vdd vss tapsamp_tspc
+Cwclkb clkb vss 6f   $ estimated wire load: ~60 um past the 8 rank-1 flops
+Cwclk clki vss 6f    $ estimated wire load: ~60 um clock spine past the 8 rank-1 flops
+Cwclk2 clk2 vss 6f   $ estimated wire load: ~60 um clock spine past the 8 rank-2 flops
+Cwn1 n1 vss 0.5f     $ estimated wire load: ~5 um rank-1 to rank-2 hop
+Cwn2 n2 vss 0.5f
+Cwn3 n3 vss 0.5f
+Cwn4 n4 vss 0.5f
+Cwn5 n5 vss 0.5f
+Cwn6 n6 vss 0.5f
+Cwn7 n7 vss 0.5f
+Cwn8 n8 vss 0.5f
+.ends tapsamp

@@ -1,0 +1,1 @@
+"""khutap's own measurements and bench helpers (product code, with tests in tests/)."""

@@ -1,0 +1,69 @@
+"""benches/loop.py on behavioural stand-ins of the blocks (tests/cases/behavioural/blocks.spice).
+
+The stand-ins have the blocks' ports and the plan's numbers at tt, 800 MHz, so the bench's own
+steps have known answers: the band its search must keep, a start 0.1 T (125 ps) short, lock.
+A copy with the pump's sign swapped must not lock.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ROOT / "tests" / "cases" / "behavioural" / "blocks.spice"
+
+
+def run_bench(folder, netlist, fin=800, duty=40):
+    header = folder / "header.spice"
+    header.write_text(".param vdd=1.8\n.temp 27\n.option seed=1\n")
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+               SIGNOFF_FIN_MHZ=str(fin), SIGNOFF_DUTY_IN=str(duty), SIGNOFF_VDD="1.8")
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "loop.py")], env=env, capture_output=True, text=True)
+    figures = {}
+    for line in done.stdout.split("\n"):
+        name, sep, value = line.partition(" = ")
+        if sep:
+            figures[name.strip()] = float(value)
+    return done, figures
+
+
+@pytest.fixture(scope="module")
+def good(tmp_path_factory):
+    return run_bench(tmp_path_factory.mktemp("loop"), BLOCKS)
+
+
+def test_behavioural_loop_locks(good):
+    done, figures = good
+    assert done.returncode == 0, done.stderr
+    assert figures["locked"] == 1
+    assert figures["spe_ps"] < 10
+    assert figures["duty_pct"] == pytest.approx(40, abs=1)
+
+
+def test_behavioural_loop_starts_short(good):
+    _, figures = good
+    # The stand-in line gives T = 1250 ps at vtest (1.25 V) first in band 2, so band 1 is kept.
+    assert figures["band"] == 1
+    assert figures["td_start_ps"] == pytest.approx(1125, abs=1)
+    # The first measured error is the start: ck8 0.1 T early (the sign is ck8 minus ck0).
+    assert figures["start_error_ps"] == pytest.approx(125, abs=15)
+
+
+def test_swapped_pump_does_not_lock(tmp_path):
+    text = BLOCKS.read_text()
+    swapped = text.replace("i = 100u*(0.5+0.5*tanh(50*(v(up)-0.9))) - 100u*(0.5+0.5*tanh(50*(v(dn)-0.9)))",
+                           "i = 100u*(0.5+0.5*tanh(50*(v(dn)-0.9))) - 100u*(0.5+0.5*tanh(50*(v(up)-0.9)))")
+    assert swapped != text
+    netlist = tmp_path / "swapped.spice"
+    netlist.write_text(swapped)
+    done, figures = run_bench(tmp_path, netlist)
+    assert done.returncode == 0, done.stderr
+    assert figures["locked"] == 0
+
+
+def test_missing_netlist_fails(tmp_path):
+    done, _ = run_bench(tmp_path, tmp_path / "none.spice")
+    assert done.returncode != 0

@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {pfd reset NOR2: rst = not(ya or yb) = up and dn. One gate resets both flops: the same delay to each.} -300 -300 0 0 0.3 0.3 {}
+C {ipin.sym} -300 -200 0 0 {name=p1 lab=ya}
+C {ipin.sym} -300 -160 0 0 {name=p2 lab=yb}
+C {opin.sym} -300 -120 0 0 {name=p3 lab=rst}
+C {iopin.sym} -300 -80 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -300 -40 0 0 {name=p5 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {series pair: rst rises when both flops fired} 40 -80 0 0 0.2 0.2 {}
+C {lab_pin.sym} -20 0 0 0 {name=l1 lab=ya}
+C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=vdd}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=m}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MP2 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {second of the series pair} 240 -80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 180 0 0 0 {name=l5 lab=yb}
+C {lab_pin.sym} 220 -30 0 0 {name=l6 lab=m}
+C {lab_pin.sym} 220 30 0 0 {name=l7 lab=rst}
+C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN1 W=0.6 L=0.15 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483 nrs=0.483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {ends reset: its fall starts the re-arm} 440 -80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 380 0 0 0 {name=l9 lab=ya}
+C {lab_pin.sym} 420 -30 0 0 {name=l10 lab=rst}
+C {lab_pin.sym} 420 30 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN2 W=0.6 L=0.15 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483 nrs=0.483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {ends reset} 640 -80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 580 0 0 0 {name=l13 lab=yb}
+C {lab_pin.sym} 620 -30 0 0 {name=l14 lab=rst}
+C {lab_pin.sym} 620 30 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}

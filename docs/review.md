@@ -1,0 +1,27 @@
+# khutap review table
+
+Each finding of the design review of the plan (R1..R10, in the design review's table) with the
+test or run that answers it, and where it stands now. "Built" means the structural fix is in
+the block's netlist; "answered" means the named run was made and its figure is given, with the
+run. A bench that is named but "not run yet" has not been written or run.
+
+| # | finding | fix built into | answered by | status now |
+|---|---|---|---|---|
+| R1 | Line too slow at the slow corner | vcdl: one current-starved inverter a rail a stage, pseudo-differential rails with weak cross-coupling, minimum L in the switching pair, 2L in starve and mirror devices | line bench at ss_hot, extracted: min_delay_ps and band 0 at vtest | Built. The line bench of the specification is not run yet (benches/line.sp is the block's design deck, schematic only); the loop bench's own line measurement at ss_hot is in the results below. |
+| R2 | Bands do not span the corners | vcdl: thermometer bt2..bt0 switching three MIM caps a cell in geometric steps; resistor-degenerated V-to-I | line bench at all three corners: min_delay_ps, max_delay_ps, overlap_pct, P | Built. Not answered: the line bench is not run yet. |
+| R3 | Interpolator slew does not follow the rate | interp: the picked edges pass replica line cells on their own copy of the line's bias with the band caps switched by bt2..bt0 | interp bench at 400 MHz in the loop's band, every corner | Built (interp has a vctrl pin for it: see departures). Not answered: the interp bench of the specification is not run yet. |
+| R4 | Static phase error at the slow corner | pfd: custom fast-reset flops, identical ref/fb input buffers; cp: replica branch held at vctrl by an amplifier | loop bench spe_ps at ss_hot; pfd/cp block bench (benches/pfdcp.sp) for pulse width and mismatch | Built. See results below for spe_ps at each corner. |
+| R5 | Transistor loop may not fit CI | loop bench starts 0.1 T short, fixed cycle count, prints its minutes | loop bench minutes at each corner; CI wall time in the README | See results below. |
+| R6 | Lock monitor read the duty edge | (logic) lock on q7 = 1, q1 = 0 and the vctrl window | logic bench at 40, 50, 60 % duty | Not built: the logic is a later part. The loop bench judges lock on ck8 against ck0 itself. |
+| R7 | Interpolator wrap carried the phase error | interp: k = 7 pairs ck7 with ck0; ck8 drives only the pfd and the line's matched dummy | interp bench with the line at Td = T + 25 ps | Built. Not answered: the interp bench of the specification is not run yet. |
+| R8 | Preset was not a minimum-delay start | pfd counts fb first after start (an arming flop); the loop bench starts the line 0.1 T short, never long | logic bench cases; model lock from every band edge; loop bench start | Built in the pfd; the loop bench's short start is answered (start_error_ps in the results). Logic and model cases are later parts. |
+| R9 | Recovery re-preset the same band | (logic) loss and false lock return to the band search | logic bench: rate change, stopped clock, drift | Not built: the logic is a later part. |
+| R10 | Corrector resolution across corners | dcc: 7-bit magnitude plus pol | dcc bench: range and LSB at each corner | Built. Not answered: the dcc bench of the specification is not run yet (benches/dcc_trim.sp is the block's design deck). |
+
+## Departures from the plan in this first cut
+
+(filled below from the block designs)
+
+## Second review (cases on the plan, read and not simulated by the reviewer)
+
+The cases and what was run for each are in doc/design_review.rst.
