@@ -1,45 +1,59 @@
-* interp bench: eight taps T/8 apart (ideal sources, 50 ohm, 80 ps edges, each through an inverter), the code
-* stepped 0..63 (3 cycles a code), out into an obuf-like load. Prints each code's delay from ck0 (mod T),
-* dnl_lsb over the 64 steps including 63 -> 0, monotonic, and the block's power.
+* interp bench: the real line (vcdl, loaded as in the loop, its in from an inverter pair on a 50 ohm / 80 ps
+* source) feeds interp, whose out drives the obuf into the 250 fF spine. The code steps 0..63 (3 cycles a
+* code). Prints td_ps (ck0 -> ck8), each code's delay from ck0 (mod T), dnl_lsb over the 64 steps including
+* 63 -> 0, monotonic, duty of ck0 and out at code 0, and the block's power.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../blocks/vcdl.spice
 .include ../blocks/interp.spice
+.include ../blocks/obuf.spice
 .temp 27
-* vctrl = 1.1 V in band 1 (bt0) puts a plain chain of vcdl_cell at ~160 ps a stage (T/8 at 800 MHz);
-* at 400 MHz keep vctrl and take band 2 (bt1 bt0): ~340 ps a stage.
-.param vdd=1.8 fin_mhz=800 vctrl=1.1 bt2=0 bt1=0 bt0=1
-.param T={1e-6/fin_mhz} ncyc=3 tc={ncyc*T} tstart=5n
-.subckt binv a y vdd vss w=1
-XP y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W={2*w} nf=1 ad={0.58*w} as={0.58*w} pd={2*(2*w+0.29)} ps={2*(2*w+0.29)}
-XN y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W={w} nf=1 ad={0.29*w} as={0.29*w} pd={2*(w+0.29)} ps={2*(w+0.29)}
-.ends
+* band 1 at 800 MHz; vctrl 0.60 V gave td_ps = 1172 (78 ps short, not yet T + 25 ps: ~0.54 V by K_DL, not run).
+* 400 MHz: band 2
+* (bt1 bt0) at ~0.57 V or band 3 at ~0.84 V (~312 ps a stage by the line bench's Td table; not measured here).
+.param vdd=1.8 fin_mhz=800 duty_in=0.4 vctrl=0.60 bt2=0 bt1=0 bt0=1
+.param T={1e-6/fin_mhz} ncyc=3 tc={ncyc*T} tstart=20n
 Vdd vdd 0 {vdd}
 Vdi vddi 0 {vdd}
-* taps: source k falls at k T/8, so ck_k rises there (after its inverter)
-.param tph={T/8} tw={T/2-80p}
-V0 g0s 0 PULSE({vdd} 0 {1n+0*tph} 80p 80p {tw} {T})
-V1 g1s 0 PULSE({vdd} 0 {1n+1*tph} 80p 80p {tw} {T})
-V2 g2s 0 PULSE({vdd} 0 {1n+2*tph} 80p 80p {tw} {T})
-V3 g3s 0 PULSE({vdd} 0 {1n+3*tph} 80p 80p {tw} {T})
-V4 g4s 0 PULSE({vdd} 0 {1n+4*tph} 80p 80p {tw} {T})
-V5 g5s 0 PULSE({vdd} 0 {1n+5*tph} 80p 80p {tw} {T})
-V6 g6s 0 PULSE({vdd} 0 {1n+6*tph} 80p 80p {tw} {T})
-V7 g7s 0 PULSE({vdd} 0 {1n+7*tph} 80p 80p {tw} {T})
-R0 g0s g0 50
-R1 g1s g1 50
-R2 g2s g2 50
-R3 g3s g3 50
-R4 g4s g4 50
-R5 g5s g5 50
-R6 g6s g6 50
-R7 g7s g7 50
-Xi0 g0 ck0 vdd 0 binv
-Xi1 g1 ck1 vdd 0 binv
-Xi2 g2 ck2 vdd 0 binv
-Xi3 g3 ck3 vdd 0 binv
-Xi4 g4 ck4 vdd 0 binv
-Xi5 g5 ck5 vdd 0 binv
-Xi6 g6 ck6 vdd 0 binv
-Xi7 g7 ck7 vdd 0 binv
+Vdl vddl 0 {vdd}
+Vck ckr 0 PULSE(0 {vdd} 0.2n 80p 80p {duty_in*T-80p} {T})
+Rck ckr cks 50
+* the corrector's output: two inverters, the last as dcc's (2/1 um)
+XI1p c1n cks vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI1n c1n cks 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI2p cin c1n vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI2n cin c1n 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cwin cin 0 2f
+XL cin ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 vctrl bt2 bt1 bt0 vddl 0 vcdl
+* the taps' other loads in the loop: tapsamp D (two 0.5 um gates), pfd and tapsamp clock buffers, 8 fF route
+.subckt ffd d vdd vss
+XP vdd d vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XN vss d vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends
+.subckt buf a y vdd vss
+XP y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN y a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cy y vss 3f
+.ends
+XB0r ck0 r0 vdd 0 buf
+XB0s ck0 s0x vdd 0 buf
+XF1 ck1 vdd 0 ffd
+XF2 ck2 vdd 0 ffd
+XF3 ck3 vdd 0 ffd
+XF4 ck4 vdd 0 ffd
+XF5 ck5 vdd 0 ffd
+XF6 ck6 vdd 0 ffd
+XF7 ck7 vdd 0 ffd
+XF8 ck8 vdd 0 ffd
+XB8f ck8 f8 vdd 0 buf
+Cr0 ck0 0 8f
+Cr1 ck1 0 8f
+Cr2 ck2 0 8f
+Cr3 ck3 0 8f
+Cr4 ck4 0 8f
+Cr5 ck5 0 8f
+Cr6 ck6 0 8f
+Cr7 ck7 0 8f
+Cr8 ck8 0 8f
 * code: a binary count of s5..s0, one code every tc from tstart (PULSE = the count's PWL), through 1 kohm
 Vs0 s0s 0 PULSE(0 {vdd} {tstart+1*tc} 100p 100p {1*tc-100p} {2*tc})
 Vs1 s1s 0 PULSE(0 {vdd} {tstart+2*tc} 100p 100p {2*tc-100p} {4*tc})
@@ -59,11 +73,14 @@ Vb0 b0s 0 {bt0*vdd}
 Rb2 b2s bt2 1k
 Rb1 b1s bt1 1k
 Rb0 b0s bt0 1k
-Vc vctrl 0 {vctrl}
+Vc vcs 0 {vctrl}
+Rc vcs vctrl 1k
 XDUT ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 s5 s4 s3 s2 s1 s0 bt2 bt1 bt0 vctrl out vddi 0 interp
-* obuf-like load: its first inverter (2/4 um) and 5 fF
-Xld out outb vdd 0 binv w=2
-Cld out 0 5f
+* out into the obuf (its route 5 fF) and the 250 fF spine; outb's quarter-scale load
+Cwint out 0 5f
+XOB out ckout ckoutb vdd 0 obuf
+Csp ckout 0 250f
+Cspb ckoutb 0 60f
 * timing constants for the .control block
 Vtp tp 0 {T}
 Vtc tcn 0 {tc}
@@ -74,6 +91,28 @@ Vts tsn 0 {tstart}
 set num_threads=1
 run
 let T = v(tp)[0]
+let tsn0 = v(tsn)[0] - 4*T
+let t0a = -1
+let t8a = -1
+meas tran t0a when v(ck0)=0.9 rise=1 from=$&tsn0
+meas tran t8a when v(ck8)=0.9 rise=1 from=$&t0a
+let td_ps = (t8a - t0a)*1e12
+if t8a < t0a
+  let td_ps = -1
+end
+echo td_ps = $&td_ps
+* duty of ck0 and out at code 0 (the cycle before the first code step)
+foreach nd ck0 out
+  let r1 = -1
+  let f1 = -1
+  let r2 = -1
+  meas tran r1 when v($nd)=0.9 rise=1 from=$&tsn0
+  meas tran f1 when v($nd)=0.9 fall=1 from=$&r1
+  meas tran r2 when v($nd)=0.9 rise=1 from=$&f1
+  let okd = (r1 gt tsn0) and (f1 gt r1) and (r2 gt f1)
+  let dty = okd*100*(f1 - r1)/(r2 - r1) - (1 - okd)
+  echo duty_$nd = $&dty
+end
 let tc = v(tcn)[0]
 let ts = v(tsn)[0]
 let vh = 0.9

@@ -1,45 +1,37 @@
-* line: vcdl loaded as in the loop. Td(ck0 -> ck8, rising) per band at vctrl 0.35..1.35 V from one
-* staircase transient clocked at 400 MHz (full swing in every band), then four short runs at fin near
-* Td = T: K_DL, tap spacing and power.
+* line: vcdl loaded as in the loop, its input from an inverter pair (the corrector's output) on a 50 ohm / 80 ps
+* source. Three parts, each run when its flag in .control is 1 (dotd, doduty, dolock):
+*  td   - Td(ck0 -> ck8, rising) per band at vctrl 0.35 0.6 0.85 1.1 1.35 V, 400 MHz, 50 %: 25 ns a point, read
+*         20 ns after each step (the bias settles in 10..20 ns); min/max delay, band overlap
+*  duty - duty of ck0, ck4, ck8 per band at vctrl 1.35, vtest (1.24), 0.6 V, for 800 MHz 40 % and 60 % and
+*         400 MHz 40 % (25 ns a point); -1 = the pulse did not reach that tap
+*  lock - 800 MHz 50 %: the band the search keeps, vctrl where Td = T (two secant steps), K_DL, tap spacing, power
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include blocks/vcdl.spice
 .temp 27
-.param vdd=1.8 fin_mhz=800
-.param tck={1u/fin_mhz} tcks=2.5n tstep={12*tcks}
-.csparam tck={tck}
-.csparam tcks={tcks}
-.csparam tstep={tstep}
+.param vdd=1.8 tpt=25n
+.csparam tpt={tpt}
 
 Vdd vdd 0 {vdd}
 Vddl vddl 0 {vdd}                 $ the line's own supply, for its power
-* clock (400 MHz for the staircase, fin for the lock runs), 50 ohm, 80 ps edges, through one inverter as the corrector's output stage
-Vck ckr 0 pulse(0 {vdd} 0.2n 80p 80p {tcks/2-80p} {tcks})
+* clock: 50 ohm, 80 ps edges; period and width set by .control
+Vck ckr 0 pulse(0 {vdd} 0.2n 80p 80p 1.17n 2.5n)
 Rck ckr cks 50
-XIp cin cks vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XIn cin cks 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* vctrl held by a source: a staircase (12 cycles a step, measured from the 8th) in series with an offset the .control sets for the
-* lock runs; band pins through 1 kohm from 100 ps PWL edges, also with an offset source each
-Vvc vcs 0 pwl(0 0.35
-+ {1*tstep} 0.35 {1*tstep+100p} 0.6   {2*tstep} 0.6 {2*tstep+100p} 0.85  {3*tstep} 0.85 {3*tstep+100p} 1.1
-+ {4*tstep} 1.1 {4*tstep+100p} 1.35   {5*tstep} 1.35 {5*tstep+100p} 0.35
-+ {6*tstep} 0.35 {6*tstep+100p} 0.6   {7*tstep} 0.6 {7*tstep+100p} 0.85  {8*tstep} 0.85 {8*tstep+100p} 1.1
-+ {9*tstep} 1.1 {9*tstep+100p} 1.35   {10*tstep} 1.35 {10*tstep+100p} 0.35
-+ {11*tstep} 0.35 {11*tstep+100p} 0.6 {12*tstep} 0.6 {12*tstep+100p} 0.85 {13*tstep} 0.85 {13*tstep+100p} 1.1
-+ {14*tstep} 1.1 {14*tstep+100p} 1.35 {15*tstep} 1.35 {15*tstep+100p} 0.35
-+ {16*tstep} 0.35 {16*tstep+100p} 0.6 {17*tstep} 0.6 {17*tstep+100p} 0.85 {18*tstep} 0.85 {18*tstep+100p} 1.1
-+ {19*tstep} 1.1 {19*tstep+100p} 1.35 {20*tstep} 1.35 {20*tstep+100p} 0)
-Vva vctrl vcs 0
-*   band 0 (000) steps 0-4, band 1 (001) 5-9, band 2 (011) 10-14, band 3 (111) 15-19; step 20 band 0 at
-*   vctrl 0, step 21 band 3 at vctrl 0
-Vb0 b0s 0 pwl(0 0 {5*tstep} 0 {5*tstep+100p} {vdd} {20*tstep} {vdd} {20*tstep+100p} 0 {21*tstep} 0 {21*tstep+100p} {vdd})
-Vb1 b1s 0 pwl(0 0 {10*tstep} 0 {10*tstep+100p} {vdd} {20*tstep} {vdd} {20*tstep+100p} 0 {21*tstep} 0 {21*tstep+100p} {vdd})
-Vb2 b2s 0 pwl(0 0 {15*tstep} 0 {15*tstep+100p} {vdd} {20*tstep} {vdd} {20*tstep+100p} 0 {21*tstep} 0 {21*tstep+100p} {vdd})
-Vba0 b0t b0s 0
-Vba1 b1t b1s 0
-Vba2 b2t b2s 0
-Rb0 b0t bt0 1k
-Rb1 b1t bt1 1k
-Rb2 b2t bt2 1k
+* corrector's output: two inverters, the last as dcc's (2/1 um)
+XI1p c1 cks vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI1n c1 cks 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI2p cin c1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI2n cin c1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cwin cin 0 2f
+* vctrl: a PWL of 100 ps steps (the points of one run, tpt apart), through 1 kohm; set by .control
+Vvc vcs 0 pwl(0 0.35 1u 0.35)
+Rvc vcs vctrl 1k
+* band pins through 1 kohm; levels set by .control
+Vb0 b0s 0 0
+Vb1 b1s 0 0
+Vb2 b2s 0 0
+Rb0 b0s bt0 1k
+Rb1 b1s bt1 1k
+Rb2 b2s bt2 1k
 
 XL cin ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 vctrl bt2 bt1 bt0 vddl 0 vcdl
 
@@ -94,40 +86,57 @@ Cr8 ck8 0 5f
 .csparam vddc={vdd}
 .control
 set num_threads=1
-* ---------------- staircase ----------------
-let tend0 = 22*tstep
-tran 25p $&tend0 0 25p
+let dotd = 1
+let doduty = 1
+let dolock = 1
+let tp = tpt
+* ================= td =================
+if dotd
+let tck = 2.5n
+let twh = tck/2 - 80p
+alter @vck[pulse] = [ 0 $&vddc 0.2n 80p 80p $&twh $&tck ]
+let vpts = vector(5)*0.25 + 0.35
 let td = vector(20)
-let tap = vector(9)
-let i = 0
-while i lt 22
-  let ts = i*tstep + 7.5*tcks
-  let t0 = -1
-  meas tran t0 when v(ck0)=$&vh rise=1 from=$&ts
-  let tprev = t0
-  let ok = t0 gt 0
-  foreach k 1 2 3 4 5 6 7 8
-    let tk = -1
-    meas tran tk when v(ck$k)=$&vh rise=1 from=$&tprev
-    let ok = ok and (tk gt tprev) and (tk - tprev lt tcks)
-    let tprev = tk
-  end
-  if i lt 20
-    let td[i] = ok*(tprev - t0) - (1-ok)*1
-  else
-    let te = (i+1)*tstep
-    let n8 = -1
-    meas tran n8 when v(ck8)=$&vh rise=1 from=$&ts to=$&te
-    let tog = n8 gt ts
-    if i eq 20
-      echo vctrl0_band0_toggles = $&tog
-    else
-      echo vctrl0_band3_toggles = $&tog
+let b = 0
+while b lt 4
+  let l0 = (b gt 0)*vddc
+  let l1 = (b gt 1)*vddc
+  let l2 = (b gt 2)*vddc
+  alter vb0 dc = $&l0
+  alter vb1 dc = $&l1
+  alter vb2 dc = $&l2
+  let t1 = tp
+  let t1e = tp + 100p
+  let t2 = 2*tp
+  let t2e = 2*tp + 100p
+  let t3 = 3*tp
+  let t3e = 3*tp + 100p
+  let t4 = 4*tp
+  let t4e = 4*tp + 100p
+  alter @vvc[pwl] = [ 0 0.35 $&t1 0.35 $&t1e 0.6 $&t2 0.6 $&t2e 0.85 $&t3 0.85 $&t3e 1.1 $&t4 1.1 $&t4e 1.35 ]
+  let tstop = 5*tp
+  tran 25p $&tstop 0 25p
+  let j = 0
+  while j lt 5
+    * the last full 400 MHz cycle of the point (>= 20 ns after its step)
+    let ts = (j+1)*tp - 5n
+    let t0 = -1
+    meas tran t0 when v(ck0)=$&vh rise=1 from=$&ts
+    let tprev = t0
+    let ok = t0 gt ts
+    foreach k 1 2 3 4 5 6 7 8
+      let tk = -1
+      meas tran tk when v(ck$k)=$&vh rise=1 from=$&tprev
+      let ok = ok and (tk gt tprev) and (tk - tprev lt tck)
+      let tprev = tk
     end
+    let td[5*b+j] = ok*(tprev - t0) - (1-ok)*1
+    let j = j + 1
   end
-  let i = i + 1
+  destroy all
+  let b = b + 1
 end
-echo "Td (ps) by band, vctrl = 0.35 0.6 0.85 1.1 1.35 V (-1e12 = no edge)"
+echo "Td (ps) by band, vctrl = 0.35 0.6 0.85 1.1 1.35 V (400 MHz, 50 %; -1e12 = no edge)"
 let b = 0
 while b lt 4
   let r0 = td[5*b]*1e12
@@ -135,14 +144,13 @@ while b lt 4
   let r2 = td[5*b+2]*1e12
   let r3 = td[5*b+3]*1e12
   let r4 = td[5*b+4]*1e12
-  echo band $&b : $&r0 $&r1 $&r2 $&r3 $&r4
+  echo td_band$&b = $&r0 $&r1 $&r2 $&r3 $&r4
   let b = b + 1
 end
 let min_delay_ps = td[4]*1e12
 let max_delay_ps = td[15]*1e12
 echo min_delay_ps = $&min_delay_ps
 echo max_delay_ps = $&max_delay_ps
-* overlap of adjacent bands as a share of the narrower band
 let ovl = 1e3
 let b = 0
 while b lt 3
@@ -160,74 +168,157 @@ while b lt 3
   let b = b + 1
 end
 echo overlap_pct = $&ovl
-* ---------------- lock point ----------------
-* band the search would keep: the highest band whose Td at vtest (1.25 V) is below T
-let vt = 1.25
-let bl = 0
-let b = 0
-while b lt 4
-  let tdvt = td[5*b+3] + (td[5*b+4]-td[5*b+3])*(vt-1.1)/0.25
-  if tdvt lt tck
-    let bl = b
-  end
-  let b = b + 1
 end
-* vctrl where Td = T in that band, from the staircase
-let vl = -1
-let j = 0
-while j lt 4
-  let ta = td[5*bl+j]
-  let tb = td[5*bl+j+1]
-  if ta ge tck
-    if tb lt tck
-      let vl = 0.35 + 0.25*j + 0.25*(ta - tck)/(ta - tb)
+* ================= duty =================
+if doduty
+echo "duty (%) of ck0 ck4 ck8 by band at vctrl 1.35, 1.24, 0.6 V (-1 = pulse lost before that tap)"
+foreach cond 1 2 3
+  if $cond eq 1
+    let tck = 1.25n
+    let dty = 0.4
+  end
+  if $cond eq 2
+    let tck = 1.25n
+    let dty = 0.6
+  end
+  if $cond eq 3
+    let tck = 2.5n
+    let dty = 0.4
+  end
+  let twh = dty*tck - 80p
+  alter @vck[pulse] = [ 0 $&vddc 0.2n 80p 80p $&twh $&tck ]
+  let fmhz = 1e-6/tck
+  let dpct = 100*dty
+  let t1 = tp
+  let t1e = tp + 100p
+  let t2 = 2*tp
+  let t2e = 2*tp + 100p
+  alter @vvc[pwl] = [ 0 1.35 $&t1 1.35 $&t1e 1.24 $&t2 1.24 $&t2e 0.6 ]
+  let b = 0
+  while b lt 4
+    let l0 = (b gt 0)*vddc
+    let l1 = (b gt 1)*vddc
+    let l2 = (b gt 2)*vddc
+    alter vb0 dc = $&l0
+    alter vb1 dc = $&l1
+    alter vb2 dc = $&l2
+    let tstop = 3*tp
+    tran 25p $&tstop 0 25p
+    let j = 0
+    while j lt 3
+      let ts = (j+1)*tp - 3*tck
+      let te = (j+1)*tp
+      let dk = vector(3)*0 - 1
+      let i = 0
+      foreach k 0 4 8
+        let ta = -1
+        let tb = -1
+        let tc = -1
+        meas tran ta when v(ck$k)=$&vh rise=1 from=$&ts to=$&te
+        meas tran tb when v(ck$k)=$&vh fall=1 from=$&ta to=$&te
+        meas tran tc when v(ck$k)=$&vh rise=1 from=$&tb to=$&te
+        let ok = (ta gt ts) and (tb gt ta) and (tc gt tb)
+        let dk[i] = ok*100*(tb - ta)/(tc - ta) - (1-ok)
+        let i = i + 1
+      end
+      let vc = 1.35 - 0.11*(j gt 0) - 0.64*(j gt 1)
+      let d0 = dk[0]
+      let d4 = dk[1]
+      let d8 = dk[2]
+      echo duty f $&fmhz in $&dpct band $&b vctrl $&vc : ck0 $&d0 ck4 $&d4 ck8 $&d8
+      let j = j + 1
     end
+    destroy all
+    let b = b + 1
   end
-  let j = j + 1
 end
-echo band_lock = $&bl
-echo vctrl_lock_staircase = $&vl
-if vl lt 0
-  echo no band holds Td = T: spacing_err_ps not measured
-  quit
 end
-* ---------------- four short runs at fin near Td = T: K_DL (runs 0, 1), then two secant steps to Td = T
-* for spacing and power ----------------
-* (vectors live in one plot: what the runs need is carried in variables)
-set vls = "$&vl"
-let ob0 = (bl gt 0)*vddc
-let ob1 = (bl gt 1)*vddc
-let ob2 = (bl gt 2)*vddc
-alter @vba0[dc] = $&ob0
-alter @vba1[dc] = $&ob1
-alter @vba2[dc] = $&ob2
+* ================= lock =================
+if dolock
+let tck = 1.25n
 let twh = tck/2 - 80p
 alter @vck[pulse] = [ 0 $&vddc 0.2n 80p 80p $&twh $&tck ]
-set tend = "$&tck"
-foreach run 0 1 2 3
+* the band search (Td at vtest 1.24 V), then the kept band's Td = T point; one run a point, 30 ns each
+let tdv = vector(4)
+let b = 0
+while b lt 4
+  let l0 = (b gt 0)*vddc
+  let l1 = (b gt 1)*vddc
+  let l2 = (b gt 2)*vddc
+  alter vb0 dc = $&l0
+  alter vb1 dc = $&l1
+  alter vb2 dc = $&l2
+  alter @vvc[pwl] = [ 0 1.24 1u 1.24 ]
+  tran 25p 30n 0 25p
+  let t0 = -1
+  meas tran t0 when v(ck0)=$&vh rise=1 from=25n
+  let tprev = t0
+  let ok = t0 gt 0
+  foreach k 1 2 3 4 5 6 7 8
+    let tk = -1
+    meas tran tk when v(ck$k)=$&vh rise=1 from=$&tprev
+    let ok = ok and (tk gt tprev) and (tk - tprev lt tck)
+    let tprev = tk
+  end
+  let tdv[b] = ok*(tprev - t0) + (1-ok)*1
+  let tdp = tdv[b]*1e12
+  echo td_at_vtest_band$&b = $&tdp
+  if b eq 0
+    set tdb0 = "$&tdp"
+  end
+  if b eq 1
+    set tdb1 = "$&tdp"
+  end
+  if b eq 2
+    set tdb2 = "$&tdp"
+  end
+  if b eq 3
+    set tdb3 = "$&tdp"
+  end
+  destroy all
+  let b = b + 1
+end
+* the kept band: the last one shorter than T at vtest
+let bl = 0
+set tda = $tdb0
+if $tdb1 lt 1250
+  let bl = 1
+  set tda = $tdb1
+end
+if $tdb2 lt 1250
+  let bl = 2
+  set tda = $tdb2
+end
+if $tdb3 lt 1250
+  let bl = 3
+  set tda = $tdb3
+end
+set bls = "$&bl"
+echo band_lock = $bls
+let l0 = (bl gt 0)*vddc
+let l1 = (bl gt 1)*vddc
+let l2 = (bl gt 2)*vddc
+alter vb0 dc = $&l0
+alter vb1 dc = $&l1
+alter vb2 dc = $&l2
+* the kept band's Td = T point: runs at 0.9 and 0.7 V, then one secant step
+set va = 0.9
+set vb = 0.7
+foreach run 0 1 2
   if $run eq 0
-    let vrun = $vls
+    set vr = $va
   end
   if $run eq 1
-    let vrun = $vls + 0.05
+    set vr = $vb
   end
   if $run eq 2
-    let kdl = ($tda - $tdb)/0.05
-    let vrun = $vls + ($tda - tck)/kdl
-    set kdls = "$&kdl"
+    let vn = $va + ($vb - $va)*(1250 - $tda)/($tdbb - $tda)
+    set vr = "$&vn"
   end
-  if $run eq 3
-    let k2 = ($tdc - $tdb)/($vrb - $vrc)
-    let vrun = $vrc + ($tdc - tck)/k2
-  end
-  set vruns = "$&vrun"
-  let dv = vrun - 0.35
-  alter @vva[dc] = $&dv
-  let tstop = 28*tck
-  tran 25p $&tstop 0 25p
-  let tfrom = 18*tck
+  alter @vvc[pwl] = [ 0 $vr 1u $vr ]
+  tran 25p 30n 0 25p
   let t0 = -1
-  meas tran t0 when v(ck0)=$&vh rise=1 from=$&tfrom
+  meas tran t0 when v(ck0)=$&vh rise=1 from=25n
   let tap = vector(9)
   let tap[0] = t0
   let tprev = t0
@@ -239,40 +330,37 @@ foreach run 0 1 2 3
     let tap[$k] = tk
     let tprev = tk
   end
-  let tdx = ok*(tprev - t0) - (1-ok)
+  let tdx = (ok*(tprev - t0) - (1-ok))*1e12
+  echo run $run vctrl = $vr Td_ps = $&tdx
   if $run eq 0
     set tda = "$&tdx"
   end
   if $run eq 1
-    set tdb = "$&tdx"
-    set vrb = "$vruns"
+    set tdbb = "$&tdx"
+    let kdl = abs(($tdbb - $tda)/($vb - $va))/1000
+    echo kdl_ns_per_v = $&kdl
   end
   if $run eq 2
-    set tdc = "$&tdx"
-    set vrc = "$vruns"
+    echo vctrl_lock = $vr
+    echo td_at_lock_ps = $&tdx
+    let err = 0
+    let k = 1
+    while k lt 9
+      let e = abs(tap[k] - tap[k-1] - tck/8)*1e12
+      if e gt err
+        let err = e
+      end
+      let k = k + 1
+    end
+    echo spacing_err_ps = $&err
+    meas tran iavg avg i(vddl) from=10n to=30n
+    let power_mw = -iavg*vddc*1e3
+    echo power_mw = $&power_mw
   end
-  let tdxp = tdx*1e12
-  echo run $run vctrl = $vruns Td_ps = $&tdxp
-end
-let kdl_ns_per_v = $kdls*1e9
-echo kdl_ns_per_v = $&kdl_ns_per_v
-echo vctrl_lock = $vruns
-echo td_at_lock_ps = $&tdxp
-let err = 0
-let k = 1
-while k lt 9
-  let e = abs(tap[k] - tap[k-1] - tck/8)*1e12
-  echo spacing_k$&k = $&e
-  if e gt err
-    let err = e
+  if $run lt 2
+    destroy all
   end
-  let k = k + 1
 end
-echo spacing_err_ps = $&err
-let tpa = 10*tck
-let tpb = 26*tck
-meas tran iavg avg i(vddl) from=$&tpa to=$&tpb
-let power_mw = -iavg*vddc*1e3
-echo power_mw = $&power_mw
+end
 .endc
 .end

@@ -6,15 +6,16 @@ vdd), $SIGNOFF_NETLIST (the ten blocks), $SIGNOFF_DIR and the conditions $SIGNOF
 $SIGNOFF_DUTY_IN. Three steps, each an ngspice run in $SIGNOFF_DIR:
 
 1. band search: the loop's own netlist, the pump's preset holding vctrl at the ladder's vtest,
-   one transient a band, each from its own operating point (the line's bias takes ~10 ns to
-   follow a step, so a staircase would read it unsettled). The architecture's rule: the first
+   one transient of twelve cycles a band, each from its own operating point (the line's bias
+   takes 10..20 ns to follow a step or the start of switching, so a staircase would read it
+   unsettled). The architecture's rule: the first
    band whose line is not shorter than T at vtest stops the search; the one before is kept.
 2. curve: the same netlist with the pump left out and vctrl held by the bench at five values
    around vtest in the kept band, so the line sees every load it has in the loop; the vctrl at
    which the line is 0.1 T short is interpolated (never long: the pfd counts fb first). Each
-   point's delay is the sum of its eight stage delays, read in its third cycle.
-3. loop: the whole transistor deck, from vctrl at that preset, start released after three
-   cycles, for a fixed count of cycles. Lock is judged on the last 64 cycles (khutap/wave.py).
+   point's delay is the sum of its eight stage delays, read in its eleventh cycle.
+3. loop: the whole transistor deck, from vctrl at that preset, start released after sixteen
+   cycles (the line's bias settles first), for a fixed count of cycles. Lock is judged on the last 64 cycles (khutap/wave.py).
 
 Prints `name = value` figures: locked, spe_ps, vctrl_v, power_mw, duty_pct (untrimmed: there is
 no logic yet to run the trim), each block's power, and the minutes each run took.
@@ -29,11 +30,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from khutap import deck, raw, wave  # noqa: E402
 
-LINE_CYCLES = 4         # cycles a line point runs; its delay is read in the third
-CURVE_STEPS = [0.1, -0.1, -0.25, -0.45, -0.7]  # vctrl points of the kept band, from vtest
+LINE_CYCLES = 12        # cycles a line point runs; its delay is read in the one before last
+CURVE_STEPS = [0.1, -0.15, -0.4, -0.65]  # vctrl points of the kept band, from vtest
 START_SHORT = 0.10      # the line starts this share of T short of lock
-START_CYCLE = 3         # start rises after this many input cycles
-LOOP_CYCLES = 200       # fixed length of the loop run, in input cycles
+START_CYCLE = 16        # start rises after this many input cycles (the line settles first)
+LOOP_CYCLES = 216       # fixed length of the loop run, in input cycles: 200 after start
 WINDOW = 64             # lock is judged on the last WINDOW cycles
 TAPS = [f"ck{k}" for k in range(9)]
 
@@ -219,7 +220,7 @@ def main():
     print(f"drift_ps = {abs(moved) * 1e12:.2f}")
     print(f"start_error_ps = {abs(errors[0]) * 1e12:.1f}")
     try:
-        print(f"settle_cycles = {wave.settle_cycles(errors)}")
+        print(f"settle_cycles = {wave.settle_cycles(errors, float(np.mean(errors[-WINDOW:])))}")
     except wave.MeasureError as error:
         print(f"note: {error}")
     print(f"vctrl_v = {np.mean(plot['v(vctrl)'][inside]):.4f}")

@@ -9,11 +9,12 @@
 * bias: one V-to-I for all 18 cells
 Xbias vctrl vbp vbn vdd vss vcdl_bias
 * no decoupling on vbp/vbn: the 18 cells' and 9 cross-couples' starve gates (~1 pF on vbp) already hold them
-* splitter: in -> inb (inverter) and in -> ind (always-on transmission gate, small so that its RC matches the
-* inverter's delay), so both rails of the input stage start together
+* splitter: in -> inb (inverter) and in -> ind (always-on transmission gate), so both rails of the input stage
+* start together. The gate's P is 4x its N: a rising edge passes mostly through the P, and at 0.5/0.5 ind rose
+* 24 ps after inb fell (falls matched), which cut ~12 ps off every tap's high pulse (vcdl-pulse-narrowing.md)
 XMsp inb in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 m=1
 XMsn inb in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 m=1
-XMtp ind vss in vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 m=1
+XMtp ind vss in vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
 XMtn ind vdd in vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 m=1
 * input stage: a copy of a line stage; ck0 follows in
 X0t inb ck0 vbp vbn bt2 bt1 bt0 vdd vss vcdl_cell
@@ -49,9 +50,9 @@ X8t ckb7 ck8 vbp vbn bt2 bt1 bt0 vdd vss vcdl_cell
 X8c ck7 ckb8 vbp vbn bt2 bt1 bt0 vdd vss vcdl_cell
 X8x ck8 ckb8 vbp vbn vdd vss vcdl_xc
 * dummy stage 9: the gates of a cell's switching pair on each rail, so ck8/ckb8 see what ck1..ck7 see
-XM9tp vdd ck8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 m=1
+XM9tp vdd ck8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 m=1
 XM9tn vss ck8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 m=1
-XM9cp vdd ckb8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 m=1
+XM9cp vdd ckb8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 m=1
 XM9cn vss ckb8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 m=1
 * estimated wire loads: 20 um a stage-to-stage hop (2 fF); taps add their own route in the bench's load
 Cw0 ck0 vss 2f

@@ -158,13 +158,17 @@ def lock(errors, cycles=64, bound=25e-12, drift=2e-12):
     return locked, spe, moved
 
 
-def settle_cycles(errors, fraction=0.10):
-    """Cycles until the error stays within fraction of the first error's magnitude (the step)."""
+def settle_cycles(errors, final, fraction=0.10):
+    """Cycles until the error stays within fraction of the step of its final value.
+
+    The step is errors[0] - final; final is the settled error (the static phase error, taken
+    by the caller over the lock window). Raises where the error is still outside at the end.
+    """
     errors = np.asarray(errors, float)
     if len(errors) < 2:
         raise MeasureError("settling needs two cycles or more")
-    bound = fraction * abs(errors[0])
-    outside = np.nonzero(np.abs(errors) > bound)[0]
+    bound = fraction * abs(errors[0] - final)
+    outside = np.nonzero(np.abs(errors - final) > bound)[0]
     if len(outside) and outside[-1] == len(errors) - 1:
         raise MeasureError("the error never settled within the run")
     return int(outside[-1] + 1) if len(outside) else 0

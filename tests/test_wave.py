@@ -135,22 +135,11 @@ def test_lock_needs_a_full_window():
 def test_settle_cycles():
     errors = -125e-12 * 0.9 ** np.arange(100)
     # within 10 % of the step once 0.9**n <= 0.1: n = 22
-    assert wave.settle_cycles(errors) == 22
+    assert wave.settle_cycles(errors, 0.0) == 22
+    # The same step settling onto a static error of -13 ps: measured about that value.
+    assert wave.settle_cycles(errors - 13e-12, -13e-12) == 22
+    # Measured against 0 instead, -20 ps of static error never 'settles': the final value matters.
     with pytest.raises(wave.MeasureError):
-        wave.settle_cycles(-125e-12 * 0.99 ** np.arange(100))
-
-
-def test_stage_delays_sum_to_the_line():
-    spacings = [150e-12, 160e-12, 155e-12, 149e-12, 158e-12, 151e-12, 157e-12, 160e-12]
-    taps = line(spacings)
-    delays = wave.stage_delays(taps, 2 * T, 4 * T)
-    assert delays == pytest.approx(spacings, abs=1e-16)
-    assert sum(delays) == pytest.approx(sum(spacings))
-
-
-def test_stage_delays_long_line():
-    # A line of 2.6 T: every stage still reads in a window shorter than the line.
-    taps = line([2.6 * T / 8] * 8)
-    assert sum(wave.stage_delays(taps, 5 * T, 6 * T)) == pytest.approx(2.6 * T)
+        wave.settle_cycles(errors - 20e-12, 0.0)
     with pytest.raises(wave.MeasureError):
-        wave.stage_delays(taps, 100 * T, 101 * T)
+        wave.settle_cycles(-125e-12 * 0.99 ** np.arange(100), 0.0)

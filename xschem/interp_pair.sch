@@ -12,36 +12,36 @@ C {ipin.sym} -400 120 0 0 {name=p4 lab=enb}
 C {opin.sym} -400 160 0 0 {name=p5 lab=out}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 240 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPa W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPa W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l113 lab=a}
 C {lab_pin.sym} 20 -30 0 0 {name=l114 lab=vdd}
 C {lab_pin.sym} 20 30 0 0 {name=l115 lab=pa}
 C {lab_pin.sym} 20 0 0 0 {name=l116 lab=vdd}
-T {input device at the rail: a and b always see the same gate load} 40 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MPae W=0.84 L=0.5 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {input device at the rail: a and b always see the same gate load; 1.26 um (3x the N) with the wide P enable gives out equal rise and fall} 40 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MPae W=2.5 L=0.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 0 0 0 {name=l117 lab=en}
 C {lab_pin.sym} 280 -30 0 0 {name=l118 lab=pa}
 C {lab_pin.sym} 280 30 0 0 {name=l119 lab=out}
 C {lab_pin.sym} 280 0 0 0 {name=l120 lab=vdd}
-T {enable next to out, L = 0.5: an off side shows out one drain; the weak stack makes out integrate A and B (linear blend)} 300 -20 0 0 0.15 0.15 {}
+T {enable next to out, L = 0.5: an off side shows out one drain; the weak stack makes out integrate A and B (linear blend). P 2.5 um (6x the N enable): at 0.84 out rose 3x slower than it fell and cut 7..13 % off the duty (docs/notes/interp-no-toggle.md)} 300 -20 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MNae W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 0 0 0 {name=l121 lab=enb}
 C {lab_pin.sym} 540 -30 0 0 {name=l122 lab=out}
 C {lab_pin.sym} 540 30 0 0 {name=l123 lab=na}
 C {lab_pin.sym} 540 0 0 0 {name=l124 lab=vss}
-T {unit 0.42/0.84 stacks, minimum: eight inputs = the load of two line taps} 560 -20 0 0 0.15 0.15 {}
+T {N stack minimum 0.42 um: eight inputs (~13 um of gate) = about one line tap's load, so one replica cell a path drives them} 560 -20 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MNa W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 760 0 0 0 {name=l125 lab=a}
 C {lab_pin.sym} 800 -30 0 0 {name=l126 lab=na}
 C {lab_pin.sym} 800 30 0 0 {name=l127 lab=vss}
 C {lab_pin.sym} 800 0 0 0 {name=l128 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPb W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPb W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 200 0 0 {name=l129 lab=b}
 C {lab_pin.sym} 20 170 0 0 {name=l130 lab=vdd}
 C {lab_pin.sym} 20 230 0 0 {name=l131 lab=pb}
 C {lab_pin.sym} 20 200 0 0 {name=l132 lab=vdd}
 T {b side: the same devices, enable swapped} 40 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 200 0 0 {name=MPbe W=0.84 L=0.5 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 200 0 0 {name=MPbe W=2.5 L=0.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 200 0 0 {name=l133 lab=enb}
 C {lab_pin.sym} 280 170 0 0 {name=l134 lab=pb}
 C {lab_pin.sym} 280 230 0 0 {name=l135 lab=out}

@@ -13,7 +13,7 @@ C {ipin.sym} -300 -160 0 0 {name=p3 lab=vbp}
 C {ipin.sym} -300 160 0 0 {name=p4 lab=vbn}
 C {iopin.sym} -300 -220 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 220 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 -160 0 0 {name=MPS W=8 L=0.35 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 -160 0 0 {name=MPS W=20 L=0.35 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {shared starve P: 1/2 of a cell's: never outdrives a cell, and pulls a rail skew in by ~2/3 a stage} 190 -190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 130 -160 0 0 {name=l1 lab=vbp}
 C {lab_pin.sym} 170 -190 0 0 {name=l2 lab=vdd}

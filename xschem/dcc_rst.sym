@@ -12,11 +12,11 @@ L 4 60 -50 60 50 {}
 L 4 60 50 -60 50 {}
 L 4 -60 50 -60 -50 {}
 L 4 -80 -30 -60 -30 {}
-B 5 -82.5 -32.5 -77.5 -27.5 {name=g dir=in}
-T {g} -55 -36 0 0 0.15 0.15 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=a dir=in}
+T {a} -55 -36 0 0 0.15 0.15 {}
 L 4 60 -10 80 -10 {}
-B 5 77.5 -12.5 82.5 -7.5 {name=vr dir=out}
-T {vr} 25 -16 0 0 0.15 0.15 {}
+B 5 77.5 -12.5 82.5 -7.5 {name=y dir=out}
+T {y} 25 -16 0 0 0.15 0.15 {}
 L 4 60 10 80 10 {}
 B 5 77.5 7.5 82.5 12.5 {name=vdd dir=inout}
 T {vdd} 25 4 0 0 0.15 0.15 {}

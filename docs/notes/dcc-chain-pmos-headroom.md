@@ -11,3 +11,6 @@ next stage never switched. There was no delay to trim below vr of about 0.9 V.
 0.35 um). The chain then switches down to vr of about 0.8 V at tt (exploration decks in the run folder,
 tt/ff_cold/ss_hot). The higher Vt of the full-swing devices is kept in the level shifter's pull-ups,
 where it helps (see dcc-level-shifter.md).
+
+**Superseded.** The second cut drops the vr supply and the shifter: full-swing current-starved chains
+(xschem/dcc_stg.sch), biased by a V-to-I follower on the tap (xschem/dcc_bias.sch).

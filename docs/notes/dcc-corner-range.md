@@ -32,3 +32,7 @@ current-starve the chain from a ladder-set bias, whose corner ratio is nearer 2.
 Each of these is a departure from architecture.md's dcc row and goes to the lead. Until one is
 made, the trim covers the 40 % -> 50 % case at tt and ff_cold (about 125 ps of widening at
 800 MHz), but not the ss_hot end of the code range.
+
+**Second cut.** The vr supply is gone: each path is a full-swing starved chain whose current is
+(tap - Vgs)/R from a follower with res_high_po at its source (candidate 3 above). Measured with
+benches/dcc_trim.sp (code 127, 40 %, 800 MHz): see dcc-range-budget.md for the corner figures.

@@ -15,3 +15,6 @@ with a PMOS gated by the same side's low-swing input. With that gate at vr, the 
 to 0, the series PMOS is fully on, so the rising side stays fast. With the same failure test, the tt
 floor moved from 0.9 V to about 0.78 V of vr. The two sections of a path alternate polarity, so each
 output edge passes one rising and one falling shift. That keeps the range at pol = 0 and pol = 1 alike.
+
+**Superseded.** The second cut drops the vr supply and the shifter: full-swing current-starved chains
+(xschem/dcc_stg.sch), biased by a V-to-I follower on the tap (xschem/dcc_bias.sch).

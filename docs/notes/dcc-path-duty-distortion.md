@@ -22,3 +22,7 @@ full-swing complement, so both edges reach the output by the same kind of transi
 pull-down, then the shifter). That costs 4 more MOSFETs a section (the block is at 345 of 350).
 Alternatively use one section a path and take each output edge from the falling shifter node.
 Then recheck the AND/OR split at code 0, which is the no-dead-zone figure.
+
+**Second cut.** No shifters: both edges pass the same starved stages (even count, lvt PMOS
+switches so slow ramps delay rise and fall alike), then two plain inverters. Path width change at
+code 0: -11 ps at tt. The remaining AND/OR split came from the majority gate: dcc-maj-split.md.

@@ -25,3 +25,14 @@ Later (same deck, run from /work/main with the vcdl leaves as rebuilt at hand-of
 dnl_lsb 0.70, monotonic 1, power_mw 0.53. The two-copies-a-path replica and vctrl = 1.1 V were chosen
 for the earlier 1.5/0.75 um cell; with the wider cell one copy a path likely matches a tap's load, and
 vctrl must be re-found where the line gives Td = T. Not yet redone.
+
+After the no-toggle fix (interp-no-toggle.md: tree buffers, one replica cell a path, wider blend P),
+benches/interp.sp now drives interp from the real line (vcdl, loop loads, obuf -> 250 fF). tt, 800 MHz,
+40 % input, band 1, vctrl 0.60 V: td_ps 1172 (78 ps short of T, not the row's T + 25 ps), dnl_lsb 1.18,
+monotonic 0, power_mw 0.56, duty ck0 40.1 % / out 38.6 %. The seven steps inside each tap interval are
+uniform (~20..22 ps, ~1.1 LSB) whatever the interval; the eight intervals themselves run 135..168 ps
+(and 210 ps across the wrap, the line being short), so the boundary steps absorb it: 15 -> 16 +2.5 ps,
+23 -> 24 -3.6 ps, 47 -> 48 +1.7 ps, 55 -> 56 -1.2 ps. Cause: the blend's steps do not scale with the
+interval (ea/eb edges ~80..100 ps, faster than a tap spacing, so the curve saturates toward the later
+edge), plus the line's own tap-spacing spread. Next: rerun at Td = T + 25 ps (~0.54 V), then slow ea/eb
+(more load on the replica, or the out band caps tried above) so the steps scale with the interval.
