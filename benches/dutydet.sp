@@ -6,7 +6,9 @@
 .include ../blocks/dutydet.spice
 .param vsup=1.8 per=1250p duty=0.5 vlo=0.40 vstart=1.35
 * clock: 50 ohm, 80 ps edges; duty measured at the 50 % points
-Vck ck0 0 pulse(0 {vsup} 0 80p 80p {duty*per-80p} {per})
+* the source is low for duty*per: the inverter below (the interpolator's last stage) and the
+* non-inverting obuf then give out a high time of duty*per
+Vck ck0 0 pulse({vsup} 0 0 80p 80p {duty*per-80p} {per})
 Rck ck0 ck 50
 * the interpolator's last stage (2/4 um) drives obuf
 Vdr vddr 0 {vsup}

@@ -36,8 +36,8 @@ def main(folder, out):
     bottom.axhspan(-25, 25, color="0.9", zorder=0)
     bottom.set_ylabel("ck8 - ck0 (ps)")
     bottom.set_xlabel("input cycles")
-    figure.suptitle(f"khutap lock transient, transistor schematic, {run.name}\n"
-                    "made by `make lock` (benches/loop.py, benches/plot_lock.py)", fontsize=8)
+    figure.suptitle(f"khutap lock transient, transistor schematic, loop bench run {run.name}\n"
+                    "(benches/loop.py through signoff sim, plotted by benches/plot_lock.py as `make lock` does)", fontsize=8)
     figure.tight_layout()
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(out)

@@ -22,8 +22,10 @@ read no edge counts as an overshoot, and the trim runs with start low, before
 the lock step, so a vanished pulse cannot upset the loop. Both rules stand in
 signoff/pending (row sar_vanished_pulse) until the logic and its bench exist.
 The shortest run that would show the swallowed pulse (rx, dcc and the line's
-input stage at ss_hot with code 64 at 52 % duty) has not been run yet: the
-corrector is being redesigned (docs/notes/dcc-corner-range.md).
+input stage at ss_hot with code 64 at 52 % duty) has not been run: the
+corrector was redesigned in this part, and its second cut slims by at most
+234 ps at ss_hot (docs/notes/dcc-range-budget.md), so the case is to be run
+on the corrector that meets its range.
 
 2. Duty is trimmed once and not held when conditions change
 -----------------------------------------------------------

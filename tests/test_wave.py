@@ -143,3 +143,19 @@ def test_settle_cycles():
         wave.settle_cycles(errors - 20e-12, 0.0)
     with pytest.raises(wave.MeasureError):
         wave.settle_cycles(-125e-12 * 0.99 ** np.arange(100), 0.0)
+
+
+def test_stage_delays_sum_to_the_line():
+    spacings = [150e-12, 160e-12, 155e-12, 149e-12, 158e-12, 151e-12, 157e-12, 160e-12]
+    taps = line(spacings)
+    delays = wave.stage_delays(taps, 2 * T, 4 * T)
+    assert delays == pytest.approx(spacings, abs=1e-16)
+    assert sum(delays) == pytest.approx(sum(spacings))
+
+
+def test_stage_delays_long_line():
+    # A line of 2.6 T: every stage still reads in a window shorter than the line.
+    taps = line([2.6 * T / 8] * 8)
+    assert sum(wave.stage_delays(taps, 5 * T, 6 * T)) == pytest.approx(2.6 * T)
+    with pytest.raises(wave.MeasureError):
+        wave.stage_delays(taps, 100 * T, 101 * T)

@@ -1,0 +1,41 @@
+"""The loop bench's band search and preset (benches/loop.py), on known line curves."""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SPEC = importlib.util.spec_from_file_location("loop_bench", Path(__file__).resolve().parent.parent / "benches" / "loop.py")
+loop = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(loop)
+
+T = 1.25e-9
+
+
+def test_band_search_keeps_the_band_below_the_first_long_one():
+    assert loop.pick_band([0.6e-9, 0.9e-9, 1.3e-9, 1.9e-9], T) == 1
+    assert loop.pick_band([0.6e-9, 0.9e-9, 1.1e-9, np.inf], T) == 2
+    # Band 0 already long: band 0 is kept (the logic sets no_band there).
+    assert loop.pick_band([1.3e-9, 1.6e-9, 2.0e-9, 2.5e-9], T) == 0
+    # Every band short: the slowest band.
+    assert loop.pick_band([0.3e-9, 0.5e-9, 0.7e-9, 0.9e-9], T) == 3
+    # Exactly T counts as not shorter.
+    assert loop.pick_band([0.9e-9, T, 1.5e-9, 2e-9], T) == 0
+
+
+def test_preset_lands_on_the_target_delay():
+    curve = [(1.35, 0.82e-9), (1.1, 0.87e-9), (0.85, 0.98e-9), (0.6, 1.25e-9)]
+    v0 = loop.vctrl_for(curve, 0.9 * T)
+    # 1125 ps lies between 0.98 ns at 0.85 V and 1.25 ns at 0.6 V: 0.85 - 0.25 * 145/270.
+    assert v0 == pytest.approx(0.85 - 0.25 * 145 / 270, abs=1e-6)
+    assert loop.td_at(curve, v0) == pytest.approx(0.9 * T)
+    # The points may come in any order.
+    assert loop.vctrl_for(curve[::-1], 0.9 * T) == pytest.approx(v0)
+
+
+def test_preset_out_of_range_and_dead_points():
+    curve = [(1.35, 0.82e-9), (1.1, 0.87e-9), (0.85, np.inf), (0.6, np.inf)]
+    assert loop.vctrl_for(curve, 0.9 * T) is None
+    with pytest.raises(loop.wave.MeasureError):
+        loop.vctrl_for([(1.35, 0.9e-9), (1.1, 0.8e-9)], 0.85e-9)  # delay rising with vctrl: wrong sign

@@ -31,10 +31,39 @@ bench drives the control pins itself.
 
 ## Results
 
-Every figure below names the run that made it. All are from the transistor schematic (kit
-devices, junction areas, estimated wire loads); nothing is extracted yet.
+Every figure below names the run that made it. All come from the transistor schematic (kit
+devices with junction areas, estimated wire loads); nothing is extracted yet, and no figure
+comes from a model. The loop figures are from `signoff sim signoff/khutap.toml loop --corner
+tt,ss_hot,ff_cold` (bench loop, benches/loop.py), 800 MHz input at 40 % duty from 50 ohm with
+80 ps edges, ckout into 250 fF, trim code 0 (there is no logic yet to run the trim), phase
+code 0, started 0.1 T short of lock. CI's own `signoff run` prints the same figures for the
+commit it checks.
 
-(results table: see the section below, filled from the runs named there)
+| figure (limit) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| locked, 1 = yes (lock_typical, lock_corners) | 1 | 1 | 1 |
+| static phase error, ps (<= 25) | 4.09 | 7.67 | 15.75 |
+| vctrl in lock, V (0.35..1.35) | 0.608 | 0.878 | 0.782 |
+| band kept by the search | 1 | 1 | 2 |
+| output duty, %, untrimmed (48..52 after trim) | 36.5 | 38.2 | 36.2 |
+| power, mW (<= 8 at tt) | 5.64 | 5.37 | 7.48 |
+| cycles to settle within 10 % of the 0.1 T step | 22 | 81 | 19 |
+| line measurement, minutes | 4.5 | 4.1 | 5.6 |
+| loop run (216 cycles), minutes | 15.5 | 15.2 | 17.2 |
+
+The loop minutes were taken with the three corners and two other simulations sharing the
+machine; each corner is well under the 30-minute aim, so the whole-transistor loop stands in
+CI at every corner and the specification's two-run form is not needed yet.
+
+Power at tt by block (same run), mW: vcdl 2.13, obuf 1.23, interp 0.76, dcc 0.51, pfd 0.32,
+tapsamp 0.30, cp 0.26, rx 0.07, div8 0.04, dutydet 0.003.
+
+![lock transient at tt](docs/plots/lock_tt.png)
+
+Not met yet, and listed in `signoff/pending` with their reasons: the trimmed duty (no logic
+yet), the model's agreement (no model yet), and every row whose bench is not written yet (line,
+dcc, interp, noise, model, logic, flow). The blocks' own design decks (`benches/*.sp`) hold
+first-cut figures per block; docs/review.md lists where each block departs from the plan.
 
 ## Commands
 

@@ -10,11 +10,11 @@ run. A bench that is named but "not run yet" has not been written or run.
 | R1 | Line too slow at the slow corner | vcdl: one current-starved inverter a rail a stage, pseudo-differential rails with weak cross-coupling, minimum L in the switching pair, 2L in starve and mirror devices | line bench at ss_hot, extracted: min_delay_ps and band 0 at vtest | Built. The line bench of the specification is not run yet (benches/line.sp is the block's design deck, schematic only); the loop bench's own line measurement at ss_hot is in the results below. |
 | R2 | Bands do not span the corners | vcdl: thermometer bt2..bt0 switching three MIM caps a cell in geometric steps; resistor-degenerated V-to-I | line bench at all three corners: min_delay_ps, max_delay_ps, overlap_pct, P | Built. Not answered: the line bench is not run yet. |
 | R3 | Interpolator slew does not follow the rate | interp: the picked edges pass replica line cells on their own copy of the line's bias with the band caps switched by bt2..bt0 | interp bench at 400 MHz in the loop's band, every corner | Built (interp has a vctrl pin for it: see departures). Not answered: the interp bench of the specification is not run yet. |
-| R4 | Static phase error at the slow corner | pfd: custom fast-reset flops, identical ref/fb input buffers; cp: replica branch held at vctrl by an amplifier | loop bench spe_ps at ss_hot; pfd/cp block bench (benches/pfdcp.sp) for pulse width and mismatch | Built. See results below for spe_ps at each corner. |
-| R5 | Transistor loop may not fit CI | loop bench starts 0.1 T short, fixed cycle count, prints its minutes | loop bench minutes at each corner; CI wall time in the README | See results below. |
+| R4 | Static phase error at the slow corner | pfd: custom fast-reset flops, identical ref/fb input buffers; cp: replica branch held at vctrl by an amplifier | loop bench spe_ps at ss_hot; pfd/cp block bench (benches/pfdcp.sp) for pulse width and mismatch | Built. Loop bench (schematic): spe_ps 4.09 at tt, 7.67 at ss_hot, 15.75 at ff_cold, against 25. The pfd/cp design deck (tt and ss_hot): reset pulse 163/179 ps at tt, 201/222 ps at ss_hot (limit 250), DC up/down mismatch 0.12 % at tt and 0.58 % at ss_hot over 0.35..1.25 V. |
+| R5 | Transistor loop may not fit CI | loop bench starts 0.1 T short, fixed cycle count, prints its minutes | loop bench minutes at each corner; CI wall time in the README | Answered: line measurement 4.5 / 4.1 / 5.6 minutes and loop 15.5 / 15.2 / 17.2 minutes at tt / ss_hot / ff_cold (three corners sharing the machine); under 30 minutes a corner, so no two-run form is needed yet. CI wall time: in the README. |
 | R6 | Lock monitor read the duty edge | (logic) lock on q7 = 1, q1 = 0 and the vctrl window | logic bench at 40, 50, 60 % duty | Not built: the logic is a later part. The loop bench judges lock on ck8 against ck0 itself. |
 | R7 | Interpolator wrap carried the phase error | interp: k = 7 pairs ck7 with ck0; ck8 drives only the pfd and the line's matched dummy | interp bench with the line at Td = T + 25 ps | Built. Not answered: the interp bench of the specification is not run yet. |
-| R8 | Preset was not a minimum-delay start | pfd counts fb first after start (an arming flop); the loop bench starts the line 0.1 T short, never long | logic bench cases; model lock from every band edge; loop bench start | Built in the pfd; the loop bench's short start is answered (start_error_ps in the results). Logic and model cases are later parts. |
+| R8 | Preset was not a minimum-delay start | pfd counts fb first after start (an arming flop); the loop bench starts the line 0.1 T short, never long | logic bench cases; model lock from every band edge; loop bench start | Built in the pfd. The loop bench's short start is answered: the line starts at 1125 ps (0.9 T) by its own measurement, and the first measured error is -144 ps at tt, -128 ps at ss_hot, -120 ps at ff_cold (never long). Logic and model cases are later parts. |
 | R9 | Recovery re-preset the same band | (logic) loss and false lock return to the band search | logic bench: rate change, stopped clock, drift | Not built: the logic is a later part. |
 | R10 | Corrector resolution across corners | dcc: 7-bit magnitude plus pol | dcc bench: range and LSB at each corner | Built. Not answered: the dcc bench of the specification is not run yet (benches/dcc_trim.sp is the block's design deck). |
 
@@ -39,6 +39,10 @@ quoted; the notes in docs/notes/ hold the causes.
 | cp | ~17 ps static offset at zero phase error (switching charge, not DC mismatch) | open (docs/notes/cp-static-offset.md) |
 | tapsamp | rank 1 is a TSPC with its x pull-down gated by the first clock inverter; rank 2 runs on the inverted clock | the plain TSPC behind one small clock gate sampled 164 ps late |
 | tapsamp | at ss_hot, 40 % duty, q5 reads 0 (one bit wrong) | open: the falling-tap aperture does not track across corners; lock reads only q1 and q7 |
+| dcc | replica and direct paths are full-swing current-starved chains (six stages), each biased by an NMOS source follower at its ladder tap with a resistor at its source (a V-to-I), not chains on a follower-set supply | a supply that is a fraction of vdd gave a 3..4x corner spread in the trim range, and its level shifters stretched the pulse by ~300 ps (docs/notes/dcc-corner-range.md, dcc-path-duty-distortion.md) |
+| dcc | out = MAJ(direct, replica, pol) as a pol-switched NAND/NOR, the same function as inverting before and after the AND | one shared gate could not be balanced for AND and OR at once (docs/notes/dcc-maj-split.md) |
+| dcc | s at code 127 is 283/235 ps at tt (pol 0/1), 234/120 ps at ss_hot, 350/323 ps at ff_cold; code 0 is transparent at tt (+4.8/-5.1 ps) but not at ss_hot (-27/-58 ps) or ff_cold (+25/+27 ps); the largest step measured 9.8 ps at ss_hot (benches/dcc_trim.sp, 15 of 127 steps visited) | open (docs/notes/dcc-range-budget.md): the plan's s_max >= 325 ps at the fastest corner and LSB <= 7.5 ps at the slowest are not met at every corner |
+| obuf | a first inverter ahead of the three tapered stages, four in all | three stages inverted the clock: the loop printed ckout duty 62.55 % at 40 % input |
 | obuf | 1.216 mW (budget 1.2) | 81 ps rise into 250 fF; the next size up costs more |
 | dutydet | filter poles ~16 and ~6 ns, not 10 and 10 | the passive ladder loads itself; a faster slow pole breaks the 400 MHz ripple limit; strobe waits 80 ns |
 | dutydet | window comparator with a low-threshold PMOS pair and a 1 pF hold cap on its reference | an NMOS pair is off at vlo; kickback flipped decisions |

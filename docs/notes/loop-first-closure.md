@@ -27,3 +27,17 @@ vctrl 0.88 V, 4.7 minutes for 200 cycles. Cause and fix: in the line
 **4. ckout stayed high.** In both runs the interpolator's output never toggled (obuf drew no
 power): its replica cells are the line's cells and narrowed the picked edge away. Fix: with the
 line's cell, see the interp notes.
+
+**5. The loop rang.** With the line's pulse fixed (starve P 40 um), the loop at 40 % duty
+(stand-in corrector) overshot from -140 ps to +65 ps and rang with a ~90-cycle period, still
+moving 2.8 ps between the halves of the last 64 cycles (locked = 0, spe 6.5 ps). Cause: the
+line's bias pole. The stronger starve P doubled the gate load on vbp, and the bias diode's
+1/gm at tens of uA put a 10..20 ns pole (8..16 cycles) next to the loop's own 1/a, which with
+the pump's memory made the loop second order and underdamped. Fix: the bias branch carries
+4x the current through 4x wider diodes and a quarter of the degeneration resistance
+(vcdl_bias), so the cells' current is unchanged and the pole is ~4x faster. After it, with all
+ten blocks as transistors: locked at every corner, settling within 10 % of the step in 22
+(tt), 81 (ss_hot) and 19 (ff_cold) cycles, with no ringing at tt (docs/plots/lock_tt.png).
+
+**Status.** 1, 2, 3 and 5 are fixed; 4 is fixed in the interpolator (docs/notes/interp-no-toggle.md),
+and the output was then found inverted (docs/notes/obuf-power-edges.md), also fixed.

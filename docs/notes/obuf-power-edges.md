@@ -24,3 +24,11 @@ nf.sp: nf = 4 with no nrd matched nf = 1).
 
 **Fix.** Back to nf = 1 in the template's form (ad = 0.29 W, nrd = 0.29/W). Fingered devices
 belong to layout; when drawn, extraction gives the real junctions and series resistance.
+
+**Polarity (found in the first closed loop).** The three tapered stages inverted the clock:
+the loop at tt (40 % input, code 0) printed ckout duty 62.55 %, the complement of the tap's,
+so ckout's rising edge came from the taps' falling edge, which rides on the duty. Fix: a first
+inverter (obuf_pre, 1/2.5 um) ahead of the three, four stages in all; outb is still the
+quarter-scale copy driven from the node one inversion before the last stage. benches/dutydet.sp
+had its source's polarity turned to match (its driver inverter plus a non-inverting obuf); the
+figures quoted above came from the three-stage buffer, and the bench has not been rerun since.
