@@ -48,12 +48,15 @@ commit it checks.
 | output duty, %, untrimmed (48..52 after trim) | 36.5 | 38.2 | 36.2 |
 | power, mW (<= 8 at tt) | 5.64 | 5.37 | 7.48 |
 | cycles to settle within 10 % of the 0.1 T step | 22 | 81 | 19 |
-| line measurement, minutes | 4.5 | 4.1 | 5.6 |
-| loop run (216 cycles), minutes | 15.5 | 15.2 | 17.2 |
+| line measurement, minutes (in CI's run) | 5.1 | 5.0 | 7.0 |
+| loop run (216 cycles), minutes (in CI's run) | 17.1 | 16.6 | 18.9 |
 
-The loop minutes were taken with the three corners and two other simulations sharing the
-machine; each corner is well under the 30-minute aim, so the whole-transistor loop stands in
-CI at every corner and the specification's two-run form is not needed yet.
+The minutes are from a run of `.ci/run` on a clean clone of this commit's code on an 8-core
+machine, the three corners in parallel; its `signoff run` printed the same loop figures as the
+table, and ended SIGNOFF OPEN (every failure on the pending list). Each corner took 22..26
+minutes with its line measurement, under the 30-minute aim, so the whole-transistor loop stands
+in CI at every corner and the specification's two-run form is not needed yet. CI wall time
+(`.ci/run`, start to end): 26 minutes.
 
 Power at tt by block (same run), mW: vcdl 2.13, obuf 1.23, interp 0.76, dcc 0.51, pfd 0.32,
 tapsamp 0.30, cp 0.26, rx 0.07, div8 0.04, dutydet 0.003.

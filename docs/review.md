@@ -11,7 +11,7 @@ run. A bench that is named but "not run yet" has not been written or run.
 | R2 | Bands do not span the corners | vcdl: thermometer bt2..bt0 switching three MIM caps a cell in geometric steps; resistor-degenerated V-to-I | line bench at all three corners: min_delay_ps, max_delay_ps, overlap_pct, P | Built. Not answered: the line bench is not run yet. |
 | R3 | Interpolator slew does not follow the rate | interp: the picked edges pass replica line cells on their own copy of the line's bias with the band caps switched by bt2..bt0 | interp bench at 400 MHz in the loop's band, every corner | Built (interp has a vctrl pin for it: see departures). Not answered: the interp bench of the specification is not run yet. |
 | R4 | Static phase error at the slow corner | pfd: custom fast-reset flops, identical ref/fb input buffers; cp: replica branch held at vctrl by an amplifier | loop bench spe_ps at ss_hot; pfd/cp block bench (benches/pfdcp.sp) for pulse width and mismatch | Built. Loop bench (schematic): spe_ps 4.09 at tt, 7.67 at ss_hot, 15.75 at ff_cold, against 25. The pfd/cp design deck (tt and ss_hot): reset pulse 163/179 ps at tt, 201/222 ps at ss_hot (limit 250), DC up/down mismatch 0.12 % at tt and 0.58 % at ss_hot over 0.35..1.25 V. |
-| R5 | Transistor loop may not fit CI | loop bench starts 0.1 T short, fixed cycle count, prints its minutes | loop bench minutes at each corner; CI wall time in the README | Answered: line measurement 4.5 / 4.1 / 5.6 minutes and loop 15.5 / 15.2 / 17.2 minutes at tt / ss_hot / ff_cold (three corners sharing the machine); under 30 minutes a corner, so no two-run form is needed yet. CI wall time: in the README. |
+| R5 | Transistor loop may not fit CI | loop bench starts 0.1 T short, fixed cycle count, prints its minutes | loop bench minutes at each corner; CI wall time in the README | Answered: in a clean-clone run of .ci/run (three corners in parallel, 8 cores), line measurement 5.1 / 5.0 / 7.0 minutes and loop 17.1 / 16.6 / 18.9 minutes at tt / ss_hot / ff_cold; under 30 minutes a corner, so no two-run form is needed yet. CI wall time 26 minutes (README). |
 | R6 | Lock monitor read the duty edge | (logic) lock on q7 = 1, q1 = 0 and the vctrl window | logic bench at 40, 50, 60 % duty | Not built: the logic is a later part. The loop bench judges lock on ck8 against ck0 itself. |
 | R7 | Interpolator wrap carried the phase error | interp: k = 7 pairs ck7 with ck0; ck8 drives only the pfd and the line's matched dummy | interp bench with the line at Td = T + 25 ps | Built. Not answered: the interp bench of the specification is not run yet. |
 | R8 | Preset was not a minimum-delay start | pfd counts fb first after start (an arming flop); the loop bench starts the line 0.1 T short, never long | logic bench cases; model lock from every band edge; loop bench start | Built in the pfd. The loop bench's short start is answered: the line starts at 1125 ps (0.9 T) by its own measurement, and the first measured error is -144 ps at tt, -128 ps at ss_hot, -120 ps at ff_cold (never long). Logic and model cases are later parts. |
