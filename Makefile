@@ -25,6 +25,8 @@ LOCK_OUT := build/lock
 .PHONY: lock
 lock: all
 	signoff sim signoff/khutap.toml loop --corner tt --out $(LOCK_OUT) | tee build/lock.log
+	@echo "---- the loop bench's figures (tt, transistor schematic) ----"
+	@grep -h " = " $(LOCK_OUT)/spec/loop/*/command.log
 	python3 benches/plot_lock.py $(LOCK_OUT) docs/plots/lock_tt.png
 
 # ---- tests: everything from source, pytest, every signoff configuration --------
