@@ -53,7 +53,8 @@ never run the recovery.
 Held for the plan: yes. What was done: div8 is clocked from rx's output, so
 the logic keeps its clock and can see vctrl below vlo and preset the line;
 the line has a floor current so it still toggles at vctrl = 0 V (the line's
-design deck shows band 0 toggling at 800 MHz at 0 V, and band 3 not passing
-400 MHz there: docs/notes/vcdl-floor-current.md). Still open: a stop-and-
+design deck showed the first cut's band 0 toggling at 800 MHz at 0 V, and band
+3 not passing 400 MHz there: docs/notes/vcdl-floor-current.md; not rerun since
+the cell and bias were resized, which kept the cells' floor current). Still open: a stop-and-
 restart case on the transistor loop, which needs the logic to do the
 recovery; it stands in signoff/pending (row clock_restart).
