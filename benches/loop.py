@@ -10,12 +10,13 @@ $SIGNOFF_DUTY_IN. Three steps, each an ngspice run in $SIGNOFF_DIR:
    takes 10..20 ns to follow a step or the start of switching, so a staircase would read it
    unsettled). The architecture's rule: the first
    band whose line is not shorter than T at vtest stops the search; the one before is kept.
-2. curve: the same netlist with the pump left out and vctrl held by the bench at five values
+2. curve: the same netlist with the pump left out and vctrl held by the bench at four values
    around vtest in the kept band, so the line sees every load it has in the loop; the vctrl at
    which the line is 0.1 T short is interpolated (never long: the pfd counts fb first). Each
    point's delay is the sum of its eight stage delays, read in its eleventh cycle.
 3. loop: the whole transistor deck, from vctrl at that preset, start released after sixteen
-   cycles (the line's bias settles first), for a fixed count of cycles. Lock is judged on the last 64 cycles (khutap/wave.py).
+   cycles (the line's bias settles first), for a fixed count of cycles. Lock is judged on the
+   last 64 cycles (khutap/wave.py).
 
 Prints `name = value` figures: locked, spe_ps, vctrl_v, power_mw, duty_pct (untrimmed: there is
 no logic yet to run the trim), each block's power, and the minutes each run took.
@@ -39,9 +40,11 @@ WINDOW = 64             # lock is judged on the last WINDOW cycles
 TAPS = [f"ck{k}" for k in range(9)]
 
 
-def header_lines(folder):
+def header_lines(top):
+    """The includes of a deck: models and corner, the ten blocks, and its own copy of the top
+    (each deck keeps its own, so every deck left in the run folder can be run again as it is)."""
     return [f'.include "{deck.env("SIGNOFF_HEADER")}"', f'.include "{deck.env("SIGNOFF_NETLIST")}"',
-            f'.include "{folder / "top.spice"}"']
+            f'.include "{top}"']
 
 
 def instance(top_ports, instances):
@@ -83,9 +86,10 @@ def line_runs(folder, name, fin, duty, points, pump):
     the ladder's vtest."""
     period = 1 / fin
     text, instances = deck.metered_top(drop=() if pump else ("xcp",))
-    (folder / "top.spice").write_text(text)
+    top = folder / f"top_{name}.spice"
+    top.write_text(text)
     ports = deck.ports_of_top()
-    lines = [f"* khutap bench loop: the line in its loop, {name}", *header_lines(folder)]
+    lines = [f"* khutap bench loop: the line in its loop, {name}", *header_lines(top)]
     lines += instance(ports, instances)
     lines += deck.clock("ck", "ckin", fin, duty)
     held = {"preset": [(0, 1)]} if pump else {}
@@ -106,9 +110,9 @@ def line_runs(folder, name, fin, duty, points, pump):
     path.write_text("\n".join(lines) + "\n")
     minutes = deck.run(path, folder / f"{name}.log", folder / f"{name}0.raw")
     delays, vtest = [], None
+    vdd = float(deck.env("SIGNOFF_VDD"))
     for index in range(len(points)):
         plot = raw.last(folder / f"{name}{index}.raw")
-        vdd = float(deck.env("SIGNOFF_VDD"))
         taps = [wave.edges(plot.time, plot[f"v(xk.{tap})"], vdd / 2) for tap in TAPS]
         start = (LINE_CYCLES - 2) * period
         try:
@@ -164,10 +168,11 @@ def pick_band(at_vtest, period):
 def run_loop(folder, fin, duty, vdd, band, v0):
     period = 1 / fin
     text, instances = deck.metered_top()
-    (folder / "top.spice").write_text(text)
+    top = folder / "top_loop.spice"
+    top.write_text(text)
     ports = deck.ports_of_top()
     stop = LOOP_CYCLES * period
-    lines = ["* khutap bench loop, step 3: the whole transistor loop", *header_lines(folder)]
+    lines = ["* khutap bench loop, step 3: the whole transistor loop", *header_lines(top)]
     lines += instance(ports, instances)
     lines += deck.clock("ck", "ckin", fin, duty)
     lines += controls(period, band, {"start": [(0, 0), (START_CYCLE * period, 1)]})
