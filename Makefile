@@ -10,24 +10,28 @@ all: xschem
 
 xschem: $(LEAF)
 
-# One xschem run a leaf cell; the top cell is written as a .subckt so that
-# blocks/*.spice can include it.
+# top cell written as a .subckt for blocks/*.spice
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	@echo "netlist $<"
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/xschem $< >build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-# ---- main job: the transistor loop at tt -------------------------------------
-# Runs the loop bench through signoff at the typical corner, prints its figures,
-# and plots the lock transient from that run's raw file.
-LOCK_OUT := build/lock
-.PHONY: lock
+# ---- main job: the transistor loop at one corner, rate and input duty ----------------
+CORNER ?= tt
+FIN_MHZ ?= 800
+DUTY_IN ?= 40
+LOCK_NAME := $(CORNER)_$(FIN_MHZ)_$(DUTY_IN)
+.PHONY: lock plots
 lock: all
-	signoff sim signoff/khutap.toml loop --corner tt --out $(LOCK_OUT) | tee build/lock.log
-	@echo "---- the loop bench's figures (tt, transistor schematic) ----"
-	@grep -h " = " $(LOCK_OUT)/spec/loop/*/command.log
-	python3 benches/plot_lock.py $(LOCK_OUT) docs/plots/lock_tt.png
+	@python3 benches/lock_job.py --corner $(CORNER) --fin-mhz $(FIN_MHZ) --duty-in $(DUTY_IN) \
+	  --out build/lock/$(LOCK_NAME) --plot build/plots/lock_$(LOCK_NAME).png
+
+# committed plots, from the tt run of `make lock` (made first if missing)
+plots:
+	@test -f build/lock/tt_800_40.signoff.log || $(MAKE) lock CORNER=tt FIN_MHZ=800 DUTY_IN=40
+	python3 benches/plot_lock.py build/lock/tt_800_40 doc/plots/lock_tt.png "tt, 800 MHz, 40 % input duty"
 
 # ---- tests: everything from source, pytest, every signoff configuration --------
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -45,3 +49,5 @@ signoff: all
 	  echo "---- signoff run $$config ----"; \
 	  signoff run $$config -j $(JOBS); \
 	done
+
+-include tb/logic.mk

@@ -22,6 +22,7 @@ Prints `name = value` figures: locked, spe_ps, vctrl_v, power_mw, duty_pct (untr
 no logic yet to run the trim), each block's power, and the minutes each run took.
 """
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -59,7 +60,7 @@ def instance(top_ports, instances):
 def controls(period, band, extra, bands="fixed"):
     """Every control pin of the top, static but for those in extra (pin: steps). With
     bands="param" the band pins follow the deck parameters b0, b1, b2 (0 or 1) instead."""
-    pins = {"pol": 0, **{f"t{k}": 0 for k in range(7)}, **{f"s{k}": 0 for k in range(6)},
+    pins = {"pol": 0, **{f"t{k}": 0 for k in range(8)}, **{f"s{k}": 0 for k in range(6)},
             "preset": 0, "psel": 0, "start": 0, "wsel": 0}
     if bands == "param":
         lines = [f"vc_bt{k} bt{k}_drv 0 {{b{k}*vdd}}" for k in range(3)]
@@ -98,7 +99,7 @@ def line_runs(folder, name, fin, duty, points, pump):
     if not pump:
         lines += ["vvc vctrl 0 {vc}"]
     saves = " ".join(f"v(xk.{tap})" for tap in TAPS)
-    lines += [".control", "set filetype=binary"]
+    lines += [".options klu", ".control", "set filetype=binary"]
     for index, (band, volts) in enumerate(points):
         code = deck.thermometer(band)
         lines += [f"alterparam b0 = {code['bt0']}", f"alterparam b1 = {code['bt1']}", f"alterparam b2 = {code['bt2']}"]
@@ -165,7 +166,96 @@ def pick_band(at_vtest, period):
     return 3
 
 
-def run_loop(folder, fin, duty, vdd, band, v0):
+CAL_CODES = [0, 16, 32, 64, 96, 128, 160, 192, 224, 255]  # trim codes read a calibration run
+CAL_SETTLE = 16         # cycles before the first code (the line's bias settles)
+CAL_CYCLES = 6          # cycles a code; duty read on the last four
+
+
+def trim_pins(pol, codes, period):
+    """pol and t7..t0 stepping through codes, CAL_CYCLES a code after CAL_SETTLE cycles."""
+    steps = {f"t{k}": [] for k in range(8)}
+    for index, code in enumerate(codes):
+        at = 0 if index == 0 else (CAL_SETTLE + index * CAL_CYCLES) * period
+        for k in range(8):
+            steps[f"t{k}"].append((at, (code >> k) & 1))
+    return {"pol": [(0, pol)], **steps}
+
+
+def duty_by_code(folder, fin, duty, band, vlock, pol, codes):
+    """Output duty (ckout) at each trim code, one transient, the line held at vlock in band."""
+    period = 1 / fin
+    name = f"cal_pol{pol}"
+    text, instances = deck.metered_top(drop=("xcp", "xdiv8", "xdutydet"))
+    top = folder / f"top_{name}.spice"
+    top.write_text(text)
+    lines = [f"* khutap bench loop: output duty against trim code, pol {pol}", *header_lines(top)]
+    lines += instance(deck.ports_of_top(), instances)
+    lines += deck.clock("ck", "ckin", fin, duty)
+    lines += controls(period, band, trim_pins(pol, codes, period))
+    lines += [f"vvc vctrl 0 {vlock:.5f}"]
+    stop = (CAL_SETTLE + len(codes) * CAL_CYCLES) * period
+    lines += [".options klu", f".tran {period / 50:.4e} {stop:.6e}", ".control", "set filetype=binary", "run",
+              f"write {name}.raw v(ckout)", ".endc", ".end"]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    minutes = deck.run(path, folder / f"{name}.log", folder / f"{name}.raw")
+    plot = raw.last(folder / f"{name}.raw")
+    vdd = float(deck.env("SIGNOFF_VDD"))
+    rises = wave.edges(plot.time, plot["v(ckout)"], vdd / 2)
+    falls = wave.edges(plot.time, plot["v(ckout)"], vdd / 2, rising=False)
+    duties = []
+    for index in range(len(codes)):
+        end = (CAL_SETTLE + (index + 1) * CAL_CYCLES) * period
+        try:
+            duties.append(wave.duty(rises, falls, end - 4.2 * period, end))
+        except wave.MeasureError:
+            duties.append(np.nan)  # the pulse did not get through at this code
+    return duties, minutes
+
+
+def sar(duty_at, offset_pct=0.0):
+    """The logic's SAR on {pol, t7..t0}: pol from the decision at code 0, then eight bits from
+    the top; a bit stays while the duty is still on the starting side of 50 % (a vanished
+    pulse counts as past it). duty_at(pol, code) gives the output duty, NaN where no pulse.
+    Returns (pol, code)."""
+    def above(pol, code):
+        value = duty_at(pol, code)
+        return None if not np.isfinite(value) else value > 50 + offset_pct
+    first = above(0, 0)
+    if first is None:
+        raise wave.MeasureError("no output pulse at trim code 0")
+    pol = 0 if first else 1
+    start_side = first
+    code = 0
+    for bit in range(7, -1, -1):
+        trial = code | (1 << bit)
+        if above(pol, trial) == start_side:
+            code = trial
+    return pol, code
+
+
+def calibrate(folder, fin, duty, band, vlock):
+    """The trim code for this corner: output duty against code on its transistors, the SAR on
+    that curve (interpolated between the codes read). Returns (pol, code, minutes)."""
+    code0, minutes = duty_by_code(folder, fin, duty, band, vlock, 0, [0])
+    print(f"calibration: duty at code 0: {code0[0]:.2f} %", flush=True)
+    pol = 0 if code0[0] > 50 else 1
+    duties, more = duty_by_code(folder, fin, duty, band, vlock, pol, CAL_CODES)
+    print("calibration pol %d: " % pol + ", ".join(f"{c}: {d:.2f} %" for c, d in zip(CAL_CODES, duties)), flush=True)
+    known = [(c, d) for c, d in zip(CAL_CODES, duties) if np.isfinite(d)]
+
+    def duty_at(p, code):
+        if p != pol:
+            return code0[0] if code == 0 else np.nan
+        last = max(c for c, _ in known)
+        if code > last:
+            return np.nan  # past the last code with a pulse
+        return float(np.interp(code, [c for c, _ in known], [d for _, d in known]))
+    pol, code = sar(duty_at)
+    return pol, code, minutes + more
+
+
+def run_loop(folder, fin, duty, vdd, band, v0, pol=0, code=0):
     period = 1 / fin
     text, instances = deck.metered_top()
     top = folder / "top_loop.spice"
@@ -175,10 +265,10 @@ def run_loop(folder, fin, duty, vdd, band, v0):
     lines = ["* khutap bench loop, step 3: the whole transistor loop", *header_lines(top)]
     lines += instance(ports, instances)
     lines += deck.clock("ck", "ckin", fin, duty)
-    lines += controls(period, band, {"start": [(0, 0), (START_CYCLE * period, 1)]})
+    lines += controls(period, band, {"start": [(0, 0), (START_CYCLE * period, 1)], **trim_pins(pol, [code], period)})
     lines += [f".ic v(vctrl)={v0:.5f}"]
     saves = " ".join([f"v(xk.{tap})" for tap in TAPS] + ["v(vctrl)", "v(ckout)"] + [f"i(vam_{one})" for one in instances])
-    lines += [f".tran {period / 50:.4e} {stop:.6e}", ".control", "set filetype=binary", "run",
+    lines += [".options klu", f".tran {period / 50:.4e} {stop:.6e}", ".control", "set filetype=binary", "run",
               f"write loop.raw {saves}", ".endc", ".end"]
     path = folder / "loop.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -187,6 +277,10 @@ def run_loop(folder, fin, duty, vdd, band, v0):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--until", choices=["model", "loop"], default="loop")
+    args = parser.parse_args()
+    sys.stdout.reconfigure(line_buffering=True)
     folder = Path(deck.env("SIGNOFF_DIR")).resolve()
     fin = float(deck.env("SIGNOFF_FIN_MHZ")) * 1e6
     duty = float(deck.env("SIGNOFF_DUTY_IN"))
@@ -194,7 +288,7 @@ def main():
     period = 1 / fin
 
     band, curve, vtest, line_minutes = measure_line(folder, fin, duty)
-    print(f"line_minutes = {line_minutes:.2f}")
+    print(f"line_minutes = {line_minutes:.2f}", flush=True)
     print(f"vtest_v = {vtest:.4f}")
     v0 = vctrl_for(curve, (1 - START_SHORT) * period)
     if v0 is None:
@@ -206,7 +300,13 @@ def main():
     print(f"vctrl_start_v = {v0:.4f}")
     print(f"td_start_ps = {td_at(curve, v0) * 1e12:.1f}")
 
-    plot, instances, loop_minutes = run_loop(folder, fin, duty, vdd, band, v0)
+    vlock = vctrl_for(curve, period)
+    pol, code, cal_minutes = calibrate(folder, fin, duty, band, v0 if vlock is None else vlock)
+    print(f"trim_pol = {pol}")
+    print(f"trim_code = {code}")
+    print(f"cal_minutes = {cal_minutes:.2f}", flush=True)
+
+    plot, instances, loop_minutes = run_loop(folder, fin, duty, vdd, band, v0, pol, code)
     print(f"loop_minutes = {loop_minutes:.2f}")
     ck0 = wave.edges(plot.time, plot["v(xk.ck0)"], vdd / 2)
     ck8 = wave.edges(plot.time, plot["v(xk.ck8)"], vdd / 2)

@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
-"""Plots the lock transient of a loop bench run: vctrl and the phase error (ck8 against the
-next ck0) against input cycles. Usage: plot_lock.py RUN_FOLDER OUT.png
+"""Lock transient of a loop bench run. Usage: plot_lock.py RUN_FOLDER OUT.png CONDITIONS
 
-RUN_FOLDER is the --out folder of `signoff sim ... loop`; the plot is made from the loop.raw
-and phase_error.csv that benches/loop.py left in the run's own folder under it.
+RUN_FOLDER is the --out folder of `signoff sim ... loop`; the plot reads the loop.raw and
+phase_error.csv that benches/loop.py left under it.
 """
 
 import sys
@@ -16,10 +15,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 from khutap import raw  # noqa: E402
+from loop import START_CYCLE, WINDOW  # noqa: E402
 
 
-def main(folder, out):
+def main(folder, out, conditions):
     found = sorted(Path(folder).glob("**/loop.raw"))
     if len(found) != 1:
         raise SystemExit(f"plot_lock: expected one loop.raw under {folder}, found {len(found)}")
@@ -30,14 +31,22 @@ def main(folder, out):
         raise SystemExit(f"plot_lock: {run / 'phase_error.csv'} holds no phase errors")
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True, dpi=90)
     period = np.median(np.diff(errors[:, 0]))
+    cycles = errors[:, 0] / period
+    window = (cycles[-WINDOW], cycles[-1])
     top.plot(plot.time / period, plot["v(vctrl)"], lw=1)
     top.set_ylabel("vctrl (V)")
-    bottom.plot(errors[:, 0] / period, errors[:, 1] * 1e12, ".", ms=2)
-    bottom.axhspan(-25, 25, color="0.9", zorder=0)
+    bottom.plot(cycles, errors[:, 1] * 1e12, ".", ms=2)
+    bottom.axhspan(-25, 25, color="0.9", zorder=0, label="limit: static phase error 25 ps")
+    for axis in (top, bottom):
+        axis.axvline(START_CYCLE, color="tab:green", lw=0.8)
+        axis.axvspan(*window, color="tab:orange", alpha=0.15, lw=0)
+    top.text(START_CYCLE, top.get_ylim()[1], " start released", va="top", fontsize=7, color="tab:green")
+    bottom.text(window[0], bottom.get_ylim()[1], f" lock window ({WINDOW} cycles)", va="top", fontsize=7, color="tab:orange")
+    bottom.legend(loc="lower right", fontsize=7)
     bottom.set_ylabel("ck8 - ck0 (ps)")
     bottom.set_xlabel("input cycles")
-    figure.suptitle(f"khutap lock transient, transistor schematic, loop bench run {run.name}\n"
-                    "(benches/loop.py through signoff sim, plotted by benches/plot_lock.py as `make lock` does)", fontsize=8)
+    figure.suptitle(f"khutap lock transient, transistor schematic: {conditions}\n"
+                    f"loop bench run {run.name} (benches/loop.py through signoff sim; make lock)", fontsize=8)
     figure.tight_layout()
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(out)
@@ -45,6 +54,6 @@ def main(folder, out):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) != 4:
         raise SystemExit(__doc__)
-    main(sys.argv[1], sys.argv[2])
+    main(sys.argv[1], sys.argv[2], sys.argv[3])

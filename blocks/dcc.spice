@@ -5,7 +5,7 @@
 .include ../build/xschem/dcc_stg.spice
 .include ../build/xschem/dcc_rst.spice
 .include ../build/xschem/dcc_maj.spice
-.subckt dcc in out pol t6 t5 t4 t3 t2 t1 t0 vlo vtest vstart vdd vss
+.subckt dcc in out pol t7 t6 t5 t4 t3 t2 t1 t0 vlo vtest vstart vdd vss
 * --- ladder: res_high_po string, ~100 kohm, ~18 uA at tt; all taps are fractions of vdd.
 * Code taps tp0..tp127 span 0.722..0.489 vdd (1.30..0.88 V at tt), spaced so that
 * the steps in s are equal at tt (spacing taken from the measured s(code) of an evenly-spaced-in-1/(tap-Vgs)

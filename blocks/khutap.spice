@@ -7,15 +7,15 @@
 * div8 is clocked from rx's output, ahead of the corrector: the control clock then runs whatever
 * the trim or vctrl does (a trial trim code that swallows the pulse, or a stopped clock that rails
 * vctrl, cannot stop the logic that must recover from it).
-.subckt khutap_analog ckin ckout clk_ctl rst_n pol t6 t5 t4 t3 t2 t1 t0 bt2 bt1 bt0
-+ s5 s4 s3 s2 s1 s0 preset psel start wsel strobe q1 q2 q3 q4 q5 q6 q7 q8 ddec vdec vctrl
+.subckt khutap_analog ckin ckout clk_ctl rst_n pol t7 t6 t5 t4 t3 t2 t1 t0 bt2 bt1 bt0
++ s5 s4 s3 s2 s1 s0 preset psel start wsel strobe q1 q2 q3 q4 q5 q6 q7 q8 qe ql ddec vdec vctrl
 + vdd vss
 xrx      ckin ckrx vdd vss rx
-xdcc     ckrx ckd pol t6 t5 t4 t3 t2 t1 t0 vlo vtest vstart vdd vss dcc
+xdcc     ckrx ckd pol t7 t6 t5 t4 t3 t2 t1 t0 vlo vtest vstart vdd vss dcc
 xvcdl    ckd ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 vctrl bt2 bt1 bt0 vdd vss vcdl
 xpfd     ck0 ck8 start up upb dn dnb vdd vss pfd
 xcp      up upb dn dnb preset psel vtest vstart vctrl vdd vss cp
-xtapsamp ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 q1 q2 q3 q4 q5 q6 q7 q8 vdd vss tapsamp
+xtapsamp ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 q1 q2 q3 q4 q5 q6 q7 q8 qe ql vdd vss tapsamp
 xdiv8    ckrx rst_n clk_ctl vdd vss div8
 xinterp  ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 s5 s4 s3 s2 s1 s0 bt2 bt1 bt0 vctrl ckint vdd vss interp
 xobuf    ckint ckout ckoutb vdd vss obuf

@@ -2,7 +2,7 @@
 .include ../build/xschem/tapsamp_clkbuf.spice
 .include ../build/xschem/tapsamp_smp.spice
 .include ../build/xschem/tapsamp_tspc.spice
-.subckt tapsamp clk ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 q1 q2 q3 q4 q5 q6 q7 q8 vdd vss
+.subckt tapsamp clk ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 q1 q2 q3 q4 q5 q6 q7 q8 qe ql vdd vss
 * clock: ck0 sees one small inverter (clkb, which also freezes the rank-1 x pull-downs); its buffer drives rank 1 (clki has clk's polarity), and
 * clk2 = not clki clocks rank 2 on clki's falling edge, half a cycle after rank 1 has settled
 xclk clk clkb clki clk2 vdd vss tapsamp_clkbuf

@@ -4,7 +4,7 @@ Second review of the khutap plan
 Three cases found by reading the plan and the specification (nothing was
 simulated by the reviewer). Each is entered here in short, with what this
 project did about it and which run or row answers it. The first review's
-findings (R1..R10) and their answers are in the review table, docs/review.md.
+findings (R1..R10) and their answers are in the review table, doc/review.md.
 
 1. A trial step of the duty trim can stop the control clock
 -----------------------------------------------------------
@@ -24,7 +24,7 @@ signoff/pending (row sar_vanished_pulse) until the logic and its bench exist.
 The shortest run that would show the swallowed pulse (rx, dcc and the line's
 input stage at ss_hot with code 64 at 52 % duty) has not been run: the
 corrector was redesigned in this part, and its second cut slims by at most
-234 ps at ss_hot (docs/notes/dcc-range-budget.md), so the case is to be run
+234 ps at ss_hot (doc/notes/dcc-range-budget.md), so the case is to be run
 on the corrector that meets its range.
 
 2. Duty is trimmed once and not held when conditions change
@@ -54,7 +54,7 @@ Held for the plan: yes. What was done: div8 is clocked from rx's output, so
 the logic keeps its clock and can see vctrl below vlo and preset the line;
 the line has a floor current so it still toggles at vctrl = 0 V (the line's
 design deck showed the first cut's band 0 toggling at 800 MHz at 0 V, and band
-3 not passing 400 MHz there: docs/notes/vcdl-floor-current.md; not rerun since
+3 not passing 400 MHz there: doc/notes/vcdl-floor-current.md; not rerun since
 the cell and bias were resized, which kept the cells' floor current). Still open: a stop-and-
 restart case on the transistor loop, which needs the logic to do the
 recovery; it stands in signoff/pending (row clock_restart).

@@ -39,3 +39,31 @@ def test_preset_out_of_range_and_dead_points():
     assert loop.vctrl_for(curve, 0.9 * T) is None
     with pytest.raises(loop.wave.MeasureError):
         loop.vctrl_for([(1.35, 0.9e-9), (1.1, 0.8e-9)], 0.85e-9)  # delay rising with vctrl: wrong sign
+
+
+def test_sar_ends_on_the_largest_code_not_past_half():
+    # pol 1 widens a 40 % clock by 0.05 % a code: 50 % at code 200, so code 200 is the last not past it.
+    def duty_at(pol, code):
+        return 40.0 + (0.05 * code if pol else -0.05 * code)
+    assert loop.sar(duty_at) == (1, 200)
+    # Above 50 % at code 0: pol 0 slims, 60.02 % less 0.05 % a code crosses 50 % at code 200.4.
+    assert loop.sar(lambda pol, code: 60.02 - (0.05 * code if pol == 0 else -0.05 * code)) == (0, 200)
+
+
+def test_sar_counts_a_vanished_pulse_as_past_half():
+    # The pulse vanishes above code 100 although its duty there would still be under 50 %.
+    def duty_at(pol, code):
+        return np.nan if code > 100 else 40.0 + 0.05 * code
+    assert loop.sar(duty_at) == (1, 100)
+
+
+def test_sar_detector_offset_moves_the_code():
+    def duty_at(pol, code):
+        return 40.0 + 0.05 * code
+    # A detector that decides at 50.5 % lets the SAR go 10 codes further.
+    assert loop.sar(duty_at, offset_pct=0.5) == (1, 210)
+
+
+def test_sar_without_a_pulse_at_code_0_fails():
+    with pytest.raises(loop.wave.MeasureError):
+        loop.sar(lambda pol, code: np.nan)

@@ -25,7 +25,7 @@ c1 out vss 10f
 x1 in out vss kb_buf
 .ends rx
 
-.subckt dcc in out pol t6 t5 t4 t3 t2 t1 t0 vlo vtest vstart vdd vss
+.subckt dcc in out pol t7 t6 t5 t4 t3 t2 t1 t0 vlo vtest vstart vdd vss
 x1 in out vss kb_buf
 r1 vdd vstart 45k
 r2 vstart vtest 10k
@@ -74,7 +74,7 @@ b1 vss vctrl i = 100u*(0.5+0.5*tanh(50*(v(up)-0.9))) - 100u*(0.5+0.5*tanh(50*(v(
 c1 vctrl vss 2p
 .ends cp
 
-.subckt tapsamp clk ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 q1 q2 q3 q4 q5 q6 q7 q8 vdd vss
+.subckt tapsamp clk ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 q1 q2 q3 q4 q5 q6 q7 q8 qe ql vdd vss
 aadc [clk ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8] [dclk d1 d2 d3 d4 d5 d6 d7 d8] kb_adc
 azero zero kb_zero
 a1 d1 dclk zero zero m1 n1 kb_dff

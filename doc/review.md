@@ -21,14 +21,14 @@ run. A bench that is named but "not run yet" has not been written or run.
 ## Departures from the plan in this first cut
 
 Each block's design deck (benches/NAME.sp, schematic, tt unless named) made the figures
-quoted; the notes in docs/notes/ hold the causes.
+quoted; the notes in doc/notes/ hold the causes.
 
 | block | departure from architecture.md | why |
 |---|---|---|
 | div8 | clocked from rx's output, not from ck0 | the control clock must run whatever the trim code or vctrl does (second review, cases 1 and 3) |
 | interp | has a vctrl pin (ports ck0..ck7 s5..s0 bt2..bt0 vctrl out) | its replica stages need the line's bias, which the plan's port list did not carry |
 | interp | two replica line cells in parallel a path | eight blend inputs load a replica 3..5x a line tap; one cell slewed far slower than the line |
-| interp | DNL 0.54..0.76 LSB on ideal taps (benches/interp.sp), replica slew ~2.4 tap spacings | open: the step across each tap boundary is short (docs/notes/interp-boundary-step.md) |
+| interp | DNL 0.54..0.76 LSB on ideal taps (benches/interp.sp), replica slew ~2.4 tap spacings | open: the step across each tap boundary is short (doc/notes/interp-boundary-step.md) |
 | vcdl | cross-couple cells starved from the line's bias (vcdl_xc has vbp, vbn) | a fixed-strength cross-couple cost ~35 % speed and stalled the line at low current |
 | vcdl | floor current from vbp | the line must toggle with vctrl railed at 0 V (second review, case 3) |
 | vcdl | bands step ~1.45x (overlap 32..80 %), span 1.62..1.83x at ss_hot | band 3 must still pass 400 MHz at 0.35 V; the 1.8x span at ss_hot is open |
@@ -36,12 +36,12 @@ quoted; the notes in docs/notes/ hold the causes.
 | pfd | 0.32 mW (budget 0.1) | driving four pump switch gates and two flops at 800 MHz; the budget looks out of reach |
 | cp | low-threshold PMOS in the up switches, preset switches and amplifier inputs | the standard PMOS is too weak at 1.25..1.35 V from 1.71 V |
 | cp | the replica node is also the dump node, and gives the pump a memory (~0.7 Icp, 3..4 cycles) | as the plan says; a separate dump follower made the static error worse; the model must carry it |
-| cp | ~17 ps static offset at zero phase error (switching charge, not DC mismatch) | open (docs/notes/cp-static-offset.md) |
+| cp | ~17 ps static offset at zero phase error (switching charge, not DC mismatch) | open (doc/notes/cp-static-offset.md) |
 | tapsamp | rank 1 is a TSPC with its x pull-down gated by the first clock inverter; rank 2 runs on the inverted clock | the plain TSPC behind one small clock gate sampled 164 ps late |
 | tapsamp | at ss_hot, 40 % duty, q5 reads 0 (one bit wrong) | open: the falling-tap aperture does not track across corners; lock reads only q1 and q7 |
-| dcc | replica and direct paths are full-swing current-starved chains (six stages), each biased by an NMOS source follower at its ladder tap with a resistor at its source (a V-to-I), not chains on a follower-set supply | a supply that is a fraction of vdd gave a 3..4x corner spread in the trim range, and its level shifters stretched the pulse by ~300 ps (docs/notes/dcc-corner-range.md, dcc-path-duty-distortion.md) |
-| dcc | out = MAJ(direct, replica, pol) as a pol-switched NAND/NOR, the same function as inverting before and after the AND | one shared gate could not be balanced for AND and OR at once (docs/notes/dcc-maj-split.md) |
-| dcc | s at code 127 is 283/235 ps at tt (pol 0/1), 234/120 ps at ss_hot, 350/323 ps at ff_cold; code 0 is transparent at tt (+4.8/-5.1 ps) but not at ss_hot (-27/-58 ps) or ff_cold (+25/+27 ps); the largest step measured 9.8 ps at ss_hot (benches/dcc_trim.sp, 15 of 127 steps visited) | open (docs/notes/dcc-range-budget.md): the plan's s_max >= 325 ps at the fastest corner and LSB <= 7.5 ps at the slowest are not met at every corner |
+| dcc | replica and direct paths are full-swing current-starved chains (six stages), each biased by an NMOS source follower at its ladder tap with a resistor at its source (a V-to-I), not chains on a follower-set supply | a supply that is a fraction of vdd gave a 3..4x corner spread in the trim range, and its level shifters stretched the pulse by ~300 ps (doc/notes/dcc-corner-range.md, dcc-path-duty-distortion.md) |
+| dcc | out = MAJ(direct, replica, pol) as a pol-switched NAND/NOR, the same function as inverting before and after the AND | one shared gate could not be balanced for AND and OR at once (doc/notes/dcc-maj-split.md) |
+| dcc | s at code 127 is 283/235 ps at tt (pol 0/1), 234/120 ps at ss_hot, 350/323 ps at ff_cold; code 0 is transparent at tt (+4.8/-5.1 ps) but not at ss_hot (-27/-58 ps) or ff_cold (+25/+27 ps); the largest step measured 9.8 ps at ss_hot (benches/dcc_trim.sp, 15 of 127 steps visited) | open (doc/notes/dcc-range-budget.md): the plan's s_max >= 325 ps at the fastest corner and LSB <= 7.5 ps at the slowest are not met at every corner |
 | obuf | a first inverter ahead of the three tapered stages, four in all | three stages inverted the clock: the loop printed ckout duty 62.55 % at 40 % input |
 | obuf | 1.216 mW (budget 1.2) | 81 ps rise into 250 fF; the next size up costs more |
 | dutydet | filter poles ~16 and ~6 ns, not 10 and 10 | the passive ladder loads itself; a faster slow pole breaks the 400 MHz ripple limit; strobe waits 80 ns |

@@ -11,7 +11,7 @@ transistor pfd does so); the behavioural case was corrected and now starts 123 p
 
 **2. The line read unsettled from a vctrl staircase.** The first line measurement stepped vctrl
 every four cycles in one transient. The line's bias takes 10..20 ns to follow a step
-(docs/notes/vcdl-bias-settling.md), so each point read the previous one's delay, and points
+(doc/notes/vcdl-bias-settling.md), so each point read the previous one's delay, and points
 late in a step read as dead. Fix: one transient a point, each from its own operating point
 (alterparam and reset in one ngspice run), and the band search held at vtest by the pump's own
 preset rather than a source.
@@ -22,7 +22,7 @@ gone by ck4, and in band 1 the line stopped passing it below vctrl ~1.0 V, so th
 from the shortest point it could measure, never locked (locked = 0, errors -140..-240 ps). At
 50 % input duty the same loop locked: start 117 ps short, within 10 ps in ~25 cycles, spe 13 ps,
 vctrl 0.88 V, 4.7 minutes for 200 cycles. Cause and fix: in the line
-(docs/notes/vcdl-pulse-narrowing.md).
+(doc/notes/vcdl-pulse-narrowing.md).
 
 **4. ckout stayed high.** In both runs the interpolator's output never toggled (obuf drew no
 power): its replica cells are the line's cells and narrowed the picked edge away. Fix: with the
@@ -37,7 +37,7 @@ the pump's memory made the loop second order and underdamped. Fix: the bias bran
 4x the current through 4x wider diodes and a quarter of the degeneration resistance
 (vcdl_bias), so the cells' current is unchanged and the pole is ~4x faster. After it, with all
 ten blocks as transistors: locked at every corner, settling within 10 % of the step in 22
-(tt), 81 (ss_hot) and 19 (ff_cold) cycles, with no ringing at tt (docs/plots/lock_tt.png).
+(tt), 81 (ss_hot) and 19 (ff_cold) cycles, with no ringing at tt (doc/plots/lock_tt.png).
 
-**Status.** 1, 2, 3 and 5 are fixed; 4 is fixed in the interpolator (docs/notes/interp-no-toggle.md),
-and the output was then found inverted (docs/notes/obuf-power-edges.md), also fixed.
+**Status.** 1, 2, 3 and 5 are fixed; 4 is fixed in the interpolator (doc/notes/interp-no-toggle.md),
+and the output was then found inverted (doc/notes/obuf-power-edges.md), also fixed.
