@@ -37,7 +37,7 @@ plots:
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 .PHONY: test pytest signoff
-test: all pytest signoff
+test: all rtl-check cosim-smoke pytest signoff
 	@echo "---- signoff/pending: what is not yet met or built ----"
 	@cat signoff/pending
 
@@ -50,4 +50,4 @@ signoff: all
 	  signoff run $$config -j $(JOBS); \
 	done
 
--include tb/logic.mk
+include tb/logic.mk

@@ -23,6 +23,7 @@ no logic yet to run the trim), each block's power, and the minutes each run took
 """
 
 import argparse
+import subprocess
 import sys
 from pathlib import Path
 
@@ -35,8 +36,8 @@ from khutap import deck, raw, wave  # noqa: E402
 LINE_CYCLES = 12        # cycles a line point runs; its delay is read in the one before last
 CURVE_STEPS = [0.1, -0.15, -0.4, -0.65]  # vctrl points of the kept band, from vtest
 START_SHORT = 0.10      # the line starts this share of T short of lock
-START_CYCLE = 16        # start rises after this many input cycles (the line settles first)
-LOOP_CYCLES = 216       # fixed length of the loop run, in input cycles: 200 after start
+LOOP_CYCLES = 320       # fixed length of the loop run, in input cycles
+LOOP_TIMEOUT_S = 3600   # a d_cosim that hangs (a missing vvp file) fails here
 WINDOW = 64             # lock is judged on the last WINDOW cycles
 TAPS = [f"ck{k}" for k in range(9)]
 
@@ -168,7 +169,7 @@ def pick_band(at_vtest, period):
 
 CAL_CODES = [0, 16, 32, 64, 96, 128, 160, 192, 224, 255]  # trim codes read a calibration run
 CAL_SETTLE = 16         # cycles before the first code (the line's bias settles)
-CAL_CYCLES = 6          # cycles a code; duty read on the last four
+CAL_CYCLES = 10         # cycles a code; duty read on the last four (the ladder tap settles first)
 
 
 def trim_pins(pol, codes, period):
@@ -181,19 +182,20 @@ def trim_pins(pol, codes, period):
     return {"pol": [(0, pol)], **steps}
 
 
-def duty_by_code(folder, fin, duty, band, vlock, pol, codes):
-    """Output duty (ckout) at each trim code, one transient, the line held at vlock in band."""
+def held_duty(folder, name, fin, duty, band, vhold, pins, segments):
+    """Output duty (ckout) in one transient with the pump out and vctrl held at vhold: the
+    duty over the last four cycles of each of `segments` segments (CAL_SETTLE cycles, then
+    CAL_CYCLES a segment); NaN where the pulse did not get through."""
     period = 1 / fin
-    name = f"cal_pol{pol}"
     text, instances = deck.metered_top(drop=("xcp", "xdiv8", "xdutydet"))
     top = folder / f"top_{name}.spice"
     top.write_text(text)
-    lines = [f"* khutap bench loop: output duty against trim code, pol {pol}", *header_lines(top)]
+    lines = [f"* khutap bench loop: output duty, line held, {name}", *header_lines(top)]
     lines += instance(deck.ports_of_top(), instances)
     lines += deck.clock("ck", "ckin", fin, duty)
-    lines += controls(period, band, trim_pins(pol, codes, period))
-    lines += [f"vvc vctrl 0 {vlock:.5f}"]
-    stop = (CAL_SETTLE + len(codes) * CAL_CYCLES) * period
+    lines += controls(period, band, pins)
+    lines += [f"vvc vctrl 0 {vhold:.5f}"]
+    stop = (CAL_SETTLE + segments * CAL_CYCLES) * period
     lines += [".options klu", f".tran {period / 50:.4e} {stop:.6e}", ".control", "set filetype=binary", "run",
               f"write {name}.raw v(ckout)", ".endc", ".end"]
     path = folder / f"{name}.sp"
@@ -204,13 +206,22 @@ def duty_by_code(folder, fin, duty, band, vlock, pol, codes):
     rises = wave.edges(plot.time, plot["v(ckout)"], vdd / 2)
     falls = wave.edges(plot.time, plot["v(ckout)"], vdd / 2, rising=False)
     duties = []
-    for index in range(len(codes)):
+    for index in range(segments):
         end = (CAL_SETTLE + (index + 1) * CAL_CYCLES) * period
         try:
             duties.append(wave.duty(rises, falls, end - 4.2 * period, end))
         except wave.MeasureError:
-            duties.append(np.nan)  # the pulse did not get through at this code
+            duties.append(np.nan)
     return duties, minutes
+
+
+def duty_by_code(folder, fin, duty, band, vlock, pol, codes):
+    """Output duty at each trim code, the line held at vlock in band."""
+    return held_duty(folder, f"cal_pol{pol}", fin, duty, band, vlock, trim_pins(pol, codes, 1 / fin), len(codes))
+
+
+def phase_pins(code):
+    return {f"s{k}": [(0, (code >> k) & 1)] for k in range(6)}
 
 
 def sar(duty_at, offset_pct=0.0):
@@ -255,24 +266,65 @@ def calibrate(folder, fin, duty, band, vlock):
     return pol, code, minutes + more
 
 
+LOGIC_IN = ["clk_ctl", "rst_n", *[f"q{k}" for k in range(1, 9)], "qe", "ql", "ddec", "vdec"]
+LOGIC_OUT = ["pol", *[f"t{k}" for k in range(7, -1, -1)], "bt2", "bt1", "bt0", *[f"s{k}" for k in range(5, -1, -1)],
+             "preset", "psel", "start", "wsel", "strobe", "locked", "trim_fail", "no_band", "st2", "st1", "st0"]
+STATUS = ("locked", "trim_fail", "no_band", "st2", "st1", "st0")
+COSIM_SP = 8            # the logic's strobe period in the loop run, clk_ctl cycles
+RESET_CYCLES = 8        # rst_n rises here; start follows on the first clk_ctl edge
+
+
+def compile_logic(folder, band, pol, code):
+    """The logic's RTL for d_cosim, strapped to start in acquisition from the preset codes."""
+    rtl = sorted((deck.ROOT / "rtl").glob("*.sv"))
+    package = deck.ROOT / "rtl" / "khutap_pkg.sv"
+    sources = [package] + [one for one in rtl if one != package] + [deck.ROOT / "tb" / "cosim" / "khutap_cosim.sv"]
+    command = ["iverilog", "-g2012", "-s", "khutap_cosim", "-Pkhutap_cosim.STRAP=1",
+               f"-Pkhutap_cosim.STRAP_BAND={band}", f"-Pkhutap_cosim.STRAP_TRIM={pol * 256 + code}",
+               f"-Pkhutap_cosim.SP={COSIM_SP}", "-o", str(folder / "khutap_cosim"), *map(str, sources)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode or not (folder / "khutap_cosim").is_file():
+        raise deck.SimError(f"iverilog failed on the logic: {done.stderr.strip()[:400]}")
+
+
+def logic_lines():
+    """The logic in d_cosim: every input through an adc_bridge at vdd/2, every pin it drives
+    through a dac_bridge and the bench's 1 kohm."""
+    inputs = [f"d_{name}" for name in LOGIC_IN]
+    outputs = [f"d_{name}" for name in LOGIC_OUT]
+    analog = [f"lg_{name}" if name in STATUS else f"{name}_drv" for name in LOGIC_OUT]
+    lines = [".model to_d adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)",
+             ".model to_a dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)",
+             '.model ctl d_cosim simulation="ivlng" sim_args=["khutap_cosim"] delay=10p',
+             f"aadc [{' '.join(LOGIC_IN)}] [{' '.join(inputs)}] to_d",
+             f"actl [{' '.join(inputs)}] [{' '.join(outputs)}] ctl",
+             f"adac [{' '.join(outputs)}] [{' '.join(analog)}] to_a"]
+    lines += [f"rc_{name} {name}_drv {name} {deck.CONTROL_R}" for name in LOGIC_OUT if name not in STATUS]
+    return lines
+
+
 def run_loop(folder, fin, duty, vdd, band, v0, pol=0, code=0):
+    """The whole transistor deck with the logic's RTL in d_cosim, from the preset codes."""
     period = 1 / fin
     text, instances = deck.metered_top()
     top = folder / "top_loop.spice"
     top.write_text(text)
     ports = deck.ports_of_top()
     stop = LOOP_CYCLES * period
-    lines = ["* khutap bench loop, step 3: the whole transistor loop", *header_lines(top)]
+    compile_logic(folder, band, pol, code)
+    lines = ["* khutap bench loop, step 3: the whole transistor loop and the logic", *header_lines(top)]
     lines += instance(ports, instances)
     lines += deck.clock("ck", "ckin", fin, duty)
-    lines += controls(period, band, {"start": [(0, 0), (START_CYCLE * period, 1)], **trim_pins(pol, [code], period)})
+    lines += deck.control("rst_n", [(0, 0), (RESET_CYCLES * period, 1)])
+    lines += logic_lines()
     lines += [f".ic v(vctrl)={v0:.5f}"]
-    saves = " ".join([f"v(xk.{tap})" for tap in TAPS] + ["v(vctrl)", "v(ckout)"] + [f"i(vam_{one})" for one in instances])
+    saves = " ".join([f"v(xk.{tap})" for tap in TAPS] + ["v(vctrl)", "v(ckout)", "v(start)", "v(strobe)", "v(lg_locked)"]
+                     + [f"i(vam_{one})" for one in instances])
     lines += [".options klu", f".tran {period / 50:.4e} {stop:.6e}", ".control", "set filetype=binary", "run",
               f"write loop.raw {saves}", ".endc", ".end"]
     path = folder / "loop.sp"
     path.write_text("\n".join(lines) + "\n")
-    minutes = deck.run(path, folder / "loop.log", folder / "loop.raw")
+    minutes = deck.run(path, folder / "loop.log", folder / "loop.raw", timeout_s=LOOP_TIMEOUT_S)
     return raw.last(folder / "loop.raw"), instances, minutes
 
 
@@ -310,25 +362,41 @@ def main():
     print(f"loop_minutes = {loop_minutes:.2f}")
     ck0 = wave.edges(plot.time, plot["v(xk.ck0)"], vdd / 2)
     ck8 = wave.edges(plot.time, plot["v(xk.ck8)"], vdd / 2)
-    started = (START_CYCLE + 1) * period
+    released = wave.edges(plot.time, plot["v(start)"], vdd / 2)
+    if not len(released):
+        raise wave.MeasureError("the logic never raised start")
+    print(f"start_cycle = {released[0] / period:.1f}")
+    started = released[0] + period
     at, errors = wave.phase_errors(ck0[ck0 > started], ck8[ck8 > started])
     np.savetxt(folder / "phase_error.csv", np.column_stack([at, errors]), header="time_s error_s", fmt="%.6e")
     if len(errors) < WINDOW:
         print(f"note: only {len(errors)} cycles of phase error; the line or the pfd stopped")
         print("locked = 0")
         return 0
-    locked, spe, moved = wave.lock(errors, WINDOW)
+    held, spe, moved = wave.lock(errors, WINDOW)
     begin, end = at[-WINDOW], at[-1]
     inside = (plot.time >= begin) & (plot.time <= end)
-    print(f"locked = {int(locked)}")
+    flag = plot["v(lg_locked)"]
+    raised = wave.edges(plot.time, flag, vdd / 2)
+    tail = plot.time >= end - 16 * period
+    flag_held = bool(np.all(flag[tail] > vdd / 2))  # up at the end of the run
+    print(f"error_held = {int(held)}")
+    print(f"logic_locked = {int(flag_held)}")
+    if len(raised):
+        print(f"lock_flag_cycle = {raised[0] / period:.1f}")
+    print(f"locked = {int(held and flag_held)}")
     print(f"spe_ps = {spe * 1e12:.2f}")
     print(f"drift_ps = {abs(moved) * 1e12:.2f}")
     print(f"start_error_ps = {abs(errors[0]) * 1e12:.1f}")
+    final = float(np.mean(errors[-WINDOW:]))
     try:
-        print(f"settle_cycles = {wave.settle_cycles(errors, float(np.mean(errors[-WINDOW:])))}")
+        n_tr = wave.settle_cycles(errors, final)
+        print(f"n_tr = {n_tr}")
     except wave.MeasureError as error:
+        n_tr = None
         print(f"note: {error}")
-    print(f"vctrl_v = {np.mean(plot['v(vctrl)'][inside]):.4f}")
+    vlocked = float(np.mean(plot["v(vctrl)"][inside]))
+    print(f"vctrl_v = {vlocked:.4f}")
     rises = wave.edges(plot.time, plot["v(ckout)"], vdd / 2)
     falls = wave.edges(plot.time, plot["v(ckout)"], vdd / 2, rising=False)
     try:
@@ -337,6 +405,14 @@ def main():
         # A dead or glitching output is the circuit's failure: no duty is printed, so the
         # duty rows fail as unmeasured.
         print(f"note: no output duty: {error}")
+    # phase code 37, same trim, the line held where the loop locked
+    code37, more = held_duty(folder, "phase37", fin, duty, band, vlocked,
+                             {**trim_pins(pol, [code], period), **phase_pins(37)}, 1)
+    if np.isfinite(code37[0]):
+        print(f"duty_code37_pct = {code37[0]:.2f}")
+    else:
+        print("note: no output pulse at phase code 37")
+    print(f"phase37_minutes = {more:.2f}")
     total = 0.0
     for one in instances:
         current = np.trapezoid(plot[f"i(vam_{one})"][inside], plot.time[inside]) / (plot.time[inside][-1] - plot.time[inside][0])

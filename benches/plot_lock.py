@@ -17,7 +17,8 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from khutap import raw  # noqa: E402
-from loop import START_CYCLE, WINDOW  # noqa: E402
+from khutap import wave  # noqa: E402
+from loop import WINDOW  # noqa: E402
 
 
 def main(folder, out, conditions):
@@ -32,15 +33,17 @@ def main(folder, out, conditions):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True, dpi=90)
     period = np.median(np.diff(errors[:, 0]))
     cycles = errors[:, 0] / period
+    vdd = float(np.max(plot["v(start)"]))
+    released = wave.edges(plot.time, plot["v(start)"], vdd / 2)[0] / period
     window = (cycles[-WINDOW], cycles[-1])
     top.plot(plot.time / period, plot["v(vctrl)"], lw=1)
     top.set_ylabel("vctrl (V)")
     bottom.plot(cycles, errors[:, 1] * 1e12, ".", ms=2)
     bottom.axhspan(-25, 25, color="0.9", zorder=0, label="limit: static phase error 25 ps")
     for axis in (top, bottom):
-        axis.axvline(START_CYCLE, color="tab:green", lw=0.8)
+        axis.axvline(released, color="tab:green", lw=0.8)
         axis.axvspan(*window, color="tab:orange", alpha=0.15, lw=0)
-    top.text(START_CYCLE, top.get_ylim()[1], " start released", va="top", fontsize=7, color="tab:green")
+    top.text(released, top.get_ylim()[1], " start released", va="top", fontsize=7, color="tab:green")
     bottom.text(window[0], bottom.get_ylim()[1], f" lock window ({WINDOW} cycles)", va="top", fontsize=7, color="tab:orange")
     bottom.legend(loc="lower right", fontsize=7)
     bottom.set_ylabel("ck8 - ck0 (ps)")

@@ -91,11 +91,15 @@ def ports_of_top():
     return match[1].split()
 
 
-def run(deck_path, log_path, raw_path=None):
+def run(deck_path, log_path, raw_path=None, timeout_s=None):
     """Run ngspice in batch mode on a deck; raise SimError where it fails. Returns minutes."""
     started = time.monotonic()
     with open(log_path, "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, stdout=log, stderr=subprocess.STDOUT)
+        try:
+            done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, stdout=log,
+                                  stderr=subprocess.STDOUT, timeout=timeout_s)
+        except subprocess.TimeoutExpired:
+            raise SimError(f"ngspice ran past {timeout_s} s on {deck_path.name}; see {log_path}") from None
     text = Path(log_path).read_text(errors="replace")
     bad = [line for line in text.split("\n") if re.search(
         r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Unable to open|no such command|"

@@ -41,6 +41,7 @@ def test_behavioural_loop_locks(good):
     assert figures["locked"] == 1
     assert figures["spe_ps"] < 10
     assert figures["duty_pct"] == pytest.approx(40, abs=1)
+    assert figures["logic_locked"] == 1
 
 
 def test_behavioural_loop_starts_short(good):
@@ -61,6 +62,20 @@ def test_swapped_pump_does_not_lock(tmp_path):
     netlist.write_text(swapped)
     done, figures = run_bench(tmp_path, netlist)
     assert done.returncode == 0, done.stderr
+    assert figures["locked"] == 0
+
+
+def test_logic_flag_gates_lock(tmp_path):
+    # qe and ql swapped at the sampler's output: the error settles, the logic never flags lock.
+    text = BLOCKS.read_text()
+    swapped = text.replace("[q1 q2 q3 q4 q5 q6 q7 q8 qe ql] kb_dac", "[q1 q2 q3 q4 q5 q6 q7 q8 ql qe] kb_dac")
+    assert swapped != text
+    netlist = tmp_path / "swapped.spice"
+    netlist.write_text(swapped)
+    done, figures = run_bench(tmp_path, netlist)
+    assert done.returncode == 0, done.stderr
+    assert figures["error_held"] == 1
+    assert figures["logic_locked"] == 0
     assert figures["locked"] == 0
 
 

@@ -12,6 +12,7 @@
 .model kb_or d_or(rise_delay=5p fall_delay=5p)
 .model kb_inv d_inverter(rise_delay=5p fall_delay=5p)
 .model kb_one d_pullup
+.model kb_d15 d_buffer(rise_delay=15p fall_delay=15p)
 .model kb_zero d_pulldown
 
 * A sharp buffer with a 10 ps output pole.
@@ -93,7 +94,14 @@ ar5 m5 dclk zero zero o5 p5 kb_dff
 ar6 m6 dclk zero zero o6 p6 kb_dff
 ar7 m7 dclk zero zero o7 p7 kb_dff
 ar8 m8 dclk zero zero o8 p8 kb_dff
-adac [o1 o2 o3 o4 o5 o6 o7 o8] [q1 q2 q3 q4 q5 q6 q7 q8] kb_dac
+* early and late: ck8 sampled 15 ps before and after ck0
+ae8 d8 d8e kb_d15
+alck dclk dclkl kb_d15
+ae d8e dclk zero zero me ne kb_dff
+al d8 dclkl zero zero ml nl kb_dff
+are me dclk zero zero oe pe kb_dff
+arl ml dclk zero zero ol pl kb_dff
+adac [o1 o2 o3 o4 o5 o6 o7 o8 oe ol] [q1 q2 q3 q4 q5 q6 q7 q8 qe ql] kb_dac
 .ends tapsamp
 
 .subckt div8 clk rst_n out vdd vss
@@ -121,5 +129,5 @@ c2 outb vss 62f
 
 .subckt dutydet out outb vctrl vlo vstart wsel strobe ddec vdec vdd vss
 b1 ddec vss v = 0
-b2 vdec vss v = {vdd}*(0.5+0.5*tanh(40*(v(vctrl)-v(vlo))))
+b2 vdec vss v = {vdd}*(0.5+0.5*tanh(40*(v(vctrl)-(v(wsel) > {vdd}/2 ? v(vstart) : v(vlo)))))
 .ends dutydet
