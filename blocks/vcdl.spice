@@ -1,76 +1,96 @@
-* vcdl: voltage-controlled delay line, input stage + 8 pseudo-differential current-starved stages, 4 cap bands.
-* Taps: ck_k is the true rail of stage k (follows in); ckb_k is its complement. Rails alternate: ck_k is
-* driven from ckb_(k-1) and ckb_k from ck_(k-1), each by one vcdl_cell; one vcdl_xc per stage ties them.
-* Band thermometer bt2..bt0: 000 fastest .. 111 slowest. Higher vctrl = more current = shorter delay.
-.include ../build/xschem/vcdl_bias.spice
-.include ../build/xschem/vcdl_cell.spice
-.include ../build/xschem/vcdl_xc.spice
+* vcdl: nine taps of two pull-up-starved inverters, buffered; 4 cap bands, bt2..bt0 thermometer, 000 fastest.
+* Only rising edges ramp; the next inverter's unstarved pull-down ends each ramp (vcdl-pulse-loss.md).
+
+.subckt vcdl_vi vctrl vbp vdd vss
+XMPD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1 $ bias diode; cells mirror it 4.4:1
+XMV vbp vctrl ns vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=1 $ V-to-I: wide, low Vt for headroom under vbp
+XRV vss ns vss sky130_fd_pr__res_high_po_0p35 W=0.35 L=6 mult=1 m=1 $ degeneration, ~5.5 kohm
+XRF vss vbp vss sky130_fd_pr__res_high_po_0p35 W=0.35 L=68 mult=1 m=1 $ floor: 22 % of the 1.35 V current at 0.35 V (ss_hot)
+.ends vcdl_vi
+
+.subckt vcdl_inv in out vbp bt2 bt1 bt0 vdd vss
+XPS np vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=22 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 m=1 $ starve P, 2L; np's charge kicks out ~0.2 V at each rise
+XP out in np vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1 $ switch P
+XN out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ unstarved pull-down: ~4x the ramp current
+XB0 c0 bt0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ band switches at the bottom plate
+XC0 out c0 sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1 m=1 $ band 1: ~1.4x band 0
+XB1 c1 bt1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
+XC1 out c1 sky130_fd_pr__cap_mim_m3_1 W=1.87 L=1.87 MF=1 m=1 $ band 2: ~1.4x band 1
+XB2 c2 bt2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=1
+XC2 out c2 sky130_fd_pr__cap_mim_m3_1 W=2.47 L=2.47 MF=1 m=1 $ band 3: ~1.5x band 2
+.ends vcdl_inv
+
+.subckt vcdl_tap in out vdd vss
+XP1 m in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1 $ small input: the tap's load stays off the line
+XN1 m in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=1
+XP2 out m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1 $ drives 13..36 fF: 4.5 fF more costs ~4 ps
+XN2 out m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
+.ends vcdl_tap
+
+.subckt vcdl_dum in vdd vss
+XP1 m in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1 $ a tap buffer's input stage: loads the A node as the tap loads B
+XN1 m in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=1
+.ends vcdl_dum
+
 .subckt vcdl in ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 vctrl bt2 bt1 bt0 vdd vss
-* bias: one V-to-I for all 18 cells
-Xbias vctrl vbp vbn vdd vss vcdl_bias
-* no decoupling on vbp/vbn: the 18 cells' and 9 cross-couples' starve gates (~1 pF on vbp) already hold them
-* splitter: in -> inb (inverter) and in -> ind (always-on transmission gate), so both rails of the input stage
-* start together. The gate's P is 4x its N: a rising edge passes mostly through the P, and at 0.5/0.5 ind rose
-* 24 ps after inb fell (falls matched), which cut ~12 ps off every tap's high pulse (vcdl-pulse-narrowing.md)
-XMsp inb in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 m=1
-XMsn inb in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 m=1
-XMtp ind vss in vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 m=1
-XMtn ind vdd in vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 m=1
-* input stage: a copy of a line stage; ck0 follows in
-X0t inb ck0 vbp vbn bt2 bt1 bt0 vdd vss vcdl_cell
-X0c ind ckb0 vbp vbn bt2 bt1 bt0 vdd vss vcdl_cell
-X0x ck0 ckb0 vbp vbn vdd vss vcdl_xc
-* ck0 drives the pfd ref and tapsamp clock buffers (~5 um of gate more than a tap's flip-flop): the same
-* extra gate on ckb0 keeps the input stage's rails crossing together, so stage 1 starts like the others
-XM0dp vdd ckb0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 m=1
-XM0dn vss ckb0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 m=1
-* stages 1..8
-X1t ckb0 ck1 vbp vbn bt2 bt1 bt0 vdd vss vcdl_cell
-X1c ck0 ckb1 vbp vbn bt2 bt1 bt0 vdd vss vcdl_cell
-X1x ck1 ckb1 vbp vbn vdd vss vcdl_xc
-X2t ckb1 ck2 vbp vbn bt2 bt1 bt0 vdd vss vcdl_cell
-X2c ck1 ckb2 vbp vbn bt2 bt1 bt0 vdd vss vcdl_cell
-X2x ck2 ckb2 vbp vbn vdd vss vcdl_xc
-X3t ckb2 ck3 vbp vbn bt2 bt1 bt0 vdd vss vcdl_cell
-X3c ck2 ckb3 vbp vbn bt2 bt1 bt0 vdd vss vcdl_cell
-X3x ck3 ckb3 vbp vbn vdd vss vcdl_xc
-X4t ckb3 ck4 vbp vbn bt2 bt1 bt0 vdd vss vcdl_cell
-X4c ck3 ckb4 vbp vbn bt2 bt1 bt0 vdd vss vcdl_cell
-X4x ck4 ckb4 vbp vbn vdd vss vcdl_xc
-X5t ckb4 ck5 vbp vbn bt2 bt1 bt0 vdd vss vcdl_cell
-X5c ck4 ckb5 vbp vbn bt2 bt1 bt0 vdd vss vcdl_cell
-X5x ck5 ckb5 vbp vbn vdd vss vcdl_xc
-X6t ckb5 ck6 vbp vbn bt2 bt1 bt0 vdd vss vcdl_cell
-X6c ck5 ckb6 vbp vbn bt2 bt1 bt0 vdd vss vcdl_cell
-X6x ck6 ckb6 vbp vbn vdd vss vcdl_xc
-X7t ckb6 ck7 vbp vbn bt2 bt1 bt0 vdd vss vcdl_cell
-X7c ck6 ckb7 vbp vbn bt2 bt1 bt0 vdd vss vcdl_cell
-X7x ck7 ckb7 vbp vbn vdd vss vcdl_xc
-X8t ckb7 ck8 vbp vbn bt2 bt1 bt0 vdd vss vcdl_cell
-X8c ck7 ckb8 vbp vbn bt2 bt1 bt0 vdd vss vcdl_cell
-X8x ck8 ckb8 vbp vbn vdd vss vcdl_xc
-* dummy stage 9: the gates of a cell's switching pair on each rail, so ck8/ckb8 see what ck1..ck7 see
-XM9tp vdd ck8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 m=1
-XM9tn vss ck8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 m=1
-XM9cp vdd ckb8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 nrd=0.0644 nrs=0.0644 sa=0 sb=0 sd=0 m=1
-XM9cn vss ckb8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 m=1
-* estimated wire loads: 20 um a stage-to-stage hop (2 fF); taps add their own route in the bench's load
-Cw0 ck0 vss 2f
-Cw1 ck1 vss 2f
-Cw2 ck2 vss 2f
-Cw3 ck3 vss 2f
-Cw4 ck4 vss 2f
-Cw5 ck5 vss 2f
-Cw6 ck6 vss 2f
-Cw7 ck7 vss 2f
-Cw8 ck8 vss 2f
-Cwb0 ckb0 vss 2f
-Cwb1 ckb1 vss 2f
-Cwb2 ckb2 vss 2f
-Cwb3 ckb3 vss 2f
-Cwb4 ckb4 vss 2f
-Cwb5 ckb5 vss 2f
-Cwb6 ckb6 vss 2f
-Cwb7 ckb7 vss 2f
-Cwb8 ckb8 vss 2f
+Xbias vctrl vbp vdd vss vcdl_vi
+* stage 0 is the input stage; ck_k = buffered b_k
+Xa0 in a0 vbp bt2 bt1 bt0 vdd vss vcdl_inv
+Xb0 a0 b0 vbp bt2 bt1 bt0 vdd vss vcdl_inv
+Xd0 a0 vdd vss vcdl_dum
+Xt0 b0 ck0 vdd vss vcdl_tap
+Xa1 b0 a1 vbp bt2 bt1 bt0 vdd vss vcdl_inv
+Xb1 a1 b1 vbp bt2 bt1 bt0 vdd vss vcdl_inv
+Xd1 a1 vdd vss vcdl_dum
+Xt1 b1 ck1 vdd vss vcdl_tap
+Xa2 b1 a2 vbp bt2 bt1 bt0 vdd vss vcdl_inv
+Xb2 a2 b2 vbp bt2 bt1 bt0 vdd vss vcdl_inv
+Xd2 a2 vdd vss vcdl_dum
+Xt2 b2 ck2 vdd vss vcdl_tap
+Xa3 b2 a3 vbp bt2 bt1 bt0 vdd vss vcdl_inv
+Xb3 a3 b3 vbp bt2 bt1 bt0 vdd vss vcdl_inv
+Xd3 a3 vdd vss vcdl_dum
+Xt3 b3 ck3 vdd vss vcdl_tap
+Xa4 b3 a4 vbp bt2 bt1 bt0 vdd vss vcdl_inv
+Xb4 a4 b4 vbp bt2 bt1 bt0 vdd vss vcdl_inv
+Xd4 a4 vdd vss vcdl_dum
+Xt4 b4 ck4 vdd vss vcdl_tap
+Xa5 b4 a5 vbp bt2 bt1 bt0 vdd vss vcdl_inv
+Xb5 a5 b5 vbp bt2 bt1 bt0 vdd vss vcdl_inv
+Xd5 a5 vdd vss vcdl_dum
+Xt5 b5 ck5 vdd vss vcdl_tap
+Xa6 b5 a6 vbp bt2 bt1 bt0 vdd vss vcdl_inv
+Xb6 a6 b6 vbp bt2 bt1 bt0 vdd vss vcdl_inv
+Xd6 a6 vdd vss vcdl_dum
+Xt6 b6 ck6 vdd vss vcdl_tap
+Xa7 b6 a7 vbp bt2 bt1 bt0 vdd vss vcdl_inv
+Xb7 a7 b7 vbp bt2 bt1 bt0 vdd vss vcdl_inv
+Xd7 a7 vdd vss vcdl_dum
+Xt7 b7 ck7 vdd vss vcdl_tap
+Xa8 b7 a8 vbp bt2 bt1 bt0 vdd vss vcdl_inv
+Xb8 a8 b8 vbp bt2 bt1 bt0 vdd vss vcdl_inv
+Xd8 a8 vdd vss vcdl_dum
+Xt8 b8 ck8 vdd vss vcdl_tap
+* b8's next stage, as a dummy
+XM9p vdd b8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
+XM9n vss b8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+* estimated wire loads: ~10 um a hop (1 fF)
+Cwa0 a0 vss 1f
+Cwb0 b0 vss 1f
+Cwa1 a1 vss 1f
+Cwb1 b1 vss 1f
+Cwa2 a2 vss 1f
+Cwb2 b2 vss 1f
+Cwa3 a3 vss 1f
+Cwb3 b3 vss 1f
+Cwa4 a4 vss 1f
+Cwb4 b4 vss 1f
+Cwa5 a5 vss 1f
+Cwb5 b5 vss 1f
+Cwa6 a6 vss 1f
+Cwb6 b6 vss 1f
+Cwa7 a7 vss 1f
+Cwb7 b7 vss 1f
+Cwa8 a8 vss 1f
+Cwb8 b8 vss 1f
 .ends vcdl

@@ -23,12 +23,12 @@ C {lab_pin.sym} 20 90 0 0 {name=l6 lab=a0}
 C {lab_pin.sym} 20 150 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 120 0 0 {name=l8 lab=vss}
 T {d input: minimum width, small tap load} 40 100 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -120 0 0 {name=MP2 W=0.5 L=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -120 0 0 {name=MP2 W=0.53 L=0.5 nf=1 mult=1 ad=0.154 as=0.154 pd=1.64 ps=1.64 nrd=0.547 nrs=0.547 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 180 -120 0 0 {name=l9 lab=clk}
 C {lab_pin.sym} 220 -150 0 0 {name=l10 lab=a1}
 C {lab_pin.sym} 220 -90 0 0 {name=l11 lab=x}
 C {lab_pin.sym} 220 -120 0 0 {name=l12 lab=vdd}
-T {long: slow x pull-up puts the falling-tap aperture near clk, not 40 ps after} 240 -140 0 0 0.15 0.15 {}
+T {hvt, long: x pull-up shuts early in the slow clki edge; falling-tap aperture 8..21 ps, not 27..50+ (W 0.5 gives ~0, 0.6 gives 33 at ss_hot)} 240 -140 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 120 0 0 {name=MN0 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 120 0 0 {name=l13 lab=clkb}
 C {lab_pin.sym} 220 90 0 0 {name=l14 lab=x}

@@ -1,0 +1,231 @@
+#!/usr/bin/env python3
+"""Bench line: vcdl with the pfd, tapsamp and interp on its taps, as blocks/khutap.spice has them."""
+
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from khutap import deck, raw, wave  # noqa: E402
+from khutap import line  # noqa: E402
+
+KEEP = ("xvcdl", "xpfd", "xtapsamp", "xinterp")
+TAPS = [f"ck{k}" for k in range(9)]
+VLO, VHI = 0.35, 1.35
+VTEST = 1.25            # the dcc ladder's vtest
+SETTLE = 12e-9          # bias settled from the operating point (vcdl-bias-settling.md)
+CYCLES = 2              # cycles read after SETTLE
+SLOW, FAST = (400, 40), (800, 40)   # the pulses each band must pass: MHz, duty %
+
+
+def top_text():
+    """The loop's level above, cut to the line and the blocks on its taps; each block on its
+    own supply pin vdd_<instance>; ckd (the corrector's output) and the taps brought out."""
+    text = deck.top_text()
+    match = re.search(r"(?ims)^\.subckt\s+khutap_analog\b(.*?)^\.ends\b", text)
+    if not match:
+        raise deck.SimError("blocks/khutap.spice: no .subckt khutap_analog")
+    lines = [one for one in match[1].replace("\n+", " ").split("\n")[1:] if one.split() and not one.lstrip().startswith("*")]
+    instances = [one.split() for one in lines if one.split()[0].lower() in KEEP]
+    if sorted(words[0].lower() for words in instances) != sorted(KEEP):
+        raise deck.SimError(f"blocks/khutap.spice lacks one of {KEEP}")
+    nodes = {node for words in instances for node in words[1:-3]}
+    kept = []
+    for words in instances:
+        if words[-3] != "vdd":
+            raise deck.SimError(f"{words[0]} does not end in 'vdd vss CELL'")
+        kept.append(" ".join(words[:-3] + [f"vdd_{words[0]}"] + words[-2:]))
+    for one in lines:
+        words = one.split()
+        if words[0][0].lower() == "c" and all(node in nodes | {"vss"} for node in words[1:3]):
+            kept.append(" ".join(words))
+    inputs = ["ckd", "vctrl", "start", "bt2", "bt1", "bt0", "s5", "s4", "s3", "s2", "s1", "s0"]
+    for node in inputs + TAPS:
+        if node not in nodes:
+            raise deck.SimError(f"blocks/khutap.spice: no node {node} on the line's blocks")
+    ports = TAPS + inputs + [f"vdd_{words[0]}" for words in instances] + ["vss"]
+    return "\n".join([".subckt line_top " + " ".join(ports), *kept, ".ends line_top", ""]), ports
+
+
+def write_deck(folder, name, points):
+    """One deck: each point (band, vctrl, MHz, duty) a transient from its own operating point."""
+    text, ports = top_text()
+    top = folder / "top_line.spice"
+    top.write_text(text)
+    vdd = float(deck.env("SIGNOFF_VDD"))
+    lines = [f"* khutap bench line, {name}", f'.include "{deck.env("SIGNOFF_HEADER")}"',
+             f'.include "{deck.env("SIGNOFF_NETLIST")}"', f'.include "{top}"']
+    lines.append("xl " + " ".join(ports) + " line_top")
+    lines += [f"vam_{port[4:]} vdd {port} 0" for port in ports if port.startswith("vdd_")]
+    lines += ["vdd vdd 0 {vdd}", "vss vss 0 0", ".param vc=1.25 b0=0 b1=0 b2=0 per=1.25e-9 wid=0.4e-9",
+              "vvc vctrl 0 {vc}"]
+    # rx-like drive: 50 ohm source, 80 ps edges, rx's first inverter, the corrector's output inverter
+    lines += [f"vck ckin_src 0 pulse(0 {{vdd}} 0.2e-9 {deck.EDGE:.3e} {deck.EDGE:.3e} {{wid}} {{per}})",
+              "rck ckin_src ckin 50",
+              "xd1p c1 ckin vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.4 ad=0.406 as=0.406 pd=3.38 ps=3.38",
+              "xd1n c1 ckin vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58",
+              "xd2p ckd c1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+              "xd2n ckd c1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+              "cwc1 c1 vss 2f"]
+    lines += [f"vc_bt{k} bt{k}_drv 0 {{b{k}*vdd}}" for k in range(3)]
+    lines += [f"rc_bt{k} bt{k}_drv bt{k} {deck.CONTROL_R}" for k in range(3)]
+    for pin, level in {"start": 1, **{f"s{k}": 0 for k in range(6)}}.items():
+        lines += deck.control(pin, [(0, level)])
+    saves = " ".join(f"v({tap})" for tap in TAPS) + " i(vam_xvcdl)"
+    # rshunt: the dynamic sampler nodes have no DC path (op fails at ff_cold without it)
+    lines += [".options klu method=trap rshunt=1e10", ".control", "set filetype=binary"]
+    for index, (band, volts, mhz, duty) in enumerate(points):
+        period = 1e-6 / mhz
+        code = deck.thermometer(band)
+        lines += [f"alterparam b0 = {code['bt0']}", f"alterparam b1 = {code['bt1']}", f"alterparam b2 = {code['bt2']}",
+                  f"alterparam vc = {volts:.4f}", f"alterparam per = {period:.6e}",
+                  f"alterparam wid = {duty / 100 * period - deck.EDGE:.6e}", "reset",
+                  f"tran {period / 50:.4e} {SETTLE + (CYCLES + 1) * period + 0.2e-9:.6e}",
+                  f"write {name}{index}.raw {saves}"]
+    lines += [".endc", ".end"]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path, vdd
+
+
+def run(folder, name, points):
+    """Simulate the points; for each: delay, tap gaps, passed, tap duties, line power (W)."""
+    path, vdd = write_deck(folder, name, points)
+    minutes = deck.run(path, folder / f"{name}.log", folder / f"{name}0.raw")
+    found = []
+    for index, (band, volts, mhz, duty) in enumerate(points):
+        period = 1e-6 / mhz
+        plot = raw.last(folder / f"{name}{index}.raw")
+        rises = [wave.edges(plot.time, plot[f"v({tap})"], vdd / 2) for tap in TAPS]
+        falls = [wave.edges(plot.time, plot[f"v({tap})"], vdd / 2, rising=False) for tap in TAPS]
+        start, stop = SETTLE, SETTLE + CYCLES * period
+        ok, duties = line.passes(rises, falls, start, plot.time[-1], period)
+        try:
+            gaps = line.spacings(rises, start, stop)
+        except wave.MeasureError:
+            gaps = np.full(8, np.nan)
+        keep = plot.time >= start
+        power = float(np.trapezoid(plot["i(vam_xvcdl)"][keep], plot.time[keep]) / (plot.time[-1] - start)) * vdd
+        found.append({"band": band, "v": volts, "mhz": mhz, "td": float(np.sum(gaps)), "gaps": gaps,
+                      "ok": ok and bool(np.all(np.isfinite(gaps))), "duty": duties, "power": power})
+        note = f"{np.sum(gaps) * 1e12:.0f} ps" if np.all(np.isfinite(gaps)) else "no edge"
+        print(f"{name}: band {band} {volts:.3f} V {mhz} MHz {duty} %: {note}, "
+              f"{'passes' if ok else 'lost'}, duty ck0 {duties[0]:.1f} ck8 {duties[8]:.1f} %, {power * 1e3:.3f} mW")
+    return found, minutes
+
+
+def guess_v(points, target):
+    """vctrl for a delay target in one band: 1/Td taken as linear in vctrl between measured points."""
+    points = sorted((p["v"], p["td"]) for p in points if p["ok"])
+    volts = np.array([p[0] for p in points])
+    rate = 1 / np.array([p[1] for p in points])
+    return float(np.interp(1 / target, rate, volts, left=volts[0] - 0.2, right=volts[-1] + 0.2))
+
+
+def lock_point(folder, fin, band, known):
+    """Runs around Td = T in the kept band until two bracket it; gaps, power and K_DL there."""
+    period = 1e-6 / fin
+    have = [p for p in known if p["band"] == band and p["mhz"] == fin and p["ok"]]
+    minutes = 0.0
+    for attempt in range(3):
+        tds = [p["td"] for p in have]
+        if any(td <= period for td in tds) and any(td >= period for td in tds) and attempt:
+            break
+        centre = guess_v(have, period) if len(have) >= 2 else VTEST - 0.3
+        volts = [round(centre + step, 4) for step in (0.04, -0.04)] if attempt == 0 else [round(centre, 4)]
+        found, spent = run(folder, f"lock{attempt}", [(band, v, fin, FAST[1]) for v in volts])
+        have += [p for p in found if p["ok"]]
+        minutes += spent
+    below = max((p for p in have if p["td"] <= period), key=lambda p: p["td"], default=None)
+    above = min((p for p in have if p["td"] >= period), key=lambda p: p["td"], default=None)
+    if below is None or above is None:
+        raise wave.MeasureError(f"band {band} does not reach Td = T: {[(p['v'], round(p['td'] * 1e12)) for p in have]}")
+    pair = [below, above]
+    gaps = line.at_delay([(p["td"], p["gaps"]) for p in pair], period)
+    vector = line.at_delay([(p["td"], [p["v"], p["power"], *p["duty"]]) for p in pair], period)
+    kdl = abs(above["td"] - below["td"]) / max(abs(above["v"] - below["v"]), 1e-3)
+    return gaps, vector[0], vector[1], vector[2:], kdl, minutes
+
+
+def main():
+    started = time.monotonic()
+    folder = Path(deck.env("SIGNOFF_DIR")).resolve()
+    sample = bool(os.environ.get("SIGNOFF_SEED", ""))
+    fin = float(os.environ.get("SIGNOFF_FIN_MHZ") or FAST[0])
+    period = 1e-6 / fin
+    minutes = 0.0
+
+    # band search at vtest (the logic's rule), at the locking rate
+    search = [(band, VTEST, fin, FAST[1]) for band in range(4)]
+    if sample:
+        found, minutes = run(folder, "search", search)
+    else:
+        ends = [(b, v, *pulse) for b in range(4) for v, pulse in ((VHI, FAST), (VHI, SLOW), (VLO, FAST), (VLO, SLOW))]
+        found, minutes = run(folder, "range", search + ends)
+    at_vtest = [next(p for p in found if p["band"] == b and p["v"] == VTEST) for b in range(4)]
+    kept = 0
+    for band, point in enumerate(at_vtest):
+        if not point["ok"] or point["td"] >= period:
+            kept = max(band - 1, 0)
+            break
+    else:
+        kept = 3
+    print(f"band_kept = {kept}")
+
+    gaps, vlock, power, duties, kdl, spent = lock_point(folder, fin, kept, found)
+    minutes += spent
+    err, worst = line.spacing_error(gaps, period)
+    print("tap gaps at Td = T, ps: " + " ".join(f"{g * 1e12:.1f}" for g in gaps))
+    print(f"spacing_err_ps = {err * 1e12:.2f}")
+    print(f"spacing_worst_tap = {worst}")
+    print(f"vctrl_lock_v = {vlock:.4f}")
+
+    if not sample:
+        def pick(band, volts, pulse):
+            return next(p for p in found if p["band"] == band and p["v"] == volts and p["mhz"] == pulse[0])
+        # band ends read with the 400 MHz pulse, which every band must pass
+        slow = [pick(b, VLO, SLOW) for b in range(4)]
+        fast = [pick(b, VHI, SLOW) for b in range(4)]
+        print(f"td_vtest_b0_ps = {at_vtest[0]['td'] * 1e12:.1f}" if at_vtest[0]["ok"] else "td_vtest_b0 lost")
+        if all(p["ok"] for p in fast[:1]):
+            print(f"min_delay_ps = {fast[0]['td'] * 1e12:.1f}")
+        if slow[3]["ok"]:
+            print(f"max_delay_ps = {slow[3]['td'] * 1e12:.1f}")
+        for b in range(4):
+            if slow[b]["ok"] and fast[b]["ok"]:
+                print(f"span_b{b} = {slow[b]['td'] / fast[b]['td']:.3f}")
+                print(f"kdl_b{b}_ns_per_v = {(slow[b]['td'] - fast[b]['td']) / (VHI - VLO) * 1e9:.3f}")
+        if all(p["ok"] for p in slow + fast):
+            worst_ovl, pairs = line.overlap([p["td"] for p in slow], [p["td"] for p in fast])
+            for b, one in enumerate(pairs):
+                print(f"overlap_b{b}{b + 1}_pct = {one:.1f}")
+            print(f"overlap_pct = {worst_ovl:.1f}")
+            print(f"span_ratio = {slow[3]['td'] / fast[0]['td']:.3f}")
+        for b in range(4):
+            for pulse in (SLOW, FAST):
+                results = {p["v"]: p["ok"] for p in found if p["band"] == b and p["mhz"] == pulse[0]}
+                lowest = line.lowest_passing(results)
+                if lowest is None:
+                    print(f"band {b} passes no {pulse[0]} MHz {pulse[1]} % pulse at {sorted(results)} V")
+                else:
+                    print(f"pass_vmin_b{b}_{pulse[0]}_v = {lowest:.3f}")
+        print(f"kdl_ns_per_v = {kdl * 1e9:.3f}")
+        print(f"drift_pct = {line.drift(duties):.2f}")
+        print(f"duty_ck0_pct = {duties[0]:.2f}")
+        print(f"duty_ck8_pct = {duties[8]:.2f}")
+        print(f"power_mw = {power * 1e3:.3f}")
+    print(f"sim_minutes = {minutes:.2f}")
+    print(f"bench_minutes = {(time.monotonic() - started) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (deck.SimError, wave.MeasureError, raw.RawError, StopIteration) as error:
+        print(f"line bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

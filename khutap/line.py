@@ -1,0 +1,103 @@
+"""Delay-line figures from tap waveforms: delay, pulse passage, band overlap, spacing at lock."""
+
+import numpy as np
+
+from khutap import wave
+
+
+def passes(rises, falls, start, stop, period):
+    """Whether every tap toggles once a cycle in [start, stop]; with each tap's duty (%).
+
+    rises, falls: one array of edge times a tap. A tap passes when its cycles in the window
+    are the input's (within 10 %) and each holds one fall. Returns (ok, duties), duties NaN
+    for a tap that does not pass.
+    """
+    if len(rises) != len(falls) or not len(rises):
+        raise wave.MeasureError("passes needs the rising and falling edges of every tap")
+    if not stop - start >= 2.5 * period:
+        raise wave.MeasureError(f"window {stop - start:.3g} s holds no two whole cycles of {period:.3g} s")
+    duties = []
+    for up, down in zip(rises, falls):
+        try:
+            inside = wave.window(up, start, stop)
+            if len(inside) < 3 or np.any(np.abs(np.diff(inside) / period - 1) > 0.1):
+                raise wave.MeasureError("not one edge a cycle")
+            duties.append(wave.duty(up, down, start, stop))
+        except wave.MeasureError:
+            duties.append(np.nan)
+    duties = np.array(duties)
+    return bool(np.all(np.isfinite(duties))), duties
+
+
+def delay(rises, start, stop):
+    """Line delay ck0 to ck8: the sum of the mean stage delays of edges launched in [start, stop]."""
+    if len(rises) != 9:
+        raise wave.MeasureError(f"the line has nine taps, got {len(rises)}")
+    return float(sum(wave.stage_delays(rises, start, stop)))
+
+
+def spacings(rises, start, stop):
+    """Mean spacing of taps k-1 to k, k = 1..8, for edges launched in [start, stop]."""
+    if len(rises) != 9:
+        raise wave.MeasureError(f"the line has nine taps, got {len(rises)}")
+    return np.array(wave.stage_delays(rises, start, stop))
+
+
+def at_delay(points, target):
+    """Linear interpolation of per-point vectors to the point whose line delay is target.
+
+    points: [(delay, vector), ...] from runs at two or more vctrl values of one band. The two
+    nearest points that bracket target are used; raises when none bracket it.
+    """
+    points = sorted(points, key=lambda p: p[0])
+    for (d0, v0), (d1, v1) in zip(points[:-1], points[1:]):
+        if d0 <= target <= d1 and d1 > d0:
+            share = (target - d0) / (d1 - d0)
+            return np.asarray(v0, float) + share * (np.asarray(v1, float) - np.asarray(v0, float))
+    raise wave.MeasureError(f"no two points bracket {target:.4g} s: {[round(p[0] * 1e12) for p in points]} ps")
+
+
+def spacing_error(gaps, period):
+    """Worst |gap - T/8| over the eight taps (seconds), and its tap k (1..8)."""
+    gaps = np.asarray(gaps, float)
+    if gaps.shape != (8,) or not np.all(np.isfinite(gaps)):
+        raise wave.MeasureError(f"spacing needs eight finite tap gaps, got {gaps}")
+    errors = np.abs(gaps - period / 8)
+    return float(errors.max()), int(errors.argmax()) + 1
+
+
+def overlap(slow, fast):
+    """Least overlap of adjacent bands, percent of the narrower band's span.
+
+    slow[b], fast[b]: band b's delay at the lowest and highest vctrl. Band b+1 is the slower;
+    the overlap of b and b+1 is slow[b] - fast[b+1]. Returns (worst, per pair).
+    """
+    slow, fast = np.asarray(slow, float), np.asarray(fast, float)
+    if slow.shape != fast.shape or len(slow) < 2 or not np.all(np.isfinite(slow)) or not np.all(np.isfinite(fast)):
+        raise wave.MeasureError("overlap needs finite band end delays, two bands or more")
+    if np.any(slow <= fast):
+        raise wave.MeasureError("a band's delay does not fall with vctrl")
+    span = slow - fast
+    pairs = [100 * (slow[b] - fast[b + 1]) / min(span[b], span[b + 1]) for b in range(len(slow) - 1)]
+    return float(min(pairs)), pairs
+
+
+def drift(duties):
+    """Duty drift down the line: |duty(ck8) - duty(ck0)|, percent points."""
+    duties = np.asarray(duties, float)
+    if len(duties) != 9 or not np.all(np.isfinite(duties)):
+        raise wave.MeasureError("drift needs the duty of all nine taps")
+    return float(abs(duties[8] - duties[0]))
+
+
+def lowest_passing(results):
+    """The lowest vctrl down to which every point of a band passed, from {vctrl: passed};
+    None when the highest did not."""
+    if not results:
+        raise wave.MeasureError("no pass results")
+    lowest = None
+    for volts in sorted(results, reverse=True):
+        if not results[volts]:
+            break
+        lowest = volts
+    return lowest

@@ -1,0 +1,133 @@
+"""Known-answer tests of the line figures in khutap/line.py."""
+
+import numpy as np
+import pytest
+
+from khutap import line, wave
+from rawfile import clock
+
+T = 1.25e-9
+TIME = np.arange(0, 12 * T, 1e-12)
+GAP = 150e-12
+
+
+def taps(gaps, duty=0.4, first=0.2e-9):
+    """Rising and falling edges of nine taps whose ck_k lags ck_(k-1) by gaps[k-1]."""
+    at = first + np.concatenate([[0], np.cumsum(gaps)])
+    volts = [clock(TIME, T, duty, delay=d) for d in at]
+    return ([wave.edges(TIME, v, 0.9) for v in volts], [wave.edges(TIME, v, 0.9, rising=False) for v in volts])
+
+
+def test_delay_and_spacing_known():
+    gaps = [GAP] * 7 + [GAP + 12e-12]
+    rises, _ = taps(gaps)
+    assert line.delay(rises, 2 * T, 6 * T) == pytest.approx(8 * GAP + 12e-12, abs=0.1e-12)
+    assert line.spacings(rises, 2 * T, 6 * T) == pytest.approx(gaps, abs=0.1e-12)
+
+
+def test_delay_catches_factor_two():
+    rises, _ = taps([2 * GAP] * 8)
+    assert line.delay(rises, 2 * T, 6 * T) == pytest.approx(16 * GAP, abs=0.1e-12)
+
+
+def test_delay_reads_rising_edges_only():
+    # taps that are inverted (a swapped edge) move every ck_k by half a period: the delay is not 8 gaps
+    rises, falls = taps([GAP] * 8)
+    swapped = [rises[0]] + falls[1:]
+    assert abs(line.delay(swapped, 2 * T, 6 * T) - 8 * GAP) > 0.3 * T
+
+
+def test_delay_needs_nine_taps():
+    rises, _ = taps([GAP] * 8)
+    with pytest.raises(wave.MeasureError):
+        line.delay(rises[:8], 2 * T, 6 * T)
+
+
+def test_passes_known_duty_and_lost_pulse():
+    rises, falls = taps([GAP] * 8, duty=0.4)
+    ok, duties = line.passes(rises, falls, 2 * T, 8 * T, T)
+    assert ok and duties == pytest.approx([40.0] * 9, abs=0.05)
+    lost = [r.copy() for r in rises]
+    lost[5] = np.array([])
+    ok, duties = line.passes(lost, falls, 2 * T, 8 * T, T)
+    assert not ok and np.isnan(duties[5]) and np.isfinite(duties[4])
+
+
+def test_passes_rejects_half_rate_tap():
+    rises, falls = taps([GAP] * 8)
+    rises[3], falls[3] = rises[3][::2], falls[3][::2]
+    ok, _ = line.passes(rises, falls, 2 * T, 8 * T, T)
+    assert not ok
+
+
+def test_passes_needs_a_window_and_edges():
+    rises, falls = taps([GAP] * 8)
+    with pytest.raises(wave.MeasureError):
+        line.passes(rises, falls, 2 * T, 3 * T, T)
+    with pytest.raises(wave.MeasureError):
+        line.passes(rises, falls[:8], 2 * T, 8 * T, T)
+
+
+def test_spacing_error_worst_in_both_orders():
+    gaps = np.full(8, T / 8)
+    gaps[2] += 9e-12
+    gaps[6] -= 5e-12
+    assert line.spacing_error(gaps, T) == pytest.approx((9e-12, 3))
+    assert line.spacing_error(gaps[::-1], T) == pytest.approx((9e-12, 6))
+
+
+def test_spacing_error_catches_half_period():
+    assert line.spacing_error(np.full(8, T / 16), T)[0] == pytest.approx(T / 16)
+
+
+def test_spacing_error_rejects_garbled():
+    with pytest.raises(wave.MeasureError):
+        line.spacing_error([T / 8] * 7, T)
+    with pytest.raises(wave.MeasureError):
+        line.spacing_error([T / 8] * 7 + [np.nan], T)
+
+
+def test_at_delay_interpolates_between_bracketing_points():
+    points = [(1.20e-9, [1.0, 10.0]), (1.30e-9, [2.0, 30.0]), (1.0e-9, [0.0, 0.0])]
+    assert line.at_delay(points, 1.25e-9) == pytest.approx([1.5, 20.0])
+    with pytest.raises(wave.MeasureError):
+        line.at_delay(points, 1.4e-9)
+
+
+def test_overlap_known_and_worst_in_both_orders():
+    slow = [1.5e-9, 2.5e-9, 4.0e-9]
+    fast = [1.0e-9, 1.4e-9, 2.4e-9]
+    worst, pairs = line.overlap(slow, fast)
+    # b0-b1: 0.1 ns of a 0.5 ns band; b1-b2: 0.1 ns of a 1.1 ns band
+    assert pairs == pytest.approx([20.0, 100 * 0.1 / 1.1])
+    assert worst == pytest.approx(100 * 0.1 / 1.1)
+    slow2, fast2 = [1.5e-9, 2.4e-9, 4.0e-9], [1.0e-9, 1.2e-9, 2.4e-9]
+    assert line.overlap(slow2, fast2)[0] == pytest.approx(0.0)
+    assert line.overlap([1.5e-9, 2.5e-9], [1.0e-9, 1.6e-9])[0] == pytest.approx(-20.0)
+
+
+def test_overlap_rejects_missing_or_inverted_band():
+    with pytest.raises(wave.MeasureError):
+        line.overlap([1.5e-9, np.nan], [1.0e-9, 1.4e-9])
+    with pytest.raises(wave.MeasureError):
+        line.overlap([1.5e-9, 1.2e-9], [1.0e-9, 1.4e-9])
+    with pytest.raises(wave.MeasureError):
+        line.overlap([1.5e-9], [1.0e-9])
+
+
+def test_drift_known_and_sign_free():
+    duties = np.full(9, 40.0)
+    duties[8] = 41.5
+    assert line.drift(duties) == pytest.approx(1.5)
+    duties[8] = 38.5
+    assert line.drift(duties) == pytest.approx(1.5)
+    with pytest.raises(wave.MeasureError):
+        line.drift(duties[:8])
+
+
+def test_lowest_passing_stops_at_first_failure_from_the_top():
+    assert line.lowest_passing({1.35: True, 0.85: True, 0.35: True}) == 0.35
+    assert line.lowest_passing({1.35: True, 0.85: False, 0.35: True}) == 1.35
+    assert line.lowest_passing({0.35: True, 1.35: False}) is None
+    with pytest.raises(wave.MeasureError):
+        line.lowest_passing({})

@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 60 -20 60 120 {}
+L 4 60 120 -60 120 {}
+L 4 -60 120 -60 -20 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=s_n dir=in}
+T {s_n} -55 -6 0 0 0.12 0.12 {}
+L 4 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=r_n dir=in}
+T {r_n} -55 14 0 0 0.12 0.12 {}
+L 4 60 0 80 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=y dir=out}
+T {y} 20 -6 0 0 0.12 0.12 {}
+L 4 60 20 80 20 {}
+B 5 77.5 17.5 82.5 22.5 {name=vdd dir=inout}
+T {vdd} 20 14 0 0 0.12 0.12 {}
+L 4 60 40 80 40 {}
+B 5 77.5 37.5 82.5 42.5 {name=vss dir=inout}
+T {vss} 20 34 0 0 0.12 0.12 {}
+T {@symname} -50 -40 0 0 0.15 0.15 {}
+T {@name} -50 -55 0 0 0.15 0.15 {}

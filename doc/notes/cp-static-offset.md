@@ -17,3 +17,17 @@ loop's averaging at the dump node.
 of equal width. Then equalize the P and N switch thresholds against the gate swing (e.g. half-swing
 switch drive), or add dummy half-size switches to cancel the feedthrough. A trim by skewing upb against dn
 is possible, but would be corner-fitted.
+
+**Measured on the block bench (benches/pfdcp.sp, pfd and cp, vctrl held at 0.35, 0.8 and
+1.35 V, charge at -10 and +10 ps, zero interpolated).** Offset -8.9 / -19.8 / -24.3 ps at
+ff_cold, +0.1 / -16.2 / -6.0 ps at ss_hot (0.35 / 0.8 / 1.35 V), -4.1 / -17.4 / -19.2 ps
+at tt: fb must come 16..24 ps early to zero the charge.
+
+**Where it comes from (run folder, same cells).** The pump alone, driven by ideal equal
+pulses (40, 80 or 120 ps edges) gives -1.0..+0.8 fC at zero phase, i.e. within ~7 ps; with the
+pfd's own 50 % timings (up 163 ps, upb 182 ps, dn 179 ps, dnb 171 ps and their skews at tt)
+but ideal 40 ps edges, +0.2..-0.7 fC. With the real pfd outputs, +2.4 fC at 0.8 V. So most of
+the offset is in the shape of the pfd's output edges against the switch thresholds, not in
+the pump's DC match or switch charge. The pfd is not this block's; its output stage is the
+place to fix it.
+

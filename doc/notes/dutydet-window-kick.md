@@ -14,7 +14,10 @@ far more than the 10-20 mV being compared, so the reference side always lost.
 0.35, 0.40, 0.90, 1.35 and 1.45 V (win.sp, tt; +-2 mV still fails, fine for a window check).
 0.5 pF gave +-10 mV only.
 
-**Still open.** The same kick reaches vctrl: the bench prints vctrl_kick_mv (p-p on 2 pF while
-the strobe is high; it returns when the comparator resets). If the loop finds it matters,
-isolate both inputs during evaluation with strobe-gated transmission gates onto equal hold caps
-(4 more MOSFETs), which also makes the kick common-mode.
+**Second fix.** The same kick reached vctrl: 5.4 mV on 2 pF at tt, against 2 mV. vctrl now
+reaches the comparator through ~100 kohm (res_high_po 0.35 x 100 um) onto its own 1 pF
+(vci): the kick lands on vci and on vref alike (common-mode) and returns when the
+comparator resets, long before it leaks through 100 kohm (100 ns). Kick on vctrl, on the
+pump's C_loop, with the pump idle: 0.27 / 0.18 / 0.41 mV at tt / ss_hot / ff_cold; decisions
+right at vlo +-10 mV and vstart +-10 mV (`signoff sim signoff/khutap.toml dutydet --corner C`,
+schematic).

@@ -31,7 +31,26 @@ only, which holds for any aperture within about +-130 ps at 800 MHz.
 
 **Corners (same decks, corner swapped in the run folder).** Sliding-edge
 apertures, rising/falling tap: ss_hot +4 / +44 ps, ff_cold +12 / +12 ps.
-At ss_hot benches/tapsamp.sp reads q5 = 0 at 40 % (one error; q1 = 0 and
-q7 = q8 = 1 hold) and the 60 % pattern is right. Not fixed: a falling-tap
-aperture that tracks across corners needs the x pull-up to follow clkb
-instead of the slow buffered clock; q8 at ss_hot has only 4 ps margin.
+At ss_hot benches/tapsamp.sp read q5 = 0 at 40 % (one error; q1 = 0 and
+q7 = q8 = 1 hold) and the 60 % pattern was right.
+
+**Second fix.** With the taps loaded as in the top (8 fF route each), the
+falling-tap aperture was 27 ps at tt and past +48 ps at ss_hot (sliding-edge
+deck in build/work/small/dev, ap.sp), so 40 % failed at tt too. The x
+pull-up shut late in clki's slow rise. MP2 is now pfet_01v8_hvt 0.53/0.5: it
+turns off earlier in that edge. Falling-tap aperture 8 / 21 / 15 ps and
+rising 17 / 16 / 16 ps at tt / ss_hot / ff_cold (same deck, signoff's
+.spiceinit). The width is sensitive: 0.5 gives ~0 ps, 0.6 gives 33 ps at
+ss_hot, and 0.54 stops ngspice at ff_cold (timestep too small at the first
+point, only under ngbehavior=hsa). The bench now reads the true pattern at
+40, 50 and 60 % at all three corners:
+`signoff sim signoff/khutap.toml tapsamp --corner C` (schematic).
+
+**Still open: the crossings.** The hvt device's threshold moves with temperature, so the
+falling-tap aperture does too: at ss_cold (ss, 1.71 V, -40 C) it is -52 ps and the 50 % case
+reads q4 = 1; at ff_hot (ff, 1.71 V, 105 C) the 40 % case reads q5 = 0 (signoff's run.sp of
+the tt run with the corner swapped, build/work/small/xc). The lock window holds there
+(17.8/19.8 and 20.0/22.1 ps). A stronger rank-1 clock buffer (2x) moved both apertures late
+(falling past +48 ps at tt). The aperture wants the x pull-up shut by the same clkb edge that
+freezes the pull-down, not by the buffered clki.
+
