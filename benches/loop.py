@@ -30,6 +30,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from khutap import deck, raw, wave  # noqa: E402
 
@@ -333,6 +334,9 @@ def main():
     parser.add_argument("--until", choices=["model", "loop"], default="loop")
     args = parser.parse_args()
     sys.stdout.reconfigure(line_buffering=True)
+    if args.until == "model":
+        import model_blocks  # the model bench: block runs, then the model
+        return model_blocks.main()
     folder = Path(deck.env("SIGNOFF_DIR")).resolve()
     fin = float(deck.env("SIGNOFF_FIN_MHZ")) * 1e6
     duty = float(deck.env("SIGNOFF_DUTY_IN"))
@@ -405,6 +409,18 @@ def main():
         # A dead or glitching output is the circuit's failure: no duty is printed, so the
         # duty rows fail as unmeasured.
         print(f"note: no output duty: {error}")
+    # the model on the same step, from this corner's block runs
+    import model
+    import model_blocks
+    params = model_blocks.measure(folder / "model", fin, duty)
+    model_errors, _ = model.loop.step_response(params, fin, duty, band)
+    n_model = model.loop.settle_cycles(model_errors)
+    if n_model is not None:
+        print(f"n_model = {n_model}")
+    if n_model is not None and n_tr:
+        print(f"model_err_pct = {100 * abs(n_model - n_tr) / n_tr:.1f}")
+    else:
+        print("note: no model_err_pct: the model or the transistor loop did not settle")
     # phase code 37, same trim, the line held where the loop locked
     code37, more = held_duty(folder, "phase37", fin, duty, band, vlocked,
                              {**trim_pins(pol, [code], period), **phase_pins(37)}, 1)

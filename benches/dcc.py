@@ -1,0 +1,258 @@
+#!/usr/bin/env python3
+"""Bench dcc: the corrector and its detector on transistors, trimmed by the SAR."""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from khutap import dcc, deck, raw, wave  # noqa: E402
+
+BAND = 1                 # line band during the trim (the loop keeps 1 or 2)
+FILTER_TAU = 16e-9       # dutydet's slower filter pole (doc/review.md)
+WAIT = 8 * FILTER_TAU    # strobe after 8 filter time constants, each SAR step
+STROBE = 2e-9            # strobe high time; ddec is read 0.8 ns after it falls
+SETTLE = 30e-9           # final code: vddr settles before the duty is read
+DUTY_CYCLES = 16         # ckout duty is read over these cycles
+POINT_CYCLES = 10        # curve points: each from its own operating point
+FLIP_CYCLES = 8          # runt deck: cycles between pol flips
+LOOP_CAP = "W=30 L=30 MF=2"  # ~3.6 pF on vctrl (the pump holds ~2 pF there), held at vstart in the trim
+
+
+def subckt(text, name):
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s+(.*?)^\.ends\b[^\n]*", text)
+    if not match:
+        raise deck.SimError(f"$SIGNOFF_NETLIST has no .subckt {name}")
+    body = match[1].replace("\n+", " ").split("\n")
+    return body[0].split(), [line for line in body[1:] if line.strip() and not line.lstrip().startswith("*")]
+
+
+def nodes_of(line):
+    words = line.split()
+    plain = [w for w in words[1:] if "=" not in w]
+    if words[0][0].lower() == "x":
+        return plain[:-1]
+    return plain[:2]
+
+
+def line_input_stage(netlist):
+    """The vcdl's input stage with its own load, cut from the block as simulated: the bias, the
+    devices on its input, the cells they drive and the devices on ck0/ckb0 (stage 1's cells
+    and dummies), so ck0 sees the line's own load."""
+    ports, lines = subckt(netlist, "vcdl")
+    fixed = {"vdd", "vss", "vctrl", "bt0", "bt1", "bt2", "0"}
+    bias = [line for line in lines if "vctrl" in nodes_of(line)]
+    if not bias:
+        raise deck.SimError("vcdl: no device on vctrl")
+    fixed |= {n for line in bias for n in nodes_of(line)}
+    kept, reach = list(bias), {"in"}
+    for _ in range(3):
+        found = [line for line in lines if line not in kept and reach & set(nodes_of(line))]
+        kept += found
+        reach = {n for line in found for n in nodes_of(line)} - fixed
+    if "ck0" not in {n for line in kept for n in nodes_of(line)}:
+        raise deck.SimError("vcdl: ck0 is not reached from in within the input stage")
+    return "\n".join([".subckt line_in in ck0 vctrl bt2 bt1 bt0 vdd vss", *kept, ".ends line_in"])
+
+
+def head(title, netlist_text):
+    return [f"* dcc bench: {title}", f'.include "{deck.env("SIGNOFF_HEADER")}"',
+            f'.include "{deck.env("SIGNOFF_NETLIST")}"', line_input_stage(netlist_text),
+            ".options klu method=trap", "vdd vdd 0 {vdd}", "vss vss 0 0", "vam_dcc vdd vdd_dcc 0",
+            "xrx ckin ckrx vdd vss rx",
+            "xdiv ckrx vss clk_ctl vdd vss div8",
+            "xdcc ckrx ckd pol t7 t6 t5 t4 t3 t2 t1 t0 vlo vtest vstart vdd_dcc vss dcc",
+            "xline ckd ck0 vstart bt2 bt1 bt0 vdd vss line_in",
+            f"xcl vstart vss sky130_fd_pr__cap_mim_m3_1 {LOOP_CAP}",
+            "* wire loads between blocks, as in blocks/khutap.spice",
+            "cwckrx ckrx vss 8f", "cwckd ckd vss 5f", "cwck0 ck0 vss 8f", "cwvc vstart vss 15f",
+            "cvlo vlo vss 5f"] + [line for k, bit in deck.thermometer(BAND).items()
+                                  for line in deck.control(k, [(0, bit)])]
+
+
+def static_pins(values):
+    """Pins the SAR or a point sets: a DC source through 1 kohm (alter moves it)."""
+    lines = []
+    for pin, value in values.items():
+        lines += [f"vc_{pin} {pin}_drv 0 dc {value}", f"rc_{pin} {pin}_drv {pin} {deck.CONTROL_R}"]
+    return lines
+
+
+def trim_deck(folder, netlist, fin, duty, vdd):
+    period = 1 / fin
+    starts = [k * (WAIT + STROBE + 1e-9) for k in range(10)]
+    stop = starts[9] + SETTLE + (DUTY_CYCLES + 1) * period
+    lines = head("SAR trim, then the output duty", netlist) + deck.clock("ck", "ckin", fin, duty)
+    lines += static_pins({"pol": 0, **{f"t{b}": 0 for b in range(8)}})
+    lines += ["xob ck0 ckout ckoutb vdd vss obuf", "cl ckout vss 250f",
+              "xdd ckout ckoutb vstart vlo vstart vss strobe ddec vdec vdd vss dutydet"]
+    pulses = [(0, 0)]
+    for k in range(9):
+        pulses += [(starts[k] + WAIT, 1), (starts[k] + WAIT + STROBE, 0)]
+    lines += deck.control("strobe", pulses)
+    half, hi, lo = vdd / 2, 0.8 * vdd, 0.2 * vdd
+    c = [".control", "set filetype=binary"]
+
+    def read(k):
+        at = starts[k + 1]
+        return [f"stop when time = {at:.6e}", "resume" if k else f"tran {period / 50:.4e} {stop:.6e}",
+                f"meas tran ddv find v(ddec) at={at - 0.2e-9:.6e}", f"let dd = ddv gt {half:.4f}",
+                f"meas tran ckmax max v(ck0) from={starts[k] + WAIT - 10e-9:.6e} to={starts[k] + WAIT:.6e}",
+                f"meas tran ckmin min v(ck0) from={starts[k] + WAIT - 10e-9:.6e} to={starts[k] + WAIT:.6e}",
+                f"let sw = (ckmax gt {hi:.4f}) and (ckmin lt {lo:.4f})",
+                f'echo "sar {k} code $&sar_code pol $&sar_pol ddec $&dd swing $&sw"']
+    # vectors named apart from the deck's nodes (pol is a node)
+    c += [f"stop when time = {starts[1]:.6e}", f"tran {period / 50:.4e} {stop:.6e}", "let sar_code = 0", "let sar_pol = 0"]
+    c += read(0)[2:]
+    c += ["let start = dd", "if start eq 0", f"alter vc_pol dc = {vdd}", "let sar_pol = 1", "end"]
+    for k in range(1, 9):
+        bit = 8 - k
+        c += [f"let sar_code = sar_code + {1 << bit}", f"alter vc_t{bit} dc = {vdd}"] + read(k)
+        c += ["if (dd ne start) or (sw eq 0)", f"alter vc_t{bit} dc = 0", f"let sar_code = sar_code - {1 << bit}", "end"]
+    c += ["resume", 'echo "trimmed code $&sar_code pol $&sar_pol"',
+          "write trim.raw v(ckout) v(ck0) v(ckd) v(ckrx) i(vam_dcc)", ".endc", ".end"]
+    path = folder / "trim.sp"
+    path.write_text("\n".join(lines + c) + "\n")
+    return path, starts[9] + SETTLE, stop
+
+
+def curve_deck(folder, netlist, fin, duty, pol, codes, name):
+    """One transient a code, each from its own operating point; the code bits are parameters."""
+    period = 1 / fin
+    lines = head(f"s against code, pol {pol}", netlist) + deck.clock("ck", "ckin", fin, duty)
+    lines += [".param code=0", f"vc_pol pol_drv 0 {'{vdd}' if pol else 0}", f"rc_pol pol_drv pol {deck.CONTROL_R}"]
+    for b in range(8):
+        lines += [f"vc_t{b} t{b}_drv 0 {{(floor(code/{1 << b})-2*floor(code/{2 << b}))*vdd}}",
+                  f"rc_t{b} t{b}_drv t{b} {deck.CONTROL_R}"]
+    lines += [".control", "set filetype=binary"]
+    for index, code in enumerate(codes):
+        lines += [f"alterparam code = {code}", "reset", f"tran {period / 50:.4e} {POINT_CYCLES * period:.6e}",
+                  f"write {name}{index}.raw v(ckd) v(ckrx) i(vam_dcc)"]
+    lines += [".endc", ".end"]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def runt_deck(folder, netlist, fin):
+    """Code 0, 50 % input, pol flipped with the clock running, at four phases of the clock."""
+    period = 1 / fin
+    lines = head("pol flips at code 0", netlist) + deck.clock("ck", "ckin", fin, 50)
+    lines += static_pins({f"t{b}": 0 for b in range(8)})
+    flips, level = [(0, 0)], 0
+    for k in range(1, 5):
+        level = 1 - level
+        flips.append((k * FLIP_CYCLES * period + (k - 1) * period / 4, level))
+    lines += deck.control("pol", flips)
+    stop = 5 * FLIP_CYCLES * period + period
+    lines += [f".tran {period / 50:.4e} {stop:.6e}", ".control", "set filetype=binary", "run",
+              "write runt.raw v(ckd) v(ck0)", ".endc", ".end"]
+    path = folder / "runt.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path, flips[1][0] - 3 * period
+
+
+def widths(folder, name, count, fin, vdd):
+    period = 1 / fin
+    out, power = [], []
+    for index in range(count):
+        plot = raw.last(folder / f"{name}{index}.raw")
+        start, stop = (POINT_CYCLES - 5) * period, POINT_CYCLES * period
+        w_out, _ = dcc.high_time(plot.time, plot["v(ckd)"], vdd / 2, start, stop)
+        w_in, _ = dcc.high_time(plot.time, plot["v(ckrx)"], vdd / 2, start, stop)
+        inside = plot.time >= start
+        power.append(np.mean(plot["i(vam_dcc)"][inside]) * vdd)
+        out.append((w_out, w_in))
+    return out, power
+
+
+def main():
+    folder = Path(deck.env("SIGNOFF_DIR")).resolve()
+    fin = float(deck.env("SIGNOFF_FIN_MHZ")) * 1e6
+    duty = float(deck.env("SIGNOFF_DUTY_IN"))
+    vdd = float(deck.env("SIGNOFF_VDD"))
+    netlist = Path(deck.env("SIGNOFF_NETLIST")).read_text()
+    period = 1 / fin
+
+    # the SAR trim, as the logic runs it
+    path, begin, stop = trim_deck(folder, netlist, fin, duty, vdd)
+    minutes = deck.run(path, folder / "trim.log", folder / "trim.raw")
+    steps = dcc.sar_record((folder / "trim.log").read_text())
+    code, pol = dcc.sar_replay(steps)
+    said = re.search(r"^trimmed code (\d+) pol ([01])\s*$", (folder / "trim.log").read_text(), re.M)
+    if not said or (int(said[1]), int(said[2])) != (code, pol):
+        raise wave.MeasureError(f"the deck's SAR ended on {said and said.groups()}, the record on {(code, pol)}")
+    plot = raw.last(folder / "trim.raw")
+    rises = wave.edges(plot.time, plot["v(ckout)"], vdd / 2)
+    falls = wave.edges(plot.time, plot["v(ckout)"], vdd / 2, rising=False)
+    for k, trial, p, d, s in steps:
+        strobe = k * (WAIT + STROBE + 1e-9) + WAIT
+        try:
+            seen = f"{wave.duty(rises, falls, strobe - 20e-9, strobe):.2f} %"
+        except wave.MeasureError:
+            seen = "none (no clean cycles)"
+        print(f"sar step {k}: code {trial} pol {p} ddec {d} swing {s}; ckout duty before the strobe {seen}")
+    print(f"trim_code = {code}")
+    print(f"trim_pol = {pol}")
+    print(f"duty_pct = {wave.duty(rises, falls, begin, stop):.3f}")
+    inside = plot.time >= begin
+    print(f"power_dcc_mw = {np.mean(plot['i(vam_dcc)'][inside]) * vdd * 1e3:.4f}")
+    print(f"trim_minutes = {minutes:.2f}")
+
+    # s against code: every eighth code at pol 1, then every code of the steepest eighth
+    coarse = list(range(0, 256, 8)) + [255]
+    path = curve_deck(folder, netlist, fin, duty, 1, coarse, "coarse")
+    minutes = deck.run(path, folder / "coarse.log", folder / f"coarse{len(coarse) - 1}.raw")
+    found, power = widths(folder, "coarse", len(coarse), fin, vdd)
+    s1 = dcc.slimming({c: w for c, (w, _) in zip(coarse, found)}, 1)
+    w0_pol1 = found[0][0] - found[0][1]
+    steepest = max(range(len(coarse) - 1), key=lambda i: s1[coarse[i + 1]] - s1[coarse[i]])
+    fine = list(range(coarse[steepest] + 1, coarse[steepest + 1]))
+    path = curve_deck(folder, netlist, fin, duty, 1, fine, "fine")
+    minutes += deck.run(path, folder / "fine.log", folder / f"fine{len(fine) - 1}.raw")
+    more, _ = widths(folder, "fine", len(fine), fin, vdd)
+    s1_all = dcc.slimming({**{c: w for c, (w, _) in zip(coarse, found)},
+                           **{c: w for c, (w, _) in zip(fine, more)}}, 1)
+    lsb, rising = dcc.largest_step(s1_all)
+    # pol 0 carries the wide phase when the input is above 50 %
+    path = curve_deck(folder, netlist, fin, 100 - duty, 0, [0, 255], "pol0")
+    minutes += deck.run(path, folder / "pol0.log", folder / "pol01.raw")
+    ends, _ = widths(folder, "pol0", 2, fin, vdd)
+    s0 = dcc.slimming({0: ends[0][0], 255: ends[1][0]}, 0)
+    w0_pol0 = ends[0][0] - ends[0][1]
+    for c in sorted(s1_all):
+        print(f"s pol 1 code {c}: {s1_all[c] * 1e12:.2f} ps")
+    print(f"smax_pol1_ps = {s1[255] * 1e12:.2f}")
+    print(f"smax_pol0_ps = {s0[255] * 1e12:.2f}")
+    print(f"lsb_ps = {lsb * 1e12:.3f}")
+    print(f"lsb_segment = {coarse[steepest]}")
+    print(f"monotonic = {int(rising)}")
+    print(f"s0_pol1_ps = {w0_pol1 * 1e12:.2f}")
+    print(f"s0_pol0_ps = {-w0_pol0 * 1e12:.2f}")
+    print(f"s0_ps = {max(abs(w0_pol1), abs(w0_pol0)) * 1e12:.2f}")
+    print(f"power_dcc_code128_mw = {power[coarse.index(128)] * 1e3:.4f}")
+
+    # pol flipped at code 0 with the clock running
+    path, begin = runt_deck(folder, netlist, fin)
+    minutes += deck.run(path, folder / "runt.log", folder / "runt.raw")
+    plot = raw.last(folder / "runt.raw")
+    keep = plot.time >= begin
+    extra = 0
+    for node in ("v(ckd)", "v(ck0)"):
+        rises = wave.edges(plot.time[keep], plot[node][keep], vdd / 2)
+        falls = wave.edges(plot.time[keep], plot[node][keep], vdd / 2, rising=False)
+        extra = max(extra, dcc.extra_edges(rises, falls, period))
+    print(f"runt_edges = {extra}")
+    print(f"curve_minutes = {minutes:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (deck.SimError, raw.RawError, wave.MeasureError) as error:
+        print(f"dcc bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

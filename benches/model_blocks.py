@@ -1,0 +1,426 @@
+#!/usr/bin/env python3
+"""Bench model: khutap's blocks measured at the bench's own corner, then the phase-domain model."""
+
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import model  # noqa: E402
+from benches import loop as loopbench  # noqa: E402
+from khutap import deck, raw, wave  # noqa: E402
+from model.params import Params  # noqa: E402
+
+LINE_DUTY = 50.0                           # the line's clock in lock, after the trim
+REF_BAND = 1                               # the line's curve in full in one band
+REF_V = [0.35, 0.5, 0.6, 0.7, 0.85, 1.1, 1.35]   # speed is linear between (knee near 0.6 V)
+BAND_V = [0.6, 1.35]                       # the other bands: their ratio to it
+TRIM_POINTS = [(0, 0), (0, 255), (1, 0), (1, 64), (1, 128), (1, 255)]   # (pol, code), at the bench's duty
+STEP_V = (0.85, 0.75)                      # vctrl step for the line's bias pole
+STEP_NS = 8
+TRIM_CYCLES = 5                            # from the operating point: no bias to follow
+TRIM_BAND, TRIM_V = 1, 1.35                # line fast, so it passes every width
+PUMP_V = 0.8                               # vctrl held for the pump's gain
+PUMP_PH = [-40, 0, 40]                     # ps, t(fb) - t(ref)
+OFFSET_V = [0.5, 0.8, 1.1]                 # vctrl for the charge at zero error
+PUMP_CYCLES = 26
+ICP_V = [0.35, 0.55, 0.75, 0.95, 1.15, 1.35, 1.45]
+DET_DUTY = [48.0, 52.0]
+DET_NS = 160                               # 10 filter time constants
+
+
+def settle_cycles(fin):
+    """A line point from its own operating point is read in its cycle after 6 ns (within 0.3 %
+    of its value at 9 ns, tt, band 0 at 0.35 V), and in its third cycle at the earliest."""
+    return max(3, math.ceil(6e-9 * fin)) + 2
+
+
+# ---- line, dcc, interp, obuf: the loop's own netlist with vctrl held ----
+
+def line_deck(folder, fin, duties, points, steps=None):
+    """One transient a point (band, vctrl, pol, code, cycles), each from its own operating point;
+    steps: point index -> (vctrl after, cycle of the step)."""
+    steps = steps or {}
+    period = 1 / fin
+    text, instances = deck.metered_top(drop=("xcp", "xdiv8", "xdutydet"))
+    top = folder / "top_line.spice"
+    top.write_text(text)
+    lines = ["* khutap bench model: line, corrector, interpolator, buffer at held vctrl",
+             *loopbench.header_lines(top), *loopbench.instance(deck.ports_of_top(), instances)]
+    lines += [f"vck ckin_src 0 pulse(0 {{vdd}} 0 {deck.EDGE:.3e} {deck.EDGE:.3e} {{dt/100*{period:.6e}-{deck.EDGE:.3e}}} {period:.6e})",
+              "rck ckin_src ckin 50"]
+    params = {"vc": 1.0, "vc2": 1.0, "ts": 1.0, "pl": 0, "dt": 50, **{f"b{k}": 0 for k in range(3)}, **{f"c{k}": 0 for k in range(8)}}
+    for pin, name in [("pol", "pl")] + [(f"t{k}", f"c{k}") for k in range(8)] + [(f"bt{k}", f"b{k}") for k in range(3)]:
+        lines += [f"vc_{pin} {pin}_drv 0 {{{name}*vdd}}", f"rc_{pin} {pin}_drv {pin} {deck.CONTROL_R}"]
+    for pin in [f"s{k}" for k in range(6)] + ["preset", "psel", "start", "wsel", "strobe"]:
+        lines += deck.control(pin, [(0, 0)])
+    lines += deck.control("rst_n", [(0, 0)])
+    lines += [".param " + " ".join(f"{k}={v}" for k, v in params.items()), "vvc vctrl 0 pwl(0 {vc} {ts} {vc} {ts+100p} {vc2})",
+              ".options klu method=trap", ".control", "set num_threads=1", "set filetype=binary"]
+    saves = " ".join([f"v(xk.ck{k})" for k in range(9)] + ["v(xk.ckd)", "v(xk.ckrx)", "v(ckout)", "v(xk.xpfd.refi)", "v(xk.xpfd.fbi)",
+                                                        "v(xk.vlo)", "v(xk.vtest)", "v(xk.vstart)"])
+    for index, (band, volts, pol, code, cycles) in enumerate(points):
+        step = steps.get(index, (volts, cycles + 1))
+        sets = {"vc": volts, "vc2": step[0], "ts": f"{step[1] * period:.6e}", "dt": duties[index], "pl": pol, **{f"b{k}": v for k, v in zip((0, 1, 2), (band >= 1, band >= 2, band >= 3))},
+                **{f"c{k}": (code >> k) & 1 for k in range(8)}}
+        lines += [f"alterparam {k} = {int(v) if isinstance(v, bool) else v}" for k, v in sets.items()]
+        lines += ["reset", f"tran {period / 50:.4e} {cycles * period:.6e}", f"write line{index}.raw {saves}"]
+    lines += [".endc", ".end"]
+    path = folder / "line.sp"
+    path.write_text("\n".join(lines) + "\n")
+    minutes = deck.run(path, folder / "line.log", folder / "line0.raw")
+    vdd = float(deck.env("SIGNOFF_VDD"))
+    found = []
+    for index, (*_, cycles) in enumerate(points):
+        plot = raw.last(folder / f"line{index}.raw")
+        rise = lambda node: wave.edges(plot.time, plot[node], vdd / 2)
+        fall = lambda node: wave.edges(plot.time, plot[node], vdd / 2, rising=False)
+        start, stop = (cycles - 3) * period, cycles * period
+        taps = [rise(f"v(xk.ck{k})") for k in range(9)]
+        try:
+            td = sum(wave.stage_delays(taps, (cycles - 2) * period, (cycles - 0.9) * period))
+        except wave.MeasureError:
+            td = math.inf                  # the clock did not get through
+        try:
+            def late(node, tap):
+                launched = wave.window(rise(tap), start, stop)
+                delays = wave.follow(launched, rise(node)) - launched
+                if not np.isfinite(delays).any():
+                    raise wave.MeasureError(f"no edge of {node} after {tap}")
+                return float(np.nanmedian(delays))
+            skew = late("v(xk.xpfd.fbi)", "v(xk.ck8)") - late("v(xk.xpfd.refi)", "v(xk.ck0)")
+        except (wave.MeasureError, ValueError):
+            skew = math.nan
+        widths = {"skew": skew, "ladder": [float(np.mean(plot[f"v(xk.{n})"])) for n in ("vlo", "vtest", "vstart")]}
+        if index in steps:
+            widths["per_cycle"] = []
+            for k in range(cycles - 1):
+                try:
+                    widths["per_cycle"].append(sum(wave.stage_delays(taps, k * period, (k + 1.1) * period)))
+                except wave.MeasureError:
+                    widths["per_cycle"].append(math.nan)
+        for node in ["v(xk.ckrx)", "v(xk.ckd)", "v(xk.ck0)", "v(xk.ck8)", "v(ckout)"]:
+            try:
+                widths[node] = wave.duty(rise(node), fall(node), start, stop) / 100 * period
+            except wave.MeasureError:
+                widths[node] = None
+        found.append((td, widths))
+    return found, minutes
+
+
+def line_and_dcc(folder, fin, duty):
+    grid = [(REF_BAND, v, 0, 0, settle_cycles(fin)) for v in REF_V]
+    grid += [(band, v, 0, 0, settle_cycles(fin)) for band in range(4) if band != REF_BAND for v in BAND_V]
+    trims = [(TRIM_BAND, TRIM_V, pol, code, TRIM_CYCLES) for pol, code in TRIM_POINTS]
+    at = settle_cycles(fin) - 1
+    stepped = [(REF_BAND, STEP_V[0], 0, 0, at + max(6, math.ceil(STEP_NS * 1e-9 * fin)) + 1)]
+    everything = grid + trims + stepped
+    found, minutes = line_deck(folder, fin, [LINE_DUTY] * len(grid) + [duty] * len(trims) + [LINE_DUTY], everything,
+                               steps={len(everything) - 1: (STEP_V[1], at)})
+    bias_tau = pole(found[-1][1]["per_cycle"], at, 1 / fin)
+    ladder = found[0][1]["ladder"]
+    print(f"ladder: vlo {ladder[0]:.3f} V, vtest {ladder[1]:.3f} V, vstart {ladder[2]:.3f} V")
+    measured = {(band, v): t for (band, v, *_), (t, _) in zip(grid, found)}
+    for band in range(4):
+        print(f"line band {band}: " + ", ".join(f"{v:.2f} V {t * 1e12:.0f} ps" for (b, v), t in measured.items() if b == band))
+    passing = [w for t, w in found[:len(grid)] if math.isfinite(t) and w["v(ckout)"] is not None and math.isfinite(w["skew"])]
+    if not passing:
+        raise wave.MeasureError("the line passed the clock at no point of the grid")
+    median = lambda a, b: float(np.median([w[b] - w[a] for w in passing]))
+    trimmed = dict(zip(TRIM_POINTS, [w for _, w in found[len(grid):len(grid) + len(trims)]]))
+    base = trimmed[(0, 0)]
+    if base["v(xk.ckd)"] is None or base["v(xk.ck0)"] is None:
+        raise wave.MeasureError("the corrector at code 0 passed no clock")
+    s = {0: [], 1: []}
+    for (pol, code), widths in trimmed.items():
+        w = widths["v(xk.ckd)"]
+        if w is None:
+            w = 0.0 if pol == 0 else 1 / fin   # slimmed or widened away
+        s[pol].append((code, (w - base["v(xk.ckd)"]) * (1 if pol else -1)))
+    print("dcc s(code): " + "; ".join(f"pol {pol}: " + ", ".join(f"{c} {v * 1e12:.0f} ps" for c, v in s[pol]) for pol in s))
+    # the pfd's buffers at the grid point nearest lock (their skew follows the taps' edges)
+    near = min(((abs(t - 1 / fin), w["skew"]) for t, w in found[:len(grid)] if math.isfinite(t) and math.isfinite(w["skew"])))
+    skews = [w["skew"] for w in passing]
+    print(f"pfd buffers: fb path {near[1] * 1e12:.1f} ps later than ref nearest lock ({min(skews) * 1e12:.1f}..{max(skews) * 1e12:.1f} over the grid)")
+    return dict(measured=measured, bias_tau=bias_tau, vlo=ladder[0], vtest=ladder[1], vstart=ladder[2],
+                pfd_skew=float(near[1]), dcc_dw=base["v(xk.ck0)"] - duty / 100 / fin,
+                line_dw=median("v(xk.ck0)", "v(xk.ck8)"), out_dw=median("v(xk.ck8)", "v(ckout)"), s=s), minutes
+
+
+def pole(per_cycle, at, period):
+    """Time constant of the line's delay after a vctrl step at cycle `at`, from the ratio of
+    its cycle-to-cycle changes (the final value need not be reached); the cycle the step
+    meets part-way down the line is left out."""
+    after = np.array(per_cycle[at + 1:], float)
+    if len(after) < 5 or not np.isfinite(after).all():
+        raise wave.MeasureError(f"the line's step response has gaps: {per_cycle}")
+    moves = np.abs(np.diff(after))
+    use = moves > 0.05 * moves.max()
+    slope = np.polyfit(np.nonzero(use)[0], np.log(moves[use]), 1)[0] if use.sum() >= 2 else -5.0
+    tau = -period / slope if slope < 0 else math.inf
+    print(f"line: delay after a {STEP_V[0]} -> {STEP_V[1]} V step " + ", ".join(f"{x * 1e12:.0f}" for x in after) +
+          f" ps; pole {tau * 1e9:.2f} ns")
+    if not math.isfinite(tau):
+        raise wave.MeasureError("the line's delay does not settle after a vctrl step")
+    return tau
+
+
+# ---- pfd and cp ----
+
+def pump(folder, fin):
+    period = 1 / fin
+    lines = ["* khutap bench model: pfd into cp, vctrl held; static currents; C_loop",
+             f'.include "{deck.env("SIGNOFF_HEADER")}"', f'.include "{deck.env("SIGNOFF_NETLIST")}"',
+             f".param ph=0 vh={PUMP_V} per={period:.6e}", "vdd vdd 0 {vdd}"]
+    # ref and fb as the line's taps drive them: a kit inverter from a 50 ohm source
+    for name, delay in (("r", "0"), ("f", "ph")):
+        lines += [f"v{name}s {name}s 0 pulse(0 {{vdd}} {{0.2n+{delay}}} {deck.EDGE:.3e} {deck.EDGE:.3e} {{per/2-{deck.EDGE:.3e}}} {{per}})",
+                  f"r{name}s {name}s {name}1 50",
+                  f"xp{name} {name}in {name}1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+                  f"xn{name} {name}in {name}1 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+                  f"cw{name} {name}in 0 8f"]
+    lines += deck.control("start", [(0, 0), (2.2 * period, 1)])
+    lines += deck.control("preset", [(0, 0)]) + deck.control("psel", [(0, 0)])
+    lines += ["vvt vtest 0 1.25", "vvs vstart 0 1.35",
+              "xpfd rin fin start up upb dn dnb vdd 0 pfd",
+              "xcp up upb dn dnb preset psel vtest vstart vctrl vdd 0 cp",
+              "vh hv 0 {vh}", "vhm hv vctrl 0",
+              # static pumps: A up on (I_up), B up and down on (I_up - I_dn); C off, for C_loop
+              "vsw sv 0 0.8", "vma sv ca 0", "vmb sv cb 0",
+              "xcpa vdd 0 0 vdd 0 0 vtest vstart ca vdd 0 cp",
+              "xcpb vdd 0 vdd 0 0 0 vtest vstart cb vdd 0 cp",
+              f"vcc ccs 0 {PUMP_V}", "rcc ccs cc 1g", "icc 0 cc dc 0 ac 1",
+              "xcpc 0 vdd 0 vdd 0 0 vtest vstart cc vdd 0 cp",
+              ".options method=trap", ".control", "set num_threads=1", "set filetype=binary",
+              f"dc vsw {ICP_V[0]} {ICP_V[-1]} 0.1", "write pump_dc.raw i(vma) i(vmb)",
+              "ac lin 3 50meg 150meg", "write pump_ac.raw v(cc)"]
+    runs = [(PUMP_V, ph) for ph in PUMP_PH] + [(v, 0) for v in OFFSET_V if v != PUMP_V]
+    for index, (volts, ph) in enumerate(runs):
+        lines += [f"alterparam ph = {ph * 1e-12:.4e}", f"alterparam vh = {volts}", "reset",
+                  f"tran {period / 200:.4e} {PUMP_CYCLES * period:.6e}", f"write pump{index}.raw i(vhm) v(up) v(dn)"]
+    lines += [".endc", ".end"]
+    path = folder / "pump.sp"
+    path.write_text("\n".join(lines) + "\n")
+    minutes = deck.run(path, folder / "pump.log", folder / "pump0.raw")
+    vdd = float(deck.env("SIGNOFF_VDD"))
+
+    dc = raw.last(folder / "pump_dc.raw")
+    sweep = np.arange(ICP_V[0], ICP_V[-1] + 1e-6, 0.1)
+    iup = -np.asarray(dc["i(vma)"], float)
+    idn = np.asarray(dc["i(vmb)"], float) - np.asarray(dc["i(vma)"], float)
+    sweep = sweep[:len(iup)]
+    ac = raw.last(folder / "pump_ac.raw")
+    freq = np.real(np.asarray(ac.time))
+    c_loop = float(np.median(1 / (2 * np.pi * freq * np.abs(np.asarray(ac["v(cc)"])))))
+
+    charges, pulse = [], None
+    for index, (volts, ph) in enumerate(runs):
+        plot = raw.last(folder / f"pump{index}.raw")
+        t, i = np.asarray(plot.time, float), -np.asarray(plot["i(vhm)"], float)
+        per_cycle = []
+        for k in range(PUMP_CYCLES - 1):
+            inside = (t >= k * period + 0.1e-9) & (t <= (k + 1) * period + 0.1e-9)
+            per_cycle.append(float(np.trapezoid(i[inside], t[inside])))
+        charges.append(per_cycle)
+        if ph == 0 and volts == PUMP_V:
+            ups, upf = wave.edges(t, plot["v(up)"], vdd / 2), wave.edges(t, plot["v(up)"], vdd / 2, rising=False)
+            late = ups[ups > (PUMP_CYCLES - 4) * period]
+            if not len(late):
+                raise wave.MeasureError("no up pulse at zero phase error")
+            pulse = float(np.median([upf[upf > u][0] - u for u in late if (upf > u).any()]))
+    charges = np.array(charges)
+    settled = charges[:, -2]
+    offsets = sorted([(v, settled[k]) for k, (v, ph) in enumerate(runs) if ph == 0])
+    gain = (settled[len(PUMP_PH) - 1] - settled[0]) / ((PUMP_PH[-1] - PUMP_PH[0]) * 1e-12)
+    i_ref = float(np.interp(PUMP_V, sweep, 0.5 * (iup + idn)))
+    # lagging share: the settled gain over the static current; its time constant from the
+    # decay of the charge after start's first (fb-first, near-whole-cycle) dn pulse
+    mem_gain = max(gain / i_ref - 1, 0.0)
+    kick = int(np.argmin(charges[1]))
+    tail = charges[1, kick + 1:-1] - settled[1]
+    ends = np.nonzero(np.sign(tail) != np.sign(tail[0]))[0] if len(tail) else []
+    tail = tail[:ends[0]] if len(ends) else tail
+    centre = float(np.sum(np.arange(1, len(tail) + 1) * tail) / np.sum(tail)) if len(tail) else 2.0
+    ratio = 1 - 1 / max(centre, 1.05)      # centroid of (1 - r) r^(k-1) is 1 / (1 - r)
+    mem_tau = -period / math.log(min(max(ratio, 0.05), 0.95))
+    print(f"pump: Icp up {np.interp(PUMP_V, sweep, iup) * 1e6:.1f} uA, down {np.interp(PUMP_V, sweep, idn) * 1e6:.1f} uA at {PUMP_V} V; "
+          f"gain {gain * 1e6:.1f} uA ({gain * 1e3:.4f} fC/ps); charge at zero error " + ", ".join(f"{q * 1e15:.2f}" for _, q in offsets) + f" fC at " + ", ".join(f"{v}" for v, _ in offsets) + f" V; "
+          f"reset pulse {pulse * 1e12:.0f} ps; C_loop {c_loop * 1e12:.3f} pF; lag {mem_gain:.2f} Icp, {mem_tau * 1e9:.2f} ns")
+    scale = np.interp(ICP_V, sweep, 0.5 * (iup + idn)) / i_ref
+    return dict(icp_up=float(np.interp(PUMP_V, sweep, iup)), icp_dn=float(np.interp(PUMP_V, sweep, idn)),
+                icp_vgrid=list(ICP_V), icp_scale=[float(x) for x in scale], q_off=float(settled[1]), q_off_vgrid=[v for v, _ in offsets], q_off_v=[float(q) for _, q in offsets],
+                mem_gain=float(mem_gain), mem_tau=float(mem_tau), c_loop=c_loop, t_rst=pulse), minutes
+
+
+# ---- duty detector ----
+
+def detector(folder, fin):
+    """rx into obuf into dutydet, at two input duties about 50 %: the filters' zero and their
+    two poles. Reads the filter outputs inside the block."""
+    period = 1 / fin
+    lines = ["* khutap bench model: duty detector behind the output buffer",
+             f'.include "{deck.env("SIGNOFF_HEADER")}"', f'.include "{deck.env("SIGNOFF_NETLIST")}"',
+             ".param dt=50", "vdd vdd 0 {vdd}",
+             f"vck cks 0 pulse(0 {{vdd}} 0 {deck.EDGE:.3e} {deck.EDGE:.3e} {{dt/100*{period:.6e}-{deck.EDGE:.3e}}} {period:.6e})",
+             "rck cks ckin 50",
+             "xrx ckin ckrx vdd 0 rx", "xob ckrx out outb vdd 0 obuf", "cl out 0 250f",
+             "xdd out outb vc vlo vst wsel strobe ddec vdec vdd 0 dutydet",
+             "vvc vc 0 0.8", "vlo vlo 0 0.4", "vst vst 0 1.35"]
+    lines += deck.control("wsel", [(0, 0)])
+    lines += deck.control("strobe", [(0, 0), ((DET_NS - 6) * 1e-9, 1), ((DET_NS - 3) * 1e-9, 0)])
+    lines += [".options klu method=trap", ".control", "set num_threads=1", "set filetype=binary"]
+    for index, d in enumerate(DET_DUTY):
+        lines += [f"alterparam dt = {d}", "reset", f"tran {period / 50:.4e} {DET_NS * 1e-9:.4e}",
+                  f"write det{index}.raw v(out) v(xdd.fo) v(xdd.fob) v(ddec)"]
+    lines += [".endc", ".end"]
+    path = folder / "det.sp"
+    path.write_text("\n".join(lines) + "\n")
+    minutes = deck.run(path, folder / "det.log", folder / "det0.raw")
+    vdd = float(deck.env("SIGNOFF_VDD"))
+    duty, diff, decided, fit = [], [], [], None
+    for index in range(len(DET_DUTY)):
+        plot = raw.last(folder / f"det{index}.raw")
+        t = np.asarray(plot.time, float)
+        late = (t > (DET_NS - 16) * 1e-9) & (t < (DET_NS - 6) * 1e-9)
+        out = plot["v(out)"]
+        duty.append(wave.duty(wave.edges(t, out, vdd / 2), wave.edges(t, out, vdd / 2, rising=False),
+                              (DET_NS - 40) * 1e-9, (DET_NS - 6) * 1e-9))
+        diff.append(float(np.mean(np.asarray(plot["v(xdd.fo)"])[late] - np.asarray(plot["v(xdd.fob)"])[late])))
+        decided.append(int(plot["v(ddec)"][-1] > vdd / 2))
+        if index == 0:
+            fit = poles(t, np.asarray(plot["v(xdd.fo)"], float), period)
+    zero = duty[0] + (0 - diff[0]) * (duty[1] - duty[0]) / (diff[1] - diff[0])
+    print(f"detector: out duty {duty[0]:.2f} / {duty[1]:.2f} %, filter difference {diff[0] * 1e3:.2f} / {diff[1] * 1e3:.2f} mV, "
+          f"ddec {decided[0]} / {decided[1]}; zero at {zero:.2f} %; poles {fit[0] * 1e9:.1f}, {fit[1] * 1e9:.1f} ns")
+    if decided != [0, 1]:
+        print(f"note: the detector decided {decided} at {duty[0]:.1f} / {duty[1]:.1f} % duty")
+    return dict(det_offset=float(zero - 50), det_tau1=fit[0], det_tau2=fit[1]), minutes
+
+
+def poles(t, y, period):
+    """Two time constants of the filter's rise from 0, on its cycle means."""
+    from scipy.optimize import curve_fit
+    edges = np.arange(0, t[-1], period)
+    means = np.array([np.mean(y[(t >= a) & (t < a + period)]) for a in edges[:-1]])
+    centre = edges[:-1] + period / 2
+
+    def rise(x, final, t1, t2):
+        if abs(t1 - t2) < 1e-12:
+            t2 = t1 * 1.001
+        return final * (1 - (t1 * np.exp(-x / t1) - t2 * np.exp(-x / t2)) / (t1 - t2))
+    (final, t1, t2), _ = curve_fit(rise, centre, means, p0=(means[-1], 16e-9, 6e-9), maxfev=5000)
+    return max(abs(t1), abs(t2)), min(abs(t1), abs(t2))
+
+
+def fill(measured, fin, line_dw):
+    """Td(vctrl, band) on [0, REF_V, 1.6 V]: the reference band's curve, each other band its
+    ratio to it (the band caps scale the load), linear in vctrl between that band's points and
+    flat past them. A point where the clock was lost takes its value from its neighbours; the
+    pulse-loss factor k_loss (narrowest phase over stage delay) lies between the grid's lost
+    and passed points. Below 0.35 V Td is flat (the floor current); above 1.35 V the speed is
+    extrapolated to 1.6 V."""
+    ref = [measured[(REF_BAND, v)] for v in REF_V]
+    known = [(v, 1 / t) for v, t in zip(REF_V, ref) if math.isfinite(t)]
+    if len(known) < 2:
+        raise wave.MeasureError(f"band {REF_BAND} passed the clock at fewer than two points")
+    for i, v in enumerate(REF_V):
+        if not math.isfinite(ref[i]):
+            near = sorted(known, key=lambda k: abs(k[0] - v))[:2]
+            slope = (near[1][1] - near[0][1]) / (near[1][0] - near[0][0])
+            speed = near[0][1] + slope * (v - near[0][0])
+            ref[i] = 1 / speed if speed > 0 else math.inf
+            print(f"note: band {REF_BAND} at {v} V passed no clock at 50 % duty; Td {ref[i] * 1e12:.0f} ps from its neighbours")
+    ref_at = lambda v: float(np.interp(v, REF_V, ref))
+    ratios = {}
+    for band in range(4):
+        if band == REF_BAND:
+            continue
+        pts = [(v, measured[(band, v)] / ref_at(v)) for v in BAND_V if math.isfinite(measured[(band, v)])]
+        ratios[band] = pts
+    for band in range(4):
+        if band != REF_BAND and not ratios[band]:
+            # no point passed: one geometric band step beyond its neighbour
+            nb = band - 1 if band > REF_BAND else band + 1
+            step = ratios[nb][-1][1] if nb != REF_BAND else 1.0
+            ratios[band] = [(BAND_V[-1], step * (1.45 if band > REF_BAND else 1 / 1.45))]
+            print(f"note: band {band} passed no clock at any point; a 1.45x step from band {nb}")
+    def td_at(band, v):
+        if band == REF_BAND:
+            return ref_at(v)
+        pts = ratios[band]
+        return ref_at(v) * float(np.interp(v, [p[0] for p in pts], [p[1] for p in pts]))
+    period = 1 / fin
+    narrow = period / 2 - abs(line_dw)
+    passed, failed = [], []
+    for (band, v), t in measured.items():
+        (passed if math.isfinite(t) else failed).append(narrow / (td_at(band, v) / 8))
+    k_loss = Params.nominal().k_loss
+    if passed and failed:
+        k_loss = max(failed)               # the largest ratio at which the grid lost the clock
+        if max(failed) > min(passed):
+            print(f"note: pulse loss is not one ratio of phase to stage delay here ({max(failed):.2f} lost, {min(passed):.2f} passed)")
+    elif passed:
+        k_loss = min(k_loss, 0.9 * min(passed))
+    print(f"line: pulse lost below {k_loss:.2f} stage delays of narrowest phase")
+    vgrid = [0.0, *REF_V, 1.6]
+    td = []
+    for band in range(4):
+        row = [td_at(band, v) for v in REF_V]
+        speed = [1 / t for t in row]
+        top = speed[-1] + (speed[-1] - speed[-2]) / (REF_V[-1] - REF_V[-2]) * (1.6 - REF_V[-1])
+        td.append([row[0], *row, 1 / top if top > 0 else row[-1]])
+    return vgrid, td, k_loss
+
+
+def measure(folder, fin_hz, duty_pct):
+    """Params at $SIGNOFF_CORNER from this bench's own block runs."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    line, m1 = line_and_dcc(folder, fin_hz, duty_pct)
+    cp, m2 = pump(folder, fin_hz)
+    det, m3 = detector(folder, fin_hz)
+    print(f"model_block_minutes = {m1 + m2 + m3:.2f}")
+    vdd = float(deck.env("SIGNOFF_VDD"))
+    nominal = Params.nominal()
+    vgrid, td, k_loss = fill(line["measured"], fin_hz, line["line_dw"])
+    s = line["s"]
+    codes = sorted({c for pol in s for c, _ in s[pol]} | {0, 255})
+    return Params(
+        corner=deck.env("SIGNOFF_CORNER", "unknown"), vdd=vdd,
+        vgrid=vgrid, td=td,
+        codes=codes,
+        s_pol0=[float(np.interp(c, *zip(*sorted(s[0])))) for c in codes],
+        s_pol1=[float(np.interp(c, *zip(*sorted(s[1])))) for c in codes],
+        dcc_dw=line["dcc_dw"], line_dw=line["line_dw"], out_dw=line["out_dw"], pfd_skew=line["pfd_skew"], k_loss=k_loss,
+        **cp, **det,
+        # not measured here: hand-set from doc/notes (tt)
+        bias_tau=line["bias_tau"], vlo=line["vlo"], vtest=line["vtest"], vstart=line["vstart"],
+        jitter=nominal.jitter, w_min=nominal.w_min, t_blind=nominal.t_blind, r_preset=nominal.r_preset,
+        aperture=nominal.aperture, window=nominal.window)
+
+
+def main():
+    folder = Path(deck.env("SIGNOFF_DIR")).resolve()
+    fin = float(deck.env("SIGNOFF_FIN_MHZ", "800")) * 1e6
+    duty = float(deck.env("SIGNOFF_DUTY_IN", "40"))
+    params = measure(folder, fin, duty)
+    (folder / "params.json").write_text(json.dumps(params.as_dict(), indent=1))
+    for name, value in params.as_dict().items():
+        if isinstance(value, float):
+            print(f"param_{name} = {value:.6g}")
+    figures = model.figures(params, fin, duty)
+    for name, value in figures.items():
+        print(f"{name} = {float(value):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (deck.SimError, raw.RawError, wave.MeasureError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -19,3 +19,7 @@ budget) cap s at roughly 6 x 60 ps.
 **Fix (as far as it goes).** Switch pair lvt PMOS 0.42/0.35 with nfet 0.42/0.15 (onsets symmetric
 about mid-rail); starve devices 4x the bias diodes (W = 4 / 2 um); the bottom tap kept at ~7 uA of
 bias at tt. See dcc-range-budget.md for what is left.
+
+**Superseded.** The third cut (blocks/dcc.spice) is the specification's form: the chains carry the wide
+phase on native-follower supplies, with level restorers; see dcc-pol-gate-offset.md,
+dcc-domain-monotonic.md and dcc-reference-tracking.md.

@@ -36,3 +36,7 @@ made, the trim covers the 40 % -> 50 % case at tt and ff_cold (about 125 ps of w
 **Second cut.** The vr supply is gone: each path is a full-swing starved chain whose current is
 (tap - Vgs)/R from a follower with res_high_po at its source (candidate 3 above). Measured with
 benches/dcc_trim.sp (code 127, 40 %, 800 MHz): see dcc-range-budget.md for the corner figures.
+
+**Superseded.** The third cut (blocks/dcc.spice) is the specification's form: the chains carry the wide
+phase on native-follower supplies, with level restorers; see dcc-pol-gate-offset.md,
+dcc-domain-monotonic.md and dcc-reference-tracking.md.

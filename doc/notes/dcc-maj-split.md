@@ -18,3 +18,7 @@ NMOS pair with a 3-stack PMOS for OR. No branch is shared, so each setting is ba
 (stacks 2.2/7 um, pairs 0.84/2.6 um). Gate alone: 5 ps split at tt, ss_hot and ff_cold. In the
 block at tt: code 0 out - in = +4.8 / -4.6 ps (pol 0 / 1) at 40 % and +8.8 / +4.4 ps at 60 %.
 Left open: off tt the offset moves with the path (see dcc-range-budget.md).
+
+**Superseded.** The third cut (blocks/dcc.spice) is the specification's form: the chains carry the wide
+phase on native-follower supplies, with level restorers; see dcc-pol-gate-offset.md,
+dcc-domain-monotonic.md and dcc-reference-tracking.md.

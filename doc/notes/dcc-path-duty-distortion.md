@@ -26,3 +26,7 @@ Then recheck the AND/OR split at code 0, which is the no-dead-zone figure.
 **Second cut.** No shifters: both edges pass the same starved stages (even count, lvt PMOS
 switches so slow ramps delay rise and fall alike), then two plain inverters. Path width change at
 code 0: -11 ps at tt. The remaining AND/OR split came from the majority gate: dcc-maj-split.md.
+
+**Superseded.** The third cut (blocks/dcc.spice) is the specification's form: the chains carry the wide
+phase on native-follower supplies, with level restorers; see dcc-pol-gate-offset.md,
+dcc-domain-monotonic.md and dcc-reference-tracking.md.

@@ -23,3 +23,7 @@ paths one shared mirror half (the NMOS diode), or a 6-bit tree plus a 1-bit fine
 range at 400 MHz only (pulses 1 ns: the ISI limit doubles; s_max >= 325 ps is a 400 MHz figure).
 (b) Code 0 across corners: make the first restorer inverter's trip follow the chain's (a starved
 restorer on the same vbp/vbn), then trim the maj P/N at ss_hot and ff_cold as well as tt.
+
+**Superseded.** The third cut (blocks/dcc.spice) is the specification's form: the chains carry the wide
+phase on native-follower supplies, with level restorers; see dcc-pol-gate-offset.md,
+dcc-domain-monotonic.md and dcc-reference-tracking.md.
