@@ -27,7 +27,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 lab=a0b}
 C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=in0}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=n10}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {0.5/1.0 um TG: each tap drives two of these (paths A and B) = one 1/2 um TG drain} 40 -20 0 0 0.15 0.15 {}
+T {0.5/1.0 um TG: each tap inverter drives two of these (paths A and B)} 40 -20 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MP10e W=1.0 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 0 0 0 {name=l5 lab=a0}
 C {lab_pin.sym} 280 -30 0 0 {name=l6 lab=n10}

@@ -1,0 +1,280 @@
+#!/usr/bin/env python3
+"""Bench interp: the interpolator on the real line, held at Td = T + 25 ps (R7)."""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from khutap import deck, interp, raw, wave  # noqa: E402
+
+# blocks of the level above that this bench leaves out; the input clock drives the line's in
+DROP = ("xrx", "xdcc", "xcp", "xdiv8", "xdutydet")
+VTEST = 0.694           # the ladder's vtest, share of vdd (blocks/dcc.spice)
+TARGET = 25e-12         # line held this much longer than T
+SETTLE = 20e-9          # the line's bias after the start of switching
+LINE_MIN_CYCLES = 12
+CURVE_V = [1.35, 1.15, 0.95, 0.75, 0.55, 0.35]
+REFINE = 0.015          # V either side of the first estimate
+NC = 5                  # cycles a code: the measured pulse ends before the next change reaches out
+WAIT = 3.0              # code change to measured edge, cycles: at ss_hot the first two after a tree switch read up to 0.5 LSB off
+TAPS = [f"ck{k}" for k in range(9)]
+
+
+def top(name="interp_top"):
+    """The level above (blocks/khutap.spice) without the blocks in DROP, the nets only they
+    drove, and with the line's input on ckin. Each block on its own metered supply."""
+    text = deck.top_text().replace("\n+", " ")
+    match = re.search(r"(?ims)^\.subckt\s+khutap_analog\b(.*?)^\.ends\b", text)
+    if not match:
+        raise deck.SimError("blocks/khutap.spice: no .subckt khutap_analog")
+    lines = match[1].split("\n")
+    kept, instances = [], []
+    for line in lines[1:]:
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].lower() in DROP:
+            continue
+        kept.append(words)
+    dropped = {w for line in lines[1:] for w in line.split()[1:] if line.split() and line.split()[0].lower() in DROP}
+    driven = {w for words in kept if words[0][0].lower() == "x" for w in words[1:-1]}
+    body = []
+    for words in kept:
+        words = ["ckin" if w == "ckd" else w for w in words]
+        if words[0][0].lower() == "c" and words[1] in dropped and words[1] not in driven:
+            continue
+        if words[0][0].lower() == "x":
+            if words[-3] != "vdd":
+                raise deck.SimError(f"instance {words[0]} does not end in 'vdd vss CELL'")
+            words[-3] = f"vdd_{words[0]}"
+            instances.append(words[0])
+        body.append(" ".join(words))
+    used = {w for line in body for w in line.split()[1:]}
+    ports = [p for p in lines[0].split() if p in used] + [f"vdd_{one}" for one in instances]
+    return "\n".join([f".subckt {name} " + " ".join(ports), *body, f".ends {name}", ""]), ports, instances
+
+
+def header(top_file):
+    return [f'.include "{deck.env("SIGNOFF_HEADER")}"', f'.include "{deck.env("SIGNOFF_NETLIST")}"',
+            f'.include "{top_file}"', ".options klu method=trap"]
+
+
+def bench_lines(ports, instances, fin, duty, codes=None, period=None, settle=0):
+    """Instance, supplies, clock and control pins. codes None: code 0 and the band from the
+    parameters b0..b2, vctrl from vc; else the band from them too and s5..s0 stepping."""
+    lines = [f"xk {' '.join(ports)} interp_top"]
+    lines += [f"vam_{one} vdd vdd_{one} 0" for one in instances]
+    lines += ["vdd vdd 0 {vdd}", "vss vss 0 0", "cl ckout vss 250f", "vvc vctrl 0 {vc}"]
+    lines += deck.clock("ck", "ckin", fin, duty)
+    lines += [f"vc_bt{k} bt{k}_drv 0 {{b{k}*vdd}}" for k in range(3)]
+    lines += [f"rc_bt{k} bt{k}_drv bt{k} {deck.CONTROL_R}" for k in range(3)]
+    # pfd held cleared: its input buffers still load ck0 and ck8
+    lines += deck.control("start", [(0, 0)])
+    for bit in range(6):
+        if codes is None:
+            steps = [(0, 0)]
+        else:
+            steps = [(0, 0)]
+            for code in range(1, codes):
+                level = (code >> bit) & 1
+                if level != steps[-1][1]:
+                    steps.append(((settle + code * NC) * period, level))
+        lines += deck.control(f"s{bit}", steps)
+    return lines
+
+
+def line_points(folder, name, fin, duty, points):
+    """Td a point (band, vctrl), each a transient from its own operating point, read in the
+    cycle before last once the bias has settled; inf where the pulse did not get through."""
+    period = 1 / fin
+    cycles = max(LINE_MIN_CYCLES, math.ceil(SETTLE / period) + 2)
+    text, ports, instances = top()
+    top_file = folder / f"top_{name}.spice"
+    top_file.write_text(text)
+    lines = [f"* bench interp: line points, {name}", *header(top_file)]
+    lines += bench_lines(ports, instances, fin, duty)
+    lines += [".param vc=1.0 b0=0 b1=0 b2=0", ".control", "set filetype=binary"]
+    saves = " ".join(f"v(xk.{tap})" for tap in TAPS)
+    for index, (band, volts) in enumerate(points):
+        code = deck.thermometer(band)
+        lines += [f"alterparam b0 = {code['bt0']}", f"alterparam b1 = {code['bt1']}",
+                  f"alterparam b2 = {code['bt2']}", f"alterparam vc = {volts:.4f}", "reset",
+                  f"tran {period / 50:.4e} {cycles * period:.6e}", f"write {name}{index}.raw {saves}"]
+    lines += [".endc", ".end"]
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    minutes = deck.run(path, folder / f"{name}.log", folder / f"{name}0.raw")
+    vdd = float(deck.env("SIGNOFF_VDD"))
+    delays = []
+    for index in range(len(points)):
+        plot = raw.last(folder / f"{name}{index}.raw")
+        taps = [wave.edges(plot.time, plot[f"v(xk.{tap})"], vdd / 2) for tap in TAPS]
+        start = (cycles - 2) * period
+        try:
+            delays.append(sum(wave.stage_delays(taps, start, start + 1.1 * period)))
+        except wave.MeasureError:
+            delays.append(np.inf)
+    for (band, volts), td in zip(points, delays):
+        print(f"line band {band} {volts:.3f} V: {td * 1e12:.1f} ps")
+    return delays, minutes
+
+
+def pick_band(at_vtest, period):
+    """The loop's band search: the first band not shorter than T at vtest stops it, the one
+    before is kept."""
+    for band, td in enumerate(at_vtest):
+        if td >= period:
+            return max(band - 1, 0)
+    return 3
+
+
+def vctrl_for(points, target):
+    """vctrl at which Td = target, interpolated on log Td between measured points."""
+    good = sorted((v, td) for v, td in points if np.isfinite(td))
+    vs, tds = np.array([p[0] for p in good]), np.array([p[1] for p in good])
+    if len(tds) < 2 or not np.all(np.diff(tds) < 0):
+        raise wave.MeasureError(f"Td does not fall with vctrl: {[(round(v, 3), round(t * 1e12)) for v, t in good]}")
+    if not tds[-1] <= target <= tds[0]:
+        return None
+    return float(np.interp(np.log(target), np.log(tds[::-1]), vs[::-1]))
+
+
+def operating_point(folder, fin, duty, vdd):
+    """Band and vctrl for Td = T + 25 ps: the band the loop keeps, or, where the line there
+    cannot reach T + 25 ps between 0.35 and 1.35 V, the nearest band that can."""
+    period = 1 / fin
+    target = period + TARGET
+    vtest = VTEST * vdd
+    search, minutes = line_points(folder, "search", fin, duty, [(b, vtest) for b in range(4)])
+    kept = pick_band(search, period)
+    print(f"band_kept = {kept}")
+    order = sorted(range(4), key=lambda b: (abs(b - kept), -b))
+    for run, band in enumerate(order):
+        curve, more = line_points(folder, f"curve{run}", fin, duty, [(band, v) for v in CURVE_V])
+        minutes += more
+        points = list(zip(CURVE_V, curve))
+        v0 = vctrl_for(points, target)
+        if v0 is not None:
+            break
+    else:
+        v0 = None
+    if v0 is None:
+        raise wave.MeasureError(f"no band reaches Td = T + 25 ps between {min(CURVE_V)} and {max(CURVE_V)} V")
+    near = [round(v0 + REFINE, 4), round(v0 - REFINE, 4)]
+    fine, more = line_points(folder, "refine", fin, duty, [(band, v) for v in near])
+    volts = vctrl_for(list(zip(near, fine)), target) or vctrl_for(points + list(zip(near, fine)), target)
+    print(f"band = {band}")
+    print(f"vtest_v = {vtest:.4f}")
+    print(f"op_minutes = {minutes + more:.2f}")
+    return band, volts
+
+
+def sweep(folder, fin, duty, band, volts):
+    period = 1 / fin
+    settle = math.ceil(SETTLE / period)
+    stop = (settle + 64 * NC + 2) * period
+    text, ports, instances = top()
+    top_file = folder / "top_sweep.spice"
+    top_file.write_text(text)
+    code = deck.thermometer(band)
+    lines = ["* bench interp: 64 codes", *header(top_file)]
+    lines += bench_lines(ports, instances, fin, duty, codes=64, period=period, settle=settle)
+    lines += [f".param vc={volts:.4f} b0={code['bt0']} b1={code['bt1']} b2={code['bt2']}"]
+    saves = [f"v(xk.{tap})" for tap in TAPS] + ["v(ckout)", "v(xk.ckint)", "v(xk.xinterp.ea)", "v(xk.xinterp.eb)"]
+    saves += [f"i(vam_{one})" for one in instances]
+    lines += [f".tran {period / 50:.4e} {stop:.6e}", ".control", "set filetype=binary", "run",
+              f"write sweep.raw {' '.join(saves)}", ".endc", ".end"]
+    path = folder / "sweep.sp"
+    path.write_text("\n".join(lines) + "\n")
+    minutes = deck.run(path, folder / "sweep.log", folder / "sweep.raw")
+    return raw.last(folder / "sweep.raw"), instances, settle, minutes
+
+
+def main():
+    folder = Path(deck.env("SIGNOFF_DIR")).resolve()
+    fin = float(deck.env("SIGNOFF_FIN_MHZ")) * 1e6
+    # the rows give no duty: the loop rows' 40 %, as the line sees it before the trim
+    duty = float(deck.env("SIGNOFF_DUTY_IN", "40"))
+    vdd = float(deck.env("SIGNOFF_VDD"))
+    period = 1 / fin
+
+    print(f"duty_in_pct = {duty:.1f}")
+    band, volts = operating_point(folder, fin, duty, vdd)
+    print(f"vctrl_v = {volts:.4f}")
+    plot, instances, settle, minutes = sweep(folder, fin, duty, band, volts)
+    print(f"sweep_minutes = {minutes:.2f}")
+    figures(folder, plot, instances, settle, period, vdd)
+    return 0
+
+
+def figures(folder, plot, instances, settle, period, vdd):
+    t = plot.time
+    taps = [wave.edges(t, plot[f"v(xk.{tap})"], vdd / 2) for tap in TAPS]
+    begin, end = settle * period, (settle + 64 * NC) * period
+    td = sum(wave.stage_delays(taps, begin, end - 2 * period))
+    print(f"td_ps = {td * 1e12:.2f}")
+    print(f"td_error_ps = {(td - period) * 1e12:.2f}")
+
+    starts = (settle + NC * np.arange(64) + WAIT) * period
+    ck0 = taps[0]
+    rises = wave.edges(t, plot["v(ckout)"], vdd / 2)
+    falls = wave.edges(t, plot["v(ckout)"], vdd / 2, rising=False)
+    phases = interp.code_phases(ck0, rises, starts, period)
+    np.savetxt(folder / "phases.csv", np.column_stack([np.arange(64), phases * 1e12]), header="code phase_ps", fmt="%.4f")
+    dnl, inl, monotonic, worst = interp.linearity(phases, period)
+    step = interp.steps(phases, period)
+    print(f"lsb_ps = {period / 64 * 1e12:.3f}")
+    print(f"dnl_lsb = {dnl:.4f}")
+    print(f"dnl_worst_code = {worst}")
+    print(f"step_min_lsb = {np.min(step) / (period / 64):.4f}")
+    print(f"step_max_lsb = {np.max(step) / (period / 64):.4f}")
+    print(f"inl_lsb = {inl:.4f}")
+    print(f"monotonic = {int(monotonic)}")
+    duty_out = interp.duties(rises, falls, starts, period)
+    print(f"duty_spread_pct = {interp.spread(duty_out):.4f}")
+    print(f"duty_min_pct = {np.min(duty_out):.3f}")
+    print(f"duty_max_pct = {np.max(duty_out):.3f}")
+    taps_duty = []
+    for tap in TAPS:
+        r = wave.edges(t, plot[f"v(xk.{tap})"], vdd / 2)
+        f = wave.edges(t, plot[f"v(xk.{tap})"], vdd / 2, rising=False)
+        taps_duty.append(wave.duty(r, f, begin, end))
+    print(f"duty_ck0_pct = {taps_duty[0]:.3f}")
+    print(f"duty_ck8_pct = {taps_duty[8]:.3f}")
+    # the interpolator's own share: out against the blend of its two taps' duties
+    k, n = np.arange(64) // 8, np.arange(64) % 8
+    blend = (1 - n / 8) * np.array(taps_duty)[k] + n / 8 * np.array(taps_duty[1:8] + taps_duty[:1])[k]
+    print(f"duty_spread_own_pct = {interp.spread(duty_out - blend):.4f}")
+
+    spacing = td / 8
+    slews = []
+    inside = (t >= begin) & (t <= end)
+    for node in ("ea", "eb"):
+        v = plot[f"v(xk.xinterp.{node})"][inside]
+        for rising in (True, False):
+            one = interp.transitions(t[inside], v, 0.1 * vdd, 0.9 * vdd, rising)
+            if not len(one):
+                raise wave.MeasureError(f"{node} makes no full {'rise' if rising else 'fall'}")
+            slews.append(np.mean(one))
+            print(f"slew_{node}_{'rise' if rising else 'fall'}_ps = {np.mean(one) * 1e12:.1f}")
+    print(f"replica_slew_sp = {np.mean(slews) / spacing:.3f}")
+    print(f"replica_slew_min_sp = {np.min(slews) / spacing:.3f}")
+    print(f"replica_slew_max_sp = {np.max(slews) / spacing:.3f}")
+
+    span = t[inside]
+    for one in instances:
+        current = np.trapezoid(plot[f"i(vam_{one})"][inside], span) / (span[-1] - span[0])
+        print(f"power_{one[1:]}_mw = {current * vdd * 1e3:.4f}")
+        if one == "xinterp":
+            print(f"power_mw = {current * vdd * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (deck.SimError, raw.RawError, wave.MeasureError, KeyError) as error:
+        print(f"interp bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
