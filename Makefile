@@ -51,3 +51,8 @@ signoff: all
 	done
 
 include tb/logic.mk
+
+# the dcc bench with its eight mismatch samples at three corners, outside CI (hours of one core)
+.PHONY: dcc-bench
+dcc-bench: all
+	signoff sim benches/dcc.toml dcc -j $(JOBS) --out build/dcc-bench

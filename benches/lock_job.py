@@ -65,7 +65,7 @@ def main():
             match = FIGURE.match(line)
             if match:
                 figures[match[1]] = float(match[2])
-    if job.returncode or bench_log is None:
+    if bench_log is None or "locked" not in figures:
         print(f"lock {args.corner} {args.fin_mhz} MHz {args.duty_in} %: the bench did not run "
               f"(signoff exit {job.returncode}); see {out}", flush=True)
         return 1
@@ -79,7 +79,7 @@ def main():
           f"locked {show('locked', '{:.0f}')}, SPE {show('spe_ps', '{:.2f} ps')}, "
           f"vctrl {show('vctrl_v', '{:.3f} V')}, duty {show('duty_pct', '{:.2f} %')}, "
           f"power {show('power_mw', '{:.2f} mW')}, {minutes:.1f} minutes; plot {args.plot}", flush=True)
-    return 0
+    return job.returncode
 
 
 if __name__ == "__main__":

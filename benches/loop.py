@@ -25,6 +25,7 @@ no logic yet to run the trim), each block's power, and the minutes each run took
 import argparse
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -59,7 +60,7 @@ def instance(top_ports, instances):
     return lines
 
 
-def controls(period, band, extra, bands="fixed"):
+def controls(period, band, extra, bands="fixed", trim="fixed"):
     """Every control pin of the top, static but for those in extra (pin: steps). With
     bands="param" the band pins follow the deck parameters b0, b1, b2 (0 or 1) instead."""
     pins = {"pol": 0, **{f"t{k}": 0 for k in range(8)}, **{f"s{k}": 0 for k in range(6)},
@@ -70,6 +71,10 @@ def controls(period, band, extra, bands="fixed"):
     else:
         pins |= deck.thermometer(band)
         lines = []
+    if trim == "param":
+        for k in range(8):
+            pins.pop(f"t{k}")
+            lines += [f"vc_t{k} t{k}_drv 0 {{c{k}*vdd}}", f"rc_t{k} t{k}_drv t{k} {deck.CONTROL_R}"]
     for pin, level in pins.items():
         lines += deck.control(pin, extra.get(pin, [(0, level)]))
     # div8 out of reset after two cycles; strobe for the detector every 64 cycles.
@@ -169,24 +174,14 @@ def pick_band(at_vtest, period):
 
 
 CAL_CODES = [0, 16, 32, 64, 96, 128, 160, 192, 224, 255]  # trim codes read a calibration run
-CAL_SETTLE = 16         # cycles before the first code (the line's bias settles)
-CAL_CYCLES = 10         # cycles a code; duty read on the last four (the ladder tap settles first)
+CAL_CYCLES = 12         # cycles a code from its operating point; duty read on the last four
 
 
-def trim_pins(pol, codes, period):
-    """pol and t7..t0 stepping through codes, CAL_CYCLES a code after CAL_SETTLE cycles."""
-    steps = {f"t{k}": [] for k in range(8)}
-    for index, code in enumerate(codes):
-        at = 0 if index == 0 else (CAL_SETTLE + index * CAL_CYCLES) * period
-        for k in range(8):
-            steps[f"t{k}"].append((at, (code >> k) & 1))
-    return {"pol": [(0, pol)], **steps}
-
-
-def held_duty(folder, name, fin, duty, band, vhold, pins, segments):
-    """Output duty (ckout) in one transient with the pump out and vctrl held at vhold: the
-    duty over the last four cycles of each of `segments` segments (CAL_SETTLE cycles, then
-    CAL_CYCLES a segment); NaN where the pulse did not get through."""
+def held_duty(folder, name, fin, duty, band, vhold, pins, codes):
+    """Output duty (ckout) with the pump out and vctrl held at vhold, at each trim code: one
+    transient a code, each from its own operating point (the corrector's follower supplies
+    take longer than a few cycles to follow a code step), read on the last four of
+    CAL_CYCLES cycles; NaN where the pulse did not get through. pins: the other pins' levels."""
     period = 1 / fin
     text, instances = deck.metered_top(drop=("xcp", "xdiv8", "xdutydet"))
     top = folder / f"top_{name}.spice"
@@ -194,21 +189,23 @@ def held_duty(folder, name, fin, duty, band, vhold, pins, segments):
     lines = [f"* khutap bench loop: output duty, line held, {name}", *header_lines(top)]
     lines += instance(deck.ports_of_top(), instances)
     lines += deck.clock("ck", "ckin", fin, duty)
-    lines += controls(period, band, pins)
-    lines += [f"vvc vctrl 0 {vhold:.5f}"]
-    stop = (CAL_SETTLE + segments * CAL_CYCLES) * period
-    lines += [".options klu", f".tran {period / 50:.4e} {stop:.6e}", ".control", "set filetype=binary", "run",
-              f"write {name}.raw v(ckout)", ".endc", ".end"]
+    lines += controls(period, band, pins, trim="param")
+    lines += [f"vvc vctrl 0 {vhold:.5f}", ".param " + " ".join(f"c{k}=0" for k in range(8)), ".options klu",
+              ".control", "set filetype=binary"]
+    for index, code in enumerate(codes):
+        lines += [f"alterparam c{k} = {(code >> k) & 1}" for k in range(8)]
+        lines += ["reset", f"tran {period / 50:.4e} {CAL_CYCLES * period:.6e}", f"write {name}{index}.raw v(ckout)"]
+    lines += [".endc", ".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
-    minutes = deck.run(path, folder / f"{name}.log", folder / f"{name}.raw")
-    plot = raw.last(folder / f"{name}.raw")
+    minutes = deck.run(path, folder / f"{name}.log", folder / f"{name}0.raw")
     vdd = float(deck.env("SIGNOFF_VDD"))
-    rises = wave.edges(plot.time, plot["v(ckout)"], vdd / 2)
-    falls = wave.edges(plot.time, plot["v(ckout)"], vdd / 2, rising=False)
     duties = []
-    for index in range(segments):
-        end = (CAL_SETTLE + (index + 1) * CAL_CYCLES) * period
+    for index in range(len(codes)):
+        plot = raw.last(folder / f"{name}{index}.raw")
+        rises = wave.edges(plot.time, plot["v(ckout)"], vdd / 2)
+        falls = wave.edges(plot.time, plot["v(ckout)"], vdd / 2, rising=False)
+        end = CAL_CYCLES * period
         try:
             duties.append(wave.duty(rises, falls, end - 4.2 * period, end))
         except wave.MeasureError:
@@ -218,7 +215,7 @@ def held_duty(folder, name, fin, duty, band, vhold, pins, segments):
 
 def duty_by_code(folder, fin, duty, band, vlock, pol, codes):
     """Output duty at each trim code, the line held at vlock in band."""
-    return held_duty(folder, f"cal_pol{pol}", fin, duty, band, vlock, trim_pins(pol, codes, 1 / fin), len(codes))
+    return held_duty(folder, f"cal_pol{pol}", fin, duty, band, vlock, {"pol": [(0, pol)]}, codes)
 
 
 def phase_pins(code):
@@ -409,21 +406,8 @@ def main():
         # A dead or glitching output is the circuit's failure: no duty is printed, so the
         # duty rows fail as unmeasured.
         print(f"note: no output duty: {error}")
-    # the model on the same step, from this corner's block runs
-    import model
-    import model_blocks
-    params = model_blocks.measure(folder / "model", fin, duty)
-    model_errors, _ = model.loop.step_response(params, fin, duty, band)
-    n_model = model.loop.settle_cycles(model_errors)
-    if n_model is not None:
-        print(f"n_model = {n_model}")
-    if n_model is not None and n_tr:
-        print(f"model_err_pct = {100 * abs(n_model - n_tr) / n_tr:.1f}")
-    else:
-        print("note: no model_err_pct: the model or the transistor loop did not settle")
     # phase code 37, same trim, the line held where the loop locked
-    code37, more = held_duty(folder, "phase37", fin, duty, band, vlocked,
-                             {**trim_pins(pol, [code], period), **phase_pins(37)}, 1)
+    code37, more = held_duty(folder, "phase37", fin, duty, band, vlocked, {"pol": [(0, pol)], **phase_pins(37)}, [code])
     if np.isfinite(code37[0]):
         print(f"duty_code37_pct = {code37[0]:.2f}")
     else:
@@ -435,6 +419,20 @@ def main():
         total += current * vdd
         print(f"power_{one[1:]}_mw = {current * vdd * 1e3:.4f}")
     print(f"power_mw = {total * 1e3:.4f}")
+    # last: the model on the same step, from this corner's block runs
+    import model
+    import model_blocks
+    model_started = time.monotonic()
+    params = model_blocks.measure(folder / "model", fin, duty)
+    model_errors, _ = model.loop.step_response(params, fin, duty, band)
+    n_model = model.loop.settle_cycles(model_errors)
+    if n_model is not None:
+        print(f"n_model = {n_model}")
+    if n_model is not None and n_tr:
+        print(f"model_err_pct = {100 * abs(n_model - n_tr) / n_tr:.1f}")
+    else:
+        print("note: no model_err_pct: the model or the transistor loop did not settle")
+    print(f"model_minutes = {(time.monotonic() - model_started) / 60:.2f}")
     return 0
 
 

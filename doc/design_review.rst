@@ -1,60 +1,182 @@
-Second review of the khutap plan
-================================
+khutap design review table
+==========================
 
-Three cases found by reading the plan and the specification (nothing was
-simulated by the reviewer). Each is entered here in short, with what this
-project did about it and which run or row answers it. The first review's
-findings (R1..R10) and their answers are in the review table, doc/review.md.
+Each finding of the plan's reviews (R1..R22) and each case of the second
+review of the plan, with the test or run that answers it and its result now.
+Figures are from the transistor schematic unless a row says model; nothing is
+extracted yet. "signoff sim BENCH, CORNER" means `signoff sim
+signoff/khutap.toml BENCH --corner CORNER`; CI's `signoff run` prints the same
+rows for the commit it checks. A row not met stands in signoff/pending.
 
-1. A trial step of the duty trim can stop the control clock
------------------------------------------------------------
+First review of the plan
+------------------------
 
-At the slow corner with input duty just over 50 %, a trial code of the
-successive-approximation trim can slim the high pulse below what the line's
-starved input stage passes. If the control clock were divided from ck0, it
-would stop with the pulse, and the trim could never clear the bit.
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 44
 
-Held for the plan: yes. What was done: div8 is clocked from rx's output,
-ahead of the corrector (blocks/khutap.spice), so the control clock runs
-whatever the trim code or vctrl does. The rest of the fix belongs to the
-logic, which is not built yet: a trial code after which the sampled taps
-read no edge counts as an overshoot, and the trim runs with start low, before
-the lock step, so a vanished pulse cannot upset the loop. Both rules stand in
-signoff/pending (row sar_vanished_pulse) until the logic and its bench exist.
-The shortest run that would show the swallowed pulse (rx, dcc and the line's
-input stage at ss_hot with code 64 at 52 % duty) has not been run: the
-corrector was redesigned in this part, and its second cut slims by at most
-234 ps at ss_hot (doc/notes/dcc-range-budget.md), so the case is to be run
-on the corrector that meets its range.
+   * - #
+     - finding
+     - answered by
+     - result now
+   * - R1
+     - Line too slow at the slow corner
+     - line bench at ss_hot: min_delay_ps, td_vtest_b0_ps
+     - Met on the schematic: 1091 ps (limit 1190) and band 0 at vtest 1095 ps
+       (plan 1125), signoff sim line, ss_hot. The drawn line is a later issue;
+       the margin left for its wiring is small.
+   * - R2
+     - Bands do not span the corners
+     - line bench at three corners: min_delay_ps, max_delay_ps, overlap_pct,
+       span_ratio
+     - Met: min 1091 / 850 / 663 ps, max 5675 / 4389 / 3157 ps, overlap
+       54 / 62 / 66 % at ss_hot / tt / ff_cold (signoff sim line). Band 0 spans
+       1.74x at ss_hot against the plan's 1.8x.
+   * - R3
+     - Interpolator slew does not follow the rate
+     - interp bench at 400 and 800 MHz, three corners: replica_slew_sp
+     - Open: replica edges 1.1..1.8 tap spacings against 1.2..1.5; inside only
+       at ss_hot 400 MHz (signoff sim interp).
+   * - R4
+     - Static phase error at the slow corner
+     - loop bench spe_ps; pfdcp bench: offset_ps, mismatch_pct,
+       reset_pulse_ps
+     - See the loop rows in the README. pfdcp bench: reset pulse 139 / 179 /
+       227 ps (limit 250); the pump's static offset 16..24 ps against 8 and
+       its match 3.7 % at ss_hot, 1.35 V, against 2 % are open.
+   * - R5
+     - Transistor loop may not fit CI
+     - loop bench minutes at each corner; CI wall time
+     - The loop bench prints line, calibration, loop and model minutes; CI's
+       wall time is in the README.
+   * - R6
+     - Lock monitor read the duty edge
+     - logic bench: lock at 40, 50, 60 % duty with the duty-edge tap dithering;
+       tapsamp bench: pattern_ok at 40, 50, 60 %
+     - Met: logic bench cases lock_800_40/50/60 and lock_400_40/50/60 pass
+       (RTL around the model); the sampler reads the true pattern at every
+       duty and corner (signoff sim tapsamp).
+   * - R7
+     - Interpolator wrap carried the phase error
+     - interp bench with the line at Td = T + 25 ps
+     - Monotonic at all six points; DNL 0.17..0.39 LSB at five, 0.79 LSB at
+       ff_cold 400 MHz (signoff sim interp).
+   * - R8
+     - Preset was not a minimum-delay start
+     - logic bench: band call at T +- 5 ps, no band, long start rejected
+     - Met on the model: band_call_minus5, band_call_plus5, no_band and
+       long_start pass (logic bench).
+   * - R9
+     - Recovery re-preset the same band
+     - logic bench: rate change both ways, stopped clock, vctrl drift
+     - Met on the model: rate_400_to_800, rate_800_to_400,
+       clock_stop_restart, vctrl_window_drift pass (logic bench).
+   * - R10
+     - Corrector resolution across corners
+     - dcc bench: lsb_ps at each corner
+     - Superseded by R20 (8-bit code).
 
-2. Duty is trimmed once and not held when conditions change
------------------------------------------------------------
+Second review of the plan
+-------------------------
 
-After a trim at 800 MHz the clock may move (to 600 MHz, say) while the line
-still reads as locked, or temperature and supply may drift; the fixed
-widening then leaves the output duty outside 50 +- 2 % with locked set. Every
-row trims afresh at a fixed corner, so none would show it.
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 44
 
-Held for the plan: yes. Not built yet: tracking belongs to the logic. The
-rule for it: in track, strobe the duty detector at regular intervals and move
-the trim one step after several equal readings, passing through code 0 to
-change pol; rerun the whole trim after every band search. It stands in
-signoff/pending (row duty_tracking), with a logic-bench case of a rate change
-at fixed input duty that must end with the duty in 50 +- 2 %.
+   * - case
+     - finding
+     - answered by
+     - result now
+   * - 1
+     - A trial step of the duty trim can stop the control clock
+     - div8 clocked from rx; logic bench case trim_vanished_pulse
+     - Met on the model: a trial code whose pulse vanishes reads as an
+       overshoot (logic bench). The transistor run of a swallowed pulse (rx,
+       dcc and the line's input stage at ss_hot) has not been run.
+   * - 2
+     - Duty trimmed once and not held when conditions change
+     - logic bench case track_800_to_600
+     - Met on the model: duty within 50 +- 0.27 % through the change (logic
+       bench). Not shown on the transistor loop.
+   * - 3
+     - A stopped input clock can leave the circuit dead
+     - logic bench case clock_stop_restart
+     - Met on the model (logic bench). The transistor-loop case has not been
+       run.
 
-3. A stopped input clock can leave the circuit dead after it returns
---------------------------------------------------------------------
+Second round: the first built loop
+----------------------------------
 
-If ckin stops after an edge, ck8's next edge sets dn with no ref edge to
-clear it, the pump rails vctrl to 0 V, and a line with no current at 0 V would
-not toggle when the clock returns; a control clock taken from ck0 would then
-never run the recovery.
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 44
 
-Held for the plan: yes. What was done: div8 is clocked from rx's output, so
-the logic keeps its clock and can see vctrl below vlo and preset the line;
-the line has a floor current so it still toggles at vctrl = 0 V (the line's
-design deck showed the first cut's band 0 toggling at 800 MHz at 0 V, and band
-3 not passing 400 MHz there: doc/notes/vcdl-floor-current.md; not rerun since
-the cell and bias were resized, which kept the cells' floor current). Still open: a stop-and-
-restart case on the transistor loop, which needs the logic to do the
-recovery; it stands in signoff/pending (row clock_restart).
+   * - #
+     - finding
+     - answered by
+     - result now
+   * - R11
+     - Corrector cannot widen enough at the slow corner
+     - dcc bench (make dcc-bench): smax_pol0_ps, smax_pol1_ps, s0_ps
+     - The specification's circuit is built (follower-supplied chains, 8-bit
+       code, pol copy). s_max 486 / 501 ps at ss_hot, 361 / 392 ps at tt,
+       229 / 260 ps at ff_cold (pol 1 / pol 0) against 325 at the fastest
+       corner: open. s(0) 11..41 ps against one LSB: open.
+   * - R12
+     - Slowest band loses the pulse
+     - line bench: pass_vmin per band and pulse
+     - Every band passes 400 MHz 40 % at 0.35 V at every corner; at ss_hot
+       bands 2 and 3 pass 800 MHz 40 % only from 1.25 V: open. The V-to-I
+       gives 22 % of its 1.35 V current at 0.35 V against the plan's 40 %
+       (doc/notes/vcdl-band-span.md).
+   * - R13
+     - Output duty moves with the phase code
+     - interp bench duty_spread_pct; line bench drift_pct; loop bench
+       duty_code37_pct; logic bench case phase_write_steps_trim
+     - Open: the interpolator's duty moves 2.0..10.3 % over the codes against
+       0.5 %; the line's drift 2.13 % at ss_hot. The logic steps the trim
+       after a phase write (logic bench).
+   * - R14
+     - A trim on the transistor loop cannot fit the CI time
+     - loop bench minutes
+     - `.options klu` in every transient; the trim code comes from a
+       calibration on the corner's transistors; the loop runs from it.
+   * - R15
+     - Interpolator not monotonic on real taps
+     - interp bench at 400 and 800 MHz, three corners
+     - Monotonic at all six points (signoff sim interp).
+   * - R16
+     - Tap spacing leaves no room for mismatch
+     - line bench, 8 mismatch samples at each corner
+     - Systematic 1.2..2.2 ps; with mismatch see signoff/pending
+       (tap_spacing).
+   * - R17
+     - Two line measurements disagree
+     - one line bench with the loop's loads and a settled bias
+     - The line's design deck is removed; the line bench reads each point
+       from its own operating point.
+   * - R18
+     - Model agreement undefined once the loop has an offset
+     - loop bench: model_err_pct with n_model and n_tr
+     - N counted on the error less its settled mean in both (khutap/wave.py
+       settle_cycles, model/loop.py settle_cycles).
+   * - R19
+     - trim_fail set by every good trim
+     - logic bench: trims at 40, 45, 55, 60 % and at 25 and 75 %
+     - Met on the model: trim_fail 0 on the four in-range trims, 1 at 25 and
+       75 % (logic bench, trim_fail_flagged = 1).
+   * - R20
+     - Trim residual budgeted at half an LSB
+     - dcc bench lsb_ps
+     - LSB 3.0 ps at ss_hot (limit 3.75); 5.1 ps at tt and 13 ps at ff_cold,
+       where the code is not monotonic: open.
+   * - R21
+     - The lock flag was a capture-range flag
+     - tapsamp bench window_early_ps, window_late_ps; logic bench cases
+       offset_40ps, offset_10ps; loop bench logic_locked
+     - The sampler's window is 16.9..24.6 ps at every corner (signoff sim
+       tapsamp); the logic cases pass on the model.
+   * - R22
+     - A pol change in lock puts a runt on ck0
+     - dcc bench runt_edges
+     - Met: no extra edge at any corner run (dcc bench).
