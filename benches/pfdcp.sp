@@ -88,7 +88,7 @@ if nq eq 3
   let offset_ps = vecmax(abs(offs))
   echo "offset_ps = $&offset_ps"
 end
-* pfd reset pulse at zero phase, vctrl 0.8 V
+* pfd reset pulse at zero phase, vctrl 0.8 V, on the main switches' gates: upb low, dn high
 alterparam vh = 0.8
 alterparam phps = 0
 reset
@@ -96,7 +96,7 @@ tran 2p 25n 0 2p
 let wu = -1
 let wd = -1
 let vm = v(vddc)[0]/2
-meas tran wu trig v(up) val=$&vm rise=1 td=23.0n targ v(up) val=$&vm fall=1 td=23.0n
+meas tran wu trig v(upb) val=$&vm fall=1 td=23.0n targ v(upb) val=$&vm rise=1 td=23.0n
 meas tran wd trig v(dn) val=$&vm rise=1 td=23.0n targ v(dn) val=$&vm fall=1 td=23.0n
 if (wu gt 0) and (wd gt 0)
   let reset_pulse_ps = 1e12*max(wu, wd)

@@ -1,14 +1,15 @@
 * pfd: rising-edge tri-state phase-frequency detector of fast-reset dynamic flops; after start it counts fb first.
 .include ../build/xschem/pfd_buf.spice
-.include ../build/xschem/pfd_ff.spice
+.include ../build/xschem/pfd_ffu.spice
+.include ../build/xschem/pfd_ffd.spice
 .include ../build/xschem/pfd_nor.spice
 .include ../build/xschem/pfd_inv.spice
 .include ../build/xschem/pfd_arm.spice
 .subckt pfd ref fb start up upb dn dnb vdd vss
 xbr  ref  refi vdd vss pfd_buf                   $ ref (ck0) buffer: one 1/2 um inverter on the line
 xbf  fb   fbi  vdd vss pfd_buf                   $ fb (ck8) buffer: the same cell, the same load
-xfu  refi rst armb  up upb yu vdd vss pfd_ff     $ up flop: ref edge first means line too long; held until armed
-xfd  fbi  rst startb dn dnb yd vdd vss pfd_ff    $ dn flop: fb edge first means line too short; held while start is low
+xfu  refi rst armb  up upb yu vdd vss pfd_ffu    $ up flop: ref edge first means line too long; held until armed
+xfd  fbi  rst startb dn dnb yd vdd vss pfd_ffd   $ dn flop: fb edge first means line too short; held while start is low
 xrst yu yd rst vdd vss pfd_nor                   $ one reset for both flops: rst = up and dn
 xsb  start startb vdd vss pfd_inv                $ start low holds the dn flop
 xarm dnb start armed armb vdd vss pfd_arm        $ set by the first dn (first fb edge) after start; cleared while start is low

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pfd flop, D = 1: x is armed (1) while clk is low; clk rising with x = 1 pulls y low (fired); rst or hold pulls x low, x low pulls y high. y holds while clk is low, x while clk is high. q = not(pass(y)) and qb = not(not y): equal final inverters, so q and qb swing alike and cross together.} -300 -300 0 0 0.3 0.3 {}
+T {pfd up flop, D = 1: x is armed (1) while clk is low; clk rising with x = 1 pulls y low (fired); rst or hold pulls x low, x low pulls y high. y holds while clk is low, x while clk is high. q = not(pass(y)) and qb = not(not y): equal final inverters, so the switch pair sees one edge shape on and off.} -300 -300 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -200 0 0 {name=p1 lab=clk}
 C {ipin.sym} -300 -160 0 0 {name=p2 lab=rst}
 C {ipin.sym} -300 -120 0 0 {name=p3 lab=hold}
@@ -73,26 +73,26 @@ C {lab_pin.sym} 580 300 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 620 270 0 0 {name=l38 lab=y}
 C {lab_pin.sym} 620 330 0 0 {name=l39 lab=w}
 C {lab_pin.sym} 620 300 0 0 {name=l40 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MP6 W=1.5 L=0.15 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {qb = not z: one pump switch gate and 3 fF; rises a little slower than q falls, so upb (the up switch) opens as long as dn (the down switch)} 840 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MP6 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {qb = not z, on the up switch (LVT PMOS): NMOS-heavy, so up and upb fall first and both PMOS gates are low at every crossing; sp stays put} 840 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 300 0 0 {name=l41 lab=z}
 C {lab_pin.sym} 820 270 0 0 {name=l42 lab=vdd}
 C {lab_pin.sym} 820 330 0 0 {name=l43 lab=qb}
 C {lab_pin.sym} 820 300 0 0 {name=l44 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=MN6 W=1.5 L=0.15 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {falls a little faster than q rises: same reason} 1040 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 300 0 0 {name=MN6 W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {pull-down 1.5x the pull-up} 1040 220 0 0 0.2 0.2 {}
 C {lab_pin.sym} 980 300 0 0 {name=l45 lab=z}
 C {lab_pin.sym} 1020 270 0 0 {name=l46 lab=qb}
 C {lab_pin.sym} 1020 330 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1020 300 0 0 {name=l48 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP8 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {q = not w: the twin of the qb inverter} 40 520 0 0 0.2 0.2 {}
+T {q = not w, on the dump switch: the twin of the qb inverter} 40 520 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 600 0 0 {name=l49 lab=w}
 C {lab_pin.sym} 20 570 0 0 {name=l50 lab=vdd}
 C {lab_pin.sym} 20 630 0 0 {name=l51 lab=q}
 C {lab_pin.sym} 20 600 0 0 {name=l52 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MN8 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {half of MP8} 240 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MN8 W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {pull-down 1.5x the pull-up} 240 520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 600 0 0 {name=l53 lab=w}
 C {lab_pin.sym} 220 570 0 0 {name=l54 lab=q}
 C {lab_pin.sym} 220 630 0 0 {name=l55 lab=vss}

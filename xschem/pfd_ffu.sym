@@ -1,0 +1,37 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -80 60 -80 {}
+L 4 60 -80 60 80 {}
+L 4 60 80 -60 80 {}
+L 4 -60 80 -60 -80 {}
+L 4 -80 -60 -60 -60 {}
+B 5 -82.5 -62.5 -77.5 -57.5 {name=clk dir=in}
+T {clk} -55 -66 0 0 0.15 0.15 {}
+L 4 -80 -40 -60 -40 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=rst dir=in}
+T {rst} -55 -46 0 0 0.15 0.15 {}
+L 4 -80 -20 -60 -20 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=hold dir=in}
+T {hold} -55 -26 0 0 0.15 0.15 {}
+L 4 60 -60 80 -60 {}
+B 5 77.5 -62.5 82.5 -57.5 {name=q dir=out}
+T {q} 55 -66 2 1 0.15 0.15 {}
+L 4 60 -40 80 -40 {}
+B 5 77.5 -42.5 82.5 -37.5 {name=qb dir=out}
+T {qb} 55 -46 2 1 0.15 0.15 {}
+L 4 60 -20 80 -20 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=y dir=out}
+T {y} 55 -26 2 1 0.15 0.15 {}
+L 4 0 -100 0 -80 {}
+B 5 -2.5 -102.5 2.5 -97.5 {name=vdd dir=inout}
+L 4 0 80 0 100 {}
+B 5 -2.5 97.5 2.5 102.5 {name=vss dir=inout}
+T {@symname} -50 85 0 0 0.2 0.2 {}
+T {@name} -50 -100 0 0 0.15 0.15 {}

@@ -11,7 +11,7 @@ swings as far as y does. A second try, with q taken from a pass gate off a buffe
 inverter, made up/dn lead upb/dnb by ~25 ps. Both switch pairs then broke before they made, and the current
 sources' drain nodes (sp, sn; ~40 fF) stored and released the charge: +6.5 fC.
 
-**Fix.** q = not(pass(y)) and qb = not(not(y)) (pfd_ff). The two final inverters are equal, so both outputs
+**Fix.** q = not(pass(y)) and qb = not(not(y)) (now pfd_ffu and pfd_ffd). The two final inverters are equal, so both outputs
 swing fully and cross within 5..16 ps. The up switches are LVT PMOS (|Vt| ~0.5 V), and the down switches
 have the same gate size (3.36 x 0.35 um), so dn and upb see equal loads. That removed the -8.5 fC. What is
 left, +2.3 fC at zero phase at both corners, is in cp-static-offset.md.
