@@ -2,14 +2,14 @@
 * Only rising edges ramp; the next inverter's unstarved pull-down ends each ramp (vcdl-pulse-loss.md).
 
 .subckt vcdl_vi vctrl vbp vdd vss
-XMPD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1 $ bias diode; cells mirror it 4.4:1
+XMPD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1 $ bias diode; cells mirror it 6:1
 XMV vbp vctrl ns vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=1 $ V-to-I: wide, low Vt for headroom under vbp
 XRV vss ns vss sky130_fd_pr__res_high_po_0p35 W=0.35 L=6 mult=1 m=1 $ degeneration, ~5.5 kohm
-XRF vss vbp vss sky130_fd_pr__res_high_po_0p35 W=0.35 L=68 mult=1 m=1 $ floor: 22 % of the 1.35 V current at 0.35 V (ss_hot)
+XRF vss vbp vss sky130_fd_pr__res_high_po_0p35 W=0.35 L=94 mult=1 m=1 $ floor: 6:1 mirror keeps the 0.35 V current
 .ends vcdl_vi
 
 .subckt vcdl_inv in out vbp bt2 bt1 bt0 vdd vss
-XPS np vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=22 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 m=1 $ starve P, 2L; np's charge kicks out ~0.2 V at each rise
+XPS np vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=1 $ starve P, 2L; 30 um buys back the tap's 1 um; np's charge kicks out ~0.2 V at each rise
 XP out in np vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1 $ switch P
 XN out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ unstarved pull-down: ~4x the ramp current
 XB0 c0 bt0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ band switches at the bottom plate
@@ -21,15 +21,15 @@ XC2 out c2 sky130_fd_pr__cap_mim_m3_1 W=2.47 L=2.47 MF=1 m=1 $ band 3: ~1.5x ban
 .ends vcdl_inv
 
 .subckt vcdl_tap in out vdd vss
-XP1 m in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1 $ small input: the tap's load stays off the line
-XN1 m in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=1
+XP1 m in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ small input: the tap's load stays off the line
+XN1 m in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ trips on the ramp's steep part; W 0.75 read 9 ps sigma a gap
 XP2 out m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1 $ drives 13..36 fF: 4.5 fF more costs ~4 ps
 XN2 out m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
 .ends vcdl_tap
 
 .subckt vcdl_dum in vdd vss
-XP1 m in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1 $ a tap buffer's input stage: loads the A node as the tap loads B
-XN1 m in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 m=1
+XP1 m in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ a tap buffer's input stage: loads the A node as the tap loads B
+XN1 m in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 .ends vcdl_dum
 
 .subckt vcdl in ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 vctrl bt2 bt1 bt0 vdd vss
