@@ -29,8 +29,8 @@ First review of the plan
      - Bands do not span the corners
      - line bench at three corners: min_delay_ps, max_delay_ps, overlap_pct,
        span_ratio
-     - Met: min 1091 / 850 / 663 ps, max 5675 / 4389 / 3157 ps, overlap
-       54 / 62 / 66 % at ss_hot / tt / ff_cold (signoff sim line). Band 0 spans
+     - Met: min 1095 / 848 / 667 ps, max 5428 / 4234 / 3080 ps, overlap
+       53 / 63 / 67 % at ss_hot / tt / ff_cold (signoff sim line). Band 0 spans
        1.74x at ss_hot against the plan's 1.8x.
    * - R3
      - Interpolator slew does not follow the rate
@@ -41,9 +41,11 @@ First review of the plan
      - Static phase error at the slow corner
      - loop bench spe_ps; pfdcp bench: offset_ps, mismatch_pct,
        reset_pulse_ps
-     - See the loop rows in the README. pfdcp bench: reset pulse 139 / 179 /
-       227 ps (limit 250); the pump's static offset 16..24 ps against 8 and
-       its match 3.7 % at ss_hot, 1.35 V, against 2 % are open.
+     - See the loop rows in the README. pfdcp bench (signoff sim pfdcp):
+       reset pulse 141 / 182 / 230 ps at ff_cold / tt / ss_hot (limit 250);
+       static offset 7.6 / 5.4 / 9.7 ps against 8, after the pfd's output
+       pairs were given their own final inverters (was 24 / 19 / 16 ps); the
+       pump's match 3.7 % at ss_hot, 1.35 V, against 2 % is open.
    * - R5
      - Transistor loop may not fit CI
      - loop bench minutes at each corner; CI wall time
@@ -125,8 +127,8 @@ Second round: the first built loop
    * - R12
      - Slowest band loses the pulse
      - line bench: pass_vmin per band and pulse
-     - Every band passes 400 MHz 40 % at 0.35 V at every corner; at ss_hot
-       bands 2 and 3 pass 800 MHz 40 % only from 1.25 V: open. The V-to-I
+     - Every band passes 400 MHz 40 % at 0.35 V at every corner; band 3
+       passes 800 MHz 40 % only from 1.25 V at ss_hot and tt: open. The V-to-I
        gives 22 % of its 1.35 V current at 0.35 V against the plan's 40 %
        (doc/notes/vcdl-band-span.md).
    * - R13
@@ -134,7 +136,7 @@ Second round: the first built loop
      - interp bench duty_spread_pct; line bench drift_pct; loop bench
        duty_code37_pct; logic bench case phase_write_steps_trim
      - Open: the interpolator's duty moves 2.0..10.3 % over the codes against
-       0.5 %; the line's drift 2.13 % at ss_hot. The logic steps the trim
+       0.5 %; the line's drift 1.97 % at ss_hot, 1.29 % at tt. The logic steps the trim
        after a phase write (logic bench).
    * - R14
      - A trim on the transistor loop cannot fit the CI time
@@ -148,8 +150,9 @@ Second round: the first built loop
    * - R16
      - Tap spacing leaves no room for mismatch
      - line bench, 8 mismatch samples at each corner
-     - Systematic 1.2..2.2 ps; with mismatch see signoff/pending
-       (tap_spacing).
+     - Met: 3.5..8.2 ps over the 8 samples at each corner, systematic
+       1.5..3.4 ps (signoff sim line --samples 8). The tap buffer's small
+       input NMOS set the variance (doc/notes/vcdl-spacing-mismatch.md).
    * - R17
      - Two line measurements disagree
      - one line bench with the loop's loads and a settled bias
