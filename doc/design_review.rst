@@ -5,8 +5,9 @@ Each finding of the plan's reviews (R1..R22) and each case of the second
 review of the plan, with the test or run that answers it and its result now.
 Figures are from the transistor schematic unless a row says model; nothing is
 extracted yet. "signoff sim BENCH, CORNER" means `signoff sim
-signoff/khutap.toml BENCH --corner CORNER`; CI's `signoff run` prints the same
-rows for the commit it checks. A row not met stands in signoff/pending.
+signoff/khutap.toml BENCH --corner CORNER` while designing; "CI's signoff
+run" means `signoff run signoff/khutap.toml` as `.ci/run` called it on a clean
+clone of commit 773d1af, the run the README's results table comes from. A row not met stands in signoff/pending.
 
 First review of the plan
 ------------------------
@@ -41,7 +42,8 @@ First review of the plan
      - Static phase error at the slow corner
      - loop bench spe_ps; pfdcp bench: offset_ps, mismatch_pct,
        reset_pulse_ps
-     - See the loop rows in the README. pfdcp bench (signoff sim pfdcp):
+     - Met: loop spe_ps 8.15 / 6.59 / 8.58 at tt / ss_hot / ff_cold (CI's
+       signoff run). pfdcp bench (signoff sim pfdcp):
        reset pulse 141 / 182 / 230 ps at ff_cold / tt / ss_hot (limit 250);
        static offset 7.6 / 5.4 / 9.7 ps against 8, after the pfd's output
        pairs were given their own final inverters (was 24 / 19 / 16 ps); the
@@ -49,8 +51,10 @@ First review of the plan
    * - R5
      - Transistor loop may not fit CI
      - loop bench minutes at each corner; CI wall time
-     - The loop bench prints line, calibration, loop and model minutes; CI's
-       wall time is in the README.
+     - Open: the loop bench takes 37 / 33 / 52 minutes at tt / ss_hot /
+       ff_cold (line, calibration, 320 loop cycles with the RTL, model) in
+       CI's signoff run, over 30; the two-run form is not built. CI's wall
+       time is in the README.
    * - R6
      - Lock monitor read the duty edge
      - logic bench: lock at 40, 50, 60 % duty with the duty-edge tap dithering;
@@ -61,8 +65,8 @@ First review of the plan
    * - R7
      - Interpolator wrap carried the phase error
      - interp bench with the line at Td = T + 25 ps
-     - Monotonic at all six points; DNL 0.17..0.39 LSB at five, 0.79 LSB at
-       ff_cold 400 MHz (signoff sim interp).
+     - Monotonic at all six points; DNL 0.17..0.47 LSB at four, 0.70 LSB at
+       ss_hot 800 MHz and ff_cold 400 MHz (CI's signoff run).
    * - R8
      - Preset was not a minimum-delay start
      - logic bench: band call at T +- 5 ps, no band, long start rejected
@@ -135,18 +139,20 @@ Second round: the first built loop
      - Output duty moves with the phase code
      - interp bench duty_spread_pct; line bench drift_pct; loop bench
        duty_code37_pct; logic bench case phase_write_steps_trim
-     - Open: the interpolator's duty moves 2.0..10.3 % over the codes against
-       0.5 %; the line's drift 1.97 % at ss_hot, 1.29 % at tt. The logic steps the trim
+     - Open: the interpolator's duty moves 3.4 / 6.1 / 3.4 % over the codes
+       at tt / ss_hot / ff_cold against 0.5 % (CI's signoff run); the loop's
+       duty at phase code 37 is 51.37 / 62.01 / 50.10 %; the line's drift 1.97 % at ss_hot, 1.29 % at tt. The logic steps the trim
        after a phase write (logic bench).
    * - R14
      - A trim on the transistor loop cannot fit the CI time
      - loop bench minutes
      - `.options klu` in every transient; the trim code comes from a
-       calibration on the corner's transistors; the loop runs from it.
+       calibration on the corner's transistors; the loop runs from it. The
+       loop then ran 22..29 minutes a corner (see R5).
    * - R15
      - Interpolator not monotonic on real taps
      - interp bench at 400 and 800 MHz, three corners
-     - Monotonic at all six points (signoff sim interp).
+     - Met: monotonic at all six points (CI's signoff run).
    * - R16
      - Tap spacing leaves no room for mismatch
      - line bench, 8 mismatch samples at each corner
@@ -162,7 +168,8 @@ Second round: the first built loop
      - Model agreement undefined once the loop has an offset
      - loop bench: model_err_pct with n_model and n_tr
      - N counted on the error less its settled mean in both (khutap/wave.py
-       settle_cycles, model/loop.py settle_cycles).
+       settle_cycles, model/loop.py settle_cycles). model_err_pct 13.2 / 29.4 /
+       10.3 % at tt / ss_hot / ff_cold (CI's signoff run): open at ss_hot.
    * - R19
      - trim_fail set by every good trim
      - logic bench: trims at 40, 45, 55, 60 % and at 25 and 75 %
@@ -177,8 +184,9 @@ Second round: the first built loop
      - The lock flag was a capture-range flag
      - tapsamp bench window_early_ps, window_late_ps; logic bench cases
        offset_40ps, offset_10ps; loop bench logic_locked
-     - The sampler's window is 16.9..24.6 ps at every corner (signoff sim
-       tapsamp); the logic cases pass on the model.
+     - Met: the sampler's window is 16.9..24.6 ps at every corner; the
+       logic cases pass on the model; in the loop the logic's flag is up at
+       every corner (CI's signoff run).
    * - R22
      - A pol change in lock puts a runt on ck0
      - dcc bench runt_edges

@@ -2,7 +2,8 @@
 """Results table for the README from a signoff run's spec/values.csv and table.md.
 
 Usage: results.py build/signoff/khutap/spec > table.md
-Each row's worst figure at each corner (over rates, duties and samples), and its status.
+Each row's worst figure at each corner (over rates, duties and samples); "-" where the row is
+not held at that corner, "not run" where it had no value.
 """
 
 import csv
@@ -25,8 +26,10 @@ def limits(config):
         lo = re.search(r"^min\s*=\s*([-0-9.e]+)", block, re.M)
         hi = re.search(r"^max\s*=\s*([-0-9.e]+)", block, re.M)
         unit = re.search(r'^unit\s*=\s*"([^"]*)"', block, re.M)
+        corners = re.search(r"^corners\s*=\s*\[([^]]*)\]", block, re.M)
         rows[name] = (float(lo[1]) if lo else None, float(hi[1]) if hi else None,
-                      "stretch = true" in block, unit[1] if unit else "")
+                      "stretch = true" in block, unit[1] if unit else "",
+                      re.findall(r'"([^"]+)"', corners[1]) if corners else CORNERS)
     return rows
 
 
@@ -52,7 +55,7 @@ def main(folder, config):
             found.setdefault(record["row"], {}).setdefault(corner, []).append(value)
     print("| row (limit) | " + " | ".join(CORNERS) + " |")
     print("|---|" + "---|" * len(CORNERS))
-    for name, (lo, hi, stretch, unit) in rows.items():
+    for name, (lo, hi, stretch, unit, where) in rows.items():
         bound = " ".join(part for part in (f">= {lo:g}" if lo is not None else "",
                                            f"<= {hi:g}" if hi is not None else "") if part)
         label = f"{name} ({bound} {unit})".replace("  ", " ").replace(" )", ")")
@@ -61,14 +64,15 @@ def main(folder, config):
         cells = []
         for corner in CORNERS:
             values = found.get(name, {}).get(corner)
+            if corner not in where:
+                cells.append("-")
+                continue
             if not values:
                 cells.append("not run")
                 continue
             value = worst(values, lo, hi)
             met = (lo is None or value >= lo) and (hi is None or value <= hi)
             cells.append(f"{value:g}" + ("" if met else " (missed)"))
-        if all(cell == "not run" for cell in cells):
-            continue
         print(f"| {label} | " + " | ".join(cells) + " |")
 
 

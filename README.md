@@ -49,7 +49,84 @@ Blocks are SPICE subcircuits in `blocks/`, most built from xschem leaf cells in 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the transistor schematic (kit devices with junction areas,
+estimated wire loads), except the model's rows (lock_cycles, loop_bandwidth), which are the
+phase-domain model with parameters from block runs at the same corner, and the logic's rows
+(RTL in Icarus around the model). Nothing is extracted yet. All come from one run: `signoff run
+signoff/khutap.toml -j 8`, as `.ci/run` calls it, on a clean clone of commit 773d1af (this
+commit's circuits, benches and logic; later commits change only the pending list, documents
+and this table's generator). The table is written by `python3 doc/results.py
+build/signoff/khutap/spec signoff/khutap.toml` from that run: each row's worst figure over its
+rates, duties and mismatch samples at each corner; "-" where the row is not held at that
+corner; "not run" where its bench is not in CI or not built. Rows are the specification's
+locked rows, then the project's rows for the review's cases (doc/design_review.rst).
+
+| row (limit) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| duty_trimmed (>= 48 <= 52 %) | 50.2 | 56.7 (missed) | 49.86 |
+| duty_trimmed_mismatch (>= 48 <= 52 %) | not run | not run | not run |
+| duty_trimmed_stretch (>= 49 <= 51 %), stretch | 50.2 | 56.7 (missed) | 49.86 |
+| duty_trimmed_mismatch_stretch (>= 49 <= 51 %), stretch | not run | not run | not run |
+| tap_spacing (<= 12 ps) | 8.2 | 8.18 | 7.96 |
+| tap_spacing_stretch (<= 8 ps), stretch | 8.2 (missed) | 8.18 (missed) | 7.96 |
+| line_min_delay (<= 1190 ps) | 847.8 | 1094.6 | 667.1 |
+| line_max_delay (>= 2625 ps) | 4234 | 5428.2 | 3079.8 |
+| band_overlap (>= 10 %) | 63.4 | 53.1 | 67.3 |
+| interp_dnl (<= 0.5 LSB) | 0.3314 | 0.6998 (missed) | 0.7009 (missed) |
+| interp_monotonic (>= 1) | 1 | 1 | 1 |
+| lock_typical (>= 1) | 1 | - | - |
+| lock_corners (>= 1) | 1 | 1 | 1 |
+| static_phase_error (<= 25 ps) | 8.15 | 6.59 | 8.58 |
+| vctrl_locked (>= 0.35 <= 1.35 V) | 0.8383 | 0.7609 | 0.828 |
+| power (<= 8 mW) | 6.3396 | - | - |
+| model_agreement (<= 20 %) | 13.2 | 29.4 (missed) | 10.3 |
+| lock_cycles (<= 8000 cycles) | not run | not run | not run |
+| loop_bandwidth (<= 0.05) | 0.0716886 (missed) | 0.0693177 (missed) | 0.070787 (missed) |
+| jitter (<= 3.5 ps) | - | not run | - |
+| logic_bench (<= 0) | 0 | - | - |
+| logic_reset (<= 0) | 0 | - | - |
+| logic_trim_fail (>= 1) | 1 | - | - |
+| logic_false_lock (>= 1) | 1 | - | - |
+| flow_setup_slack (>= 0 ns) | not run | - | - |
+| flow_hold_slack (>= 0 ns) | not run | - | - |
+| flow_violations (<= 0) | not run | - | - |
+| tapsamp_pattern_40 (>= 1) | 1 | 1 | 1 |
+| tapsamp_pattern_50 (>= 1) | 1 | 1 | 1 |
+| tapsamp_pattern_60 (>= 1) | 1 | 1 | 1 |
+| lock_window_early (>= 15 <= 25 ps) | 18.63 | 21.94 | 16.89 |
+| lock_window_late (>= 15 <= 25 ps) | 21.93 | 24.61 | 17.64 |
+| window_kick (<= 2 mV) | 0.2727 | 0.1795 | 0.4106 |
+| detector_offset (<= 0.5 %) | 0.00390625 | 0.0429688 | 0.0195313 |
+| detector_ripple (<= 0.2 %) | 0.222804 (missed) | 0.135978 | 0.377381 (missed) |
+| pump_offset (<= 8 ps) | 5.35118 | 9.74167 (missed) | 7.58619 |
+| pump_match (<= 2 %) | 0.517445 | 3.72946 (missed) | 0.27951 |
+| pfd_reset_pulse (<= 250 ps) | 181.506 | 230.205 | 141.329 |
+| line_pass_400 (<= 0.35 V) | 0.35 | 0.35 | 0.35 |
+| line_pass_800_b2 (<= 0.35 V) | 0.35 | 0.35 | 0.35 |
+| line_pass_800_b3 (<= 0.35 V) | 1.25 (missed) | 1.25 (missed) | 0.35 |
+| line_drift (<= 1 %) | 1.29 (missed) | 1.97 (missed) | 0.79 |
+| interp_duty_spread (<= 0.5 %) | 3.4868 (missed) | 6.1401 (missed) | 3.3867 (missed) |
+| loop_duty_code37 (>= 48 <= 52 %) | 51.37 | 62.01 (missed) | 50.1 |
+| loop_lock_flag (>= 1) | 1 | 1 | 1 |
+
+The loop bench (benches/loop.py): 800 MHz, 40 % input from 50 ohm with 80 ps edges, ckout into
+250 fF. It measures the line at its corner, presets band and vctrl 0.1 T short, calibrates the
+trim on the corner's transistors (ckout duty against code, the logic's SAR on that curve),
+then runs the whole transistor deck for 320 cycles with the logic's RTL in d_cosim, strapped
+to start in acquisition from those codes; locked needs the error within 25 ps and still over
+the last 64 cycles and the logic's locked flag up. Minutes a corner in that run (line,
+calibration, loop, model): tt 3.5 + 3.2 + 24.7 + 5.1, ss_hot 3.0 + 3.0 + 22.0 + 4.6, ff_cold
+5.9 + 8.4 + 28.6 + 8.9. That is over the specification's 30 minutes a corner; its two-run form
+is not built yet (signoff/pending).
+
+Power at tt by block (same run), mW: vcdl 2.15, obuf 1.23, interp 0.96, dcc 0.85, tapsamp
+0.43, pfd 0.34, cp 0.26, rx 0.07, div8 0.04, dutydet 0.003; 6.34 in all.
+
+![lock transient at tt](doc/plots/lock_tt.png)
+
+The duty rows miss at ss_hot: there the corrector's pol 1 at code 0 already widens ckout to
+57 %, so no code reaches 50 % (the corrector's dead zone, in signoff/pending). The corrector's
+own bench with its mismatch samples (`make dcc-bench`) is outside CI.
 
 ## Commands
 
