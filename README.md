@@ -119,6 +119,13 @@ calibration, loop, model): tt 3.5 + 3.2 + 24.7 + 5.1, ss_hot 3.0 + 3.0 + 22.0 + 
 5.9 + 8.4 + 28.6 + 8.9. That is over the specification's 30 minutes a corner; its two-run form
 is not built yet (signoff/pending).
 
+CI wall time (`.ci/run` on that clean clone, 8 cores, start to end): 72 minutes, of which
+pytest 3, signoff's rows 53 and its faults 15. That run ended SIGNOFF FAIL for four items then
+missing from signoff/pending (duty_trimmed, model_agreement and loop_duty_code37 at ss_hot,
+and the pump fault, which cannot catch while loop_bandwidth fails on the clean design); they
+are on the list now, with the figures above. CI's time is over the 30-minute aim: the loop
+bench is the longest path (52 minutes at ff_cold).
+
 Power at tt by block (same run), mW: vcdl 2.15, obuf 1.23, interp 0.96, dcc 0.85, tapsamp
 0.43, pfd 0.34, cp 0.26, rx 0.07, div8 0.04, dutydet 0.003; 6.34 in all.
 
