@@ -144,7 +144,7 @@ Two commands do all set-up on a fresh machine of this kind:
   loop`. Pick them with `make lock CORNER=ss_hot FIN_MHZ=800 DUTY_IN=40` (corners tt, ss_hot,
   ff_cold; the defaults are tt, 800, 40). It prints the bench's lines as they come (band search,
   calibration, loop, model) and ends with one line: corner, rate, duty: locked, SPE, vctrl,
-  duty, power, minutes. It takes about 45 minutes at tt on one core. Results
+  duty, power, minutes. It takes about 40 minutes at tt and 55 at ff_cold on one core. Results
   land in `build/lock/CORNER_FIN_DUTY/` (the run's decks, logs and command.log) and the lock
   transient in `build/plots/lock_CORNER_FIN_DUTY.png`; `make plots` copies the tt plot into
   `doc/plots/`. It exits non-zero when a row is missed, after printing its line.
