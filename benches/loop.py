@@ -1,26 +1,6 @@
 #!/usr/bin/env python3
-"""Bench loop: the closed khutap loop with every analog block as transistors, at one corner.
-
-Run by signoff (signoff/khutap.toml, bench loop), which sets $SIGNOFF_HEADER (models, corner,
-vdd), $SIGNOFF_NETLIST (the ten blocks), $SIGNOFF_DIR and the conditions $SIGNOFF_FIN_MHZ and
-$SIGNOFF_DUTY_IN. Three steps, each an ngspice run in $SIGNOFF_DIR:
-
-1. band search: the loop's own netlist, the pump's preset holding vctrl at the ladder's vtest,
-   one transient of twelve cycles a band, each from its own operating point (the line's bias
-   takes 10..20 ns to follow a step or the start of switching, so a staircase would read it
-   unsettled). The architecture's rule: the first
-   band whose line is not shorter than T at vtest stops the search; the one before is kept.
-2. curve: the same netlist with the pump left out and vctrl held by the bench at four values
-   around vtest in the kept band, so the line sees every load it has in the loop; the vctrl at
-   which the line is 0.1 T short is interpolated (never long: the pfd counts fb first). Each
-   point's delay is the sum of its eight stage delays, read in its eleventh cycle.
-3. loop: the whole transistor deck, from vctrl at that preset, start released after sixteen
-   cycles (the line's bias settles first), for a fixed count of cycles. Lock is judged on the
-   last 64 cycles (khutap/wave.py).
-
-Prints `name = value` figures: locked, spe_ps, vctrl_v, power_mw, duty_pct (untrimmed: there is
-no logic yet to run the trim), each block's power, and the minutes each run took.
-"""
+"""Bench loop: the closed khutap loop on transistors with the logic in d_cosim, at one corner;
+with --until model, the model bench."""
 
 import argparse
 import subprocess
@@ -62,7 +42,8 @@ def instance(top_ports, instances):
 
 def controls(period, band, extra, bands="fixed", trim="fixed"):
     """Every control pin of the top, static but for those in extra (pin: steps). With
-    bands="param" the band pins follow the deck parameters b0, b1, b2 (0 or 1) instead."""
+    bands="param" the band pins follow the deck parameters b0, b1, b2 (0 or 1) instead, and
+    with trim="param" the trim pins t0..t7 follow c0..c7."""
     pins = {"pol": 0, **{f"t{k}": 0 for k in range(8)}, **{f"s{k}": 0 for k in range(6)},
             "preset": 0, "psel": 0, "start": 0, "wsel": 0}
     if bands == "param":
