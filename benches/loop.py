@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Bench loop: the closed khutap loop on transistors with the logic in d_cosim, at one corner;
-with --until model, the model bench."""
+with --until model, the model bench; --until calibrate stops after the trim's calibration."""
 
 import argparse
 import subprocess
@@ -309,7 +309,7 @@ def run_loop(folder, fin, duty, vdd, band, v0, pol=0, code=0):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--until", choices=["model", "loop"], default="loop")
+    parser.add_argument("--until", choices=["model", "calibrate", "loop"], default="loop")
     args = parser.parse_args()
     sys.stdout.reconfigure(line_buffering=True)
     if args.until == "model":
@@ -339,6 +339,8 @@ def main():
     print(f"trim_pol = {pol}")
     print(f"trim_code = {code}")
     print(f"cal_minutes = {cal_minutes:.2f}", flush=True)
+    if args.until == "calibrate":
+        return 0
 
     plot, instances, loop_minutes = run_loop(folder, fin, duty, vdd, band, v0, pol, code)
     print(f"loop_minutes = {loop_minutes:.2f}")
