@@ -1,18 +1,24 @@
 * interp: 64-code phase interpolator: two matched 8:1 TG paths pick taps k and k+1, replica line stages
 * slew them like the line, and nine blend units drive out from 9-n of edge A and n of edge B.
-* 223 MOSFETs: decode 54, tap inverters 16, two trees 56, two buffers 4, bias 4, two replica cells 14, blend 72,
-* out band switches 3.
+* 249 MOSFETs: decode 54, true selects 6, tap inverters 16, two trees 56, two buffers 4, bias 4, two replica
+* cells 14, blend 72, band trims 20, out band switches 3.
 .include ../build/xschem/interp_bias.spice
 .include ../build/xschem/interp_rep.spice
 .include ../build/xschem/interp_dec.spice
 .include ../build/xschem/interp_mux8.spice
 .include ../build/xschem/interp_pair.spice
+.include ../build/xschem/interp_trim.spice
 .include ../build/xschem/interp_buf.spice
 .include ../build/xschem/interp_tapinv.spice
 .include ../build/xschem/interp_band.spice
 .subckt interp ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 s5 s4 s3 s2 s1 s0 bt2 bt1 bt0 vctrl out vdd vss
 * select decode: s5b..s3b for the trees, thermometer t_i = (n > i) and complements for the blend
 XDEC s5 s4 s3 s2 s1 s0 s5b s4b s3b t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 vdd vss interp_dec
+* true selects, as stiff as the complements: weak select gates are kicked by the edges they pass, and the
+* two tree halves drifted 22 ps apart at ss_hot (interp-select-kick.md)
+XS5 s5b s5t vdd vss interp_buf
+XS4 s4b s4t vdd vss interp_buf
+XS3 s3b s3t vdd vss interp_buf
 * one inverter a tap: the tap sees a fixed gate whatever the code; the trees carry the inverted taps
 XT0 ck0 ckn0 vdd vss interp_tapinv
 XT1 ck1 ckn1 vdd vss interp_tapinv
@@ -23,8 +29,8 @@ XT5 ck5 ckn5 vdd vss interp_tapinv
 XT6 ck6 ckn6 vdd vss interp_tapinv
 XT7 ck7 ckn7 vdd vss interp_tapinv
 * path A: tap k = s5 s4 s3; path B: the same tree on inputs rotated by one, so it passes tap k+1 (k = 7: ck0)
-XMA ckn0 ckn1 ckn2 ckn3 ckn4 ckn5 ckn6 ckn7 s3 s3b s4 s4b s5 s5b ma vdd vss interp_mux8
-XMB ckn1 ckn2 ckn3 ckn4 ckn5 ckn6 ckn7 ckn0 s3 s3b s4 s4b s5 s5b mb vdd vss interp_mux8
+XMA ckn0 ckn1 ckn2 ckn3 ckn4 ckn5 ckn6 ckn7 s3t s3b s4t s4b s5t s5b ma vdd vss interp_mux8
+XMB ckn1 ckn2 ckn3 ckn4 ckn5 ckn6 ckn7 ckn0 s3t s3b s4t s4b s5t s5b mb vdd vss interp_mux8
 * a copy of the line's V-to-I on vctrl, so the replica stages starve as the line does
 XBIAS vctrl vbp vbn vdd vss interp_bias
 * tree outputs inverted back and squared (interp-no-toggle.md)
@@ -46,6 +52,9 @@ XP5 ea eb t5 tb5 out vdd vss interp_pair
 XP6 ea eb t6 tb6 out vdd vss interp_pair
 XP7 ea eb vss vdd out vdd vss interp_pair
 XP8 ea eb vss vdd out vdd vss interp_pair
+* band trims on A: ~0.3 unit in bands 1..3, ~0.6 in band 3 (interp-ff-cold-400.md)
+XTR0 ea eb bt0 out vdd vss interp_trim
+XTR2 ea eb bt2 out vdd vss interp_trim
 * the line cell's band caps on out: out slows with the band, as ea and eb do (interp-out-band.md)
 XOB out bt2 bt1 bt0 vss interp_band
 CWma ma vss 0.5f    $ estimated wire load: tree output to its buffer, ~5 um

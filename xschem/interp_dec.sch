@@ -30,33 +30,33 @@ C {opin.sym} -400 840 0 0 {name=p22 lab=tb5}
 C {opin.sym} -400 880 0 0 {name=p23 lab=tb6}
 C {iopin.sym} -400 920 0 0 {name=p24 lab=vdd}
 C {iopin.sym} -400 960 0 0 {name=p25 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPs5 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPs5 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l145 lab=s5}
 C {lab_pin.sym} 20 -30 0 0 {name=l146 lab=vdd}
 C {lab_pin.sym} 20 30 0 0 {name=l147 lab=s5b}
 C {lab_pin.sym} 20 0 0 0 {name=l148 lab=vdd}
-T {minimum inverter: static select, speed does not matter} 40 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MNs5 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2/1 um, as the true select's interp_buf: a minimum inverter let the trees' edges kick the switch gates (interp-select-kick.md)} 40 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=MNs5 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 0 0 0 {name=l149 lab=s5}
 C {lab_pin.sym} 280 -30 0 0 {name=l150 lab=s5b}
 C {lab_pin.sym} 280 30 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l152 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MPs4 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MPs4 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 0 0 0 {name=l153 lab=s4}
 C {lab_pin.sym} 540 -30 0 0 {name=l154 lab=vdd}
 C {lab_pin.sym} 540 30 0 0 {name=l155 lab=s4b}
 C {lab_pin.sym} 540 0 0 0 {name=l156 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MNs4 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MNs4 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 760 0 0 0 {name=l157 lab=s4}
 C {lab_pin.sym} 800 -30 0 0 {name=l158 lab=s4b}
 C {lab_pin.sym} 800 30 0 0 {name=l159 lab=vss}
 C {lab_pin.sym} 800 0 0 0 {name=l160 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=MPs3 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=MPs3 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 0 0 0 {name=l161 lab=s3}
 C {lab_pin.sym} 1060 -30 0 0 {name=l162 lab=vdd}
 C {lab_pin.sym} 1060 30 0 0 {name=l163 lab=s3b}
 C {lab_pin.sym} 1060 0 0 0 {name=l164 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MNs3 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MNs3 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1280 0 0 0 {name=l165 lab=s3}
 C {lab_pin.sym} 1320 -30 0 0 {name=l166 lab=s3b}
 C {lab_pin.sym} 1320 30 0 0 {name=l167 lab=vss}

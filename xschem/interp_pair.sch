@@ -18,13 +18,13 @@ C {lab_pin.sym} 20 -30 0 0 {name=l114 lab=vdd}
 C {lab_pin.sym} 20 30 0 0 {name=l115 lab=pa}
 C {lab_pin.sym} 20 0 0 0 {name=l116 lab=vdd}
 T {input device at the rail: a and b always see the same gate load; 1.26 um (3x the N) with the wide P enable gives out equal rise and fall} 40 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MPae W=1.8 L=0.5 nf=1 mult=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0.161 nrs=0.161 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MPae W=1.8 L=0.35 nf=1 mult=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0.161 nrs=0.161 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 0 0 0 {name=l117 lab=en}
 C {lab_pin.sym} 280 -30 0 0 {name=l118 lab=pa}
 C {lab_pin.sym} 280 30 0 0 {name=l119 lab=out}
 C {lab_pin.sym} 280 0 0 0 {name=l120 lab=vdd}
-T {enable next to out, L = 0.5: an off side shows out one drain; the weak stack makes out integrate A and B (linear blend). P 1.8 um: at 0.84 out rose 3x slower than it fell (docs/notes/interp-no-toggle.md); at 2.5 the A-against-B fight bent the phase curve (interp-late-edge.md)} 300 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MNae W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {enable next to out, L = 0.35: weaker (0.5) made out integrate A and B, but out then never settled at ss_hot and its edges carried the taps' duty 3x (interp-duty-spread.md). P 1.8 um: at 0.84 out rose 3x slower than it fell (interp-no-toggle.md)} 300 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=MNae W=0.42 L=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 0 0 0 {name=l121 lab=enb}
 C {lab_pin.sym} 540 -30 0 0 {name=l122 lab=out}
 C {lab_pin.sym} 540 30 0 0 {name=l123 lab=na}
@@ -41,12 +41,12 @@ C {lab_pin.sym} 20 170 0 0 {name=l130 lab=vdd}
 C {lab_pin.sym} 20 230 0 0 {name=l131 lab=pb}
 C {lab_pin.sym} 20 200 0 0 {name=l132 lab=vdd}
 T {b side: the same devices, enable swapped} 40 180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 200 0 0 {name=MPbe W=1.8 L=0.5 nf=1 mult=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0.161 nrs=0.161 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 200 0 0 {name=MPbe W=1.8 L=0.35 nf=1 mult=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0.161 nrs=0.161 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 200 0 0 {name=l133 lab=enb}
 C {lab_pin.sym} 280 170 0 0 {name=l134 lab=pb}
 C {lab_pin.sym} 280 230 0 0 {name=l135 lab=out}
 C {lab_pin.sym} 280 200 0 0 {name=l136 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 520 200 0 0 {name=MNbe W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 200 0 0 {name=MNbe W=0.42 L=0.35 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 200 0 0 {name=l137 lab=en}
 C {lab_pin.sym} 540 170 0 0 {name=l138 lab=out}
 C {lab_pin.sym} 540 230 0 0 {name=l139 lab=nb}
