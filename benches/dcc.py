@@ -119,8 +119,9 @@ def trim_deck(folder, netlist, fin, duty, vdd):
     return path, starts[9] + SETTLE, stop
 
 
-def curve_deck(folder, netlist, fin, duty, pol, codes, name):
-    """One transient a code, each from its own operating point; the code bits are parameters."""
+def curve_deck(folder, netlist, fin, duty, pol, codes, name, fine=False):
+    """One transient a code, each from its own operating point; the code bits are parameters.
+    fine: steps of at most T/250, for the few ps between the pols at code 0."""
     period = 1 / fin
     lines = head(f"s against code, pol {pol}", netlist) + deck.clock("ck", "ckin", fin, duty)
     lines += [".param code=0", f"vc_pol pol_drv 0 {'{vdd}' if pol else 0}", f"rc_pol pol_drv pol {deck.CONTROL_R}"]
@@ -129,7 +130,8 @@ def curve_deck(folder, netlist, fin, duty, pol, codes, name):
                   f"rc_t{b} t{b}_drv t{b} {deck.CONTROL_R}"]
     lines += [".control", "set filetype=binary"]
     for index, code in enumerate(codes):
-        lines += [f"alterparam code = {code}", "reset", f"tran {period / 50:.4e} {POINT_CYCLES * period:.6e}",
+        step = f"tran {period / 50:.4e} {POINT_CYCLES * period:.6e}" + (f" 0 {period / 250:.4e}" if fine else "")
+        lines += [f"alterparam code = {code}", "reset", step,
                   f"write {name}{index}.raw v(ckd) v(ckrx) i(vam_dcc)"]
     lines += [".endc", ".end"]
     path = folder / f"{name}.sp"
@@ -155,13 +157,21 @@ def runt_deck(folder, netlist, fin):
     return path, flips[1][0] - 3 * period
 
 
-def widths(folder, name, count, fin, vdd):
+def widths(folder, name, count, fin, vdd, lost_ok=False):
+    """High time out and in at each point; with lost_ok, None where the output no longer toggles."""
     period = 1 / fin
     out, power = [], []
     for index in range(count):
         plot = raw.last(folder / f"{name}{index}.raw")
         start, stop = (POINT_CYCLES - 5) * period, POINT_CYCLES * period
-        w_out, _ = dcc.high_time(plot.time, plot["v(ckd)"], vdd / 2, start, stop)
+        try:
+            w_out, _ = dcc.high_time(plot.time, plot["v(ckd)"], vdd / 2, start, stop)
+        except wave.MeasureError:
+            if not lost_ok or index == 0:
+                raise
+            out.append(None)
+            power.append(np.nan)
+            continue
         w_in, _ = dcc.high_time(plot.time, plot["v(ckrx)"], vdd / 2, start, stop)
         inside = plot.time >= start
         power.append(np.mean(plot["i(vam_dcc)"][inside]) * vdd)
@@ -206,7 +216,9 @@ def main():
     coarse = list(range(0, 256, 8)) + [255]
     path = curve_deck(folder, netlist, fin, duty, 1, coarse, "coarse")
     minutes = deck.run(path, folder / "coarse.log", folder / f"coarse{len(coarse) - 1}.raw")
-    found, power = widths(folder, "coarse", len(coarse), fin, vdd)
+    found, power = widths(folder, "coarse", len(coarse), fin, vdd, lost_ok=True)
+    # a code whose widening outgrows the low phase loses the pulse; the curve ends before it
+    coarse, found, lost = dcc.until_lost(coarse, found)
     s1 = dcc.slimming({c: w for c, (w, _) in zip(coarse, found)}, 1)
     w0_pol1 = found[0][0] - found[0][1]
     steepest = max(range(len(coarse) - 1), key=lambda i: s1[coarse[i + 1]] - s1[coarse[i]])
@@ -220,20 +232,37 @@ def main():
     # pol 0 carries the wide phase when the input is above 50 %
     path = curve_deck(folder, netlist, fin, 100 - duty, 0, [0, 255], "pol0")
     minutes += deck.run(path, folder / "pol0.log", folder / "pol01.raw")
-    ends, _ = widths(folder, "pol0", 2, fin, vdd)
-    s0 = dcc.slimming({0: ends[0][0], 255: ends[1][0]}, 0)
+    ends, _ = widths(folder, "pol0", 2, fin, vdd, lost_ok=True)
+    s0 = dcc.slimming({0: ends[0][0], 255: ends[1][0]}, 0) if ends[1] is not None else None
     w0_pol0 = ends[0][0] - ends[0][1]
+    # the pol boundary: both pols at code 0, same input; T/50 steps read it 10 ps off (dcc-pol-gap.md)
+    same = []
+    for p in (0, 1):
+        path = curve_deck(folder, netlist, fin, duty, p, [0], f"same{p}_", fine=True)
+        minutes += deck.run(path, folder / f"same{p}_.log", folder / f"same{p}_0.raw")
+        same += widths(folder, f"same{p}_", 1, fin, vdd)[0]
+    gap = same[1][0] - same[0][0]
+    w0_pol1 = same[1][0] - same[1][1]
     for c in sorted(s1_all):
         print(f"s pol 1 code {c}: {s1_all[c] * 1e12:.2f} ps")
-    print(f"smax_pol1_ps = {s1[255] * 1e12:.2f}")
-    print(f"smax_pol0_ps = {s0[255] * 1e12:.2f}")
+    if lost is None:
+        print(f"smax_pol1_ps = {s1[255] * 1e12:.2f}")
+    else:
+        print(f"note: pol 1 loses the pulse from code {lost}; s is read below it")
+        print(f"pulse_lost_code_pol1 = {lost}")
+    if s0 is not None:
+        print(f"smax_pol0_ps = {s0[255] * 1e12:.2f}")
+    else:
+        print("note: pol 0 loses the pulse at code 255 (60 % in)")
     print(f"lsb_ps = {lsb * 1e12:.3f}")
     print(f"lsb_segment = {coarse[steepest]}")
     print(f"monotonic = {int(rising)}")
     print(f"s0_pol1_ps = {w0_pol1 * 1e12:.2f}")
     print(f"s0_pol0_ps = {-w0_pol0 * 1e12:.2f}")
-    print(f"s0_ps = {max(abs(w0_pol1), abs(w0_pol0)) * 1e12:.2f}")
-    print(f"power_dcc_code128_mw = {power[coarse.index(128)] * 1e3:.4f}")
+    print(f"s0_gap_ps = {gap * 1e12:.2f}")
+    print(f"s0_ps = {abs(gap) * 1e12:.2f}")
+    if 128 in coarse:
+        print(f"power_dcc_code128_mw = {power[coarse.index(128)] * 1e3:.4f}")
 
     # pol flipped at code 0 with the clock running
     path, begin = runt_deck(folder, netlist, fin)

@@ -112,3 +112,17 @@ def sar_replay(steps):
         if ddec == start and swing:
             kept |= bit
     return kept, pol
+
+
+def until_lost(codes, points):
+    """The curve up to the first code whose output no longer toggles (point None): returns
+    (codes, points, the first lost code or None). Code 0 must toggle."""
+    codes, points = list(codes), list(points)
+    if len(codes) != len(points) or not codes:
+        raise MeasureError(f"{len(codes)} codes against {len(points)} points")
+    if points[0] is None:
+        raise MeasureError(f"no pulse at the first code, {codes[0]}")
+    for index, point in enumerate(points):
+        if point is None:
+            return codes[:index], points[:index], codes[index]
+    return codes, points, None

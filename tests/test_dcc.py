@@ -120,3 +120,18 @@ def test_sar_record_fails_on_garbled_or_missing():
 def test_sar_replay_catches_a_wrong_trial():
     with pytest.raises(MeasureError):
         dcc.sar_replay(dcc.sar_record(RECORD.replace("sar 3 code 96", "sar 3 code 32")))
+
+
+def test_until_lost_cuts_at_the_first_lost_code():
+    codes, points, lost = dcc.until_lost([0, 8, 16, 24], [(1, 1), (2, 1), None, (3, 1)])
+    assert codes == [0, 8] and points == [(1, 1), (2, 1)] and lost == 16
+    codes, points, lost = dcc.until_lost([0, 8], [(1, 1), (2, 1)])
+    assert codes == [0, 8] and lost is None
+
+
+def test_until_lost_fails_without_code0_or_on_garbled():
+    with pytest.raises(MeasureError):
+        dcc.until_lost([0, 8], [None, (2, 1)])
+    with pytest.raises(MeasureError):
+        dcc.until_lost([0, 8, 16], [(1, 1), (2, 1)])
+

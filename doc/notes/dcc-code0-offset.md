@@ -18,3 +18,7 @@ output add +12 and +8 ps back.
 
 **Fix (not made).** A stronger restorer pull-up (0.42 -> 0.84 um) to cut each half's error, then the
 front inverter's P/N set against rx's edge; recheck the ladder (the restorer sets part of s).
+
+**Superseded.** The front and back inversions are now NAND copies of the AND behind an input
+buffer. The bench's s0_ps is now the gap between pol 1 and pol 0 at the same input. See
+dcc-pol-gap.md.
