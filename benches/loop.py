@@ -3,9 +3,14 @@
 with --until model, the model bench; --until calibrate stops after the trim's calibration."""
 
 import argparse
+import json
+import math
+import re
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,10 +20,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from khutap import deck, raw, wave  # noqa: E402
 
-LINE_CYCLES = 12        # cycles a line point runs; its delay is read in the one before last
 CURVE_STEPS = [0.1, -0.15, -0.4, -0.65]  # vctrl points of the kept band, from vtest
 START_SHORT = 0.10      # the line starts this share of T short of lock
-LOOP_CYCLES = 320       # fixed length of the loop run, in input cycles
+LOOP_CYCLES = 320       # strobes of the held decks; the loop run's length where the model failed
+START_AT = 24           # cycle the logic raises start in the loop run (rst_n at 8, start 16 later)
+LOOP_FLOOR = 160        # shortest loop run, input cycles
+LOOP_MARGIN = 8
+FLAG_CYCLES = 16 * 8 + 24 + 16  # 16 good reads a clk_ctl apart, their latency (150 in all at ff_cold), held 16
+ENTRY_MARGIN = 1.5      # model 77 cycles into the window, transistors 90 (ff_cold, L2); ss_hot flagged late (L3)
 LOOP_TIMEOUT_S = 3600   # a d_cosim that hangs (a missing vvp file) fails here
 WINDOW = 64             # lock is judged on the last WINDOW cycles
 TAPS = [f"ck{k}" for k in range(9)]
@@ -67,6 +76,12 @@ def controls(period, band, extra, bands="fixed", trim="fixed"):
     return lines
 
 
+def line_cycles(fin):
+    """Cycles a line point runs from its operating point, its delay read in the one before last:
+    past 6 ns (within 0.3 % of its value at 9 ns, tt, band 0 at 0.35 V), the third at the earliest."""
+    return max(3, math.ceil(6e-9 * fin)) + 2
+
+
 def line_runs(folder, name, fin, duty, points, pump):
     """One transient a point, each from its own operating point, so the line's bias has settled
     (the bias takes ~10 ns to follow a vctrl step, eight cycles at 800 MHz). A point is
@@ -93,7 +108,7 @@ def line_runs(folder, name, fin, duty, points, pump):
         lines += [f"alterparam b0 = {code['bt0']}", f"alterparam b1 = {code['bt1']}", f"alterparam b2 = {code['bt2']}"]
         if volts is not None:
             lines.append(f"alterparam vc = {volts:.4f}")
-        lines += ["reset", f"tran {period / 50:.4e} {LINE_CYCLES * period:.6e}", f"write {name}{index}.raw {saves} v(xk.vtest) v(vctrl)"]
+        lines += ["reset", f"tran {period / 50:.4e} {line_cycles(fin) * period:.6e}", f"write {name}{index}.raw {saves} v(xk.vtest) v(vctrl)"]
     lines += [".endc", ".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -103,7 +118,7 @@ def line_runs(folder, name, fin, duty, points, pump):
     for index in range(len(points)):
         plot = raw.last(folder / f"{name}{index}.raw")
         taps = [wave.edges(plot.time, plot[f"v(xk.{tap})"], vdd / 2) for tap in TAPS]
-        start = (LINE_CYCLES - 2) * period
+        start = (line_cycles(fin) - 2) * period
         try:
             delays.append(sum(wave.stage_delays(taps, start, start + period * 1.1)))
         except wave.MeasureError:
@@ -156,6 +171,7 @@ def pick_band(at_vtest, period):
 
 CAL_CODES = [0, 16, 32, 64, 96, 128, 160, 192, 224, 255]  # trim codes read a calibration run
 CAL_CYCLES = 12         # cycles a code from its operating point; duty read on the last four
+CAL_SPLIT = 7           # codes in the first calibration deck; the rest run beside it or after
 
 
 def held_duty(folder, name, fin, duty, band, vhold, pins, codes):
@@ -224,25 +240,64 @@ def sar(duty_at, offset_pct=0.0):
     return pol, code
 
 
-def calibrate(folder, fin, duty, band, vlock):
+def calibrate(folder, fin, duty, band, vlock, beside=None):
     """The trim code for this corner: output duty against code on its transistors, the SAR on
-    that curve (interpolated between the codes read). Returns (pol, code, minutes)."""
-    code0, minutes = duty_by_code(folder, fin, duty, band, vlock, 0, [0])
-    print(f"calibration: duty at code 0: {code0[0]:.2f} %", flush=True)
-    pol = 0 if code0[0] > 50 else 1
-    duties, more = duty_by_code(folder, fin, duty, band, vlock, pol, CAL_CODES)
+    that curve (interpolated between the codes read). beside, if given, runs in a second thread
+    (the model's block runs); the codes after CAL_SPLIT go to whichever thread is free first, so
+    two ngspice run at once at most. Returns (pol, code, minutes, beside's result or error)."""
+    started = time.monotonic()
+    found, state, lock, known_pol = {}, {}, threading.Lock(), threading.Event()
+
+    def rest():
+        with lock:
+            codes = state.pop("rest", None)
+        if codes:
+            duties, _ = held_duty(folder, f"cal_pol{state['pol']}_1", fin, duty, band, vlock, {"pol": [(0, state["pol"])]}, codes)
+            found.update(zip(codes, duties))
+
+    def cal():
+        try:
+            code0, _ = held_duty(folder, "cal_code0", fin, duty, band, vlock, {"pol": [(0, 0)]}, [0])
+            state["code0"] = code0[0]
+            state["pol"] = 0 if code0[0] > 50 else 1
+            state["rest"] = CAL_CODES[CAL_SPLIT:]
+        finally:
+            known_pol.set()
+        print(f"calibration: duty at code 0: {code0[0]:.2f} %", flush=True)
+        first = CAL_CODES[:CAL_SPLIT]
+        duties, _ = held_duty(folder, f"cal_pol{state['pol']}_0", fin, duty, band, vlock, {"pol": [(0, state["pol"])]}, first)
+        found.update(zip(first, duties))
+        rest()
+
+    def other():
+        try:
+            out = beside()
+        except (deck.SimError, raw.RawError, wave.MeasureError, ValueError) as error:
+            out = error
+        known_pol.wait()
+        if "pol" in state:
+            rest()
+        return out
+
+    with ThreadPoolExecutor(2) as jobs:
+        calibrating = jobs.submit(cal)
+        besides = jobs.submit(other) if beside else None
+        calibrating.result()
+        result = besides.result() if besides else None
+    pol = state["pol"]
+    duties = [found[c] for c in CAL_CODES]
     print("calibration pol %d: " % pol + ", ".join(f"{c}: {d:.2f} %" for c, d in zip(CAL_CODES, duties)), flush=True)
     known = [(c, d) for c, d in zip(CAL_CODES, duties) if np.isfinite(d)]
 
     def duty_at(p, code):
         if p != pol:
-            return code0[0] if code == 0 else np.nan
+            return state["code0"] if code == 0 else np.nan
         last = max(c for c, _ in known)
         if code > last:
             return np.nan  # past the last code with a pulse
         return float(np.interp(code, [c for c, _ in known], [d for _, d in known]))
     pol, code = sar(duty_at)
-    return pol, code, minutes + more
+    return pol, code, (time.monotonic() - started) / 60, result
 
 
 LOGIC_IN = ["clk_ctl", "rst_n", *[f"q{k}" for k in range(1, 9)], "qe", "ql", "ddec", "vdec"]
@@ -282,14 +337,34 @@ def logic_lines():
     return lines
 
 
-def run_loop(folder, fin, duty, vdd, band, v0, pol=0, code=0):
+def only_time_reversal(message, log, raw_path, step):
+    """True where ngspice ran to the end and its only errors are the Icarus shim's time
+    reversals: ngspice took back part of a step (no more than step, the transient's largest)
+    after the logic had advanced (doc/notes/loop-cosim-time-reversal.md). Anything else stays
+    a failure."""
+    if "(exit 0)" not in message or not Path(raw_path).is_file():
+        return False
+    text = Path(log).read_text(errors="replace")
+    if "Simulation executed" not in text:
+        return False
+    bad = [line for line in text.split("\n") if re.search(
+        r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Unable to open|no such command|"
+        r"Too (few|many) parameters|could not find a valid modelname|Error:", line)]
+    steps = [float(b) - float(a) for a, b in re.findall(r"Error: time reversal \(([-+0-9.e]+)->([-+0-9.e]+)\) in Icarus Shim VPI!", text)]
+    if not steps or len(steps) != sum("Error" in line for line in bad) or len(bad) != len(steps) or min(steps) < -step:
+        return False
+    print(f"note: the logic's shim reported {len(steps)} time reversals of at most {-min(steps) * 1e12:.2f} ps")
+    return True
+
+
+def run_loop(folder, fin, duty, vdd, band, v0, pol=0, code=0, cycles=LOOP_CYCLES):
     """The whole transistor deck with the logic's RTL in d_cosim, from the preset codes."""
     period = 1 / fin
     text, instances = deck.metered_top()
     top = folder / "top_loop.spice"
     top.write_text(text)
     ports = deck.ports_of_top()
-    stop = LOOP_CYCLES * period
+    stop = cycles * period
     compile_logic(folder, band, pol, code)
     lines = ["* khutap bench loop, step 3: the whole transistor loop and the logic", *header_lines(top)]
     lines += instance(ports, instances)
@@ -303,8 +378,36 @@ def run_loop(folder, fin, duty, vdd, band, v0, pol=0, code=0):
               f"write loop.raw {saves}", ".endc", ".end"]
     path = folder / "loop.sp"
     path.write_text("\n".join(lines) + "\n")
-    minutes = deck.run(path, folder / "loop.log", folder / "loop.raw", timeout_s=LOOP_TIMEOUT_S)
+    began = time.monotonic()
+    try:
+        minutes = deck.run(path, folder / "loop.log", folder / "loop.raw", timeout_s=LOOP_TIMEOUT_S)
+    except deck.SimError as error:
+        if not only_time_reversal(str(error), folder / "loop.log", folder / "loop.raw", period / 50):
+            raise
+        minutes = (time.monotonic() - began) / 60
     return raw.last(folder / "loop.raw"), instances, minutes
+
+
+def loop_length(n_model, n_in=None):
+    """Input cycles of the loop run: start, then the model's settling half again and the lock
+    window, or its entry into tapsamp's fine window and the logic's flag, whichever ends later."""
+    if n_model is None:
+        return LOOP_CYCLES
+    after = 1.5 * n_model + WINDOW
+    if n_in is not None:
+        after = max(after, ENTRY_MARGIN * n_in + FLAG_CYCLES)
+    return max(LOOP_FLOOR, math.ceil(START_AT + after + LOOP_MARGIN))
+
+
+def model_step(folder, fin, duty, band, curve, vtest, v0, vlock):
+    """The model on the loop's step, from this corner's block runs and the line curve above.
+    Returns (params, its settling and its entry into the fine window over a long run, minutes)."""
+    import model
+    import model_blocks
+    params, minutes = model_blocks.measure_for_loop(folder / "model", fin, duty, band, curve, vtest, v0, vlock)
+    (folder / "model" / "params.json").write_text(json.dumps(params.as_dict(), indent=1))
+    errors, _ = model.loop.step_response(params, fin, duty, band)
+    return params, model.loop.settle_cycles(errors), model.loop.inside_from(errors, params.window, params.window_late), minutes
 
 
 def main():
@@ -315,6 +418,7 @@ def main():
     if args.until == "model":
         import model_blocks  # the model bench: block runs, then the model
         return model_blocks.main()
+    began = time.monotonic()
     folder = Path(deck.env("SIGNOFF_DIR")).resolve()
     fin = float(deck.env("SIGNOFF_FIN_MHZ")) * 1e6
     duty = float(deck.env("SIGNOFF_DUTY_IN"))
@@ -333,16 +437,35 @@ def main():
     print(f"band = {band}")
     print(f"vctrl_start_v = {v0:.4f}")
     print(f"td_start_ps = {td_at(curve, v0) * 1e12:.1f}")
-
     vlock = vctrl_for(curve, period)
-    pol, code, cal_minutes = calibrate(folder, fin, duty, band, v0 if vlock is None else vlock)
+
+    # the model beside the calibration: its settling sets the loop run's length
+    import model
+    beside = None if args.until == "calibrate" else (
+        lambda: model_step(folder, fin, duty, band, curve, vtest, v0, v0 if vlock is None else vlock))
+    pol, code, cal_minutes, stepped = calibrate(folder, fin, duty, band, v0 if vlock is None else vlock, beside)
     print(f"trim_pol = {pol}")
     print(f"trim_code = {code}")
     print(f"cal_minutes = {cal_minutes:.2f}", flush=True)
+    model_failed, params, n_long, n_in = None, None, None, None
+    if isinstance(stepped, Exception):
+        model_failed = stepped
+        print(f"note: the model's block runs failed; the loop runs {LOOP_CYCLES} cycles: {stepped}")
+    elif stepped is not None:
+        params, n_long, n_in, model_minutes = stepped
+        print(f"model_minutes = {model_minutes:.2f}")
+        if n_long is not None:
+            print(f"n_model_long = {n_long}")
+        else:
+            print("note: the model's step never settles; the loop runs its fixed length")
+        if n_in is not None:
+            print(f"n_model_window = {n_in}")
+    cycles = loop_length(n_long, n_in)
+    print(f"loop_cycles = {cycles}", flush=True)
     if args.until == "calibrate":
         return 0
 
-    plot, instances, loop_minutes = run_loop(folder, fin, duty, vdd, band, v0, pol, code)
+    plot, instances, loop_minutes = run_loop(folder, fin, duty, vdd, band, v0, pol, code, cycles)
     print(f"loop_minutes = {loop_minutes:.2f}")
     ck0 = wave.edges(plot.time, plot["v(xk.ck0)"], vdd / 2)
     ck8 = wave.edges(plot.time, plot["v(xk.ck8)"], vdd / 2)
@@ -402,12 +525,11 @@ def main():
         total += current * vdd
         print(f"power_{one[1:]}_mw = {current * vdd * 1e3:.4f}")
     print(f"power_mw = {total * 1e3:.4f}")
-    # last: the model on the same step, from this corner's block runs
-    import model
-    import model_blocks
-    model_started = time.monotonic()
-    params = model_blocks.measure(folder / "model", fin, duty)
-    model_errors, _ = model.loop.step_response(params, fin, duty, band)
+    print(f"bench_minutes = {(time.monotonic() - began) / 60:.2f}")
+    if model_failed is not None:
+        raise deck.SimError(f"the model's block runs failed: {model_failed}")
+    # the model's step as long as the transistors' (its settled mean taken over the same window)
+    model_errors, _ = model.loop.step_response(params, fin, duty, band, cycles=model.loop.START_CYCLE + 1 + len(errors))
     n_model = model.loop.settle_cycles(model_errors)
     if n_model is not None:
         print(f"n_model = {n_model}")
@@ -415,7 +537,6 @@ def main():
         print(f"model_err_pct = {100 * abs(n_model - n_tr) / n_tr:.1f}")
     else:
         print("note: no model_err_pct: the model or the transistor loop did not settle")
-    print(f"model_minutes = {(time.monotonic() - model_started) / 60:.2f}")
     return 0
 
 

@@ -25,12 +25,18 @@ STEP_NS = 8
 TRIM_CYCLES = 5                            # from the operating point: no bias to follow
 TRIM_BAND, TRIM_V = 1, 1.35                # line fast, so it passes every width
 PUMP_V = 0.8                               # vctrl held for the pump's gain
-PUMP_PH = [-40, 0, 40]                     # ps, t(fb) - t(ref)
+PUMP_PH = [-40, -15, 0, 15, 40]            # ps, t(fb) - t(ref); the gain is not one slope
 OFFSET_V = [0.5, 0.8, 1.1]                 # vctrl for the charge at zero error
 PUMP_CYCLES = 26
 ICP_V = [0.35, 0.55, 0.75, 0.95, 1.15, 1.35, 1.45]
 DET_DUTY = [48.0, 52.0]
 DET_NS = 160                               # 10 filter time constants
+WIN_STEP = 1.5e-12                         # ck8 against ck0, a cycle, from WIN_FROM
+WIN_FROM = -45e-12
+WIN_CYCLES = 68                            # -45..+55 ps
+WIN_T0 = 200e-12
+CAP_V = [0.5, 0.8, 1.1]                    # vctrl for the loop node's capacitance
+CAP_HZ = (1e4, 1e8)                        # either side of the dutydet input's 100 k, 1 pF
 
 
 def settle_cycles(fin):
@@ -151,7 +157,7 @@ def line_and_dcc(folder, fin, duty):
                 line_dw=median("v(xk.ck0)", "v(xk.ck8)"), out_dw=median("v(xk.ck8)", "v(ckout)"), s=s), minutes
 
 
-def pole(per_cycle, at, period):
+def pole(per_cycle, at, period, step=STEP_V):
     """Time constant of the line's delay after a vctrl step at cycle `at`, from the ratio of
     its cycle-to-cycle changes (the final value need not be reached); the cycle the step
     meets part-way down the line is left out."""
@@ -162,7 +168,17 @@ def pole(per_cycle, at, period):
     use = moves > 0.05 * moves.max()
     slope = np.polyfit(np.nonzero(use)[0], np.log(moves[use]), 1)[0] if use.sum() >= 2 else -5.0
     tau = -period / slope if slope < 0 else math.inf
-    print(f"line: delay after a {STEP_V[0]} -> {STEP_V[1]} V step " + ", ".join(f"{x * 1e12:.0f}" for x in after) +
+    if not math.isfinite(tau):
+        # cycle-to-cycle alternation hides the ratio: fit the approach itself
+        from scipy.optimize import curve_fit
+        k, ps, ns = np.arange(len(after)), after * 1e12, period * 1e9
+        try:
+            (_, _, tau), _ = curve_fit(lambda x, end, size, t: end - size * np.exp(-x * ns / t), k, ps,
+                                       p0=(ps[-1], ps[-1] - ps[0], 5.0), bounds=([-np.inf, -np.inf, 0.1], [np.inf, np.inf, 100.0]))
+            tau = tau * 1e-9 if tau < 99.0 else math.inf
+        except (RuntimeError, ValueError):
+            tau = math.inf
+    print(f"line: delay after a {step[0]:.3f} -> {step[1]:.3f} V step " + ", ".join(f"{x * 1e12:.0f}" for x in after) +
           f" ps; pole {tau * 1e9:.2f} ns")
     if not math.isfinite(tau):
         raise wave.MeasureError("the line's delay does not settle after a vctrl step")
@@ -171,37 +187,46 @@ def pole(per_cycle, at, period):
 
 # ---- pfd and cp ----
 
-def pump(folder, fin):
+def pump(folder, fin, v_gain=PUMP_V):
+    """Pfd into cp with vctrl held at v_gain: Icp, the lag, the charge at zero error, the reset
+    pulse; the cp's own capacitor. A second pfd and cp, vctrl free on its own capacitor: the
+    gain with vctrl moving, as in the loop (it read within 1 % of the held one)."""
     period = 1 / fin
     lines = ["* khutap bench model: pfd into cp, vctrl held; static currents; C_loop",
              f'.include "{deck.env("SIGNOFF_HEADER")}"', f'.include "{deck.env("SIGNOFF_NETLIST")}"',
-             f".param ph=0 vh={PUMP_V} per={period:.6e}", "vdd vdd 0 {vdd}"]
+             f".param ph=0 vh={v_gain:.4f} per={period:.6e}", "vdd vdd 0 {vdd}"]
     # ref and fb as the line's taps drive them: a kit inverter from a 50 ohm source
     for name, delay in (("r", "0"), ("f", "ph")):
         lines += [f"v{name}s {name}s 0 pulse(0 {{vdd}} {{0.2n+{delay}}} {deck.EDGE:.3e} {deck.EDGE:.3e} {{per/2-{deck.EDGE:.3e}}} {{per}})",
                   f"r{name}s {name}s {name}1 50",
                   f"xp{name} {name}in {name}1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
                   f"xn{name} {name}in {name}1 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-                  f"cw{name} {name}in 0 8f"]
+                  f"cw{name} {name}in 0 8f",
+                  f"xp{name}2 {name}in2 {name}1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+                  f"xn{name}2 {name}in2 {name}1 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+                  f"cw{name}2 {name}in2 0 8f"]
     lines += deck.control("start", [(0, 0), (2.2 * period, 1)])
     lines += deck.control("preset", [(0, 0)]) + deck.control("psel", [(0, 0)])
     lines += ["vvt vtest 0 1.25", "vvs vstart 0 1.35",
               "xpfd rin fin start up upb dn dnb vdd 0 pfd",
               "xcp up upb dn dnb preset psel vtest vstart vctrl vdd 0 cp",
               "vh hv 0 {vh}", "vhm hv vctrl 0",
+              # free: 1 Mohm to vh sets the operating point and drains 1 % of the pump's charge
+              "xpfd2 rin2 fin2 start up2 upb2 dn2 dnb2 vdd 0 pfd",
+              "xcp2 up2 upb2 dn2 dnb2 preset psel vtest vstart vfree vdd 0 cp", "rfree hv vfree 1meg",
               # static pumps: A up on (I_up), B up and down on (I_up - I_dn); C off, for C_loop
               "vsw sv 0 0.8", "vma sv ca 0", "vmb sv cb 0",
               "xcpa vdd 0 0 vdd 0 0 vtest vstart ca vdd 0 cp",
               "xcpb vdd 0 vdd 0 0 0 vtest vstart cb vdd 0 cp",
-              f"vcc ccs 0 {PUMP_V}", "rcc ccs cc 1g", "icc 0 cc dc 0 ac 1",
+              f"vcc ccs 0 {v_gain:.4f}", "rcc ccs cc 1g", "icc 0 cc dc 0 ac 1",
               "xcpc 0 vdd 0 vdd 0 0 vtest vstart cc vdd 0 cp",
               ".options method=trap", ".control", "set num_threads=1", "set filetype=binary",
               f"dc vsw {ICP_V[0]} {ICP_V[-1]} 0.1", "write pump_dc.raw i(vma) i(vmb)",
               "ac lin 3 50meg 150meg", "write pump_ac.raw v(cc)"]
-    runs = [(PUMP_V, ph) for ph in PUMP_PH] + [(v, 0) for v in OFFSET_V if v != PUMP_V]
+    runs = [(v_gain, ph) for ph in PUMP_PH] + [(v, 0) for v in OFFSET_V if abs(v - v_gain) > 0.01]
     for index, (volts, ph) in enumerate(runs):
         lines += [f"alterparam ph = {ph * 1e-12:.4e}", f"alterparam vh = {volts}", "reset",
-                  f"tran {period / 200:.4e} {PUMP_CYCLES * period:.6e}", f"write pump{index}.raw i(vhm) v(up) v(dn)"]
+                  f"tran {period / 200:.4e} {PUMP_CYCLES * period:.6e}", f"write pump{index}.raw i(vhm) v(up) v(dn) v(vfree)"]
     lines += [".endc", ".end"]
     path = folder / "pump.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -217,16 +242,19 @@ def pump(folder, fin):
     freq = np.real(np.asarray(ac.time))
     c_loop = float(np.median(1 / (2 * np.pi * freq * np.abs(np.asarray(ac["v(cc)"])))))
 
-    charges, pulse = [], None
+    charges, pulse, moves = [], None, []
     for index, (volts, ph) in enumerate(runs):
         plot = raw.last(folder / f"pump{index}.raw")
         t, i = np.asarray(plot.time, float), -np.asarray(plot["i(vhm)"], float)
+        # free vctrl, mid-cycle (clear of the pulses), over the last ten cycles: V a cycle
+        ks = np.arange(PUMP_CYCLES - 12, PUMP_CYCLES - 1)
+        moves.append(float(np.polyfit(ks, np.interp((ks + 0.7) * period, t, np.asarray(plot["v(vfree)"], float)), 1)[0]))
         per_cycle = []
         for k in range(PUMP_CYCLES - 1):
             inside = (t >= k * period + 0.1e-9) & (t <= (k + 1) * period + 0.1e-9)
             per_cycle.append(float(np.trapezoid(i[inside], t[inside])))
         charges.append(per_cycle)
-        if ph == 0 and volts == PUMP_V:
+        if ph == 0 and volts == v_gain:
             ups, upf = wave.edges(t, plot["v(up)"], vdd / 2), wave.edges(t, plot["v(up)"], vdd / 2, rising=False)
             late = ups[ups > (PUMP_CYCLES - 4) * period]
             if not len(late):
@@ -235,25 +263,120 @@ def pump(folder, fin):
     charges = np.array(charges)
     settled = charges[:, -2]
     offsets = sorted([(v, settled[k]) for k, (v, ph) in enumerate(runs) if ph == 0])
-    gain = (settled[len(PUMP_PH) - 1] - settled[0]) / ((PUMP_PH[-1] - PUMP_PH[0]) * 1e-12)
-    i_ref = float(np.interp(PUMP_V, sweep, 0.5 * (iup + idn)))
-    # lagging share: the settled gain over the static current; its time constant from the
-    # decay of the charge after start's first (fb-first, near-whole-cycle) dn pulse
+    zero = PUMP_PH.index(0)
+    widths = [ph for ph in PUMP_PH if ph > 0]
+    held = [(settled[PUMP_PH.index(ph)] - settled[PUMP_PH.index(-ph)]) / (2 * ph * 1e-12) for ph in widths]
+    slopes = [c_loop * (moves[PUMP_PH.index(ph)] - moves[PUMP_PH.index(-ph)]) / (2 * ph * 1e-12) for ph in widths]
+    gain = slopes[-1]
+    i_ref = float(np.interp(v_gain, sweep, 0.5 * (iup + idn)))
+    # lagging share: the free gain over the static current; its time constant from the decay
+    # of the held charge after start's first (fb-first, near-whole-cycle) dn pulse
     mem_gain = max(gain / i_ref - 1, 0.0)
-    kick = int(np.argmin(charges[1]))
-    tail = charges[1, kick + 1:-1] - settled[1]
+    mem_by_width = [max(g / i_ref - 1, 0.0) for g in slopes]
+    kick = int(np.argmin(charges[zero]))
+    tail = charges[zero, kick + 1:-1] - settled[zero]
     ends = np.nonzero(np.sign(tail) != np.sign(tail[0]))[0] if len(tail) else []
     tail = tail[:ends[0]] if len(ends) else tail
     centre = float(np.sum(np.arange(1, len(tail) + 1) * tail) / np.sum(tail)) if len(tail) else 2.0
     ratio = 1 - 1 / max(centre, 1.05)      # centroid of (1 - r) r^(k-1) is 1 / (1 - r)
     mem_tau = -period / math.log(min(max(ratio, 0.05), 0.95))
-    print(f"pump: Icp up {np.interp(PUMP_V, sweep, iup) * 1e6:.1f} uA, down {np.interp(PUMP_V, sweep, idn) * 1e6:.1f} uA at {PUMP_V} V; "
+    print(f"pump: Icp up {np.interp(v_gain, sweep, iup) * 1e6:.1f} uA, down {np.interp(v_gain, sweep, idn) * 1e6:.1f} uA at {v_gain:.3f} V; "
           f"gain {gain * 1e6:.1f} uA ({gain * 1e3:.4f} fC/ps); charge at zero error " + ", ".join(f"{q * 1e15:.2f}" for _, q in offsets) + f" fC at " + ", ".join(f"{v}" for v, _ in offsets) + f" V; "
-          f"reset pulse {pulse * 1e12:.0f} ps; C_loop {c_loop * 1e12:.3f} pF; lag {mem_gain:.2f} Icp, {mem_tau * 1e9:.2f} ns")
+          f"reset pulse {pulse * 1e12:.0f} ps; C_loop {c_loop * 1e12:.3f} pF; lag {mem_gain:.2f} Icp, {mem_tau * 1e9:.2f} ns; "
+          "gain by error, free (held) " + ", ".join(f"{w} ps {g * 1e6:.1f} ({h * 1e6:.1f}) uA" for w, g, h in zip(widths, slopes, held)))
     scale = np.interp(ICP_V, sweep, 0.5 * (iup + idn)) / i_ref
-    return dict(icp_up=float(np.interp(PUMP_V, sweep, iup)), icp_dn=float(np.interp(PUMP_V, sweep, idn)),
-                icp_vgrid=list(ICP_V), icp_scale=[float(x) for x in scale], q_off=float(settled[1]), q_off_vgrid=[v for v, _ in offsets], q_off_v=[float(q) for _, q in offsets],
-                mem_gain=float(mem_gain), mem_tau=float(mem_tau), c_loop=c_loop, t_rst=pulse), minutes
+    return dict(icp_up=float(np.interp(v_gain, sweep, iup)), icp_dn=float(np.interp(v_gain, sweep, idn)),
+                icp_vgrid=list(ICP_V), icp_scale=[float(x) for x in scale], q_off=float(settled[zero]), q_off_vgrid=[v for v, _ in offsets], q_off_v=[float(q) for _, q in offsets],
+                mem_gain=float(mem_gain), mem_wgrid=[w * 1e-12 for w in widths], mem_gain_w=[float(g) for g in mem_by_width],
+                mem_tau=float(mem_tau), c_loop=c_loop, t_rst=pulse), minutes
+
+
+def vctrl_cap(folder, fin, band, volts=CAP_V):
+    """Capacitance of vctrl in the loop (the pump's capacitor, the line's and the interpolator's
+    V-to-I gates, the window comparator's input), pump off, at each vctrl in volts: C on the
+    node, and a slow C behind a resistor (the window comparator's input filter) with its time
+    constant, fitted to Y = jw (C + Cs / (1 + jw tau))."""
+    from scipy.optimize import curve_fit
+    text, instances = deck.metered_top()
+    top = folder / "top_cap.spice"
+    top.write_text(text)
+    lines = ["* khutap bench model: capacitance on vctrl, every block on it",
+             *loopbench.header_lines(top), *loopbench.instance(deck.ports_of_top(), instances),
+             "vck ckin 0 0", ".param vh=0.8", "vcc ccs 0 {vh}", "rcc ccs vctrl 1g", "icc 0 vctrl dc 0 ac 1"]
+    lines += loopbench.controls(1 / fin, band, {})
+    lines += [".control", "set num_threads=1", "set filetype=binary"]
+    for index, v in enumerate(volts):
+        lines += [f"alterparam vh = {v}", "reset", f"ac dec 4 {CAP_HZ[0]:.3e} {CAP_HZ[1]:.3e}", f"write cap{index}.raw v(vctrl)"]
+    lines += [".endc", ".end"]
+    path = folder / "cap.sp"
+    path.write_text("\n".join(lines) + "\n")
+    minutes = deck.run(path, folder / "cap.log", folder / "cap0.raw")
+    fits = []
+    for index in range(len(volts)):
+        ac = raw.last(folder / f"cap{index}.raw")
+        w = 2 * np.pi * np.real(np.asarray(ac.time))
+        c = np.imag(1 / np.asarray(ac["v(vctrl)"])) / w
+        model_c = lambda x, c1, c2, lt: c1 + c2 / (1 + (x * 10 ** lt) ** 2)
+        (c1, c2, lt), _ = curve_fit(model_c, w, c, p0=(c[-1], max(c[0] - c[-1], 1e-14), -7), maxfev=5000)
+        fits.append((float(c1), float(abs(c2)), float(10 ** lt)))
+    print("vctrl: " + ", ".join(f"{c1 * 1e12:.3f} pF + {c2 * 1e12:.3f} pF over {tau * 1e9:.0f} ns at {v} V" for v, (c1, c2, tau) in zip(volts, fits))
+          + f" (band {band})")
+    return dict(c_vgrid=list(volts), c_v=[f[0] for f in fits], c_slow=float(np.median([f[1] for f in fits])),
+                tau_slow=float(np.median([f[2] for f in fits]))), minutes
+
+
+# ---- tapsamp's fine window ----
+
+def window(folder, fin):
+    """qe and ql against ck8's edge, as benches/tapsamp.sp reads them: taps from 50 ohm through
+    a tap inverter, ck8 sliding WIN_STEP a cycle; the error where qe falls and where ql falls."""
+    period = 1 / fin
+    lines = ["* khutap bench model: tapsamp's fine window",
+             f'.include "{deck.env("SIGNOFF_HEADER")}"', f'.include "{deck.env("SIGNOFF_NETLIST")}"',
+             "vdd vdd 0 {vdd}",
+             ".subckt wdrv a y vdd vss",
+             "xp y a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "xn y a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+             ".ends wdrv",
+             ".subckt wlgc a vdd vss",
+             "xp y a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+             "xn y a vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 ad=0.19 as=0.19 pd=1.88 ps=1.88",
+             "c1 a vss 5f", ".ends wlgc"]
+    width = period / 2 - deck.EDGE
+    for k in range(9):
+        # source k falls at t0 + k T/8, so tap k rises then; ck8's period is T + WIN_STEP
+        if k < 8:
+            at, per = WIN_T0 + k * period / 8, period
+        else:
+            at, per = WIN_T0 + WIN_FROM, period + WIN_STEP
+        lines += [f"vs{k} s{k} 0 pulse({{vdd}} 0 {at:.6e} {deck.EDGE:.3e} {deck.EDGE:.3e} {width:.6e} {per:.6e})",
+                  f"rs{k} s{k} g{k} 50", f"xd{k} g{k} ck{k} vdd 0 wdrv", f"cw{k} ck{k} 0 8f"]
+    lines += ["xts ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 q1 q2 q3 q4 q5 q6 q7 q8 qe ql vdd 0 tapsamp"]
+    lines += [f"xl{k} {n} vdd 0 wlgc" for k, n in enumerate([f"q{j}" for j in range(1, 9)] + ["qe", "ql"])]
+    lines += [".options klu method=trap", ".control", "set num_threads=1", "set filetype=binary",
+              f"tran 5p {WIN_T0 + WIN_CYCLES * period:.6e} 0 5p uic", "write win.raw v(ck0) v(ck8) v(qe) v(ql)", ".endc", ".end"]
+    path = folder / "win.sp"
+    path.write_text("\n".join(lines) + "\n")
+    minutes = deck.run(path, folder / "win.log", folder / "win.raw")
+    vdd = float(deck.env("SIGNOFF_VDD"))
+    plot = raw.last(folder / "win.raw")
+    t = np.asarray(plot.time, float)
+    ck0, ck8 = wave.edges(t, plot["v(ck0)"], vdd / 2), wave.edges(t, plot["v(ck8)"], vdd / 2)
+
+    def turn(node):
+        falls = wave.edges(t, plot[node], vdd / 2, rising=False)
+        falls = falls[falls > 2e-9]
+        if not len(falls):
+            raise wave.MeasureError(f"tapsamp: {node} never fell over the window sweep")
+        # the cycle whose sample flipped it, counted as benches/tapsamp.sp counts it
+        after = WIN_T0 + math.floor((falls[0] - WIN_T0) / period) * period - 300e-12
+        a, b = ck0[ck0 > after], ck8[ck8 > after]
+        if not len(a) or not len(b):
+            raise wave.MeasureError(f"tapsamp: no tap edges after {node} fell")
+        return abs(b[0] - a[0])
+    early, late = turn("v(qe)"), turn("v(ql)")
+    print(f"tapsamp: fine window {early * 1e12:.1f} ps early, {late * 1e12:.1f} ps late")
+    return dict(window=float(early), window_late=float(late)), minutes
 
 
 # ---- duty detector ----
@@ -383,7 +506,9 @@ def measure(folder, fin_hz, duty_pct):
     line, m1 = line_and_dcc(folder, fin_hz, duty_pct)
     cp, m2 = pump(folder, fin_hz)
     det, m3 = detector(folder, fin_hz)
-    print(f"model_block_minutes = {m1 + m2 + m3:.2f}")
+    node, m4 = vctrl_cap(folder, fin_hz, REF_BAND)
+    win, m5 = window(folder, fin_hz)
+    print(f"model_block_minutes = {m1 + m2 + m3 + m4 + m5:.2f}")
     vdd = float(deck.env("SIGNOFF_VDD"))
     nominal = Params.nominal()
     vgrid, td, k_loss = fill(line["measured"], fin_hz, line["line_dw"])
@@ -396,11 +521,55 @@ def measure(folder, fin_hz, duty_pct):
         s_pol0=[float(np.interp(c, *zip(*sorted(s[0])))) for c in codes],
         s_pol1=[float(np.interp(c, *zip(*sorted(s[1])))) for c in codes],
         dcc_dw=line["dcc_dw"], line_dw=line["line_dw"], out_dw=line["out_dw"], pfd_skew=line["pfd_skew"], k_loss=k_loss,
-        **cp, **det,
+        **cp, **det, **win, **node,
         # not measured here: hand-set from doc/notes (tt)
         bias_tau=line["bias_tau"], vlo=line["vlo"], vtest=line["vtest"], vstart=line["vstart"],
         jitter=nominal.jitter, w_min=nominal.w_min, t_blind=nominal.t_blind, r_preset=nominal.r_preset,
-        aperture=nominal.aperture, window=nominal.window)
+        aperture=nominal.aperture)
+
+
+def measure_for_loop(folder, fin_hz, duty_pct, band, curve, vtest, v0, vlock):
+    """Params for the loop bench's step, at its corner: the line from the loop bench's own curve
+    of the kept band, with points added on the step's path (v0 to vlock, where the loop spends
+    its cycles); the bias pole and the pfd's buffers from a stepped point at vlock; the pump and
+    vctrl's capacitance at vlock; tapsamp's fine window."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    period = 1 / fin_hz
+    vlock = min(max(vlock, ICP_V[0] + 0.05), ICP_V[-1] - 0.15)
+    at = settle_cycles(fin_hz) - 1
+    step = (vlock + 0.05, vlock - 0.05)
+    # the 4-point curve puts vlock high where it bends: a point below it brackets the lock
+    path = [v0, 0.5 * (v0 + vlock), vlock, vlock - 0.08]
+    points = [(band, v, 0, 0, settle_cycles(fin_hz)) for v in path]
+    points.append((band, step[0], 0, 0, at + max(6, math.ceil(STEP_NS * 1e-9 * fin_hz)) + 1))
+    found, m1 = line_deck(folder, fin_hz, [LINE_DUTY] * len(points), points, steps={len(points) - 1: (step[1], at)})
+    bias_tau = pole(found[-1][1]["per_cycle"], at, period, step)
+    skew = found[-1][1]["skew"]
+    if not math.isfinite(skew):
+        raise wave.MeasureError("no pfd input edges at the lock point")
+    added = [(v, td) for v, (td, _) in zip(path, found) if math.isfinite(td)]
+    print("line band %d on the path: " % band + ", ".join(f"{v:.3f} V {td * 1e12:.0f} ps" for v, td in added))
+    cp, m2 = pump(folder, fin_hz, v_gain=vlock)
+    node, m3 = vctrl_cap(folder, fin_hz, band, [round(vlock, 3)])
+    win, m4 = window(folder, fin_hz)
+    print(f"model_block_minutes = {m1 + m2 + m3 + m4:.2f}")
+    known = {round(v, 4): td for v, td in curve if math.isfinite(td)}
+    known.update({round(v, 4): td for v, td in added})
+    grid = sorted(known)
+    td = [[math.inf] * len(grid) for _ in range(4)]   # other bands: not measured, not used
+    td[band] = [known[v] for v in grid]
+    nominal = Params.nominal()
+    return Params(
+        corner=deck.env("SIGNOFF_CORNER", "unknown"), vdd=float(deck.env("SIGNOFF_VDD")),
+        vgrid=grid, td=td, bias_tau=bias_tau, pfd_skew=float(skew),
+        vtest=vtest, **node, **cp, **win,
+        # the loop runs trimmed: 50 % at ck0; the rest is not used by the step
+        dcc_dw=(0.5 - duty_pct / 100) * period,
+        codes=nominal.codes, s_pol0=nominal.s_pol0, s_pol1=nominal.s_pol1, line_dw=nominal.line_dw,
+        out_dw=nominal.out_dw, k_loss=nominal.k_loss, vlo=nominal.vlo, vstart=nominal.vstart,
+        jitter=nominal.jitter, w_min=nominal.w_min, t_blind=nominal.t_blind, r_preset=nominal.r_preset,
+        aperture=nominal.aperture), m1 + m2 + m3 + m4
 
 
 def main():

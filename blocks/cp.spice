@@ -1,4 +1,4 @@
-* cp: current-steering charge pump (100 uA, replica-matched) with the 2 pF loop capacitor and the vtest/vstart preset.
+* cp: current-steering charge pump (100 uA, replica-matched) with the 3.4 pF loop capacitor and the vtest/vstart preset.
 .include ../build/xschem/cp_pump.spice
 .include ../build/xschem/cp_preset.spice
 .subckt cp up upb dn dnb preset psel vtest vstart vctrl vdd vss

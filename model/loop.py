@@ -9,17 +9,19 @@ from model.plant import Plant
 
 START_SHORT = 0.10
 START_CYCLE = 16
-LOOP_CYCLES = 216
+LOOP_CYCLES = 600       # model bench: long enough for the smallest a
 WINDOW = 64
 
 
-def gain(params):
-    """Settled pump gain, A (C a cycle per second of error): Icp plus its lagging share."""
-    return 0.5 * (params.icp_up + params.icp_dn) * (1 + params.mem_gain)
+def gain(params, width=None):
+    """Settled pump gain, A (C a cycle per second of error): Icp plus its lagging share, the
+    largest over the widths measured unless one is given."""
+    share = max([params.mem_gain, *params.mem_gain_w]) if width is None else params.mem_at(width)
+    return 0.5 * (params.icp_up + params.icp_dn) * (1 + share)
 
 
 def loop_factor(params, vctrl, band):
-    return gain(params) * params.icp_at(vctrl) * params.kdl(vctrl, band) / params.c_loop
+    return gain(params) * params.icp_at(vctrl) * params.kdl(vctrl, band) / params.c_at(vctrl)
 
 
 def f3db_ratio(a):
@@ -59,8 +61,8 @@ def vctrl_for(params, band, td):
     return brentq(f, lo, hi)
 
 
-def step_response(params, fin_hz, duty_pct, band, seed=1):
-    """The loop bench's case: preset 0.1 T short, start after 16 cycles, 216 cycles. Returns
+def step_response(params, fin_hz, duty_pct, band, seed=1, cycles=LOOP_CYCLES):
+    """The loop bench's case: preset 0.1 T short, start after 16 cycles, cycles in all. Returns
     the per-cycle errors after start, s."""
     period = 1 / fin_hz
     v0 = vctrl_for(params, band, (1 - START_SHORT) * period)
@@ -68,16 +70,25 @@ def step_response(params, fin_hz, duty_pct, band, seed=1):
         # as the loop bench: the shortest point of the band's range, still short of T
         v0 = 1.35
     plant = Plant(params, fin_hz, duty_pct, seed)
-    plant.vctrl = plant.vbias = v0
+    plant.vctrl = plant.vbias = plant.vslow = v0
     plant.drive(band=band, preset=0, start=0)
     errors = []
-    for cycle in range(LOOP_CYCLES):
+    for cycle in range(cycles):
         if cycle == START_CYCLE:
             plant.drive(start=1)
         obs = plant.step(1)
         if cycle > START_CYCLE:
             errors.append(obs["err_s"])
     return np.array(errors), v0
+
+
+def inside_from(errors, early, late):
+    """First cycle from which the error stays within the fine window (-early, +late), or None."""
+    errors = np.asarray(errors)
+    outside = np.nonzero((errors <= -early) | (errors >= late))[0]
+    if len(outside) and outside[-1] == len(errors) - 1:
+        return None
+    return int(outside[-1] + 1) if len(outside) else 0
 
 
 def settle_cycles(errors, window=WINDOW, fraction=0.10):

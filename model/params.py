@@ -42,8 +42,14 @@ class Params:
     q_off_vgrid: list = field(default_factory=list)  # V; where empty, q_off at every vctrl
     q_off_v: list = field(default_factory=list)      # C
     mem_gain: float = 0.7                         # lagging pump term, share of Icp
+    mem_wgrid: list = field(default_factory=list)  # s, net pulse width; where empty, mem_gain at every width
+    mem_gain_w: list = field(default_factory=list)  # its share at each width
     mem_tau: float = 4.4e-9                       # s
-    c_loop: float = 2e-12                         # F
+    c_loop: float = 3.4e-12                       # F, the pump's own capacitor
+    c_vgrid: list = field(default_factory=list)   # V; where empty, c_loop at every vctrl
+    c_v: list = field(default_factory=list)       # F, all of vctrl in the loop (line and interp bias gates)
+    c_slow: float = 0.0                           # F, behind a resistor on vctrl (dutydet's input filter)
+    tau_slow: float = 100e-9                      # s, that resistor times c_slow
     t_rst: float = 163e-12                        # s, pfd reset pulse
     pfd_skew: float = 0.0                         # s, fb buffer later than ref in the loop
     t_blind: float = 330e-12                      # s, pfd re-arm after reset
@@ -54,7 +60,8 @@ class Params:
 
     # tapsamp
     aperture: float = 12e-12                      # s after ck0
-    window: float = 15e-12                        # s, qe/ql either side
+    window: float = 15e-12                        # s, qe: ck8 this much early
+    window_late: float = 15e-12                   # s, ql: ck8 this much late
 
     # interp, obuf, dutydet
     out_dw: float = -25e-12                       # s, high width ck8 -> ckout
@@ -103,6 +110,17 @@ class Params:
             return self.q_off
         return float(np.interp(vctrl, self.q_off_vgrid, self.q_off_v))
 
+    def mem_at(self, width):
+        """Lagging share of the pump's charge for a net pulse of this width, s."""
+        if not self.mem_wgrid:
+            return self.mem_gain
+        return float(np.interp(abs(width), self.mem_wgrid, self.mem_gain_w))
+
+    def c_at(self, vctrl):
+        if not self.c_vgrid:
+            return self.c_loop
+        return float(np.interp(vctrl, self.c_vgrid, self.c_v))
+
     def as_dict(self):
         return asdict(self)
 
@@ -110,6 +128,6 @@ class Params:
     def nominal(cls):
         # Hand-set typical values, not measured: tt, 800 MHz, from the README's loop figures
         # (band 1 kept, lock near 0.6..0.75 V, 36.5 % untrimmed duty from 40 %, 4 ps spe) and
-        # doc/notes (Icp 100 uA with a 0.7 Icp lagging term, 2 pF, 163 ps reset pulse, 330 ps
+        # doc/notes (Icp 100 uA with a 0.7 Icp lagging term, 3.4 pF, 163 ps reset pulse, 330 ps
         # re-arm, ~75 ns preset, detector poles 16 and 6 ns). Bands step 1.45x.
         return cls(vgrid=list(VGRID), td=[_starved(f) for f in (560e-12, 810e-12, 1175e-12, 1700e-12)])

@@ -14,6 +14,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "tests" / "cases" / "behavioural" / "blocks.spice"
+LOOP_CYCLES = 320       # benches/loop.py's length where the model failed
 
 
 def run_bench(folder, netlist, fin=800, duty=40):
@@ -32,9 +33,11 @@ def run_bench(folder, netlist, fin=800, duty=40):
 
 def loop_ran(done):
     """The loop's figures came; the stand-ins have none of the blocks' inner nodes, so the
-    model's block runs, which come last, fail on them and only they."""
+    model's block runs fail on them and only they: the loop then runs its fixed length and
+    the bench still exits 1."""
     assert "power_mw" in done.stdout, done.stderr
-    assert done.returncode == 1 and "/model/" in done.stderr, done.stderr
+    assert f"loop_cycles = {LOOP_CYCLES}" in done.stdout, done.stdout
+    assert done.returncode == 1 and "the model's block runs failed" in done.stderr, done.stderr
 
 
 @pytest.fixture(scope="module")

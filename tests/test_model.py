@@ -22,6 +22,7 @@ def plain(**change):
     p.td = [[T * f + 1e-9 * (0.8 - v) for v in vgrid] for f in (0.6, 1.0, 1.3, 1.6)]
     p.mem_gain, p.q_off, p.t_rst, p.jitter, p.bias_tau = 0.0, 0.0, 0.0, 0.0, 1e-15
     p.line_dw = p.out_dw = p.dcc_dw = 0.0
+    p.c_loop = 2e-12
     for key, value in change.items():
         setattr(p, key, value)
     return p
@@ -34,6 +35,14 @@ def test_first_order_settles_in_ln10_over_a():
     errors, _ = loop.step_response(p, FIN, 50.0, band=1)
     assert errors[0] == pytest.approx(-0.1 * T * 0.95, rel=0.02)
     assert abs(loop.settle_cycles(errors) - math.log(10) / a) <= 1
+
+
+def test_loop_node_capacitance_slows_the_loop():
+    # vctrl's measured capacitance replaces the pump's own where given
+    p = plain(c_vgrid=[0.5, 1.1], c_v=[2.5e-12, 2.5e-12])
+    assert loop.loop_factor(p, 0.8, 1) == pytest.approx(0.05 * 2 / 2.5, rel=0.01)
+    errors, _ = loop.step_response(p, FIN, 50.0, band=1)
+    assert abs(loop.settle_cycles(errors) - math.log(10) / 0.04) <= 1
 
 
 def test_f3db_of_a():

@@ -18,3 +18,9 @@ offset is cp-static-offset.md, still open.
 offset stays under 8 ps over 0.35 V..vstart. The window is hand-set in the model (15 ps, the
 plan's lower end) until tapsamp has qe and ql for the bench to measure. A 25 ps window would
 still miss these cases.
+
+**Since.** The pump's offset is now under 11 ps (cp-static-offset.md). The window comes from
+a tapsamp run at the bench's own corner and rate (model_blocks.window, as benches/tapsamp.sp
+reads it): 18.6 / 21.9 ps (early / late) at tt, 21.9 / 24.6 at ss_hot, 16.9 / 17.7 at ff_cold.
+The model now locks at five of six; ss_hot at 800 MHz fails for another reason
+(model-lock-ss-hot-800.md).

@@ -1,0 +1,41 @@
+# loop: the model settled faster than the transistors at ss_hot
+
+**What failed.** CI's run of 773d1af, loop bench: model_err_pct 29.4 at ss_hot (n_model 72
+against n_tr 102), 13.2 at tt, 10.3 at ff_cold. The model settled faster wherever the loop
+factor was small.
+
+**Cause 1: the line's gain at lock.** The model took band 0's curve at ss_hot from two points
+(0.6 and 1.35 V, as a ratio to band 1), and the loop bench's own curve has points 0.25 V
+apart. The speed is not linear between them: lock at ss_hot sits at 0.76 V, just under the
+0.787 V point, where the chord gives K_DL ~1.0 ns/V. The loop's own path (ck8 - ck0 against
+vctrl, run L0) reads 0.72 ns/V there and 0.3..0.6 ns/V further up.
+
+**Cause 2: a slow capacitor on vctrl.** The window comparator's input filter (dutydet: 100 k
+res_high_po into 1 pF) hangs on vctrl. The AC that measured C_loop ran at 10..40 MHz and saw
+only the 3.93 pF on the node. Below 1 MHz the node reads 4.83 pF: 1.11 pF more over 129 ns
+(ss_hot). The loop's tail, 100+ cycles, runs below that corner, so the pump's charge a ps of
+error moves vctrl less as the loop settles: 0.032 mV/ps at 100 ps of error, 0.023 mV/ps under
+30 ps (L0). With vctrl held in the loop's own deck the pump gives 134 uA a ps, as the pump
+bench does (140 uA): the pump was not the cause.
+
+**Fix (model and model_blocks).**
+- The loop bench's model takes the kept band's curve from the loop bench's own line runs, with
+  four more points on the step's path (v0, midway, vlock, vlock - 0.08 V).
+- Params has c_slow and tau_slow, fitted to the node's admittance from 10 kHz to 100 MHz; the
+  plant shares charge between vctrl and the slow capacitor each cycle.
+- The pump's gain is read at vlock, held and free (vctrl on its own capacitor); both agree.
+
+| attempt | run (schematic, ss_hot, 800 MHz) | n_model | n_tr | model_err_pct |
+|---|---|---|---|---|
+| 773d1af, C_loop 2 pF | CI | 72 | 102 | 29.4 |
+| C_loop 3.4 pF, model unchanged | `--out build/work/loop/L0_ss_hot` | 117 | 151 | 22.5 |
+| path points, no slow C | `--out build/work/loop/L1_ss_hot` | 143 | 154 | 7.1 |
+| path points and slow C | L1's transistors, its params and the slow C (1.11 pF, 129 ns) | 166 | 154 | 7.8 |
+| same, in the bench | `--out build/work/loop/L3_ss_hot` | 181 | 169 | 7.1 |
+| same, tt | `--out build/work/loop/L6_tt` | 131 | 124 | 5.6 |
+| same, ff_cold (no measured window yet) | `--out build/work/loop/L2_ff_cold` | 62 | 65 | 4.6 |
+
+**Seen on the way.** The slow capacitor also sets when the logic's flag rises: in L1 the flag
+rose at cycle 328 of 329 (logic_locked = 0) because the model without it put the error inside
+the fine window 50 cycles early. The loop run's length now takes the model's entry into the
+window (15 ps, the lock_window rows' lower bound) plus the flag's 16 reads.
