@@ -119,13 +119,14 @@ def line_deck(folder, fin, duties, points, steps=None):
 
 
 def line_and_dcc(folder, fin, duty):
+    # the bench's own input duty at code 0: at 50 % the ss_hot path (+22 %) leaves ckout no low phase
     grid = [(REF_BAND, v, 0, 0, settle_cycles(fin)) for v in REF_V]
     grid += [(band, v, 0, 0, settle_cycles(fin)) for band in range(4) if band != REF_BAND for v in BAND_V]
     trims = [(TRIM_BAND, TRIM_V, pol, code, TRIM_CYCLES) for pol, code in TRIM_POINTS]
     at = settle_cycles(fin) - 1
     stepped = [(REF_BAND, STEP_V[0], 0, 0, at + max(6, math.ceil(STEP_NS * 1e-9 * fin)) + 1)]
     everything = grid + trims + stepped
-    found, minutes = line_deck(folder, fin, [LINE_DUTY] * len(grid) + [duty] * len(trims) + [LINE_DUTY], everything,
+    found, minutes = line_deck(folder, fin, [duty] * len(everything), everything,
                                steps={len(everything) - 1: (STEP_V[1], at)})
     bias_tau = pole(found[-1][1]["per_cycle"], at, 1 / fin)
     ladder = found[0][1]["ladder"]
