@@ -187,10 +187,10 @@ def held_duty(folder, name, fin, duty, band, vhold, pins, codes):
     lines += instance(deck.ports_of_top(), instances)
     lines += deck.clock("ck", "ckin", fin, duty)
     lines += controls(period, band, pins, trim="param")
-    # optran: after a reset the default operating point (iteration, gmin and source stepping,
-    # then a 10 us pseudo-transient) hung past 10 minutes at ff_cold, pol 1, code 32
+    # optran: the default operating point hung after a reset (ff_cold, pol 1, code 32); 20 ns
+    # left the corrector's followers unsettled there (loop-calibration-op-hang.md)
     lines += [f"vvc vctrl 0 {vhold:.5f}", ".param " + " ".join(f"c{k}=0" for k in range(8)), ".options klu",
-              ".control", "set filetype=binary", "optran 0 0 0 1n 20n 0"]
+              ".control", "set filetype=binary", "optran 0 0 0 1n 1u 0"]
     for index, code in enumerate(codes):
         lines += [f"alterparam c{k} = {(code >> k) & 1}" for k in range(8)]
         lines += ["reset", f"tran {period / 50:.4e} {CAL_CYCLES * period:.6e}", f"write {name}{index}.raw v(ckout)"]

@@ -66,7 +66,8 @@ def line_deck(folder, fin, duties, points, steps=None):
         lines += deck.control(pin, [(0, 0)])
     lines += deck.control("rst_n", [(0, 0)])
     lines += [".param " + " ".join(f"{k}={v}" for k, v in params.items()), "vvc vctrl 0 pwl(0 {vc} {ts} {vc} {ts+100p} {vc2})",
-              ".options klu method=trap", ".control", "set num_threads=1", "set filetype=binary"]
+              ".options klu method=trap", ".control", "set num_threads=1", "set filetype=binary",
+              "optran 0 0 0 1n 1u 0"]  # the default operating point hung after a reset (loop-calibration-op-hang.md)
     saves = " ".join([f"v(xk.ck{k})" for k in range(9)] + ["v(xk.ckd)", "v(xk.ckrx)", "v(ckout)", "v(xk.xpfd.refi)", "v(xk.xpfd.fbi)",
                                                         "v(xk.vlo)", "v(xk.vtest)", "v(xk.vstart)"])
     for index, (band, volts, pol, code, cycles) in enumerate(points):

@@ -7,7 +7,10 @@ Figures are from the transistor schematic unless a row says model; nothing is
 extracted yet. "signoff sim BENCH, CORNER" means `signoff sim
 signoff/khutap.toml BENCH --corner CORNER` while designing; "CI's signoff
 run" means `signoff run signoff/khutap.toml` as `.ci/run` called it on a clean
-clone of commit 773d1af, the run the README's results table comes from. A row not met stands in signoff/pending.
+clone of commit 6458dc5, the run the README's results table comes from ("the
+run of 773d1af" is the one before). "Helper runs" are `signoff sim` runs of
+one bench at one corner made while designing. A row not met stands in
+signoff/pending.
 
 First review of the plan
 ------------------------
@@ -23,26 +26,26 @@ First review of the plan
    * - R1
      - Line too slow at the slow corner
      - line bench at ss_hot: min_delay_ps, td_vtest_b0_ps
-     - Met on the schematic: 1091 ps (limit 1190) and band 0 at vtest 1095 ps
-       (plan 1125), signoff sim line, ss_hot. The drawn line is a later issue;
+     - Met on the schematic: 1089 ps (limit 1190) at ss_hot (CI's signoff
+       run). The drawn line is a later issue;
        the margin left for its wiring is small.
    * - R2
      - Bands do not span the corners
      - line bench at three corners: min_delay_ps, max_delay_ps, overlap_pct,
        span_ratio
-     - Met: min 1095 / 848 / 667 ps, max 5428 / 4234 / 3080 ps, overlap
-       53 / 63 / 67 % at ss_hot / tt / ff_cold (signoff sim line). Band 0 spans
+     - Met: min 1089 / 844 / 667 ps, max 5423 / 4236 / 3077 ps, overlap
+       53 / 63 / 67 % at ss_hot / tt / ff_cold (CI's signoff run). Band 0 spans
        1.74x at ss_hot against the plan's 1.8x.
    * - R3
      - Interpolator slew does not follow the rate
      - interp bench at 400 and 800 MHz, three corners: replica_slew_sp
-     - Open: replica edges 1.1..1.8 tap spacings against 1.2..1.5; inside only
-       at ss_hot 400 MHz (signoff sim interp).
+     - Open: replica edges 1.41..2.14 tap spacings against 1.2..1.5 (helper
+       runs of the interp bench at the six points).
    * - R4
      - Static phase error at the slow corner
      - loop bench spe_ps; pfdcp bench: offset_ps, mismatch_pct,
        reset_pulse_ps
-     - Met: loop spe_ps 8.15 / 6.59 / 8.58 at tt / ss_hot / ff_cold (CI's
+     - Met: loop spe_ps 6.97 / 6.08 / 8.42 at tt / ss_hot / ff_cold (CI's
        signoff run). pfdcp bench (signoff sim pfdcp):
        reset pulse 141 / 182 / 230 ps at ff_cold / tt / ss_hot (limit 250);
        static offset 7.6 / 5.4 / 9.7 ps against 8, after the pfd's output
@@ -51,10 +54,11 @@ First review of the plan
    * - R5
      - Transistor loop may not fit CI
      - loop bench minutes at each corner; CI wall time
-     - Open: the loop bench takes 37 / 33 / 52 minutes at tt / ss_hot /
-       ff_cold (line, calibration, 320 loop cycles with the RTL, model) in
-       CI's signoff run, over 30; the two-run form is not built. CI's wall
-       time is in the README.
+     - Open: the loop bench takes 33 / 31 / 38 minutes at tt / ss_hot /
+       ff_cold in CI's signoff run (the loop's length now a count from the
+       model: 407 / 440 / 319 cycles; the model beside the calibration; one
+       line measurement), over 30; the two-run form is not built
+       (doc/notes/loop-bench-minutes.md).
    * - R6
      - Lock monitor read the duty edge
      - logic bench: lock at 40, 50, 60 % duty with the duty-edge tap dithering;
@@ -65,8 +69,9 @@ First review of the plan
    * - R7
      - Interpolator wrap carried the phase error
      - interp bench with the line at Td = T + 25 ps
-     - Monotonic at all six points; DNL 0.17..0.47 LSB at four, 0.70 LSB at
-       ss_hot 800 MHz and ff_cold 400 MHz (CI's signoff run).
+     - Met: monotonic at all six points; DNL at most 0.32 / 0.29 / 0.36 LSB
+       at tt / ss_hot / ff_cold (CI's signoff run), after the select drivers
+       and band trims (doc/notes/interp-select-kick.md, interp-ff-cold-400.md).
    * - R8
      - Preset was not a minimum-delay start
      - logic bench: band call at T +- 5 ps, no band, long start rejected
@@ -125,9 +130,12 @@ Second round: the first built loop
      - Corrector cannot widen enough at the slow corner
      - dcc bench (make dcc-bench): smax_pol0_ps, smax_pol1_ps, s0_ps
      - The specification's circuit is built (follower-supplied chains, 8-bit
-       code, pol copy). s_max 486 / 501 ps at ss_hot, 361 / 392 ps at tt,
-       229 / 260 ps at ff_cold (pol 1 / pol 0) against 325 at the fastest
-       corner: open. s(0) 11..41 ps against one LSB: open.
+       code, pol copy), its pol inversions now NAND copies of the AND. dcc
+       bench (helper runs d3..d5, no mismatch): the pol 1 / pol 0 gap at code
+       0 is 0.3 / 3.7 / 2.1 ps at ss_hot / tt / ff_cold (one LSB: met);
+       s_max 358 / 347 ps at tt and 248 / 226 ps at ff_cold (pol 1 / pol 0)
+       against 325 at the fastest corner: open; at ss_hot pol 1 loses the
+       pulse from code 232.
    * - R12
      - Slowest band loses the pulse
      - line bench: pass_vmin per band and pulse
@@ -139,16 +147,17 @@ Second round: the first built loop
      - Output duty moves with the phase code
      - interp bench duty_spread_pct; line bench drift_pct; loop bench
        duty_code37_pct; logic bench case phase_write_steps_trim
-     - Open: the interpolator's duty moves 3.4 / 6.1 / 3.4 % over the codes
+     - Open: the interpolator's duty moves 3.5 / 3.8 / 4.4 % over the codes
        at tt / ss_hot / ff_cold against 0.5 % (CI's signoff run); the loop's
-       duty at phase code 37 is 51.37 / 62.01 / 50.10 %; the line's drift 1.97 % at ss_hot, 1.29 % at tt. The logic steps the trim
-       after a phase write (logic bench).
+       duty at phase code 37 is 50.04 / 51.86 / 48.88 % (met); the line's
+       drift 1.95 % at ss_hot, 1.33 % at tt. The logic steps the trim after a
+       phase write (logic bench).
    * - R14
      - A trim on the transistor loop cannot fit the CI time
      - loop bench minutes
      - `.options klu` in every transient; the trim code comes from a
        calibration on the corner's transistors; the loop runs from it. The
-       loop then ran 22..29 minutes a corner (see R5).
+       loop then runs 25..27 minutes a corner (see R5).
    * - R15
      - Interpolator not monotonic on real taps
      - interp bench at 400 and 800 MHz, three corners
@@ -156,8 +165,9 @@ Second round: the first built loop
    * - R16
      - Tap spacing leaves no room for mismatch
      - line bench, 8 mismatch samples at each corner
-     - Met: 3.5..8.2 ps over the 8 samples at each corner, systematic
-       1.5..3.4 ps (signoff sim line --samples 8). The tap buffer's small
+     - Met: worst of the 8 samples 8.78 / 8.19 / 5.97 ps at tt / ss_hot /
+       ff_cold (CI's signoff run); the interpolator's larger tap inverters
+       added ~2 fF a tap. The tap buffer's small
        input NMOS set the variance (doc/notes/vcdl-spacing-mismatch.md).
    * - R17
      - Two line measurements disagree
@@ -168,8 +178,11 @@ Second round: the first built loop
      - Model agreement undefined once the loop has an offset
      - loop bench: model_err_pct with n_model and n_tr
      - N counted on the error less its settled mean in both (khutap/wave.py
-       settle_cycles, model/loop.py settle_cycles). model_err_pct 13.2 / 29.4 /
-       10.3 % at tt / ss_hot / ff_cold (CI's signoff run): open at ss_hot.
+       settle_cycles, model/loop.py settle_cycles). model_err_pct 9.9 / 19.4 /
+       5.8 % at tt / ss_hot / ff_cold (CI's signoff run): met, with 0.6 %
+       to spare at ss_hot, after the model took the vctrl node's capacitance,
+       the window comparator's slow filter and the measured fine window
+       (doc/notes/loop-model-agreement.md).
    * - R19
      - trim_fail set by every good trim
      - logic bench: trims at 40, 45, 55, 60 % and at 25 and 75 %
@@ -178,15 +191,18 @@ Second round: the first built loop
    * - R20
      - Trim residual budgeted at half an LSB
      - dcc bench lsb_ps
-     - LSB 3.0 ps at ss_hot (limit 3.75); 5.1 ps at tt and 13 ps at ff_cold,
-       where the code is not monotonic: open.
+     - Open: largest step 26.8 ps at ss_hot (codes 200..231, before the
+       pulse is lost), 4.87 ps at tt, 7.10 ps at ff_cold, monotonic at tt and
+       ff_cold (dcc bench, helper runs d3..d5).
    * - R21
      - The lock flag was a capture-range flag
      - tapsamp bench window_early_ps, window_late_ps; logic bench cases
        offset_40ps, offset_10ps; loop bench logic_locked
      - Met: the sampler's window is 16.9..24.6 ps at every corner; the
        logic cases pass on the model; in the loop the logic's flag is up at
-       every corner (CI's signoff run).
+       every corner (CI's signoff run). A planted slip in the early window's
+       resistor (tests/faults/tapsamp_window_res_slip.patch) read 5.08 ps at
+       tt on a patched copy (signoff sim tapsamp).
    * - R22
      - A pol change in lock puts a runt on ck0
      - dcc bench runt_edges

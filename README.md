@@ -52,36 +52,35 @@ Blocks are SPICE subcircuits in `blocks/`, most built from xschem leaf cells in 
 Every figure below is from the transistor schematic (kit devices with junction areas,
 estimated wire loads), except the model's rows (lock_cycles, loop_bandwidth), which are the
 phase-domain model with parameters from block runs at the same corner, and the logic's rows
-(RTL in Icarus around the model). Nothing is extracted yet. All come from one run: `signoff run
-signoff/khutap.toml -j 8`, as `.ci/run` calls it, on a clean clone of commit 773d1af (this
-commit's circuits, benches and logic; later commits change only the pending list, documents
-and this table's generator). The table is written by `python3 doc/results.py
-build/signoff/khutap/spec signoff/khutap.toml` from that run: each row's worst figure over its
-rates, duties and mismatch samples at each corner; "-" where the row is not held at that
-corner; "not run" where its bench is not in CI or not built. Rows are the specification's
-locked rows, then the project's rows for the review's cases (doc/design_review.rst).
+(RTL in Icarus around the model). Nothing is extracted yet. The table comes from one run:
+`signoff run signoff/khutap.toml -j 8`, as `.ci/run` calls it, on a clean clone of commit
+6458dc5, written by `python3 doc/results.py build/signoff/khutap/spec signoff/khutap.toml` from
+that run: each row's worst figure over its rates, duties and mismatch samples at each corner;
+"-" where the row is not held at that corner; "not run" where a run gave no value, its bench is
+not in CI or not built. Rows are the specification's locked rows, then the project's rows for
+the review's cases (doc/design_review.rst).
 
 | row (limit) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| duty_trimmed (>= 48 <= 52 %) | 50.2 | 56.7 (missed) | 49.86 |
+| duty_trimmed (>= 48 <= 52 %) | 50.05 | 50.32 | 46.3 (missed) |
 | duty_trimmed_mismatch (>= 48 <= 52 %) | not run | not run | not run |
-| duty_trimmed_stretch (>= 49 <= 51 %), stretch | 50.2 | 56.7 (missed) | 49.86 |
+| duty_trimmed_stretch (>= 49 <= 51 %), stretch | 50.05 | 50.32 | 46.3 (missed) |
 | duty_trimmed_mismatch_stretch (>= 49 <= 51 %), stretch | not run | not run | not run |
-| tap_spacing (<= 12 ps) | 8.2 | 8.18 | 7.96 |
-| tap_spacing_stretch (<= 8 ps), stretch | 8.2 (missed) | 8.18 (missed) | 7.96 |
-| line_min_delay (<= 1190 ps) | 847.8 | 1094.6 | 667.1 |
-| line_max_delay (>= 2625 ps) | 4234 | 5428.2 | 3079.8 |
-| band_overlap (>= 10 %) | 63.4 | 53.1 | 67.3 |
-| interp_dnl (<= 0.5 LSB) | 0.3314 | 0.6998 (missed) | 0.7009 (missed) |
+| tap_spacing (<= 12 ps) | 8.78 | 8.19 | 5.97 |
+| tap_spacing_stretch (<= 8 ps), stretch | 8.78 (missed) | 8.19 (missed) | 5.97 |
+| line_min_delay (<= 1190 ps) | 844 | 1089.1 | 666.5 |
+| line_max_delay (>= 2625 ps) | 4235.5 | 5423.2 | 3076.8 |
+| band_overlap (>= 10 %) | 63.1 | 52.5 | 67.4 |
+| interp_dnl (<= 0.5 LSB) | 0.318 | 0.2876 | 0.3627 |
 | interp_monotonic (>= 1) | 1 | 1 | 1 |
 | lock_typical (>= 1) | 1 | - | - |
 | lock_corners (>= 1) | 1 | 1 | 1 |
-| static_phase_error (<= 25 ps) | 8.15 | 6.59 | 8.58 |
-| vctrl_locked (>= 0.35 <= 1.35 V) | 0.8383 | 0.7609 | 0.828 |
-| power (<= 8 mW) | 6.3396 | - | - |
-| model_agreement (<= 20 %) | 13.2 | 29.4 (missed) | 10.3 |
+| static_phase_error (<= 25 ps) | 6.97 | 6.08 | 8.42 |
+| vctrl_locked (>= 0.35 <= 1.35 V) | 0.8345 | 0.7576 | 0.8258 |
+| power (<= 8 mW) | 6.5958 | - | - |
+| model_agreement (<= 20 %) | 9.9 | 19.4 | 5.8 |
 | lock_cycles (<= 8000 cycles) | not run | not run | not run |
-| loop_bandwidth (<= 0.05) | 0.0716886 (missed) | 0.0693177 (missed) | 0.070787 (missed) |
+| loop_bandwidth (<= 0.05) | not run | not run | not run |
 | jitter (<= 3.5 ps) | - | not run | - |
 | logic_bench (<= 0) | 0 | - | - |
 | logic_reset (<= 0) | 0 | - | - |
@@ -95,7 +94,7 @@ locked rows, then the project's rows for the review's cases (doc/design_review.r
 | tapsamp_pattern_60 (>= 1) | 1 | 1 | 1 |
 | lock_window_early (>= 15 <= 25 ps) | 18.63 | 21.94 | 16.89 |
 | lock_window_late (>= 15 <= 25 ps) | 21.93 | 24.61 | 17.64 |
-| window_kick (<= 2 mV) | 0.2727 | 0.1795 | 0.4106 |
+| window_kick (<= 2 mV) | 0.1674 | 0.11 | 0.2528 |
 | detector_offset (<= 0.5 %) | 0.00390625 | 0.0429688 | 0.0195313 |
 | detector_ripple (<= 0.2 %) | 0.222804 (missed) | 0.135978 | 0.377381 (missed) |
 | pump_offset (<= 8 ps) | 5.35118 | 9.74167 (missed) | 7.58619 |
@@ -104,35 +103,50 @@ locked rows, then the project's rows for the review's cases (doc/design_review.r
 | line_pass_400 (<= 0.35 V) | 0.35 | 0.35 | 0.35 |
 | line_pass_800_b2 (<= 0.35 V) | 0.35 | 0.35 | 0.35 |
 | line_pass_800_b3 (<= 0.35 V) | 1.25 (missed) | 1.25 (missed) | 0.35 |
-| line_drift (<= 1 %) | 1.29 (missed) | 1.97 (missed) | 0.79 |
-| interp_duty_spread (<= 0.5 %) | 3.4868 (missed) | 6.1401 (missed) | 3.3867 (missed) |
-| loop_duty_code37 (>= 48 <= 52 %) | 51.37 | 62.01 (missed) | 50.1 |
+| line_drift (<= 1 %) | 1.33 (missed) | 1.95 (missed) | 0.73 |
+| interp_duty_spread (<= 0.5 %) | 3.4692 (missed) | 3.8492 (missed) | 4.3882 (missed) |
+| loop_duty_code37 (>= 48 <= 52 %) | 50.04 | 51.86 | 48.88 |
 | loop_lock_flag (>= 1) | 1 | 1 | 1 |
+
+That run ended SIGNOFF FAIL on three items missing from signoff/pending: duty_trimmed at
+ff_cold (46.3 %) and lock_cycles and loop_bandwidth, whose model bench at ff_cold (400 and
+800 MHz) met its 30-minute limit in ngspice's operating point. Both came from one cause: after
+a reset, the held decks' operating point stalls at the corrector's pol 1 codes at ff_cold, and
+the first fix (a 20 ns pseudo-transient) left the corrector's followers unsettled, so the
+calibration misread ff_cold (doc/notes/loop-calibration-op-hang.md). The next commit takes a
+1 us pseudo-transient. Its runs, schematic, each `signoff sim signoff/khutap.toml BENCH
+--corner C` on the working tree of that commit: the ff_cold calibration read a monotonic curve (pol 1: 45.97 % at code 0, 48.98 % at 64, 50.60 % at
+96) and kept pol 1 code 84 (loop bench; the closed loop of that run had not ended at this commit); the model
+bench at ff_cold read lock_cycles 2208 / 2320 and bw_ratio 0.0320 / 0.0372 at 400 / 800 MHz
+(model bench). The model rows at the other four
+runs of 6458dc5: lock_cycles 2248 / 2256 at tt (400 / 800 MHz), 2240 / 2112 at ss_hot;
+bw_ratio 0.0378 / 0.0334 at tt, 0.0393 / 0.0198 at ss_hot. ss_hot at 800 MHz read the same
+(2112, 0.0198) with the 1 us pseudo-transient. The rest of the faults stage of 6458dc5 was
+stopped unrun, to free the cores for these runs.
 
 The loop bench (benches/loop.py): 800 MHz, 40 % input from 50 ohm with 80 ps edges, ckout into
 250 fF. It measures the line at its corner, presets band and vctrl 0.1 T short, calibrates the
-trim on the corner's transistors (ckout duty against code, the logic's SAR on that curve),
-then runs the whole transistor deck for 320 cycles with the logic's RTL in d_cosim, strapped
-to start in acquisition from those codes; locked needs the error within 25 ps and still over
-the last 64 cycles and the logic's locked flag up. Minutes a corner in that run (line,
-calibration, loop, model): tt 3.5 + 3.2 + 24.7 + 5.1, ss_hot 3.0 + 3.0 + 22.0 + 4.6, ff_cold
-5.9 + 8.4 + 28.6 + 8.9. That is over the specification's 30 minutes a corner; its two-run form
-is not built yet (signoff/pending).
+trim on the corner's transistors (ckout duty against code, the logic's SAR on that curve) while
+the model's block runs go beside it, then runs the whole transistor deck with the logic's RTL
+in d_cosim, strapped to start in acquisition from those codes, for a count of cycles taken from
+the model (its settling, or its entry into the fine window plus the logic's flag, whichever is
+later); locked needs the error within 25 ps and still over the last 64 cycles and the logic's
+locked flag up. Minutes a corner in the run of 6458dc5 (line, calibration with the model's
+runs beside it, loop and its cycles, all): tt 1.8 + 4.0 + 27.0 (407) = 33.1, ss_hot 1.6 + 4.0 +
+24.9 (440) = 30.9, ff_cold 4.1 + 6.5 + 26.6 (319) = 38.0. That is over the specification's 30
+minutes a corner; its two-run form is not built yet (signoff/pending, loop_two_run).
 
-CI wall time (`.ci/run` on that clean clone, 8 cores, start to end): 72 minutes, of which
-pytest 3, signoff's rows 53 and its faults 15. That run ended SIGNOFF FAIL for four items then
-missing from signoff/pending (duty_trimmed, model_agreement and loop_duty_code37 at ss_hot,
-and the pump fault, which cannot catch while loop_bandwidth fails on the clean design); they
-are on the list now, with the figures above. CI's time is over the 30-minute aim: the loop
-bench is the longest path (52 minutes at ff_cold).
+CI wall time: the run of 6458dc5 took 3068 s for signoff's rows (pytest 108 passed in under
+2 minutes before it); its faults stage was stopped, so no whole wall time is recorded for it.
+The run before, of 773d1af, took 72 minutes start to end on 8 cores, of which pytest 3,
+signoff's rows 53 and its faults 15.
 
-Power at tt by block (same run), mW: vcdl 2.15, obuf 1.23, interp 0.96, dcc 0.85, tapsamp
-0.43, pfd 0.34, cp 0.26, rx 0.07, div8 0.04, dutydet 0.003; 6.34 in all.
+Power at tt by block (run of 6458dc5), mW: vcdl 2.19, obuf 1.23, dcc 1.04, interp 1.00,
+tapsamp 0.43, pfd 0.34, cp 0.26, rx 0.07, div8 0.04, dutydet 0.003; 6.60 in all.
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
-The duty rows miss at ss_hot: there the corrector's pol 1 at code 0 already widens ckout to
-57 %, so no code reaches 50 % (the corrector's dead zone, in signoff/pending). The corrector's
+The lock plot is from the run of 773d1af (`make plots`), before this change. The corrector's
 own bench with its mismatch samples (`make dcc-bench`) is outside CI.
 
 ## Commands
@@ -144,7 +158,7 @@ Two commands do all set-up on a fresh machine of this kind:
   loop`. Pick them with `make lock CORNER=ss_hot FIN_MHZ=800 DUTY_IN=40` (corners tt, ss_hot,
   ff_cold; the defaults are tt, 800, 40). It prints the bench's lines as they come (band search,
   calibration, loop, model) and ends with one line: corner, rate, duty: locked, SPE, vctrl,
-  duty, power, minutes. It takes about 40 minutes at tt and 55 at ff_cold on one core. Results
+  duty, power, minutes. It takes about 30 minutes at tt and ss_hot and 40 at ff_cold. Results
   land in `build/lock/CORNER_FIN_DUTY/` (the run's decks, logs and command.log) and the lock
   transient in `build/plots/lock_CORNER_FIN_DUTY.png`; `make plots` copies the tt plot into
   `doc/plots/`. It exits non-zero when a row is missed, after printing its line.
