@@ -116,7 +116,7 @@ the first fix (a 20 ns pseudo-transient) left the corrector's followers unsettle
 calibration misread ff_cold (doc/notes/loop-calibration-op-hang.md). The next commit takes a
 1 us pseudo-transient. Its runs, schematic, each `signoff sim signoff/khutap.toml BENCH
 --corner C` on the working tree of that commit: the ff_cold calibration read a monotonic curve (pol 1: 45.97 % at code 0, 48.98 % at 64, 50.60 % at
-96) and kept pol 1 code 84 (loop bench; the closed loop of that run had not ended at this commit); the model
+96) and kept pol 1 code 84 (loop bench; the closed loop of that run: locked 1, SPE 8.20 ps, duty 50.58 %, model_err 3.0 %, 34.3 minutes); the model
 bench at ff_cold read lock_cycles 2208 / 2320 and bw_ratio 0.0320 / 0.0372 at 400 / 800 MHz
 (model bench). The model rows at the other four
 runs of 6458dc5: lock_cycles 2248 / 2256 at tt (400 / 800 MHz), 2240 / 2112 at ss_hot;
