@@ -212,11 +212,6 @@ def held_duty(folder, name, fin, duty, band, vhold, pins, codes):
     return duties, minutes
 
 
-def duty_by_code(folder, fin, duty, band, vlock, pol, codes):
-    """Output duty at each trim code, the line held at vlock in band."""
-    return held_duty(folder, f"cal_pol{pol}", fin, duty, band, vlock, {"pol": [(0, pol)]}, codes)
-
-
 def phase_pins(code):
     return {f"s{k}": [(0, (code >> k) & 1)] for k in range(6)}
 
