@@ -52,7 +52,8 @@ signoff: all
 
 include tb/logic.mk
 
-# the dcc bench with its eight mismatch samples at three corners, outside CI (hours of one core)
+# the corrector's s curve and pol-flip runt with eight mismatch samples at three corners,
+# outside CI (hours of one core); the trim itself is the dcc bench in signoff/khutap.toml
 .PHONY: dcc-bench
 dcc-bench: all
-	signoff sim benches/dcc.toml dcc -j $(JOBS) --out build/dcc-bench
+	signoff sim benches/dcc.toml dcc_curve -j $(JOBS) --out build/dcc-bench

@@ -12,11 +12,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from khutap import dcc, deck, raw, wave  # noqa: E402
 
 BAND = 1                 # line band during the trim (the loop keeps 1 or 2)
-FILTER_TAU = 16e-9       # dutydet's slower filter pole (doc/review.md)
-WAIT = 8 * FILTER_TAU    # strobe after 8 filter time constants, each SAR step
+CAL_CYCLES = 12          # a trial code from its operating point, as the loop's calibration
+READ_CYCLES = 4          # means and swing over the last four
+OFS_SPAN = 0.04          # comparator offset searched over +-40 mV
+OFS_STEPS = 12           # 20 uV resolution
+OFS_STROBE = 4e-9        # strobes at 4 and 8 ns; the second decides
 STROBE = 2e-9            # strobe high time; ddec is read 0.8 ns after it falls
-SETTLE = 30e-9           # final code: vddr settles before the duty is read
-DUTY_CYCLES = 16         # ckout duty is read over these cycles
+DUTY_CYCLES = 16         # ckout duty at the trimmed code, over these cycles
+FINE_STEPS = 250         # steps of T/250: at T/50 ckout read 0.26 % wide at ss_hot (bench-timestep-duty.md)
 POINT_CYCLES = 10        # curve points: each from its own operating point
 FLIP_CYCLES = 8          # runt deck: cycles between pol flips
 LOOP_CAP = "W=30 L=30 MF=2"  # ~3.6 pF on vctrl (the pump holds ~2 pF there), held at vstart in the trim
@@ -81,42 +84,77 @@ def static_pins(values):
     return lines
 
 
-def trim_deck(folder, netlist, fin, duty, vdd):
-    period = 1 / fin
-    starts = [k * (WAIT + STROBE + 1e-9) for k in range(10)]
-    stop = starts[9] + SETTLE + (DUTY_CYCLES + 1) * period
-    lines = head("SAR trim, then the output duty", netlist) + deck.clock("ck", "ckin", fin, duty)
-    lines += static_pins({"pol": 0, **{f"t{b}": 0 for b in range(8)}})
-    lines += ["xob ck0 ckout ckoutb vdd vss obuf", "cl ckout vss 250f",
-              "xdd ckout ckoutb vstart vlo vstart vss strobe ddec vdec vdd vss dutydet"]
-    pulses = [(0, 0)]
-    for k in range(9):
-        pulses += [(starts[k] + WAIT, 1), (starts[k] + WAIT + STROBE, 0)]
-    lines += deck.control("strobe", pulses)
-    half, hi, lo = vdd / 2, 0.8 * vdd, 0.2 * vdd
-    c = [".control", "set filetype=binary"]
+def code_pins(pol):
+    """pol from the value given, t7..t0 from the parameter code; through 1 kohm."""
+    lines = [f"vc_pol pol_drv 0 {pol}", f"rc_pol pol_drv pol {deck.CONTROL_R}"]
+    for b in range(8):
+        lines += [f"vc_t{b} t{b}_drv 0 {{(floor(code/{1 << b})-2*floor(code/{2 << b}))*vdd}}",
+                  f"rc_t{b} t{b}_drv t{b} {deck.CONTROL_R}"]
+    return lines
 
-    def read(k):
-        at = starts[k + 1]
-        return [f"stop when time = {at:.6e}", "resume" if k else f"tran {period / 50:.4e} {stop:.6e}",
-                f"meas tran ddv find v(ddec) at={at - 0.2e-9:.6e}", f"let dd = ddv gt {half:.4f}",
-                f"meas tran ckmax max v(ck0) from={starts[k] + WAIT - 10e-9:.6e} to={starts[k] + WAIT:.6e}",
-                f"meas tran ckmin min v(ck0) from={starts[k] + WAIT - 10e-9:.6e} to={starts[k] + WAIT:.6e}",
-                f"let sw = (ckmax gt {hi:.4f}) and (ckmin lt {lo:.4f})",
-                f'echo "sar {k} code $&sar_code pol $&sar_pol ddec $&dd swing $&sw"']
-    # vectors named apart from the deck's nodes (pol is a node)
-    c += [f"stop when time = {starts[1]:.6e}", f"tran {period / 50:.4e} {stop:.6e}", "let sar_code = 0", "let sar_pol = 0"]
-    c += read(0)[2:]
-    c += ["let start = dd", "if start eq 0", f"alter vc_pol dc = {vdd}", "let sar_pol = 1", "end"]
+
+def trim_deck(folder, netlist, fin, duty, vdd):
+    """The SAR trim in one ngspice run, so one mismatch draw: the detector's comparator offset
+    first, by bisection with its filters on DC (clock stopped, sources in series with ckout and
+    ckoutb), then each trial code from its own operating point, decided as the detector decides
+    at DC: mean(ckout) - mean(ckoutb) against that offset."""
+    period = 1 / fin
+    width = duty / 100 * period - deck.EDGE
+    lines = head("SAR trim, then the output duty", netlist)
+    lines += [".param run=1 code=0 pl=0 xo=0 xob=0",
+              f"vck ckin_src 0 pulse(0 {{vdd*run}} 0 {deck.EDGE:.3e} {deck.EDGE:.3e} {width:.6e} {period:.6e})",
+              "rck ckin_src ckin 50", *code_pins("{pl*vdd}")]
+    lines += ["xob ck0 ckout ckoutb vdd vss obuf", "cl ckout vss 250f",
+              "* zero while trimming; set the filters' DC for the offset bisection",
+              "vxo dout ckout dc {xo}", "vxob doutb ckoutb dc {xob}",
+              "xdd dout doutb vstart vlo vstart vss strobe ddec vdec vdd vss dutydet",
+              f"vc_strobe strobe_drv 0 pulse(0 {{vdd}} {OFS_STROBE:.3e} {deck.CONTROL_EDGE:.3e} "
+              f"{deck.CONTROL_EDGE:.3e} {STROBE:.3e} {OFS_STROBE:.3e})",
+              f"rc_strobe strobe_drv strobe {deck.CONTROL_R}"]
+    # let const.X sets only a vector that const already holds
+    c = [".control", "set num_threads=1", "set filetype=binary", "setplot const",
+         *[f"let {name} = 0" for name in ("vo0", "vob0", "mid", "dm", "dd", "sw")],
+         "* comparator offset: clock stopped, filters on vdd/2 +- dv/2",
+         "alterparam run = 0", "reset", "op",
+         "let const.vo0 = v(ckout)", "let const.vob0 = v(ckoutb)", "setplot const",
+         "echo \"rest ckout $&vo0 ckoutb $&vob0\"", f"let lo = {-OFS_SPAN:.4f}", f"let hi = {OFS_SPAN:.4f}"]
+    read_at = 2 * OFS_STROBE + STROBE + 0.8e-9
+    for _ in range(OFS_STEPS):
+        c += ["setplot const", "let mid = (lo + hi) / 2",
+              f"let xa = {vdd / 2:.5f} + mid / 2 - vo0", f"let xb = {vdd / 2:.5f} - mid / 2 - vob0",
+              "alterparam xo = $&xa", "alterparam xob = $&xb", "reset",
+              f"tran 20p {read_at + 0.2e-9:.4e}", f"meas tran qd find v(ddec) at={read_at:.4e}",
+              f"if qd gt {vdd / 2:.4f}", "let const.hi = const.mid", "else", "let const.lo = const.mid", "end"]
+    c += ["setplot const", "let vos = (lo + hi) / 2", "let vos_mv = 1000 * vos", 'echo "offset_mv $&vos_mv"',
+          "alterparam xo = 0", "alterparam xob = 0", "alterparam run = 1",
+          "let sar_code = 0", "let sar_pol = 0"]
+    hi, lo = 0.8 * vdd, 0.2 * vdd
+    stop = CAL_CYCLES * period
+    read_from = (CAL_CYCLES - READ_CYCLES) * period
+
+    def trial(k, code_expr):
+        return ["setplot const", f"let trial = {code_expr}", "alterparam code = $&trial", "alterparam pl = $&sar_pol",
+                "reset", f"tran {period / 50:.4e} {stop:.6e} 0 {period / FINE_STEPS:.4e}",
+                f"meas tran mo avg v(ckout) from={read_from:.6e} to={stop:.6e}",
+                f"meas tran mob avg v(ckoutb) from={read_from:.6e} to={stop:.6e}",
+                f"meas tran ckmax max v(ckout) from={read_from:.6e} to={stop:.6e}",
+                f"meas tran ckmin min v(ckout) from={read_from:.6e} to={stop:.6e}",
+                "let const.dm = 1000 * (mo - mob)", "let const.dd = (mo - mob) gt const.vos",
+                f"let const.sw = (ckmax gt {hi:.4f}) and (ckmin lt {lo:.4f})", "setplot const",
+                f'echo "sar {k} code $&trial pol $&sar_pol ddec $&dd swing $&sw"', f'echo "mean {k} $&dm"']
+    c += trial(0, "0")
+    # a duty below 50 % (plus the offset) widens: pol 1
+    c += ["let start = dd", "if start eq 0", "let sar_pol = 1", "end"]
     for k in range(1, 9):
-        bit = 8 - k
-        c += [f"let sar_code = sar_code + {1 << bit}", f"alter vc_t{bit} dc = {vdd}"] + read(k)
-        c += ["if (dd ne start) or (sw eq 0)", f"alter vc_t{bit} dc = 0", f"let sar_code = sar_code - {1 << bit}", "end"]
-    c += ["resume", 'echo "trimmed code $&sar_code pol $&sar_pol"',
-          "write trim.raw v(ckout) v(ck0) v(ckd) v(ckrx) i(vam_dcc)", ".endc", ".end"]
+        c += trial(k, f"sar_code + {1 << (8 - k)}")
+        c += ["if (dd eq start) and (sw eq 1)", "let sar_code = trial", "end"]
+    c += ['echo "trimmed code $&sar_code pol $&sar_pol"',
+          "alterparam code = $&sar_code", "alterparam pl = $&sar_pol", "reset",
+          f"tran {period / 50:.4e} {(CAL_CYCLES + DUTY_CYCLES) * period:.6e} 0 {period / FINE_STEPS:.4e}",
+          "write trim.raw v(ckout) i(vam_dcc)", ".endc", ".end"]
     path = folder / "trim.sp"
     path.write_text("\n".join(lines + c) + "\n")
-    return path, starts[9] + SETTLE, stop
+    return path, CAL_CYCLES * period, (CAL_CYCLES + DUTY_CYCLES) * period
 
 
 def curve_deck(folder, netlist, fin, duty, pol, codes, name, fine=False):
@@ -124,15 +162,10 @@ def curve_deck(folder, netlist, fin, duty, pol, codes, name, fine=False):
     fine: steps of at most T/250, for the few ps between the pols at code 0."""
     period = 1 / fin
     lines = head(f"s against code, pol {pol}", netlist) + deck.clock("ck", "ckin", fin, duty)
-    lines += [".param code=0", f"vc_pol pol_drv 0 {'{vdd}' if pol else 0}", f"rc_pol pol_drv pol {deck.CONTROL_R}"]
-    for b in range(8):
-        lines += [f"vc_t{b} t{b}_drv 0 {{(floor(code/{1 << b})-2*floor(code/{2 << b}))*vdd}}",
-                  f"rc_t{b} t{b}_drv t{b} {deck.CONTROL_R}"]
+    lines += [".param code=0", *code_pins("{vdd}" if pol else "0")]
     lines += [".control", "set filetype=binary"]
-    for index, code in enumerate(codes):
-        step = f"tran {period / 50:.4e} {POINT_CYCLES * period:.6e}" + (f" 0 {period / 250:.4e}" if fine else "")
-        lines += [f"alterparam code = {code}", "reset", step,
-                  f"write {name}{index}.raw v(ckd) v(ckrx) i(vam_dcc)"]
+    step = f"tran {period / 50:.4e} {POINT_CYCLES * period:.6e}" + (f" 0 {period / FINE_STEPS:.4e}" if fine else "")
+    lines += deck.points([{"code": code} for code in codes], step, name, "v(ckd) v(ckrx) i(vam_dcc)")
     lines += [".endc", ".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -179,48 +212,53 @@ def widths(folder, name, count, fin, vdd, lost_ok=False):
     return out, power
 
 
-def main():
-    folder = Path(deck.env("SIGNOFF_DIR")).resolve()
-    fin = float(deck.env("SIGNOFF_FIN_MHZ")) * 1e6
-    duty = float(deck.env("SIGNOFF_DUTY_IN"))
-    vdd = float(deck.env("SIGNOFF_VDD"))
-    netlist = Path(deck.env("SIGNOFF_NETLIST")).read_text()
-    period = 1 / fin
-
-    # the SAR trim, as the logic runs it
+def trim(folder, netlist, fin, duty, vdd):
+    """The SAR trim as the logic runs it, on this run's mismatch draw."""
     path, begin, stop = trim_deck(folder, netlist, fin, duty, vdd)
     minutes = deck.run(path, folder / "trim.log", folder / "trim.raw")
-    steps = dcc.sar_record((folder / "trim.log").read_text())
+    log = (folder / "trim.log").read_text()
+    steps = dcc.sar_record(log)
     code, pol = dcc.sar_replay(steps)
-    said = re.search(r"^trimmed code (\d+) pol ([01])\s*$", (folder / "trim.log").read_text(), re.M)
+    said = re.search(r"^trimmed code (\d+) pol ([01])\s*$", log, re.M)
     if not said or (int(said[1]), int(said[2])) != (code, pol):
         raise wave.MeasureError(f"the deck's SAR ended on {said and said.groups()}, the record on {(code, pol)}")
+    offset = re.search(r"^offset_mv (\S+)\s*$", log, re.M)
+    means = dict(re.findall(r"^mean (\d) (\S+)\s*$", log, re.M))
+    if not offset or len(means) != 9:
+        raise wave.MeasureError("the trim log lacks the comparator offset or a trial's mean")
+    vos = float(offset[1])
+    if abs(vos) > 0.95 * OFS_SPAN * 1e3:
+        raise wave.MeasureError(f"comparator offset {vos:.2f} mV at the edge of the +-{OFS_SPAN * 1e3:.0f} mV search")
+    for k, trial, p, d, s in steps:
+        # mean(ckout) - mean(ckoutb) is vdd (2 duty - 1) for full swings
+        print(f"sar step {k}: code {trial} pol {p}: ckout - ckoutb {float(means[str(k)]):.2f} mV "
+              f"(~{50 + float(means[str(k)]) / (20 * vdd):.2f} %), ddec {d}, swing {s}")
     plot = raw.last(folder / "trim.raw")
     rises = wave.edges(plot.time, plot["v(ckout)"], vdd / 2)
     falls = wave.edges(plot.time, plot["v(ckout)"], vdd / 2, rising=False)
-    for k, trial, p, d, s in steps:
-        strobe = k * (WAIT + STROBE + 1e-9) + WAIT
-        try:
-            seen = f"{wave.duty(rises, falls, strobe - 20e-9, strobe):.2f} %"
-        except wave.MeasureError:
-            seen = "none (no clean cycles)"
-        print(f"sar step {k}: code {trial} pol {p} ddec {d} swing {s}; ckout duty before the strobe {seen}")
+    print(f"det_offset_mv = {vos:.3f}")
+    print(f"det_offset_pct = {vos / (20 * vdd):.4f}")
     print(f"trim_code = {code}")
     print(f"trim_pol = {pol}")
     print(f"duty_pct = {wave.duty(rises, falls, begin, stop):.3f}")
     inside = plot.time >= begin
     print(f"power_dcc_mw = {np.mean(plot['i(vam_dcc)'][inside]) * vdd * 1e3:.4f}")
     print(f"trim_minutes = {minutes:.2f}")
+    return 0
 
+
+def curve(folder, netlist, fin, duty, vdd):
+    """s against code at both pol, the largest step, the pol gap at code 0, the pol-flip runt."""
+    period = 1 / fin
+    minutes = 0.0
     # s against code: every eighth code at pol 1, then every code of the steepest eighth
     coarse = list(range(0, 256, 8)) + [255]
     path = curve_deck(folder, netlist, fin, duty, 1, coarse, "coarse")
-    minutes = deck.run(path, folder / "coarse.log", folder / f"coarse{len(coarse) - 1}.raw")
+    minutes += deck.run(path, folder / "coarse.log", folder / f"coarse{len(coarse) - 1}.raw")
     found, power = widths(folder, "coarse", len(coarse), fin, vdd, lost_ok=True)
     # a code whose widening outgrows the low phase loses the pulse; the curve ends before it
     coarse, found, lost = dcc.until_lost(coarse, found)
     s1 = dcc.slimming({c: w for c, (w, _) in zip(coarse, found)}, 1)
-    w0_pol1 = found[0][0] - found[0][1]
     steepest = max(range(len(coarse) - 1), key=lambda i: s1[coarse[i + 1]] - s1[coarse[i]])
     fine = list(range(coarse[steepest] + 1, coarse[steepest + 1]))
     path = curve_deck(folder, netlist, fin, duty, 1, fine, "fine")
@@ -277,6 +315,18 @@ def main():
     print(f"runt_edges = {extra}")
     print(f"curve_minutes = {minutes:.2f}")
     return 0
+
+
+def main():
+    folder = Path(deck.env("SIGNOFF_DIR")).resolve()
+    fin = float(deck.env("SIGNOFF_FIN_MHZ")) * 1e6
+    duty = float(deck.env("SIGNOFF_DUTY_IN"))
+    vdd = float(deck.env("SIGNOFF_VDD"))
+    netlist = Path(deck.env("SIGNOFF_NETLIST")).read_text()
+    run = curve if sys.argv[1:] == ["--curve"] else trim
+    if sys.argv[1:] not in ([], ["--curve"]):
+        raise SystemExit("usage: benches/dcc.py [--curve]")
+    return run(folder, netlist, fin, duty, vdd)
 
 
 if __name__ == "__main__":

@@ -98,11 +98,8 @@ def line_points(folder, name, fin, duty, points):
     lines += bench_lines(ports, instances, fin, duty)
     lines += [".param vc=1.0 b0=0 b1=0 b2=0", ".control", "set filetype=binary"]
     saves = " ".join(f"v(xk.{tap})" for tap in TAPS)
-    for index, (band, volts) in enumerate(points):
-        code = deck.thermometer(band)
-        lines += [f"alterparam b0 = {code['bt0']}", f"alterparam b1 = {code['bt1']}",
-                  f"alterparam b2 = {code['bt2']}", f"alterparam vc = {volts:.4f}", "reset",
-                  f"tran {period / 50:.4e} {cycles * period:.6e}", f"write {name}{index}.raw {saves}"]
+    sets = [{**deck.band_params(band), "vc": f"{volts:.4f}"} for band, volts in points]
+    lines += deck.points(sets, f"tran {period / 50:.4e} {cycles * period:.6e}", name, saves)
     lines += [".endc", ".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")

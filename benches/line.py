@@ -79,14 +79,13 @@ def write_deck(folder, name, points):
     saves = " ".join(f"v({tap})" for tap in TAPS) + " i(vam_xvcdl)"
     # rshunt: the dynamic sampler nodes have no DC path (op fails at ff_cold without it)
     lines += [".options klu method=trap rshunt=1e10", ".control", "set filetype=binary"]
-    for index, (band, volts, mhz, duty) in enumerate(points):
+    sets, runs = [], []
+    for band, volts, mhz, duty in points:
         period = 1e-6 / mhz
-        code = deck.thermometer(band)
-        lines += [f"alterparam b0 = {code['bt0']}", f"alterparam b1 = {code['bt1']}", f"alterparam b2 = {code['bt2']}",
-                  f"alterparam vc = {volts:.4f}", f"alterparam per = {period:.6e}",
-                  f"alterparam wid = {duty / 100 * period - deck.EDGE:.6e}", "reset",
-                  f"tran {period / 50:.4e} {SETTLE + (CYCLES + 1) * period + 0.2e-9:.6e}",
-                  f"write {name}{index}.raw {saves}"]
+        sets.append({**deck.band_params(band), "vc": f"{volts:.4f}", "per": f"{period:.6e}",
+                     "wid": f"{duty / 100 * period - deck.EDGE:.6e}"})
+        runs.append(f"tran {period / 50:.4e} {SETTLE + (CYCLES + 1) * period + 0.2e-9:.6e}")
+    lines += deck.points(sets, runs, name, saves)
     lines += [".endc", ".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")

@@ -5,10 +5,8 @@ with --until model, the model bench; --until calibrate stops after the trim's ca
 import argparse
 import json
 import math
-import re
 import subprocess
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -103,12 +101,8 @@ def line_runs(folder, name, fin, duty, points, pump):
         lines += ["vvc vctrl 0 {vc}"]
     saves = " ".join(f"v(xk.{tap})" for tap in TAPS)
     lines += [".options klu", ".control", "set filetype=binary"]
-    for index, (band, volts) in enumerate(points):
-        code = deck.thermometer(band)
-        lines += [f"alterparam b0 = {code['bt0']}", f"alterparam b1 = {code['bt1']}", f"alterparam b2 = {code['bt2']}"]
-        if volts is not None:
-            lines.append(f"alterparam vc = {volts:.4f}")
-        lines += ["reset", f"tran {period / 50:.4e} {line_cycles(fin) * period:.6e}", f"write {name}{index}.raw {saves} v(xk.vtest) v(vctrl)"]
+    sets = [{**deck.band_params(band), **({} if volts is None else {"vc": f"{volts:.4f}"})} for band, volts in points]
+    lines += deck.points(sets, f"tran {period / 50:.4e} {line_cycles(fin) * period:.6e}", name, f"{saves} v(xk.vtest) v(vctrl)")
     lines += [".endc", ".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -187,13 +181,10 @@ def held_duty(folder, name, fin, duty, band, vhold, pins, codes):
     lines += instance(deck.ports_of_top(), instances)
     lines += deck.clock("ck", "ckin", fin, duty)
     lines += controls(period, band, pins, trim="param")
-    # optran: the default operating point hung after a reset (ff_cold, pol 1, code 32); 20 ns
-    # left the corrector's followers unsettled there (loop-calibration-op-hang.md)
     lines += [f"vvc vctrl 0 {vhold:.5f}", ".param " + " ".join(f"c{k}=0" for k in range(8)), ".options klu",
-              ".control", "set filetype=binary", "optran 0 0 0 1n 1u 0"]
-    for index, code in enumerate(codes):
-        lines += [f"alterparam c{k} = {(code >> k) & 1}" for k in range(8)]
-        lines += ["reset", f"tran {period / 50:.4e} {CAL_CYCLES * period:.6e}", f"write {name}{index}.raw v(ckout)"]
+              ".control", "set filetype=binary", deck.OPTRAN]
+    sets = [{f"c{k}": (code >> k) & 1 for k in range(8)} for code in codes]
+    lines += deck.points(sets, f"tran {period / 50:.4e} {CAL_CYCLES * period:.6e}", name, "v(ckout)")
     lines += [".endc", ".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -238,62 +229,52 @@ def sar(duty_at, offset_pct=0.0):
 
 
 def calibrate(folder, fin, duty, band, vlock, beside=None):
-    """The trim code for this corner: output duty against code on its transistors, the SAR on
-    that curve (interpolated between the codes read). beside, if given, runs in a second thread
-    (the model's block runs); the codes after CAL_SPLIT go to whichever thread is free first, so
-    two ngspice run at once at most. Returns (pol, code, minutes, beside's result or error)."""
+    """The trim code for this corner: output duty against code on its transistors, the
+    detector's trip (rx, obuf, dutydet), and the SAR on that curve (interpolated between the
+    codes read) against that trip. One worker beside the main thread, so two ngspice run at
+    once at most: the worker takes the detector, then beside (the model's block runs), then the
+    codes after CAL_SPLIT unless the main thread gets to them first.
+    Returns (pol, code, minutes, beside's result or error)."""
+    import model_blocks
     started = time.monotonic()
-    found, state, lock, known_pol = {}, {}, threading.Lock(), threading.Event()
 
-    def rest():
-        with lock:
-            codes = state.pop("rest", None)
-        if codes:
-            duties, _ = held_duty(folder, f"cal_pol{state['pol']}_1", fin, duty, band, vlock, {"pol": [(0, state["pol"])]}, codes)
-            found.update(zip(codes, duties))
+    def held(name, pol, codes):
+        return dict(zip(codes, held_duty(folder, name, fin, duty, band, vlock, {"pol": [(0, pol)]}, codes)[0]))
 
-    def cal():
+    def model_runs():
         try:
-            code0, _ = held_duty(folder, "cal_code0", fin, duty, band, vlock, {"pol": [(0, 0)]}, [0])
-            state["code0"] = code0[0]
-            state["pol"] = 0 if code0[0] > 50 else 1
-            state["rest"] = CAL_CODES[CAL_SPLIT:]
-        finally:
-            known_pol.set()
-        print(f"calibration: duty at code 0: {code0[0]:.2f} %", flush=True)
-        first = CAL_CODES[:CAL_SPLIT]
-        duties, _ = held_duty(folder, f"cal_pol{state['pol']}_0", fin, duty, band, vlock, {"pol": [(0, state["pol"])]}, first)
-        found.update(zip(first, duties))
-        rest()
-
-    def other():
-        try:
-            out = beside()
+            return beside()
         except (deck.SimError, raw.RawError, wave.MeasureError, ValueError) as error:
-            out = error
-        known_pol.wait()
-        if "pol" in state:
-            rest()
-        return out
+            return error
 
-    with ThreadPoolExecutor(2) as jobs:
-        calibrating = jobs.submit(cal)
-        besides = jobs.submit(other) if beside else None
-        calibrating.result()
-        result = besides.result() if besides else None
-    pol = state["pol"]
+    (folder / "det").mkdir(exist_ok=True)
+    with ThreadPoolExecutor(1) as worker:
+        trip = worker.submit(model_blocks.detector, folder / "det", fin)
+        aside = worker.submit(model_runs) if beside else None
+        code0 = held("cal_code0", 0, [0])[0]
+        offset = trip.result()[0]["det_offset"]
+        print(f"calibration: duty at code 0: {code0:.2f} %; the detector trips at {50 + offset:.2f} %", flush=True)
+        print(f"det_offset_pct = {offset:.3f}")
+        pol = 0 if code0 > 50 + offset else 1
+        late = worker.submit(held, f"cal_pol{pol}_1", pol, CAL_CODES[CAL_SPLIT:])
+        found = held(f"cal_pol{pol}_0", pol, CAL_CODES[:CAL_SPLIT])
+        # the worker is still on the model's runs: take the rest here
+        found.update(held(f"cal_pol{pol}_1", pol, CAL_CODES[CAL_SPLIT:]) if late.cancel() else late.result())
+        result = aside.result() if aside else None
     duties = [found[c] for c in CAL_CODES]
     print("calibration pol %d: " % pol + ", ".join(f"{c}: {d:.2f} %" for c, d in zip(CAL_CODES, duties)), flush=True)
     known = [(c, d) for c, d in zip(CAL_CODES, duties) if np.isfinite(d)]
 
     def duty_at(p, code):
         if p != pol:
-            return state["code0"] if code == 0 else np.nan
+            return code0 if code == 0 else np.nan
         last = max(c for c, _ in known)
         if code > last:
             return np.nan  # past the last code with a pulse
         return float(np.interp(code, [c for c, _ in known], [d for _, d in known]))
-    pol, code = sar(duty_at)
+    chosen, code = sar(duty_at, offset)
+    if chosen != pol:
+        raise wave.MeasureError(f"the SAR chose pol {chosen}, the calibration read pol {pol}")
     return pol, code, (time.monotonic() - started) / 60, result
 
 
@@ -334,26 +315,6 @@ def logic_lines():
     return lines
 
 
-def only_time_reversal(message, log, raw_path, step):
-    """True where ngspice ran to the end and its only errors are the Icarus shim's time
-    reversals: ngspice took back part of a step (no more than step, the transient's largest)
-    after the logic had advanced (doc/notes/loop-cosim-time-reversal.md). Anything else stays
-    a failure."""
-    if "(exit 0)" not in message or not Path(raw_path).is_file():
-        return False
-    text = Path(log).read_text(errors="replace")
-    if "Simulation executed" not in text:
-        return False
-    bad = [line for line in text.split("\n") if re.search(
-        r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Unable to open|no such command|"
-        r"Too (few|many) parameters|could not find a valid modelname|Error:", line)]
-    steps = [float(b) - float(a) for a, b in re.findall(r"Error: time reversal \(([-+0-9.e]+)->([-+0-9.e]+)\) in Icarus Shim VPI!", text)]
-    if not steps or len(steps) != sum("Error" in line for line in bad) or len(bad) != len(steps) or min(steps) < -step:
-        return False
-    print(f"note: the logic's shim reported {len(steps)} time reversals of at most {-min(steps) * 1e12:.2f} ps")
-    return True
-
-
 def run_loop(folder, fin, duty, vdd, band, v0, pol=0, code=0, cycles=LOOP_CYCLES):
     """The whole transistor deck with the logic's RTL in d_cosim, from the preset codes."""
     period = 1 / fin
@@ -375,13 +336,7 @@ def run_loop(folder, fin, duty, vdd, band, v0, pol=0, code=0, cycles=LOOP_CYCLES
               f"write loop.raw {saves}", ".endc", ".end"]
     path = folder / "loop.sp"
     path.write_text("\n".join(lines) + "\n")
-    began = time.monotonic()
-    try:
-        minutes = deck.run(path, folder / "loop.log", folder / "loop.raw", timeout_s=LOOP_TIMEOUT_S)
-    except deck.SimError as error:
-        if not only_time_reversal(str(error), folder / "loop.log", folder / "loop.raw", period / 50):
-            raise
-        minutes = (time.monotonic() - began) / 60
+    minutes = deck.run(path, folder / "loop.log", folder / "loop.raw", timeout_s=LOOP_TIMEOUT_S, shim_step=period / 50)
     return raw.last(folder / "loop.raw"), instances, minutes
 
 

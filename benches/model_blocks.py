@@ -67,15 +67,16 @@ def line_deck(folder, fin, duties, points, steps=None):
     lines += deck.control("rst_n", [(0, 0)])
     lines += [".param " + " ".join(f"{k}={v}" for k, v in params.items()), "vvc vctrl 0 pwl(0 {vc} {ts} {vc} {ts+100p} {vc2})",
               ".options klu method=trap", ".control", "set num_threads=1", "set filetype=binary",
-              "optran 0 0 0 1n 1u 0"]  # the default operating point hung after a reset (loop-calibration-op-hang.md)
+              deck.OPTRAN]
     saves = " ".join([f"v(xk.ck{k})" for k in range(9)] + ["v(xk.ckd)", "v(xk.ckrx)", "v(ckout)", "v(xk.xpfd.refi)", "v(xk.xpfd.fbi)",
                                                         "v(xk.vlo)", "v(xk.vtest)", "v(xk.vstart)"])
+    sets, runs = [], []
     for index, (band, volts, pol, code, cycles) in enumerate(points):
         step = steps.get(index, (volts, cycles + 1))
-        sets = {"vc": volts, "vc2": step[0], "ts": f"{step[1] * period:.6e}", "dt": duties[index], "pl": pol, **{f"b{k}": v for k, v in zip((0, 1, 2), (band >= 1, band >= 2, band >= 3))},
-                **{f"c{k}": (code >> k) & 1 for k in range(8)}}
-        lines += [f"alterparam {k} = {int(v) if isinstance(v, bool) else v}" for k, v in sets.items()]
-        lines += ["reset", f"tran {period / 50:.4e} {cycles * period:.6e}", f"write line{index}.raw {saves}"]
+        sets.append({"vc": volts, "vc2": step[0], "ts": f"{step[1] * period:.6e}", "dt": duties[index], "pl": pol,
+                     **deck.band_params(band), **{f"c{k}": (code >> k) & 1 for k in range(8)}})
+        runs.append(f"tran {period / 50:.4e} {cycles * period:.6e}")
+    lines += deck.points(sets, runs, "line", saves)
     lines += [".endc", ".end"]
     path = folder / "line.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -226,9 +227,8 @@ def pump(folder, fin, v_gain=PUMP_V):
               f"dc vsw {ICP_V[0]} {ICP_V[-1]} 0.1", "write pump_dc.raw i(vma) i(vmb)",
               "ac lin 3 50meg 150meg", "write pump_ac.raw v(cc)"]
     runs = [(v_gain, ph) for ph in PUMP_PH] + [(v, 0) for v in OFFSET_V if abs(v - v_gain) > 0.01]
-    for index, (volts, ph) in enumerate(runs):
-        lines += [f"alterparam ph = {ph * 1e-12:.4e}", f"alterparam vh = {volts}", "reset",
-                  f"tran {period / 200:.4e} {PUMP_CYCLES * period:.6e}", f"write pump{index}.raw i(vhm) v(up) v(dn) v(vfree)"]
+    lines += deck.points([{"ph": f"{ph * 1e-12:.4e}", "vh": volts} for volts, ph in runs],
+                         f"tran {period / 200:.4e} {PUMP_CYCLES * period:.6e}", "pump", "i(vhm) v(up) v(dn) v(vfree)")
     lines += [".endc", ".end"]
     path = folder / "pump.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -307,8 +307,7 @@ def vctrl_cap(folder, fin, band, volts=CAP_V):
              "vck ckin 0 0", ".param vh=0.8", "vcc ccs 0 {vh}", "rcc ccs vctrl 1g", "icc 0 vctrl dc 0 ac 1"]
     lines += loopbench.controls(1 / fin, band, {})
     lines += [".control", "set num_threads=1", "set filetype=binary"]
-    for index, v in enumerate(volts):
-        lines += [f"alterparam vh = {v}", "reset", f"ac dec 4 {CAP_HZ[0]:.3e} {CAP_HZ[1]:.3e}", f"write cap{index}.raw v(vctrl)"]
+    lines += deck.points([{"vh": v} for v in volts], f"ac dec 4 {CAP_HZ[0]:.3e} {CAP_HZ[1]:.3e}", "cap", "v(vctrl)")
     lines += [".endc", ".end"]
     path = folder / "cap.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -398,9 +397,8 @@ def detector(folder, fin):
     lines += deck.control("wsel", [(0, 0)])
     lines += deck.control("strobe", [(0, 0), ((DET_NS - 6) * 1e-9, 1), ((DET_NS - 3) * 1e-9, 0)])
     lines += [".options klu method=trap", ".control", "set num_threads=1", "set filetype=binary"]
-    for index, d in enumerate(DET_DUTY):
-        lines += [f"alterparam dt = {d}", "reset", f"tran {period / 50:.4e} {DET_NS * 1e-9:.4e}",
-                  f"write det{index}.raw v(out) v(xdd.fo) v(xdd.fob) v(ddec)"]
+    lines += deck.points([{"dt": d} for d in DET_DUTY], f"tran {period / 50:.4e} {DET_NS * 1e-9:.4e}", "det",
+                         "v(out) v(xdd.fo) v(xdd.fob) v(ddec)")
     lines += [".endc", ".end"]
     path = folder / "det.sp"
     path.write_text("\n".join(lines) + "\n")

@@ -84,7 +84,7 @@ First review of the plan
        clock_stop_restart, vctrl_window_drift pass (logic bench).
    * - R10
      - Corrector resolution across corners
-     - dcc bench: lsb_ps at each corner
+     - dcc curve bench (make dcc-bench): lsb_ps at each corner
      - Superseded by R20 (8-bit code).
 
 Second review of the plan
@@ -128,14 +128,18 @@ Second round: the first built loop
      - result now
    * - R11
      - Corrector cannot widen enough at the slow corner
-     - dcc bench (make dcc-bench): smax_pol0_ps, smax_pol1_ps, s0_ps
+     - dcc curve bench (make dcc-bench): smax_pol0_ps, smax_pol1_ps, s0_ps
      - The specification's circuit is built (follower-supplied chains, 8-bit
-       code, pol copy), its pol inversions now NAND copies of the AND. dcc
-       bench (helper runs d3..d5, no mismatch): the pol 1 / pol 0 gap at code
-       0 is 0.3 / 3.7 / 2.1 ps at ss_hot / tt / ff_cold (one LSB: met);
-       s_max 358 / 347 ps at tt and 248 / 226 ps at ff_cold (pol 1 / pol 0)
-       against 325 at the fastest corner: open; at ss_hot pol 1 loses the
-       pulse from code 232.
+       code, pol copy), its pol inversions NAND copies of the AND. Under
+       mismatch the chains' own width errors (~18 ps sigma a chain at
+       ss_hot) opened a dead zone of up to 39 ps between the pols at code 0,
+       and the trim stuck at 52.76 % in one sample; half A's restorer now
+       makes both chains widen, so pol 1 starts under pol 0 (an overlap of
+       -119..-1 ps at ss_hot over eight samples, -58..+7 at tt, -37..+1 at
+       ff_cold; helper runs, doc/notes/dcc-code0-mismatch.md). The row's
+       one LSB is open. s_max 247 / 218 ps at ff_cold (pol 1 / pol 0,
+       no mismatch) against 325: open; at ss_hot pol 1 loses the pulse from
+       code 232 (dcc curve bench, helper runs c1, c1ff).
    * - R12
      - Slowest band loses the pulse
      - line bench: pass_vmin per band and pulse
@@ -190,7 +194,8 @@ Second round: the first built loop
        75 % (logic bench, trim_fail_flagged = 1).
    * - R20
      - Trim residual budgeted at half an LSB
-     - dcc bench lsb_ps
+     - dcc curve bench (make dcc-bench): lsb_ps; dcc bench duty_pct with
+       eight mismatch samples (duty_trimmed_mismatch)
      - Open: largest step 26.8 ps at ss_hot (codes 200..231, before the
        pulse is lost), 4.87 ps at tt, 7.10 ps at ff_cold, monotonic at tt and
        ff_cold (dcc bench, helper runs d3..d5).
@@ -205,5 +210,6 @@ Second round: the first built loop
        tt on a patched copy (signoff sim tapsamp).
    * - R22
      - A pol change in lock puts a runt on ck0
-     - dcc bench runt_edges
-     - Met: no extra edge at any corner run (dcc bench).
+     - dcc curve bench (make dcc-bench): runt_edges
+     - Met: no extra edge at any corner run (dcc bench before its split,
+       helper runs d3..d5, no mismatch).

@@ -54,6 +54,23 @@ def thermometer(band):
     return {"bt2": int(band >= 3), "bt1": int(band >= 2), "bt0": int(band >= 1)}
 
 
+def band_params(band):
+    """The band code as the parameters b0..b2 of a deck whose bt pins follow them."""
+    return {f"b{k}": v for k, v in zip((0, 1, 2), (thermometer(band)[f"bt{k}"] for k in range(3)))}
+
+
+def points(sets, analyses, name, saves):
+    """Control lines that run one analysis a point, each from its own operating point: the
+    point's parameters, a reset, the analysis, then NAME<index>.raw with saves.
+    sets: one dict of parameter values a point; analyses: one string, or one a point."""
+    lines = []
+    for index, values in enumerate(sets):
+        lines += [f"alterparam {key} = {value}" for key, value in values.items()]
+        lines += ["reset", analyses if isinstance(analyses, str) else analyses[index],
+                  f"write {name}{index}.raw {saves}"]
+    return lines
+
+
 def top_text():
     return TOP.read_text()
 
@@ -91,8 +108,32 @@ def ports_of_top():
     return match[1].split()
 
 
-def run(deck_path, log_path, raw_path=None, timeout_s=None):
-    """Run ngspice in batch mode on a deck; raise SimError where it fails. Returns minutes."""
+FAILED = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Unable to open|"
+                    r"no such command|Too (few|many) parameters|could not find a valid modelname")
+REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.e]+)->([-+0-9.e]+)\) in Icarus Shim VPI!")
+# held decks' operating point: the default one stalled after a reset at ff_cold, 20 ns left the
+# corrector's followers unsettled (doc/notes/loop-calibration-op-hang.md)
+OPTRAN = "optran 0 0 0 1n 1u 0"
+
+
+def failures(text, shim_step=None):
+    """The lines of an ngspice log that fail its run. With shim_step: where the run got to its
+    end and every error is the Icarus shim's time reversal by no more than shim_step (ngspice
+    took back part of a step after the logic had advanced; loop-cosim-time-reversal.md), none."""
+    lines = text.split("\n")
+    bad = [line for line in lines if FAILED.search(line)]
+    if shim_step is None:
+        return bad
+    errors = [line for line in lines if FAILED.search(line) or "Error:" in line]
+    back = [float(a) - float(b) for a, b in REVERSAL.findall(text)]
+    if back and "Simulation executed" in text and len(errors) == len(back) and max(back) <= shim_step:
+        return []
+    return errors
+
+
+def run(deck_path, log_path, raw_path=None, timeout_s=None, shim_step=None):
+    """Run ngspice in batch mode on a deck; raise SimError where it fails. Returns minutes.
+    shim_step: the largest time reversal of the Icarus shim let pass (see failures)."""
     started = time.monotonic()
     with open(log_path, "w") as log:
         try:
@@ -101,13 +142,14 @@ def run(deck_path, log_path, raw_path=None, timeout_s=None):
         except subprocess.TimeoutExpired:
             raise SimError(f"ngspice ran past {timeout_s} s on {deck_path.name}; see {log_path}") from None
     text = Path(log_path).read_text(errors="replace")
-    bad = [line for line in text.split("\n") if re.search(
-        r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Unable to open|no such command|"
-        r"Too (few|many) parameters|could not find a valid modelname", line)]
+    bad = failures(text, shim_step)
     if done.returncode or bad:
         raise SimError(f"ngspice failed on {deck_path.name} (exit {done.returncode}): {bad[:3]}; see {log_path}")
     if raw_path is not None and not Path(raw_path).is_file():
         raise SimError(f"ngspice wrote no {raw_path}")
+    back = [float(a) - float(b) for a, b in REVERSAL.findall(text)]
+    if back:
+        print(f"note: the logic's shim reported {len(back)} time reversals of at most {max(back) * 1e12:.2f} ps")
     return (time.monotonic() - started) / 60
 
 

@@ -32,9 +32,9 @@ def run_bench(folder, netlist, fin=800, duty=40):
 
 
 def loop_ran(done):
-    """The loop's figures came; the stand-ins have none of the blocks' inner nodes, so the
-    model's block runs fail on them and only they: the loop then runs its fixed length and
-    the bench still exits 1."""
+    """The loop's figures came; the stand-ins have none of the blocks' inner nodes but the
+    detector's filters (the calibration reads them), so the model's block runs fail on them and
+    only they: the loop then runs its fixed length and the bench still exits 1."""
     assert "power_mw" in done.stdout, done.stderr
     assert f"loop_cycles = {LOOP_CYCLES}" in done.stdout, done.stdout
     assert done.returncode == 1 and "the model's block runs failed" in done.stderr, done.stderr

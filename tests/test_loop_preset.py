@@ -77,18 +77,3 @@ def test_loop_length_follows_the_model():
     assert loop.loop_length(None) == loop.LOOP_CYCLES
     # a late entry into the fine window: the logic's flag sets the length
     assert loop.loop_length(100, 160) == loop.START_AT + math.ceil(loop.ENTRY_MARGIN * 160) + loop.FLAG_CYCLES + loop.LOOP_MARGIN
-
-
-def test_time_reversal_alone_is_not_a_failure(tmp_path):
-    raw = tmp_path / "loop.raw"
-    raw.write_bytes(b"x")
-    log = tmp_path / "loop.log"
-    ok = " Reference value :  1.8e-07Error: time reversal (1.83921e-07->1.839123039e-07) in Icarus Shim VPI!\n"
-    log.write_text(ok + "Note: Simulation executed from .control section\n")
-    assert loop.only_time_reversal("ngspice failed (exit 0)", log, raw, 25e-12)
-    # a larger step back, another error, a non-zero exit or no raw file: still a failure
-    assert not loop.only_time_reversal("ngspice failed (exit 0)", log, raw, 5e-12)
-    assert not loop.only_time_reversal("ngspice failed (exit 1)", log, raw, 25e-12)
-    assert not loop.only_time_reversal("ngspice failed (exit 0)", log, tmp_path / "none.raw", 25e-12)
-    log.write_text(ok + "Error: singular matrix\nNote: Simulation executed from .control section\n")
-    assert not loop.only_time_reversal("ngspice failed (exit 0)", log, raw, 25e-12)

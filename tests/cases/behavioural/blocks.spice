@@ -128,6 +128,15 @@ c2 outb vss 62f
 .ends obuf
 
 .subckt dutydet out outb vctrl vlo vstart wsel strobe ddec vdec vdd vss
+* the detector's filters, two poles each as the block's; the calibration reads them
+r1 out m 50k
+c1 m vss 200f
+r2 m fo 200k
+c2 fo vss 35f
+r3 outb mb 50k
+c3 mb vss 200f
+r4 mb fob 200k
+c4 fob vss 35f
 b1 ddec vss v = 0
 b2 vdec vss v = {vdd}*(0.5+0.5*tanh(40*(v(vctrl)-(v(wsel) > {vdd}/2 ? v(vstart) : v(vlo)))))
 .ends dutydet

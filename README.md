@@ -126,7 +126,8 @@ stopped unrun, to free the cores for these runs.
 
 The loop bench (benches/loop.py): 800 MHz, 40 % input from 50 ohm with 80 ps edges, ckout into
 250 fF. It measures the line at its corner, presets band and vctrl 0.1 T short, calibrates the
-trim on the corner's transistors (ckout duty against code, the logic's SAR on that curve) while
+trim on the corner's transistors (ckout duty against code, the detector's trip from rx, obuf
+and dutydet, the logic's SAR on that curve against that trip) while
 the model's block runs go beside it, then runs the whole transistor deck with the logic's RTL
 in d_cosim, strapped to start in acquisition from those codes, for a count of cycles taken from
 the model (its settling, or its entry into the fine window plus the logic's flag, whichever is
@@ -147,7 +148,9 @@ tapsamp 0.43, pfd 0.34, cp 0.26, rx 0.07, div8 0.04, dutydet 0.003; 6.60 in all.
 ![lock transient at tt](doc/plots/lock_tt.png)
 
 The lock plot is from the run of 773d1af (`make plots`), before this change. The corrector's
-own bench with its mismatch samples (`make dcc-bench`) is outside CI.
+trim bench (dcc: the SAR against the detector, one mismatch draw a run) is in CI with its eight
+samples at each corner; its s curve, largest step, pol gap and pol-flip runt (`make dcc-bench`)
+are outside CI.
 
 ## Commands
 
@@ -167,8 +170,8 @@ Two commands do all set-up on a fresh machine of this kind:
   configuration in `signoff/`, and prints `signoff/pending`.
 
 `make` alone builds everything. `.ci/run` installs what the project uses and calls `make test`.
-`make dcc-bench` runs the corrector's bench with its mismatch samples outside CI (its 27 runs
-take 11..22 minutes each).
+`make dcc-bench` runs the corrector's s curve with its mismatch samples outside CI (27 runs of
+6..10 minutes each).
 
 ## Tools this project needs
 

@@ -82,3 +82,5 @@ over each 8 codes is 3.5 ps or less; it was not read code by code there. The lad
 deck read pol 0 10 ps narrower at tt than at 5 ps or 2 ps. The last two agree within 0.3 ps.
 The dcc bench read the gap as -8.56 / +12.46 ps (ss_hot / tt) at T/50, so its code 0 points now
 run at steps of T/250.
+
+**Changed.** dcc_rsta P is now 0.8, not 0.595: under mismatch the gap is set to an overlap (dcc-code0-mismatch.md).

@@ -11,7 +11,7 @@ took back 2..9 ps. The shim cannot roll the logic back and says so. The logic's 
 for a clk_ctl cycle around its edges, and its outputs drive pins through 1 kohm and 100 ps
 edges, so a few ps do not change what it does.
 
-**Fix (benches/loop.py).** run_loop accepts the loop deck when ngspice exited 0, wrote the raw
-file, and its only errors are the shim's time reversals, each within one largest time step
-(T/50). It prints a note with their count and size. Any other error still fails the run. The
-check belongs in khutap/deck.py; it is kept in the loop bench until that file takes it.
+**Fix (khutap/deck.py).** run() takes the largest reversal let pass (shim_step; the loop deck
+gives T/50, its largest step): the run passes when ngspice exited 0, wrote the raw file, got to
+its end, and its only errors are the shim's time reversals within that step. It prints a note
+with their count and size. Any other error still fails the run (tests/test_deck.py).

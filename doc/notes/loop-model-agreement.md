@@ -39,3 +39,15 @@ bench does (140 uA): the pump was not the cause.
 rose at cycle 328 of 329 (logic_locked = 0) because the model without it put the error inside
 the fine window 50 cycles early. The loop run's length now takes the model's entry into the
 window (15 ps, the lock_window rows' lower bound) plus the flag's 16 reads.
+
+**Since (open).** The agreement at ss_hot has sat at the limit: 19.4 % (n_model 191 against 161,
+CI's run of 6458dc5), 18.6 % (191 against 161, `signoff sim ... loop --corner ss_hot` with the
+calibration against the detector's trip) and 21.2 % (194 against 160, the same with the
+corrector's overlap at code 0, build/work/me/loop2_ss_hot). Read side by side, the model starts
+at -124.8 ps where the transistors start at -138.9 (its line at v0 comes from the model's own
+runs at 50 % input; the loop's ck0 runs trimmed), tracks them within 2 ps to cycle 100, then
+runs 2..4 ps behind to cycle 240 (-28.0 against -24.2 ps at cycle 140). The same parameters
+without the slow capacitor settle in 150 cycles, 3.8 ps ahead at cycle 140: the slow capacitor
+is the term that sets the tail, and its 1.11 pF behind 116 kohm is the schematic's. Not yet
+found: what speeds the transistors' tail (the pump's gain under 30 ps, the line's gain near
+vlock, the window comparator's kick on its input filter).
