@@ -18,6 +18,15 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  -o $(CURDIR)/build/xschem $< >build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# ---- layout: vcdl in Magic with the kit's device generators; GDS and .mag stay in build/layout
+.PHONY: layout
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/*.mag build/layout/vcdl.gds
+	@cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $(CURDIR)/layout/vcdl.tcl >vcdl.log 2>&1 </dev/null
+	@test -s build/layout/vcdl.gds || { tail -20 build/layout/vcdl.log; echo "magic wrote no vcdl.gds"; exit 1; }
+
 # ---- main job: the transistor loop at one corner, rate and input duty ----------------
 CORNER ?= tt
 FIN_MHZ ?= 800
@@ -44,7 +53,7 @@ test: all rtl-check cosim-smoke pytest signoff
 pytest: all
 	python3 -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	@set -e; for config in $(CONFIGS); do \
 	  echo "---- signoff run $$config ----"; \
 	  signoff run $$config -j $(JOBS); \

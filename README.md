@@ -166,8 +166,9 @@ Two commands do all set-up on a fresh machine of this kind:
   transient in `build/plots/lock_CORNER_FIN_DUTY.png`; `make plots` copies the tt plot into
   `doc/plots/`. It exits non-zero when a row is missed, after printing its line.
 - `make test`: builds everything from source, checks the RTL (Icarus, Yosys with read_slang,
-  no latch), runs the d_cosim smoke deck and the pytest tests, runs `signoff run` on every
-  configuration in `signoff/`, and prints `signoff/pending`.
+  no latch), runs the d_cosim smoke deck and the pytest tests, draws the line (`make layout`),
+  runs `signoff run` on every configuration in `signoff/` (khutap.toml, the design; vcdl.toml,
+  the drawn line), and prints `signoff/pending`.
 
 `make` alone builds everything. `.ci/run` installs what the project uses and calls `make test`.
 `make dcc-bench` runs the corrector's s curve with its mismatch samples outside CI (27 runs of
@@ -178,13 +179,16 @@ Two commands do all set-up on a fresh machine of this kind:
 - `signoff`, the sign-off command installed on this machine (`signoff help`). It is the
   project's sign-off: its last line is the verdict, and only **SIGNOFF PASS** is signed off.
   SIGNOFF OPEN means every failure is on the pending list.
-- ngspice 45, xschem, Icarus Verilog 13 (iverilog, vvp), Yosys with read_slang, the sky130A kit
+- ngspice 45, xschem, Magic and KLayout (the line's layout and its checks), Icarus Verilog 13
+  (iverilog, vvp), Yosys with read_slang, the sky130A kit
   under `$PDK_ROOT`, GNU make, Python 3.11 with the packages in `requirements.txt` (cocotb among
   them; installed by `.ci/run`).
 
 ## Layout of the repository
 
 - `xschem/` leaf cells (one .sch and .sym each), netlisted into `build/xschem/` by `make`.
+- `layout/vcdl.tcl` the delay line drawn in Magic with the kit's device generators; `make
+  layout` writes `build/layout/vcdl.gds`.
 - `blocks/` one SPICE subcircuit a block, and `khutap.spice`, the level above.
 - `rtl/` the logic, one module a file; `tb/` its cocotb bench around the model, the Icarus
   reset test, the d_cosim top and its smoke deck (`tb/logic.mk`).
