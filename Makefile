@@ -37,10 +37,11 @@ lock: all
 	@python3 benches/lock_job.py --corner $(CORNER) --fin-mhz $(FIN_MHZ) --duty-in $(DUTY_IN) \
 	  --out build/lock/$(LOCK_NAME) --plot build/plots/lock_$(LOCK_NAME).png
 
-# committed plots, from the tt run of `make lock` (made first if missing)
-plots:
+# committed plots: the tt run of `make lock` (made first if missing), the drawn line
+plots: layout
 	@test -f build/lock/tt_800_40.signoff.log || $(MAKE) lock CORNER=tt FIN_MHZ=800 DUTY_IN=40
 	python3 benches/plot_lock.py build/lock/tt_800_40 doc/plots/lock_tt.png "tt, 800 MHz, 40 % input duty"
+	python3 layout/plot.py build/layout/vcdl.gds doc/plots/layout_vcdl.png
 
 # ---- tests: everything from source, pytest, every signoff configuration --------
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -147,6 +147,14 @@ tapsamp 0.43, pfd 0.34, cp 0.26, rx 0.07, div8 0.04, dutydet 0.003; 6.60 in all.
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
+The drawn line (layout/vcdl.tcl, `make layout`; picture by `make plots`): 255.9 x 19.2 um
+outline, 4922 um2 and 834 fF of wiring in Magic's capacitance-only extraction, zero DRC errors
+in the kit's KLayout deck and Magic's full rules (`signoff run signoff/vcdl.toml` on the commit
+that added it). Its LVS waits on the schematic's estimated wire loads, and no figure above is
+from the extracted line yet (signoff/pending).
+
+![vcdl layout](doc/plots/layout_vcdl.png)
+
 The lock plot is from the run of 773d1af (`make plots`), before this change. The corrector's
 trim bench (dcc: the SAR against the detector, one mismatch draw a run) is in CI with its eight
 samples at each corner; its s curve, largest step, pol gap and pol-flip runt (`make dcc-bench`)
