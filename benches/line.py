@@ -176,13 +176,20 @@ def main():
         kept = 3
     print(f"band_kept = {kept}")
 
-    gaps, vlock, power, duties, kdl, spent = lock_point(folder, fin, kept, found)
-    minutes += spent
-    err, worst = line.spacing_error(gaps, period)
-    print("tap gaps at Td = T, ps: " + " ".join(f"{g * 1e12:.1f}" for g in gaps))
-    print(f"spacing_err_ps = {err * 1e12:.2f}")
-    print(f"spacing_worst_tap = {worst}")
-    print(f"vctrl_lock_v = {vlock:.4f}")
+    try:
+        gaps, vlock, power, duties, kdl, spent = lock_point(folder, fin, kept, found)
+    except wave.MeasureError as error:
+        # the line's failure, not the bench's: the figures at lock are not printed, so their
+        # rows fail as unmeasured; the range is still read
+        print(f"note: no lock point: {error}")
+        gaps = None
+    else:
+        minutes += spent
+        err, worst = line.spacing_error(gaps, period)
+        print("tap gaps at Td = T, ps: " + " ".join(f"{g * 1e12:.1f}" for g in gaps))
+        print(f"spacing_err_ps = {err * 1e12:.2f}")
+        print(f"spacing_worst_tap = {worst}")
+        print(f"vctrl_lock_v = {vlock:.4f}")
 
     if not sample:
         def pick(band, volts, pulse):
@@ -213,11 +220,12 @@ def main():
                     print(f"band {b} passes no {pulse[0]} MHz {pulse[1]} % pulse at {sorted(results)} V")
                 else:
                     print(f"pass_vmin_b{b}_{pulse[0]}_v = {lowest:.3f}")
-        print(f"kdl_ns_per_v = {kdl * 1e9:.3f}")
-        print(f"drift_pct = {line.drift(duties):.2f}")
-        print(f"duty_ck0_pct = {duties[0]:.2f}")
-        print(f"duty_ck8_pct = {duties[8]:.2f}")
-        print(f"power_mw = {power * 1e3:.3f}")
+        if gaps is not None:
+            print(f"kdl_ns_per_v = {kdl * 1e9:.3f}")
+            print(f"drift_pct = {line.drift(duties):.2f}")
+            print(f"duty_ck0_pct = {duties[0]:.2f}")
+            print(f"duty_ck8_pct = {duties[8]:.2f}")
+            print(f"power_mw = {power * 1e3:.3f}")
     print(f"sim_minutes = {minutes:.2f}")
     print(f"bench_minutes = {(time.monotonic() - started) / 60:.2f}")
 

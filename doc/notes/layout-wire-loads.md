@@ -22,3 +22,11 @@ Moving the out track to m3 and 0.7 um clear of the m2 tracks took 0.3 fF off.
 Fix (open): the loop is re-set on the extracted netlist with the Cw lines dropped (issue item 3). Not
 simulated here: CI held the machine and the brief asked for no simulation this session.
 A narrower inverter needs the bands off the row (over the P region, bottom plates brought down on m3).
+
+**The extracted line (open).** signoff/vcdl.toml's line bench (benches/line.py: the extracted vcdl with
+the pfd, tapsamp and interp schematics on its taps), `signoff sim signoff/vcdl.toml line --corner
+C`: min_delay_ps 1731 / 1349 / 1063 at ss_hot / tt / ff_cold (schematic 1089 / 844 / 667; limit
+1190); at ss_hot max_delay_ps 6341, overlap 68.6 %, and band 0 passes no point under 1681 ps up to
+1.99 V, so no band reaches T = 1250 ps at 800 MHz (at tt neither). The
+stage must be redrawn smaller or made stronger for the drawn loads; the schematic's 1 fF a node
+was an estimate that the drawing does not meet.
