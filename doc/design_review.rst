@@ -3,12 +3,11 @@ khutap design review table
 
 Each finding of the plan's reviews (R1..R22) and each case of the second
 review of the plan, with the test or run that answers it and its result now.
-Figures are from the transistor schematic unless a row says model; nothing is
-extracted yet. "signoff sim BENCH, CORNER" means `signoff sim
+Figures are from the transistor schematic unless a row says model or extracted. "signoff sim BENCH, CORNER" means `signoff sim
 signoff/khutap.toml BENCH --corner CORNER` while designing; "CI's signoff
 run" means `signoff run signoff/khutap.toml` as `.ci/run` called it on a clean
-clone of commit 6458dc5, the run the README's results table comes from ("the
-run of 773d1af" is the one before). "Helper runs" are `signoff sim` runs of
+clone of commit 44de2e7, the run the README's results table comes from ("the
+run of 6458dc5" is the one before). "Helper runs" are `signoff sim` runs of
 one bench at one corner made while designing. A row not met stands in
 signoff/pending.
 
@@ -27,8 +26,10 @@ First review of the plan
      - Line too slow at the slow corner
      - line bench at ss_hot: min_delay_ps, td_vtest_b0_ps
      - Met on the schematic: 1089 ps (limit 1190) at ss_hot (CI's signoff
-       run). The drawn line is a later issue;
-       the margin left for its wiring is small.
+       run). Open on the drawn line: extracted, with the pfd, tapsamp and
+       interp on its taps, it reads 1731 ps at ss_hot, and no band reaches T
+       at 800 MHz (`signoff sim signoff/vcdl.toml line --corner ss_hot`;
+       doc/notes/layout-wire-loads.md).
    * - R2
      - Bands do not span the corners
      - line bench at three corners: min_delay_ps, max_delay_ps, overlap_pct,
@@ -45,7 +46,7 @@ First review of the plan
      - Static phase error at the slow corner
      - loop bench spe_ps; pfdcp bench: offset_ps, mismatch_pct,
        reset_pulse_ps
-     - Met: loop spe_ps 6.97 / 6.08 / 8.42 at tt / ss_hot / ff_cold (CI's
+     - Met: loop spe_ps 7.44 / 5.92 / 8.43 at tt / ss_hot / ff_cold (CI's
        signoff run). pfdcp bench (signoff sim pfdcp):
        reset pulse 141 / 182 / 230 ps at ff_cold / tt / ss_hot (limit 250);
        static offset 7.6 / 5.4 / 9.7 ps against 8, after the pfd's output
@@ -54,9 +55,9 @@ First review of the plan
    * - R5
      - Transistor loop may not fit CI
      - loop bench minutes at each corner; CI wall time
-     - Open: the loop bench takes 33 / 31 / 38 minutes at tt / ss_hot /
-       ff_cold in CI's signoff run (the loop's length now a count from the
-       model: 407 / 440 / 319 cycles; the model beside the calibration; one
+     - Open: the loop bench takes 30.7 / 30.8 / 40.1 minutes at tt / ss_hot /
+       ff_cold in CI's signoff run (the loop's length a count from the
+       model: 389 / 451 / 310 cycles; the model beside the calibration; one
        line measurement), over 30; the two-run form is not built
        (doc/notes/loop-bench-minutes.md).
    * - R6
@@ -153,7 +154,9 @@ Second round: the first built loop
        duty_code37_pct; logic bench case phase_write_steps_trim
      - Open: the interpolator's duty moves 3.5 / 3.8 / 4.4 % over the codes
        at tt / ss_hot / ff_cold against 0.5 % (CI's signoff run); the loop's
-       duty at phase code 37 is 50.04 / 51.86 / 48.88 % (met); the line's
+       duty at phase code 37 is 49.58 / 52.28 / 47.40 % (CI's signoff run;
+       open at ss_hot and ff_cold since the calibration trims against the
+       detector's trip and the corrector's last change); the line's
        drift 1.95 % at ss_hot, 1.33 % at tt. The logic steps the trim after a
        phase write (logic bench).
    * - R14
@@ -161,7 +164,7 @@ Second round: the first built loop
      - loop bench minutes
      - `.options klu` in every transient; the trim code comes from a
        calibration on the corner's transistors; the loop runs from it. The
-       loop then runs 25..27 minutes a corner (see R5).
+       loop then runs 26..29 minutes a corner (see R5).
    * - R15
      - Interpolator not monotonic on real taps
      - interp bench at 400 and 800 MHz, three corners
@@ -182,11 +185,12 @@ Second round: the first built loop
      - Model agreement undefined once the loop has an offset
      - loop bench: model_err_pct with n_model and n_tr
      - N counted on the error less its settled mean in both (khutap/wave.py
-       settle_cycles, model/loop.py settle_cycles). model_err_pct 9.9 / 19.4 /
-       5.8 % at tt / ss_hot / ff_cold (CI's signoff run): met, with 0.6 %
-       to spare at ss_hot, after the model took the vctrl node's capacitance,
-       the window comparator's slow filter and the measured fine window
-       (doc/notes/loop-model-agreement.md).
+       settle_cycles, model/loop.py settle_cycles). model_err_pct 11.7 / 21.2 /
+       1.5 % at tt / ss_hot / ff_cold (CI's signoff run): open at ss_hot
+       (n_model 194 against n_tr 160; 19.4 % in the run of 6458dc5). The
+       model took the vctrl node's capacitance, the window comparator's slow
+       filter and the measured fine window; its tail at ss_hot now runs 2..4
+       ps behind the transistors (doc/notes/loop-model-agreement.md).
    * - R19
      - trim_fail set by every good trim
      - logic bench: trims at 40, 45, 55, 60 % and at 25 and 75 %
@@ -196,9 +200,11 @@ Second round: the first built loop
      - Trim residual budgeted at half an LSB
      - dcc curve bench (make dcc-bench): lsb_ps; dcc bench duty_pct with
        eight mismatch samples (duty_trimmed_mismatch)
-     - Open: largest step 26.8 ps at ss_hot (codes 200..231, before the
-       pulse is lost), 4.87 ps at tt, 7.10 ps at ff_cold, monotonic at tt and
-       ff_cold (dcc bench, helper runs d3..d5).
+     - duty_trimmed_mismatch met: 50.10 / 50.88 / 49.56 % worst of eight
+       samples at tt / ss_hot / ff_cold (CI's signoff run). Largest step
+       open: 9.7 ps at ss_hot (before the pulse is lost at code 232), 5.2 ps
+       at ff_cold with a 1 ps dip (dcc curve bench, no mismatch, helper runs
+       c1, c1ff); 4.87 ps at tt before the corrector's last change (d4).
    * - R21
      - The lock flag was a capture-range flag
      - tapsamp bench window_early_ps, window_late_ps; logic bench cases

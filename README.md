@@ -52,20 +52,20 @@ Blocks are SPICE subcircuits in `blocks/`, most built from xschem leaf cells in 
 Every figure below is from the transistor schematic (kit devices with junction areas,
 estimated wire loads), except the model's rows (lock_cycles, loop_bandwidth), which are the
 phase-domain model with parameters from block runs at the same corner, and the logic's rows
-(RTL in Icarus around the model). Nothing is extracted yet. The table comes from one run:
-`signoff run signoff/khutap.toml -j 8`, as `.ci/run` calls it, on a clean clone of commit
-6458dc5, written by `python3 doc/results.py build/signoff/khutap/spec signoff/khutap.toml` from
-that run: each row's worst figure over its rates, duties and mismatch samples at each corner;
-"-" where the row is not held at that corner; "not run" where a run gave no value, its bench is
-not in CI or not built. Rows are the specification's locked rows, then the project's rows for
-the review's cases (doc/design_review.rst).
+(RTL in Icarus around the model). Nothing in the table is from the extracted line yet. The
+table comes from one run: `signoff run signoff/khutap.toml -j 8`, as `.ci/run` calls it, on a
+clean clone of commit 44de2e7, written by `python3 doc/results.py build/signoff/khutap/spec
+signoff/khutap.toml` from that run: each row's worst figure over its rates, duties and mismatch
+samples at each corner; "-" where the row is not held at that corner; "not run" where a run gave
+no value or its bench is not built. Rows are the specification's locked rows, then the
+project's rows for the review's cases (doc/design_review.rst).
 
 | row (limit) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| duty_trimmed (>= 48 <= 52 %) | 50.05 | 50.32 | 46.3 (missed) |
-| duty_trimmed_mismatch (>= 48 <= 52 %) | not run | not run | not run |
-| duty_trimmed_stretch (>= 49 <= 51 %), stretch | 50.05 | 50.32 | 46.3 (missed) |
-| duty_trimmed_mismatch_stretch (>= 49 <= 51 %), stretch | not run | not run | not run |
+| duty_trimmed (>= 48 <= 52 %) | 49.69 | 50.64 | 49.57 |
+| duty_trimmed_mismatch (>= 48 <= 52 %) | 50.1 | 50.877 | 49.556 |
+| duty_trimmed_stretch (>= 49 <= 51 %), stretch | 49.69 | 50.64 | 49.57 |
+| duty_trimmed_mismatch_stretch (>= 49 <= 51 %), stretch | 50.1 | 50.877 | 49.556 |
 | tap_spacing (<= 12 ps) | 8.78 | 8.19 | 5.97 |
 | tap_spacing_stretch (<= 8 ps), stretch | 8.78 (missed) | 8.19 (missed) | 5.97 |
 | line_min_delay (<= 1190 ps) | 844 | 1089.1 | 666.5 |
@@ -75,12 +75,12 @@ the review's cases (doc/design_review.rst).
 | interp_monotonic (>= 1) | 1 | 1 | 1 |
 | lock_typical (>= 1) | 1 | - | - |
 | lock_corners (>= 1) | 1 | 1 | 1 |
-| static_phase_error (<= 25 ps) | 6.97 | 6.08 | 8.42 |
-| vctrl_locked (>= 0.35 <= 1.35 V) | 0.8345 | 0.7576 | 0.8258 |
-| power (<= 8 mW) | 6.5958 | - | - |
-| model_agreement (<= 20 %) | 9.9 | 19.4 | 5.8 |
-| lock_cycles (<= 8000 cycles) | not run | not run | not run |
-| loop_bandwidth (<= 0.05) | not run | not run | not run |
+| static_phase_error (<= 25 ps) | 7.44 | 5.92 | 8.43 |
+| vctrl_locked (>= 0.35 <= 1.35 V) | 0.8356 | 0.7574 | 0.827 |
+| power (<= 8 mW) | 6.5878 | - | - |
+| model_agreement (<= 20 %) | 11.7 | 21.2 (missed) | 1.5 |
+| lock_cycles (<= 8000 cycles) | 2240 | 2256 | 2328 |
+| loop_bandwidth (<= 0.05) | 0.0373784 | 0.039082 | 0.0363114 |
 | jitter (<= 3.5 ps) | - | not run | - |
 | logic_bench (<= 0) | 0 | - | - |
 | logic_reset (<= 0) | 0 | - | - |
@@ -105,60 +105,74 @@ the review's cases (doc/design_review.rst).
 | line_pass_800_b3 (<= 0.35 V) | 1.25 (missed) | 1.25 (missed) | 0.35 |
 | line_drift (<= 1 %) | 1.33 (missed) | 1.95 (missed) | 0.73 |
 | interp_duty_spread (<= 0.5 %) | 3.4692 (missed) | 3.8492 (missed) | 4.3882 (missed) |
-| loop_duty_code37 (>= 48 <= 52 %) | 50.04 | 51.86 | 48.88 |
+| loop_duty_code37 (>= 48 <= 52 %) | 49.58 | 52.28 (missed) | 47.4 (missed) |
 | loop_lock_flag (>= 1) | 1 | 1 | 1 |
 
-That run ended SIGNOFF FAIL on three items missing from signoff/pending: duty_trimmed at
-ff_cold (46.3 %) and lock_cycles and loop_bandwidth, whose model bench at ff_cold (400 and
-800 MHz) met its 30-minute limit in ngspice's operating point. Both came from one cause: after
-a reset, the held decks' operating point stalls at the corrector's pol 1 codes at ff_cold, and
-the first fix (a 20 ns pseudo-transient) left the corrector's followers unsettled, so the
-calibration misread ff_cold (doc/notes/loop-calibration-op-hang.md). The next commit takes a
-1 us pseudo-transient. Its runs, schematic, each `signoff sim signoff/khutap.toml BENCH
---corner C` on the working tree of that commit: the ff_cold calibration read a monotonic curve (pol 1: 45.97 % at code 0, 48.98 % at 64, 50.60 % at
-96) and kept pol 1 code 84 (loop bench; the closed loop of that run: locked 1, SPE 8.20 ps, duty 50.58 %, model_err 3.0 %, 34.3 minutes); the model
-bench at ff_cold read lock_cycles 2208 / 2320 and bw_ratio 0.0320 / 0.0372 at 400 / 800 MHz
-(model bench). The model rows at the other four
-runs of 6458dc5: lock_cycles 2248 / 2256 at tt (400 / 800 MHz), 2240 / 2112 at ss_hot;
-bw_ratio 0.0378 / 0.0334 at tt, 0.0393 / 0.0198 at ss_hot. ss_hot at 800 MHz read the same
-(2112, 0.0198) with the 1 us pseudo-transient. The rest of the faults stage of 6458dc5 was
-stopped unrun, to free the cores for these runs.
+That run ended SIGNOFF OPEN: every row it missed is on signoff/pending with its reason. Of the
+locked rows, model_agreement at ss_hot (21.2 %: n_model 194 against n_tr 160) is the one
+missed; it read 19.4 % in the run of 6458dc5 and 18.6 % in a single run before the corrector's
+last change (doc/notes/loop-model-agreement.md). jitter and the flow rows have no bench yet.
+The project's rows missed are the detector's ripple, the pump's offset and match at ss_hot,
+band 3's lowest passing vctrl at 800 MHz, the line's duty drift, the interpolator's duty spread,
+and the duty at phase code 37, which the interpolator's spread and the detector's trip
+(below) now take past 52 % at ss_hot and under 48 % at ff_cold.
+
+duty_trimmed_mismatch comes from the dcc bench: rx, dcc, the line's input stage, obuf into
+250 fF and dutydet, one ngspice run a mismatch sample: the detector's comparator offset by
+bisection with its filters on DC, then each SAR trial code from its own operating point,
+decided as the detector decides at DC (the means of ckout and ckoutb against that offset), and
+ckout's duty read at the trimmed code, all at T/250 steps (eight samples a corner, 2.8 to 6.6
+minutes a run). The detector balances the means of ckout and ckoutb; at ss_hot that leaves
+ckout's duty, read at its 50 % crossings, 0.4..0.7 % above 50 % (doc/notes/dutydet-mean-vs-crossing.md).
 
 The loop bench (benches/loop.py): 800 MHz, 40 % input from 50 ohm with 80 ps edges, ckout into
 250 fF. It measures the line at its corner, presets band and vctrl 0.1 T short, calibrates the
 trim on the corner's transistors (ckout duty against code, the detector's trip from rx, obuf
-and dutydet, the logic's SAR on that curve against that trip) while
-the model's block runs go beside it, then runs the whole transistor deck with the logic's RTL
-in d_cosim, strapped to start in acquisition from those codes, for a count of cycles taken from
-the model (its settling, or its entry into the fine window plus the logic's flag, whichever is
-later); locked needs the error within 25 ps and still over the last 64 cycles and the logic's
-locked flag up. Minutes a corner in the run of 6458dc5 (line, calibration with the model's
-runs beside it, loop and its cycles, all): tt 1.8 + 4.0 + 27.0 (407) = 33.1, ss_hot 1.6 + 4.0 +
-24.9 (440) = 30.9, ff_cold 4.1 + 6.5 + 26.6 (319) = 38.0. That is over the specification's 30
-minutes a corner; its two-run form is not built yet (signoff/pending, loop_two_run).
+and dutydet: 49.93 / 50.38 / 49.59 % at tt / ss_hot / ff_cold, and the logic's SAR on that
+curve against that trip) while the model's block runs go beside it, then runs the whole
+transistor deck with the logic's RTL in d_cosim, strapped to start in acquisition from those
+codes, for a count of cycles taken from the model (its settling, or its entry into the fine
+window plus the logic's flag, whichever is later); locked needs the error within 25 ps and
+still over the last 64 cycles and the logic's locked flag up. Minutes a corner in the run of
+44de2e7 (line, calibration with the model's runs beside it, loop and its cycles, all): tt
+1.15 + 3.36 + 25.82 (389) = 30.71, ss_hot 1.15 + 3.27 + 26.03 (451) = 30.82, ff_cold 2.89 +
+7.55 + 28.58 (310) = 40.12. That is over the specification's 30 minutes a corner; its two-run
+form is not built yet (signoff/pending, loop_two_run). The loop and its calibration read duty at
+T/50 steps, which read ckout 0.26 % wide at ss_hot on the dcc bench's deck
+(doc/notes/bench-timestep-duty.md).
 
-CI wall time: the run of 6458dc5 took 3068 s for signoff's rows (pytest 108 passed in under
-2 minutes before it); its faults stage was stopped, so no whole wall time is recorded for it.
-The run before, of 773d1af, took 72 minutes start to end on 8 cores, of which pytest 3,
-signoff's rows 53 and its faults 15.
+CI wall time: `.ci/run` on a clean clone of 44de2e7, with an empty HOME, took 100 minutes on 8
+cores: the build and pytest (108 passed) 3, signoff's rows 59 (3553 s) and its three faults 39
+(2358 s; each caught: the pump fault reruns the model bench at every corner). That is over the
+specification's 30-minute aim; the loop's three corners (31, 31 and 40 minutes) and the faults
+set it. The commits after 44de2e7 add the drawn line (signoff/vcdl.toml, about 8 minutes more)
+and were not run through `.ci/run`.
 
-Power at tt by block (run of 6458dc5), mW: vcdl 2.19, obuf 1.23, dcc 1.04, interp 1.00,
-tapsamp 0.43, pfd 0.34, cp 0.26, rx 0.07, div8 0.04, dutydet 0.003; 6.60 in all.
+Power at tt by block (run of 44de2e7), mW: vcdl 2.19, obuf 1.23, dcc 1.03, interp 1.00,
+tapsamp 0.43, pfd 0.34, cp 0.26, rx 0.07, div8 0.04, dutydet 0.003; 6.59 in all.
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
 The drawn line (layout/vcdl.tcl, `make layout`; picture by `make plots`): 255.9 x 19.2 um
 outline, 4922 um2 and 834 fF of wiring in Magic's capacitance-only extraction, zero DRC errors
-in the kit's KLayout deck and Magic's full rules (`signoff run signoff/vcdl.toml` on the commit
-that added it). Its LVS waits on the schematic's estimated wire loads, and no figure above is
-from the extracted line yet (signoff/pending).
+in the kit's KLayout deck and Magic's full rules; `signoff run signoff/vcdl.toml` on d9e626c
+ends SIGNOFF OPEN. Its LVS waits on the schematic's estimated wire loads. Extracted (capacitance
+only), with the pfd, tapsamp and interp schematics on its taps, the line's shortest delay is
+(`signoff sim signoff/vcdl.toml line --corner C` on 516ac41):
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| min_delay_ps, schematic (CI's run of 44de2e7) | 844 | 1089 | 667 |
+| min_delay_ps, extracted (limit 1190) | 1349 | 1731 | 1063 |
+
+At ss_hot and tt no band reaches T at 800 MHz on the extracted line: its a and b nodes carry
+8.6..8.9 fF of wiring against the schematic's 1 fF (doc/notes/layout-wire-loads.md). No figure
+in the table above is from the extracted line yet.
 
 ![vcdl layout](doc/plots/layout_vcdl.png)
 
-The lock plot is from the run of 773d1af (`make plots`), before this change. The corrector's
-trim bench (dcc: the SAR against the detector, one mismatch draw a run) is in CI with its eight
-samples at each corner; its s curve, largest step, pol gap and pol-flip runt (`make dcc-bench`)
-are outside CI.
+The lock plot is from the run of 773d1af (`make plots`), before the last changes. The
+corrector's s curve, largest step, pol gap and pol-flip runt (`make dcc-bench`) are outside CI.
 
 ## Commands
 

@@ -3,7 +3,8 @@
 **What fails.** The dcc trim bench (`signoff sim signoff/khutap.toml dcc --corner ss_hot`,
 schematic, eight mismatch samples) ends each SAR with ckout - ckoutb within a few mV of the
 comparator's offset, yet ckout's duty read at its 50 % crossings is 0.4..0.6 % higher than
-that mean says (0.0..0.1 % at tt). The model's detector run (rx, obuf, dutydet at ss_hot, 800
+that mean says (0.0..0.1 % at tt), at T/50 steps; 0.66 % on sample 1 at T/250
+(bench-timestep-duty.md). The model's detector run (rx, obuf, dutydet at ss_hot, 800
 MHz) puts the trip at 50.38 %.
 
 **Cause.** The detector compares the means of out and outb. outb is a quarter-scale copy of the
