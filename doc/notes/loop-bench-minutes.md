@@ -39,3 +39,9 @@ never rose. The same deck run again with q1..q8, qe, ql, vdec saved and 352 cycl
 (build/work/loop/D3) flagged at cycle ~328. Not explained; the cosim is the suspect. L7
 (ff_cold, this bench) stopped in calibration: the dcc of the 20:40 tree failed its operating
 point at pol 1, code 16 (`Transient op failed`, node xk.xdcc.pb5).
+
+**CI's run of 44de2e7.** line + calibration (with the detector's run and the model's beside it)
++ loop (cycles) = bench: tt 1.15 + 3.36 + 25.82 (389) = 30.71, ss_hot 1.15 + 3.27 + 26.03 (451) =
+30.82, ff_cold 2.89 + 7.55 + 28.58 (310) = 40.12 minutes. Alone (three loops and one dcc bench
+on 8 cores, build/work/me/loop2_C): 25.1, 24.3 and 32.4. ff_cold's line and calibration take
+twice tt's, and its loop cycle costs ~5.5 s under CI's load.
