@@ -223,7 +223,7 @@ def trim(folder, netlist, fin, duty, vdd):
     if not said or (int(said[1]), int(said[2])) != (code, pol):
         raise wave.MeasureError(f"the deck's SAR ended on {said and said.groups()}, the record on {(code, pol)}")
     offset = re.search(r"^offset_mv (\S+)\s*$", log, re.M)
-    means = dict(re.findall(r"^mean (\d) (\S+)\s*$", log, re.M))
+    means = {int(k): float(v) for k, v in re.findall(r"^mean (\d) (\S+)\s*$", log, re.M)}
     if not offset or len(means) != 9:
         raise wave.MeasureError("the trim log lacks the comparator offset or a trial's mean")
     vos = float(offset[1])
@@ -231,8 +231,8 @@ def trim(folder, netlist, fin, duty, vdd):
         raise wave.MeasureError(f"comparator offset {vos:.2f} mV at the edge of the +-{OFS_SPAN * 1e3:.0f} mV search")
     for k, trial, p, d, s in steps:
         # mean(ckout) - mean(ckoutb) is vdd (2 duty - 1) for full swings
-        print(f"sar step {k}: code {trial} pol {p}: ckout - ckoutb {float(means[str(k)]):.2f} mV "
-              f"(~{50 + float(means[str(k)]) / (20 * vdd):.2f} %), ddec {d}, swing {s}")
+        print(f"sar step {k}: code {trial} pol {p}: ckout - ckoutb {means[k]:.2f} mV "
+              f"(~{50 + means[k] / (20 * vdd):.2f} %), ddec {d}, swing {s}")
     plot = raw.last(folder / "trim.raw")
     rises = wave.edges(plot.time, plot["v(ckout)"], vdd / 2)
     falls = wave.edges(plot.time, plot["v(ckout)"], vdd / 2, rising=False)

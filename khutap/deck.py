@@ -56,7 +56,8 @@ def thermometer(band):
 
 def band_params(band):
     """The band code as the parameters b0..b2 of a deck whose bt pins follow them."""
-    return {f"b{k}": v for k, v in zip((0, 1, 2), (thermometer(band)[f"bt{k}"] for k in range(3)))}
+    code = thermometer(band)
+    return {f"b{k}": code[f"bt{k}"] for k in range(3)}
 
 
 def points(sets, analyses, name, saves):
@@ -116,6 +117,11 @@ REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.e]+)->([-+0-9.e]+)\) in I
 OPTRAN = "optran 0 0 0 1n 1u 0"
 
 
+def reversals(text):
+    """How far back each of the Icarus shim's time reversals went, seconds."""
+    return [float(a) - float(b) for a, b in REVERSAL.findall(text)]
+
+
 def failures(text, shim_step=None):
     """The lines of an ngspice log that fail its run. With shim_step: where the run got to its
     end and every error is the Icarus shim's time reversal by no more than shim_step (ngspice
@@ -125,7 +131,7 @@ def failures(text, shim_step=None):
     if shim_step is None:
         return bad
     errors = [line for line in lines if FAILED.search(line) or "Error:" in line]
-    back = [float(a) - float(b) for a, b in REVERSAL.findall(text)]
+    back = reversals(text)
     if back and "Simulation executed" in text and len(errors) == len(back) and max(back) <= shim_step:
         return []
     return errors
@@ -147,7 +153,7 @@ def run(deck_path, log_path, raw_path=None, timeout_s=None, shim_step=None):
         raise SimError(f"ngspice failed on {deck_path.name} (exit {done.returncode}): {bad[:3]}; see {log_path}")
     if raw_path is not None and not Path(raw_path).is_file():
         raise SimError(f"ngspice wrote no {raw_path}")
-    back = [float(a) - float(b) for a, b in REVERSAL.findall(text)]
+    back = reversals(text)
     if back:
         print(f"note: the logic's shim reported {len(back)} time reversals of at most {max(back) * 1e12:.2f} ps")
     return (time.monotonic() - started) / 60
