@@ -136,27 +136,25 @@ foreach k {0 1 2} w {1.55 1.87 2.47} cell {vcdl_n1 vcdl_n15 vcdl_n25} ws {1 1.5 
 r m4 1.0 $ybus 8.96 [expr {$ybus+0.4}]
 
 # ---- dummy on a: a tap's input stage ----------------------------------------------------
+# 1/2, drawn alike in the dummy and the tap; returns its drain bar's x
+proc first {} {
+    pat vcdl_p1 1 0.6
+    nat vcdl_n2 2 0.6
+    tovdd 0.38 [ptop 1]
+    tovss 0.38 [nbot 2]
+    glink 0.6
+    io 0.6
+    dbar 0.6 2
+}
 set WD 1.6
 load vcdl_dum -silent
-pat vcdl_p1 1 0.6
-nat vcdl_n2 2 0.6
-tovdd 0.38 [ptop 1]
-tovss 0.38 [nbot 2]
-glink 0.6
-io 0.6
-dbar 0.6 2
+first
 iotrack 0 $WD
 
 # ---- tap on b: 1/2 then 6/3, ck on m4 to the top edge ------------------------------------
 set WT 3.2
 load vcdl_tap -silent
-pat vcdl_p1 1 0.6
-nat vcdl_n2 2 0.6
-tovdd 0.38 [ptop 1]
-tovss 0.38 [nbot 2]
-glink 0.6
-io 0.6
-set xm [dbar 0.6 2]
+set xm [first]
 pat vcdl_p6 6 2.0
 nat vcdl_n3 3 2.0
 tovss 1.78 [nbot 3]
