@@ -1,10 +1,7 @@
 * div8 bench: clk from a 50 ohm source with 80 ps edges (the receiver's full-swing output), rst_n through 1 kohm
 * with 100 ps edges, out into 10 fF (the logic). Prints out's frequency and duty at 100, 800 and 900 MHz in,
 * out and the stage states held in reset, and the block's power.
-.param vdd=1.8 fin=800e6 Tin={1/fin} trel={5*Tin} tra={45*Tin} trr={57*Tin}
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.include ../blocks/div8.spice
+.param fin=800e6 Tin={1/fin} trel={5*Tin} tra={45*Tin} trr={57*Tin}
 
 Vdd vdd 0 {vdd}
 Vdut vdut 0 {vdd}
@@ -25,12 +22,14 @@ foreach f 100e6 800e6 900e6
   let tstop = 66*tin
   let tmax = tin/50
   tran $&tmax $&tstop 0 $&tmax
+  let vh = v(vdd)[0]/2
+  let vsup = v(vdd)[0]
   let tr2 = -1
   let tr3 = -1
   let tf2 = -1
-  meas tran tr2 when v(out)=0.9 rise=2
-  meas tran tr3 when v(out)=0.9 rise=3
-  meas tran tf2 when v(out)=0.9 fall=2
+  meas tran tr2 when v(out)=$&vh rise=2
+  meas tran tr3 when v(out)=$&vh rise=3
+  meas tran tf2 when v(out)=$&vh fall=2
   let fout = 0
   let duty = 0
   if (tr2 > 0) & (tr3 > tr2) & (tf2 > tr2)
@@ -48,13 +47,15 @@ foreach f 100e6 800e6 900e6
   let t4 = 13*tin
   let t5 = 45*tin
   meas tran iavg avg i(Vdut) from=$&t4 to=$&t5
-  let p_uw = -iavg*1.8e6
+  let p_uw = -iavg*vsup*1e6
   let fin_mhz = $f/1e6
   echo "fin_mhz = $&fin_mhz"
   echo "fout_mhz = $&fout"
   echo "duty_pct = $&duty"
   echo "reset_out_max_v = $&outmax"
-  echo "reset_qa_max_v = $&qamax   reset_qb_max_v = $&qbmax   reset_qc_min_v = $&qcmin"
+  echo "reset_qa_max_v = $&qamax"
+  echo "reset_qb_max_v = $&qbmax"
+  echo "reset_qc_min_v = $&qcmin"
   echo "after_release_out_max_v = $&outafter"
   echo "power_uw = $&p_uw"
 end

@@ -16,7 +16,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from khutap import deck, raw, wave  # noqa: E402
+from khutap import deck, line, raw, wave  # noqa: E402
+from khutap.deck import header_lines, instance  # noqa: E402
 
 CURVE_STEPS = [0.1, -0.15, -0.4, -0.65]  # vctrl points of the kept band, from vtest
 START_SHORT = 0.10      # the line starts this share of T short of lock
@@ -29,49 +30,6 @@ ENTRY_MARGIN = 1.5      # model 77 cycles into the window, transistors 90 (ff_co
 LOOP_TIMEOUT_S = 3600   # a d_cosim that hangs (a missing vvp file) fails here
 WINDOW = 64             # lock is judged on the last WINDOW cycles
 TAPS = [f"ck{k}" for k in range(9)]
-
-
-def header_lines(top):
-    """The includes of a deck: models and corner, the ten blocks, and its own copy of the top
-    (each deck keeps its own, so every deck left in the run folder can be run again as it is)."""
-    return [f'.include "{deck.env("SIGNOFF_HEADER")}"', f'.include "{deck.env("SIGNOFF_NETLIST")}"',
-            f'.include "{top}"']
-
-
-def instance(top_ports, instances):
-    """The metered top, with every port on a node of the same name and each block's supply
-    through its own 0 V ammeter."""
-    lines = [f"xk {' '.join(top_ports)} " + " ".join(f"vdd_{one}" for one in instances) + " khutap_metered"]
-    lines += [f"vam_{one} vdd vdd_{one} 0" for one in instances]
-    lines += ["vdd vdd 0 {vdd}", "vss vss 0 0", "cl ckout vss 250f"]
-    return lines
-
-
-def controls(period, band, extra, bands="fixed", trim="fixed"):
-    """Every control pin of the top, static but for those in extra (pin: steps). With
-    bands="param" the band pins follow the deck parameters b0, b1, b2 (0 or 1) instead, and
-    with trim="param" the trim pins t0..t7 follow c0..c7."""
-    pins = {"pol": 0, **{f"t{k}": 0 for k in range(8)}, **{f"s{k}": 0 for k in range(6)},
-            "preset": 0, "psel": 0, "start": 0, "wsel": 0}
-    if bands == "param":
-        lines = [f"vc_bt{k} bt{k}_drv 0 {{b{k}*vdd}}" for k in range(3)]
-        lines += [f"rc_bt{k} bt{k}_drv bt{k} {deck.CONTROL_R}" for k in range(3)]
-    else:
-        pins |= deck.thermometer(band)
-        lines = []
-    if trim == "param":
-        for k in range(8):
-            pins.pop(f"t{k}")
-            lines += [f"vc_t{k} t{k}_drv 0 {{c{k}*vdd}}", f"rc_t{k} t{k}_drv t{k} {deck.CONTROL_R}"]
-    for pin, level in pins.items():
-        lines += deck.control(pin, extra.get(pin, [(0, level)]))
-    # div8 out of reset after two cycles; strobe for the detector every 64 cycles.
-    lines += deck.control("rst_n", [(0, 0), (2 * period, 1)])
-    strobes = [(0, 0)]
-    for k in range(1, int(LOOP_CYCLES // 64) + 1):
-        strobes += [(k * 64 * period, 1), (k * 64 * period + 2e-9, 0)]
-    lines += deck.control("strobe", extra.get("strobe", strobes))
-    return lines
 
 
 def line_cycles(fin):
@@ -95,7 +53,7 @@ def line_runs(folder, name, fin, duty, points, pump):
     lines += instance(ports, instances)
     lines += deck.clock("ck", "ckin", fin, duty)
     held = {"preset": [(0, 1)]} if pump else {}
-    lines += controls(period, 0, held, bands="param")
+    lines += deck.controls(period, 0, held, bands="param", cycles=LOOP_CYCLES)
     lines += [".param vc=1.25 b0=0 b1=0 b2=0"]
     if not pump:
         lines += ["vvc vctrl 0 {vc}"]
@@ -137,23 +95,6 @@ def measure_line(folder, fin, duty):
     return band, list(zip(volts, curve)), vtest, first + second
 
 
-def vctrl_for(curve, target):
-    """The vctrl at which the line's delay is target, on one band's measured (vctrl, Td) points;
-    None where target lies outside them."""
-    points = sorted((v, td) for v, td in curve if np.isfinite(td))
-    xs, ys = np.array([p[0] for p in points]), np.array([p[1] for p in points])
-    if len(ys) < 2 or not np.all(np.diff(ys) < 0):
-        raise wave.MeasureError(f"the line's delay does not fall with vctrl: {[(round(x, 3), round(y * 1e12)) for x, y in points]}")
-    if not ys[-1] <= target <= ys[0]:
-        return None
-    return float(np.interp(target, ys[::-1], xs[::-1]))
-
-
-def td_at(curve, volts):
-    points = sorted((v, td) for v, td in curve if np.isfinite(td))
-    return float(np.interp(volts, [p[0] for p in points], [p[1] for p in points]))
-
-
 def pick_band(at_vtest, period):
     """The architecture's band search: upward, stop at the first band whose line is not shorter
     than T at vtest, keep the one before it (band 0 if band 0 is already long)."""
@@ -180,7 +121,7 @@ def held_duty(folder, name, fin, duty, band, vhold, pins, codes):
     lines = [f"* khutap bench loop: output duty, line held, {name}", *header_lines(top)]
     lines += instance(deck.ports_of_top(), instances)
     lines += deck.clock("ck", "ckin", fin, duty)
-    lines += controls(period, band, pins, trim="param")
+    lines += deck.controls(period, band, pins, trim="param", cycles=LOOP_CYCLES)
     lines += [f"vvc vctrl 0 {vhold:.5f}", ".param " + " ".join(f"c{k}=0" for k in range(8)), ".options klu",
               ".control", "set filetype=binary", deck.OPTRAN]
     sets = [{f"c{k}": (code >> k) & 1 for k in range(8)} for code in codes]
@@ -380,7 +321,7 @@ def main():
     band, curve, vtest, line_minutes = measure_line(folder, fin, duty)
     print(f"line_minutes = {line_minutes:.2f}", flush=True)
     print(f"vtest_v = {vtest:.4f}")
-    v0 = vctrl_for(curve, (1 - START_SHORT) * period)
+    v0 = line.vctrl_for(curve, (1 - START_SHORT) * period)
     if v0 is None:
         # No measured vctrl in the kept band starts the line 0.1 T short: start from the
         # shortest point measured, which is still short of T by the band search's rule.
@@ -388,8 +329,8 @@ def main():
         print(f"note: band {band} cannot start 0.1 T short; starting at vctrl {v0:.3f} V")
     print(f"band = {band}")
     print(f"vctrl_start_v = {v0:.4f}")
-    print(f"td_start_ps = {td_at(curve, v0) * 1e12:.1f}")
-    vlock = vctrl_for(curve, period)
+    print(f"td_start_ps = {line.td_at(curve, v0) * 1e12:.1f}")
+    vlock = line.vctrl_for(curve, period)
 
     # the model beside the calibration: its settling sets the loop run's length
     import model

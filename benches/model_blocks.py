@@ -11,7 +11,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import model  # noqa: E402
-from benches import loop as loopbench  # noqa: E402
 from khutap import deck, raw, wave  # noqa: E402
 from model.params import Params  # noqa: E402
 
@@ -56,7 +55,7 @@ def line_deck(folder, fin, duties, points, steps=None):
     top = folder / "top_line.spice"
     top.write_text(text)
     lines = ["* khutap bench model: line, corrector, interpolator, buffer at held vctrl",
-             *loopbench.header_lines(top), *loopbench.instance(deck.ports_of_top(), instances)]
+             *deck.header_lines(top), *deck.instance(deck.ports_of_top(), instances)]
     lines += [f"vck ckin_src 0 pulse(0 {{vdd}} 0 {deck.EDGE:.3e} {deck.EDGE:.3e} {{dt/100*{period:.6e}-{deck.EDGE:.3e}}} {period:.6e})",
               "rck ckin_src ckin 50"]
     params = {"vc": 1.0, "vc2": 1.0, "ts": 1.0, "pl": 0, "dt": 50, **{f"b{k}": 0 for k in range(3)}, **{f"c{k}": 0 for k in range(8)}}
@@ -303,9 +302,9 @@ def vctrl_cap(folder, fin, band, volts=CAP_V):
     top = folder / "top_cap.spice"
     top.write_text(text)
     lines = ["* khutap bench model: capacitance on vctrl, every block on it",
-             *loopbench.header_lines(top), *loopbench.instance(deck.ports_of_top(), instances),
+             *deck.header_lines(top), *deck.instance(deck.ports_of_top(), instances),
              "vck ckin 0 0", ".param vh=0.8", "vcc ccs 0 {vh}", "rcc ccs vctrl 1g", "icc 0 vctrl dc 0 ac 1"]
-    lines += loopbench.controls(1 / fin, band, {})
+    lines += deck.controls(1 / fin, band, {})
     lines += [".control", "set num_threads=1", "set filetype=binary"]
     lines += deck.points([{"vh": v} for v in volts], f"ac dec 4 {CAP_HZ[0]:.3e} {CAP_HZ[1]:.3e}", "cap", "v(vctrl)")
     lines += [".endc", ".end"]

@@ -72,6 +72,49 @@ def points(sets, analyses, name, saves):
     return lines
 
 
+def header_lines(top):
+    """The includes of a deck: models and corner, the ten blocks, and its own copy of the top
+    (each deck keeps its own, so every deck left in the run folder can be run again as it is)."""
+    return [f'.include "{env("SIGNOFF_HEADER")}"', f'.include "{env("SIGNOFF_NETLIST")}"',
+            f'.include "{top}"']
+
+
+def instance(top_ports, instances):
+    """The metered top, with every port on a node of the same name and each block's supply
+    through its own 0 V ammeter."""
+    lines = [f"xk {' '.join(top_ports)} " + " ".join(f"vdd_{one}" for one in instances) + " khutap_metered"]
+    lines += [f"vam_{one} vdd vdd_{one} 0" for one in instances]
+    lines += ["vdd vdd 0 {vdd}", "vss vss 0 0", "cl ckout vss 250f"]
+    return lines
+
+
+def controls(period, band, extra, bands="fixed", trim="fixed", cycles=320):
+    """Every control pin of the top, static but for those in extra (pin: steps). With
+    bands="param" the band pins follow the deck parameters b0, b1, b2 (0 or 1) instead, and
+    with trim="param" the trim pins t0..t7 follow c0..c7. Strobes run to cycles."""
+    pins = {"pol": 0, **{f"t{k}": 0 for k in range(8)}, **{f"s{k}": 0 for k in range(6)},
+            "preset": 0, "psel": 0, "start": 0, "wsel": 0}
+    if bands == "param":
+        lines = [f"vc_bt{k} bt{k}_drv 0 {{b{k}*vdd}}" for k in range(3)]
+        lines += [f"rc_bt{k} bt{k}_drv bt{k} {CONTROL_R}" for k in range(3)]
+    else:
+        pins |= thermometer(band)
+        lines = []
+    if trim == "param":
+        for k in range(8):
+            pins.pop(f"t{k}")
+            lines += [f"vc_t{k} t{k}_drv 0 {{c{k}*vdd}}", f"rc_t{k} t{k}_drv t{k} {CONTROL_R}"]
+    for pin, level in pins.items():
+        lines += control(pin, extra.get(pin, [(0, level)]))
+    # div8 out of reset after two cycles; strobe for the detector every 64 cycles.
+    lines += control("rst_n", [(0, 0), (2 * period, 1)])
+    strobes = [(0, 0)]
+    for k in range(1, int(cycles // 64) + 1):
+        strobes += [(k * 64 * period, 1), (k * 64 * period + 2e-9, 0)]
+    lines += control("strobe", extra.get("strobe", strobes))
+    return lines
+
+
 def top_text():
     return TOP.read_text()
 

@@ -57,6 +57,24 @@ def at_delay(points, target):
     raise wave.MeasureError(f"no two points bracket {target:.4g} s: {[round(p[0] * 1e12) for p in points]} ps")
 
 
+def vctrl_for(curve, target):
+    """The vctrl at which the line's delay is target, on one band's measured (vctrl, Td) points;
+    None where target lies outside them."""
+    points = sorted((v, td) for v, td in curve if np.isfinite(td))
+    xs, ys = np.array([p[0] for p in points]), np.array([p[1] for p in points])
+    if len(ys) < 2 or not np.all(np.diff(ys) < 0):
+        raise wave.MeasureError(f"the line's delay does not fall with vctrl: {[(round(x, 3), round(y * 1e12)) for x, y in points]}")
+    if not ys[-1] <= target <= ys[0]:
+        return None
+    return float(np.interp(target, ys[::-1], xs[::-1]))
+
+
+def td_at(curve, volts):
+    """The line's delay at volts on one band's measured (vctrl, Td) points."""
+    points = sorted((v, td) for v, td in curve if np.isfinite(td))
+    return float(np.interp(volts, [p[0] for p in points], [p[1] for p in points]))
+
+
 def spacing_error(gaps, period):
     """Worst |gap - T/8| over the eight taps (seconds), and its tap k (1..8)."""
     gaps = np.asarray(gaps, float)

@@ -1,4 +1,4 @@
-"""The loop bench's band search and preset (benches/loop.py), on known line curves."""
+"""The loop bench's band search (benches/loop.py) and the line-curve preset (khutap/line.py), on known line curves."""
 
 import importlib.util
 import math
@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+
+from khutap import line
 
 SPEC = importlib.util.spec_from_file_location("loop_bench", Path(__file__).resolve().parent.parent / "benches" / "loop.py")
 loop = importlib.util.module_from_spec(SPEC)
@@ -27,19 +29,19 @@ def test_band_search_keeps_the_band_below_the_first_long_one():
 
 def test_preset_lands_on_the_target_delay():
     curve = [(1.35, 0.82e-9), (1.1, 0.87e-9), (0.85, 0.98e-9), (0.6, 1.25e-9)]
-    v0 = loop.vctrl_for(curve, 0.9 * T)
+    v0 = line.vctrl_for(curve, 0.9 * T)
     # 1125 ps lies between 0.98 ns at 0.85 V and 1.25 ns at 0.6 V: 0.85 - 0.25 * 145/270.
     assert v0 == pytest.approx(0.85 - 0.25 * 145 / 270, abs=1e-6)
-    assert loop.td_at(curve, v0) == pytest.approx(0.9 * T)
+    assert line.td_at(curve, v0) == pytest.approx(0.9 * T)
     # The points may come in any order.
-    assert loop.vctrl_for(curve[::-1], 0.9 * T) == pytest.approx(v0)
+    assert line.vctrl_for(curve[::-1], 0.9 * T) == pytest.approx(v0)
 
 
 def test_preset_out_of_range_and_dead_points():
     curve = [(1.35, 0.82e-9), (1.1, 0.87e-9), (0.85, np.inf), (0.6, np.inf)]
-    assert loop.vctrl_for(curve, 0.9 * T) is None
+    assert line.vctrl_for(curve, 0.9 * T) is None
     with pytest.raises(loop.wave.MeasureError):
-        loop.vctrl_for([(1.35, 0.9e-9), (1.1, 0.8e-9)], 0.85e-9)  # delay rising with vctrl: wrong sign
+        line.vctrl_for([(1.35, 0.9e-9), (1.1, 0.8e-9)], 0.85e-9)  # delay rising with vctrl: wrong sign
 
 
 def test_sar_ends_on_the_largest_code_not_past_half():
