@@ -7,7 +7,7 @@ Figures are from the transistor schematic unless a row says model or extracted. 
 signoff/khutap.toml BENCH --corner CORNER` while designing; "CI's signoff
 run" means `signoff run signoff/khutap.toml` as `.ci/run` called it on a clean
 clone of commit 44de2e7, the run the README's results table comes from ("the
-run of 6458dc5" is the one before). "Helper runs" are `signoff sim` runs of
+run of 6458dc5" is the one before). "Design runs" are `signoff sim` runs of
 one bench at one corner made while designing. A row not met stands in
 signoff/pending.
 
@@ -40,7 +40,7 @@ First review of the plan
    * - R3
      - Interpolator slew does not follow the rate
      - interp bench at 400 and 800 MHz, three corners: replica_slew_sp
-     - Open: replica edges 1.41..2.14 tap spacings against 1.2..1.5 (helper
+     - Open: replica edges 1.41..2.14 tap spacings against 1.2..1.5 (design
        runs of the interp bench at the six points).
    * - R4
      - Static phase error at the slow corner
@@ -137,10 +137,10 @@ Second round: the first built loop
        and the trim stuck at 52.76 % in one sample; half A's restorer now
        makes both chains widen, so pol 1 starts under pol 0 (an overlap of
        -119..-1 ps at ss_hot over eight samples, -58..+7 at tt, -37..+1 at
-       ff_cold; helper runs, doc/notes/dcc-code0-mismatch.md). The row's
+       ff_cold; design runs, doc/notes/dcc-code0-mismatch.md). The row's
        one LSB is open. s_max 247 / 218 ps at ff_cold (pol 1 / pol 0,
        no mismatch) against 325: open; at ss_hot pol 1 loses the pulse from
-       code 232 (dcc curve bench, helper runs c1, c1ff).
+       code 232 (`signoff sim benches/dcc.toml dcc_curve` at ss_hot and ff_cold while designing).
    * - R12
      - Slowest band loses the pulse
      - line bench: pass_vmin per band and pulse
@@ -203,8 +203,8 @@ Second round: the first built loop
      - duty_trimmed_mismatch met: 50.10 / 50.88 / 49.56 % worst of eight
        samples at tt / ss_hot / ff_cold (CI's signoff run). Largest step
        open: 9.7 ps at ss_hot (before the pulse is lost at code 232), 5.2 ps
-       at ff_cold with a 1 ps dip (dcc curve bench, no mismatch, helper runs
-       c1, c1ff); 4.87 ps at tt before the corrector's last change (d4).
+       at ff_cold with a 1 ps dip (`signoff sim benches/dcc.toml dcc_curve
+       --samples 0` while designing); 4.87 ps at tt before the corrector's last change.
    * - R21
      - The lock flag was a capture-range flag
      - tapsamp bench window_early_ps, window_late_ps; logic bench cases
@@ -218,4 +218,4 @@ Second round: the first built loop
      - A pol change in lock puts a runt on ck0
      - dcc curve bench (make dcc-bench): runt_edges
      - Met: no extra edge at any corner run (dcc bench before its split,
-       helper runs d3..d5, no mismatch).
+       `signoff sim` at tt, ss_hot and ff_cold, no mismatch).

@@ -15,7 +15,7 @@ the match is as measured (0.12 % tt, 0.58 % ss_hot, DC).
 finite output resistance: vdump settled ~70 mV below vctrl, and the charge sharing at sp/sn moved the net
 charge at zero phase to +2.15 fC at tt (-24 ps of static error, against +0.35 fC without it). Reverted.
 
-**Status / for the lead.** The pump's gain against phase error is Icp plus a lagging term (~0.7 Icp,
+**Status.** The pump's gain against phase error is Icp plus a lagging term (~0.7 Icp,
 ~3-4 cycle time constant) that comes from the match loop. The loop's first-order plan (a <= 0.15) should
 be checked with this term in the model (not analysed here). A proper fix is a
 rail-to-rail buffer strong enough to hold the dump node within a few mV (more devices and current than the

@@ -20,5 +20,5 @@ oscillates (vrep 1.17..1.56 V at 1.35 V, tt). A complementary NMOS pair in the a
 did not help (3.6 %), nor a half-strength diode with a doubled tail (the amplifier's own
 offset grew to 31..150 mV). Not built.
 
-**For the lead.** Finger-matched switches plus a match amplifier with real gain and a
+**Open.** Finger-matched switches plus a match amplifier with real gain and a
 compensated second pole (a zero on the vrep capacitor, or a slow vbn with vrep fast).

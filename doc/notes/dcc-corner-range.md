@@ -29,7 +29,7 @@ even with perfectly even steps).
 from vdd, so the span in vr, not in tap voltage, is what stays fixed. (2) Hold vr with a replica
 loop (an amplifier servoing a replica chain) instead of an open follower. (3) Drop the vr scheme:
 current-starve the chain from a ladder-set bias, whose corner ratio is nearer 2.
-Each of these is a departure from architecture.md's dcc row and goes to the lead. Until one is
+Each of these is a departure from architecture.md's dcc row and needs the plan changed. Until one is
 made, the trim covers the 40 % -> 50 % case at tt and ff_cold (about 125 ps of widening at
 800 MHz), but not the ss_hot end of the code range.
 

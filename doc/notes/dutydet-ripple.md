@@ -11,4 +11,4 @@ decision is fixed and shows up as an offset, not as noise.
 
 **Not changed.** Halving the ripple needs about twice R1C1, and the dominant pole (~16 ns)
 then moves to ~25 ns: 8 time constants become ~160 cycles at 800 MHz against the 110 cycles
-a SAR step has in the sequence. That is the lead's trade.
+a SAR step has in the sequence. The trade is open in the plan.

@@ -19,8 +19,8 @@ MIMs at 1.35 um clearance, doc/notes/layout-mim-clearance.md). Metal that narrow
 m3 plate, in parallel with each MIM: it makes the bands about 7 % larger and does not load band 0.
 Moving the out track to m3 and 0.7 um clear of the m2 tracks took 0.3 fF off.
 
-Fix (open): the loop is re-set on the extracted netlist with the Cw lines dropped (issue item 3). Not
-simulated here: CI held the machine and the brief asked for no simulation this session.
+Fix (open): the loop is re-set on the extracted netlist with the Cw lines dropped. Not
+simulated yet in the loop.
 A narrower inverter needs the bands off the row (over the P region, bottom plates brought down on m3).
 
 **The extracted line (open).** signoff/vcdl.toml's line bench (benches/line.py: the extracted vcdl with

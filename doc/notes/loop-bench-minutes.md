@@ -31,7 +31,7 @@ and the larger C_loop (model-bandwidth-band3.md) with the window comparator's sl
 (loop-model-agreement.md) makes the approach slow. L1 and L2 ended before the flag rose
 (logic_locked = 0; flag at cycle 328 of 329, 264 of 269); the length rule above came from them.
 At ff_cold each loop cycle costs 5 s, so 270..300 cycles alone take 22..25 minutes. These
-runs shared the 8 cores with the other helpers' benches (load ~6); L6's line took 2.33 minutes
+runs shared the 8 cores with other benches (load ~6); L6's line took 2.33 minutes
 against 1.3 unloaded.
 
 **Seen on the way.** L3 (ss_hot, 395 cycles) held the error (spe 7.1 ps) but the logic's flag

@@ -2,8 +2,7 @@
 
 **What failed.** The loop bench at ff_cold, 800 MHz, 40 % in, on the corrector with the NAND pol
 inversions: the calibration deck of pol 1 stopped in ngspice's operating point at code 32, after
-codes 0 and 16, for over 10 minutes (build/work/me/loop_ff_cold, also the helpers' L7, cal9 and
-cal10). The model bench's line deck stopped the same way at its pol 1 trim points in CI's
+codes 0 and 16, for over 10 minutes (a `signoff sim loop --corner ff_cold` run, and three more like it). The model bench's line deck stopped the same way at its pol 1 trim points in CI's
 signoff run of 6458dc5 (ff_cold, 400 and 800 MHz) and met its 30-minute limit. Iteration, gmin
 stepping and source stepping all fail on the whole top deck, so each code's operating point
 comes from the last method, a pseudo-transient.

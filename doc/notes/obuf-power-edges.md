@@ -13,7 +13,7 @@ sz3.sp, tt, device form as in the leaf):
 | 16/40 | 4.5 | 65 / 54 | 68 / 61 | 1.32 |
 
 **Choice.** 12/30 um, at the budget; rise 81 ps leaves ~20 % to 100 ps before extraction. The
-lead may trade 0.04..0.07 mW of margin for 5..9 ps by the next rows.
+plan may trade 0.04..0.07 mW of margin for 5..9 ps by the next rows.
 
 **What failed (2).** To cut junction capacitance the last stage was tried as four fingers
 (nf = 4, drains shared, ad halved) with nrd = 0.29/W_finger. Rise went from 81 to 113 ps.

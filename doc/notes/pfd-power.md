@@ -9,6 +9,6 @@ switches must be that size to pass 100 uA with < 0.3 V drop at vctrl = 1.25 V an
 flops (y, z, w, x nodes and the 2/1 output inverters), the input buffers and the reset line, and about
 110 fF toggles every cycle.
 
-**Status.** Not fixed in this first cut. Options for the lead: raise the pfd budget to ~0.35 mW (the plan
+**Status.** Not fixed in this first cut. Options: raise the pfd budget to ~0.35 mW (the plan
 has 2.2 mW of margin). Or run Icp at 50 uA (the plan allows it): that halves the switch gates and saves an
 estimated ~0.07 mW (not simulated).
