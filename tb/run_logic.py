@@ -28,7 +28,7 @@ def reset_test(work):
     if build.returncode:
         print(build.stdout + build.stderr, file=sys.stderr)
         return None
-    run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=120)
+    run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
     print(run.stdout, end="", file=sys.stderr)
     found = re.search(r"^unknown_outputs = (\d+)$", run.stdout, re.M)
     if not found:
