@@ -61,6 +61,7 @@ signoff: all layout
 	done
 
 include tb/logic.mk
+include flow/flow.mk
 
 # the corrector's s curve and pol-flip runt with eight mismatch samples at three corners,
 # outside CI (hours of one core); the trim itself is the dcc bench in signoff/khutap.toml
