@@ -1,5 +1,5 @@
 * dutydet bench: out/outb from 50 ohm, 80 ps edges; vctrl on the pump's C_loop
-.param per=1.25n duty=0.5 vlo=0.40 vstart=1.35 vc0=0.41 ws=0
+.param per=1.25n duty=0.5 vc0=0.41 ws=0 tsb=40n
 .options klu method=trap
 
 Vdd vdd 0 {vdd}
@@ -11,26 +11,22 @@ Ro so out 50
 Rob sob outb 50
 Cspine out 0 250f
 Cspb outb 0 62f
-* references: ladder taps, tens of kohm
-Vlo vlo0 0 {vlo}
-Rlo vlo0 vlo 30k
-Vst vst0 0 {vstart}
-Rst vst0 vstart 30k
-* logic drivers: 1 kohm, 100 ps edges; strobe 2 ns high at 40 and 60 ns
+* references: dcc's ladder (dcc_ref) at the corner's vdd, from the block idle (R25)
+Vddc vddc 0 {vdd}
+XDCC 0 dcco 0 0 0 0 0 0 0 0 0 vlo vtest vstart vddc 0 dcc
+* logic drivers: 1 kohm, 100 ps edges; strobe 2 ns high at tsb and tsb + 20 ns
 Vws ws0 0 {ws*vdd}
 Rws ws0 wsel 1k
-Vsb sb0 0 pulse(0 {vdd} 40n 100p 100p 2n 20n)
+Vsb sb0 0 pulse(0 {vdd} {tsb} 100p 100p 2n 20n)
 Rsb sb0 strobe 1k
 XDUT out outb vctrl vlo vstart wsel strobe ddec vdec vdut 0 dutydet
 * next stage: a logic gate on each decision
 Cld ddec 0 2f
 Clv vdec 0 2f
-* vctrl: the pump idle (up, dn low), its 2 pF C_loop; the preset off
-Vvt vt0 0 1.25
-Rvt vt0 vtest 30k
+* vctrl: the pump idle (up, dn low), on its C_loop; the preset off
 XCP 0 vdd 0 vdd 0 0 vtest vstart vctrl vdd 0 cp
 * filters and vctrl start settled
-.ic v(xdut.fo)={duty*vdd} v(xdut.xfo.m)={duty*vdd} v(xdut.fob)={(1-duty)*vdd} v(xdut.xfob.m)={(1-duty)*vdd} v(vctrl)={vc0} v(xdut.vci)={vc0}
+.ic v(xdut.fo)={duty*vdd} v(xdut.xfo.m)={duty*vdd} v(xdut.fob)={(1-duty)*vdd} v(xdut.xfob.m)={(1-duty)*vdd} v(vctrl)={vc0}
 
 .control
 set num_threads=1
@@ -81,44 +77,65 @@ if pa gt 0
   let ripple_pct = 100*pa/(2*v(vdd)[0])
   echo "ripple_pct = $&ripple_pct"
 end
+* the ladder's references at this corner's vdd
+let vlo_m = -1
+let vstart_m = -1
+meas tran vlo_m avg v(vlo) from=35n to=40n
+meas tran vstart_m avg v(vstart) from=35n to=40n
+set vlo_s = $&vlo_m
+set vstart_s = $&vstart_m
 * window: vctrl 10 mV either side of each reference; kick on vctrl and the decision
+* strobes at 4 and 24 ns: the filters play no part here
 alterparam per = 1.25n
+alterparam tsb = 4n
 setplot const
+let vlo_v = $vlo_s
+let vstart_v = $vstart_s
+let nk = -8
+if (vlo_v gt 0.2) and (vstart_v gt vlo_v)
+  echo "vlo_v = $&vlo_v"
+  echo "vstart_v = $&vstart_v"
+  let nk = 0
+else
+  echo "no ladder references"
+end
 let kick = 0
 let bad = 0
-let nk = 0
 let want = 0
+let vc = 0
 foreach case 1 2 3 4
+  setplot const
   if $case eq 1
-    alterparam vc0 = 0.41
+    let vc = vlo_v + 0.01
     alterparam ws = 0
-    let const.want = 1
+    let want = 1
   end
   if $case eq 2
-    alterparam vc0 = 0.39
+    let vc = vlo_v - 0.01
     alterparam ws = 0
-    let const.want = 0
+    let want = 0
   end
   if $case eq 3
-    alterparam vc0 = 1.36
+    let vc = vstart_v + 0.01
     alterparam ws = 1
-    let const.want = 1
+    let want = 1
   end
   if $case eq 4
-    alterparam vc0 = 1.34
+    let vc = vstart_v - 0.01
     alterparam ws = 1
-    let const.want = 0
+    let want = 0
   end
+  alterparam vc0 = $&vc
   reset
-  tran 10p 64n 0 10p
+  tran 10p 26n 0 10p
   let v0 = -1
   let vmax = -1
   let vmin = -1
   let dq = -1
-  meas tran v0 avg v(vctrl) from=38n to=39.9n
-  meas tran vmax max v(vctrl) from=39.9n to=64n
-  meas tran vmin min v(vctrl) from=39.9n to=64n
-  meas tran dq find v(vdec) at=63n
+  meas tran v0 avg v(vctrl) from=2n to=3.9n
+  meas tran vmax max v(vctrl) from=3.9n to=26n
+  meas tran vmin min v(vctrl) from=3.9n to=26n
+  meas tran dq find v(vdec) at=25n
   if (v0 gt 0) and (vmin gt 0) and (dq gt -1)
     let const.nk = const.nk + 1
     let const.kick = max(const.kick, max(vmax - v0, v0 - vmin))

@@ -16,14 +16,11 @@ Xld  dsp dsn ddec ddecb vdd vss dutydet_sr        $ holds ddec between strobes
 Xiw  wsel wselb vdd vss dutydet_inv
 Xis  strobe strobeb vdd vss dutydet_inv           $ window StrongARM evaluates on strobe high too
 Xmx  vlo vstart wsel wselb vref vdd vss dutydet_mux  $ mux on the reference side, 1 pF hold: vctrl sees one gate only
-XRi  vctrl vci vss sky130_fd_pr__res_high_po W=0.35 L=100  $ ~100 k: holds the kick on vci through the strobe
-XCi  vci vss sky130_fd_pr__cap_mim_m3_1 W=22 L=22 MF=1    $ 1 pF, as on vref: the kick is common-mode
-Xsw  vci vref strobeb wsp wsn vdd vss dutydet_sap    $ lvt pfet-input StrongARM (4/0.35 pair): resolves +-5 mV over 0.35..1.45 V
+Xsw  vctrl vref strobeb wsp wsn vdd vss dutydet_sap  $ vctrl on a 1.25/0.35 gate only, no RC branch (R23)
 Xlw  wsp wsn vdec vdecb vdd vss dutydet_sr
 Cwfo fo vss 1f                                    $ filter outputs: ~10 um to the comparator
 Cwfob fob vss 1f
 Cwvc vctrl vss 2f                                 $ vctrl: ~20 um from the pin
-Cwvi vci vss 1f
 Cwvr vref vss 1f
 Cwst strobe vss 2f                                $ strobe: ~20 um to both comparators
 .ends dutydet

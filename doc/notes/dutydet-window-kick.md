@@ -21,3 +21,6 @@ comparator resets, long before it leaks through 100 kohm (100 ns). Kick on vctrl
 pump's C_loop, with the pump idle: 0.27 / 0.18 / 0.41 mV at tt / ss_hot / ff_cold; decisions
 right at vlo +-10 mV and vstart +-10 mV (`signoff sim signoff/khutap.toml dutydet --corner C`,
 schematic).
+
+**Superseded (R23).** The 100 k / 1 pF branch on vctrl set the loop's tail; vctrl now drives a
+smaller input pair directly (dutydet-window-direct-gate.md).
