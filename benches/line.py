@@ -16,8 +16,8 @@ from khutap import line  # noqa: E402
 
 KEEP = ("xvcdl", "xpfd", "xtapsamp", "xinterp")
 TAPS = [f"ck{k}" for k in range(9)]
-VLO, VHI = 0.35, 1.35
-VTEST = 1.25            # the dcc ladder's vtest
+VLO, VHI = 0.35, 1.35    # the specification's control range
+REFS = ("vlo", "vtest", "vstart")   # the dcc ladder's taps; a point's vctrl may name one (R25)
 SETTLE = 12e-9          # bias settled from the operating point (vcdl-bias-settling.md)
 CYCLES = 2              # cycles read after SETTLE
 SLOW, FAST = (400, 40), (800, 40)   # the pulses each band must pass: MHz, duty %
@@ -62,8 +62,11 @@ def write_deck(folder, name, points):
              f'.include "{deck.env("SIGNOFF_NETLIST")}"', f'.include "{top}"']
     lines.append("xl " + " ".join(ports) + " line_top")
     lines += [f"vam_{port[4:]} vdd {port} 0" for port in ports if port.startswith("vdd_")]
-    lines += ["vdd vdd 0 {vdd}", "vss vss 0 0", ".param vc=1.25 b0=0 b1=0 b2=0 per=1.25e-9 wid=0.4e-9",
-              "vvc vctrl 0 {vc}"]
+    lines += ["vdd vdd 0 {vdd}", "vss vss 0 0",
+              ".param vc=0 rt=0 rs=0 b0=0 b1=0 b2=0 per=1.25e-9 wid=0.4e-9"]
+    # vctrl = vc + rt vtest + rs vstart: a fixed level, or a ladder tap through a unity buffer
+    lines += ["xref vlo vtest vstart vdd vss dcc_ref", "vvc vcx 0 {vc}",
+              "evt vcy vcx vtest vss {rt}", "evs vctrl vcy vstart vss {rs}"]
     # rx-like drive: 50 ohm source, 80 ps edges, rx's first inverter, the corrector's output inverter
     lines += [f"vck ckin_src 0 pulse(0 {{vdd}} 0.2e-9 {deck.EDGE:.3e} {deck.EDGE:.3e} {{wid}} {{per}})",
               "rck ckin_src ckin 50",
@@ -76,13 +79,17 @@ def write_deck(folder, name, points):
     lines += [f"rc_bt{k} bt{k}_drv bt{k} {deck.CONTROL_R}" for k in range(3)]
     for pin, level in {"start": 1, **{f"s{k}": 0 for k in range(6)}}.items():
         lines += deck.control(pin, [(0, level)])
-    saves = " ".join(f"v({tap})" for tap in TAPS) + " i(vam_xvcdl)"
+    saves = " ".join(f"v({node})" for node in TAPS + ["vctrl", *REFS]) + " i(vam_xvcdl)"
     # rshunt: the dynamic sampler nodes have no DC path (op fails at ff_cold without it)
     lines += [".options klu method=trap rshunt=1e10", ".control", "set filetype=binary"]
     sets, runs = [], []
     for band, volts, mhz, duty in points:
         period = 1e-6 / mhz
-        sets.append({**deck.band_params(band), "vc": f"{volts:.4f}", "per": f"{period:.6e}",
+        if isinstance(volts, str):
+            level = {"vc": "0", "rt": int(volts == "vtest"), "rs": int(volts == "vstart")}
+        else:
+            level = {"vc": f"{volts:.4f}", "rt": 0, "rs": 0}
+        sets.append({**deck.band_params(band), **level, "per": f"{period:.6e}",
                      "wid": f"{duty / 100 * period - deck.EDGE:.6e}"})
         runs.append(f"tran {period / 50:.4e} {SETTLE + (CYCLES + 1) * period + 0.2e-9:.6e}")
     lines += deck.points(sets, runs, name, saves)
@@ -92,14 +99,40 @@ def write_deck(folder, name, points):
     return path, vdd
 
 
+def ladder_volts(plot, vdd, start):
+    """The ladder's vlo, vtest, vstart (means after start) and the point's vctrl; the ladder
+    must be ordered inside 0..vdd and flat, and vctrl driven."""
+    keep = plot.time >= start
+    if np.count_nonzero(keep) < 2:
+        raise wave.MeasureError("no ladder samples after the settling time")
+    volts = []
+    for node in (*REFS, "vctrl"):
+        if f"v({node})" not in plot:
+            raise wave.MeasureError(f"no v({node}) in the run")
+        trace = plot[f"v({node})"][keep]
+        if not np.all(np.isfinite(trace)) or np.ptp(trace) > 0.01 * vdd:
+            raise wave.MeasureError(f"{node} is not a steady level: {np.min(trace):.3f}..{np.max(trace):.3f} V")
+        volts.append(float(np.mean(trace)))
+    if not 0 < volts[0] < volts[1] < volts[2] < vdd:
+        raise wave.MeasureError(f"ladder out of order: vlo {volts[0]:.3f}, vtest {volts[1]:.3f}, vstart {volts[2]:.3f} V")
+    return dict(zip((*REFS, "vctrl"), volts))
+
+
 def run(folder, name, points):
-    """Simulate the points; for each: delay, tap gaps, passed, tap duties, line power (W)."""
+    """Simulate the points; for each: delay, tap gaps, passed, tap duties, line power (W) and
+    the ladder's levels. A point whose vctrl names a ladder tap reads its level from the run."""
     path, vdd = write_deck(folder, name, points)
     minutes = deck.run(path, folder / f"{name}.log", folder / f"{name}0.raw")
     found = []
     for index, (band, volts, mhz, duty) in enumerate(points):
         period = 1e-6 / mhz
         plot = raw.last(folder / f"{name}{index}.raw")
+        refs = ladder_volts(plot, vdd, SETTLE)
+        tap = volts if isinstance(volts, str) else None
+        if tap:
+            if abs(refs["vctrl"] - refs[tap]) > 1e-3:
+                raise wave.MeasureError(f"vctrl {refs['vctrl']:.4f} V is not the ladder's {tap} {refs[tap]:.4f} V")
+            volts = refs[tap]
         rises = [wave.edges(plot.time, plot[f"v({tap})"], vdd / 2) for tap in TAPS]
         falls = [wave.edges(plot.time, plot[f"v({tap})"], vdd / 2, rising=False) for tap in TAPS]
         start, stop = SETTLE, SETTLE + CYCLES * period
@@ -111,7 +144,8 @@ def run(folder, name, points):
         keep = plot.time >= start
         power = float(np.trapezoid(plot["i(vam_xvcdl)"][keep], plot.time[keep]) / (plot.time[-1] - start)) * vdd
         found.append({"band": band, "v": volts, "mhz": mhz, "td": float(np.sum(gaps)), "gaps": gaps,
-                      "ok": ok and bool(np.all(np.isfinite(gaps))), "duty": duties, "power": power})
+                      "ok": ok and bool(np.all(np.isfinite(gaps))), "duty": duties, "power": power,
+                      "tap": tap, "refs": refs})
         note = f"{np.sum(gaps) * 1e12:.0f} ps" if np.all(np.isfinite(gaps)) else "no edge"
         print(f"{name}: band {band} {volts:.3f} V {mhz} MHz {duty} %: {note}, "
               f"{'passes' if ok else 'lost'}, duty ck0 {duties[0]:.1f} ck8 {duties[8]:.1f} %, {power * 1e3:.3f} mW")
@@ -126,7 +160,7 @@ def guess_v(points, target):
     return float(np.interp(1 / target, rate, volts, left=volts[0] - 0.2, right=volts[-1] + 0.2))
 
 
-def lock_point(folder, fin, band, known):
+def lock_point(folder, fin, band, known, vtest):
     """Runs around Td = T in the kept band until two bracket it; gaps, power and K_DL there."""
     period = 1e-6 / fin
     have = [p for p in known if p["band"] == band and p["mhz"] == fin and p["ok"]]
@@ -135,7 +169,7 @@ def lock_point(folder, fin, band, known):
         tds = [p["td"] for p in have]
         if any(td <= period for td in tds) and any(td >= period for td in tds) and attempt:
             break
-        centre = guess_v(have, period) if len(have) >= 2 else VTEST - 0.3
+        centre = guess_v(have, period) if len(have) >= 2 else vtest - 0.3
         volts = [round(centre + step, 4) for step in (0.04, -0.04)] if attempt == 0 else [round(centre, 4)]
         found, spent = run(folder, f"lock{attempt}", [(band, v, fin, FAST[1]) for v in volts])
         have += [p for p in found if p["ok"]]
@@ -159,14 +193,18 @@ def main():
     period = 1e-6 / fin
     minutes = 0.0
 
-    # band search at vtest (the logic's rule), at the locking rate
-    search = [(band, VTEST, fin, FAST[1]) for band in range(4)]
+    # band search at the ladder's vtest (the logic's rule), at the locking rate
+    search = [(band, "vtest", fin, FAST[1]) for band in range(4)]
     if sample:
         found, minutes = run(folder, "search", search)
     else:
         ends = [(b, v, *pulse) for b in range(4) for v, pulse in ((VHI, FAST), (VHI, SLOW), (VLO, FAST), (VLO, SLOW))]
-        found, minutes = run(folder, "range", search + ends)
-    at_vtest = [next(p for p in found if p["band"] == b and p["v"] == VTEST) for b in range(4)]
+        release = [(band, "vstart", fin, FAST[1]) for band in range(4)]
+        found, minutes = run(folder, "range", search + ends + release)
+    at_vtest = [next(p for p in found if p["band"] == b and p["tap"] == "vtest") for b in range(4)]
+    refs = {node: float(np.mean([p["refs"][node] for p in found])) for node in REFS}
+    for node in REFS:
+        print(f"{node}_v = {refs[node]:.4f}")
     kept = 0
     for band, point in enumerate(at_vtest):
         if not point["ok"] or point["td"] >= period:
@@ -177,7 +215,7 @@ def main():
     print(f"band_kept = {kept}")
 
     try:
-        gaps, vlock, power, duties, kdl, spent = lock_point(folder, fin, kept, found)
+        gaps, vlock, power, duties, kdl, spent = lock_point(folder, fin, kept, found, refs["vtest"])
     except wave.MeasureError as error:
         # the line's failure, not the bench's: the figures at lock are not printed, so their
         # rows fail as unmeasured; the range is still read
@@ -193,11 +231,17 @@ def main():
 
     if not sample:
         def pick(band, volts, pulse):
-            return next(p for p in found if p["band"] == band and p["v"] == volts and p["mhz"] == pulse[0])
+            return next(p for p in found if p["band"] == band and not p["tap"] and p["v"] == volts
+                        and p["mhz"] == pulse[0])
         # band ends read with the 400 MHz pulse, which every band must pass
         slow = [pick(b, VLO, SLOW) for b in range(4)]
         fast = [pick(b, VHI, SLOW) for b in range(4)]
         print(f"td_vtest_b0_ps = {at_vtest[0]['td'] * 1e12:.1f}" if at_vtest[0]["ok"] else "td_vtest_b0 lost")
+        # release at vstart: the kept band >= 30 ps shorter than at vtest (the sequence's step 4)
+        at_vstart = [next(p for p in found if p["band"] == b and p["tap"] == "vstart") for b in range(4)]
+        print(f"td_vstart_b0_ps = {at_vstart[0]['td'] * 1e12:.1f}" if at_vstart[0]["ok"] else "td_vstart_b0 lost")
+        if at_vtest[kept]["ok"] and at_vstart[kept]["ok"]:
+            print(f"release_step_ps = {(at_vtest[kept]['td'] - at_vstart[kept]['td']) * 1e12:.1f}")
         if all(p["ok"] for p in fast[:1]):
             print(f"min_delay_ps = {fast[0]['td'] * 1e12:.1f}")
         if slow[3]["ok"]:

@@ -1,10 +1,15 @@
-"""Known-answer tests of the line figures in khutap/line.py."""
+"""Known-answer tests of the line figures in khutap/line.py and the line bench's ladder reader."""
+
+import importlib.util
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from khutap import line, wave
+from khutap import line, raw, wave
 from rawfile import clock
+
+ROOT = Path(__file__).resolve().parent.parent
 
 T = 1.25e-9
 TIME = np.arange(0, 12 * T, 1e-12)
@@ -131,3 +136,41 @@ def test_lowest_passing_stops_at_first_failure_from_the_top():
     assert line.lowest_passing({0.35: True, 1.35: False}) is None
     with pytest.raises(wave.MeasureError):
         line.lowest_passing({})
+
+
+def bench_line():
+    spec = importlib.util.spec_from_file_location("bench_line", ROOT / "benches" / "line.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def ladder_plot(levels, ramp=None, names=("vlo", "vtest", "vstart", "vctrl")):
+    time = np.linspace(0, 20e-9, 201)
+    columns = [np.full_like(time, level) for level in levels]
+    if ramp is not None:
+        columns[ramp] = columns[ramp] + 0.05 * time / time[-1]
+    names = ["time"] + [f"v({name})" for name in names]
+    return raw.Plot("tran", names, np.column_stack([time, *columns]))
+
+
+def test_ladder_levels_known():
+    refs = bench_line().ladder_volts(ladder_plot([0.380, 1.101, 1.197, 1.101]), 1.71, 12e-9)
+    assert refs == pytest.approx({"vlo": 0.380, "vtest": 1.101, "vstart": 1.197, "vctrl": 1.101}, abs=1e-6)
+
+
+def test_ladder_out_of_order_fails():
+    with pytest.raises(wave.MeasureError):
+        bench_line().ladder_volts(ladder_plot([0.380, 1.197, 1.101, 1.101]), 1.71, 12e-9)
+    with pytest.raises(wave.MeasureError):
+        bench_line().ladder_volts(ladder_plot([0.380, 1.101, 1.9, 1.101]), 1.71, 12e-9)
+
+
+def test_ladder_must_be_steady_and_present():
+    line_bench = bench_line()
+    with pytest.raises(wave.MeasureError):
+        line_bench.ladder_volts(ladder_plot([0.380, 1.101, 1.197, 1.101], ramp=1), 1.71, 0)
+    with pytest.raises(wave.MeasureError):
+        line_bench.ladder_volts(ladder_plot([0.380, 1.101, 1.101], names=("vlo", "vtest", "vctrl")), 1.71, 12e-9)
+    with pytest.raises(wave.MeasureError):
+        line_bench.ladder_volts(ladder_plot([0.380, 1.101, 1.197, 1.101]), 1.71, 30e-9)
