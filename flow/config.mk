@@ -24,6 +24,12 @@ export PLACE_DENSITY    = 0.45
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
+# clock tree: 30 sinks a clkbuf_4 leaf, no dummy loads; the stock clkbuf_16 tree and its 21
+# dummy loads took 0.95 mW of 2.12 at tt (doc/notes/flow-logic-power.md)
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+                  -buf_list sky130_fd_sc_hd__clkbuf_4 \
+                  -sink_clustering_size 30 -sink_clustering_max_diameter 100
+
 export HOLD_SLACK_MARGIN  = 0.10
 export SETUP_SLACK_MARGIN = 0.10
 # the flow's only seed (detailed route)

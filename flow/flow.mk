@@ -4,7 +4,8 @@ FLOW_CORES ?= 2
 
 .PHONY: flow
 
-# routed khutap_ctl at slow and fast; prints setup_slack_ns, hold_slack_ns, violations, power_mw
+# routed khutap_ctl at slow and fast, its power at tt; prints setup_slack_ns, hold_slack_ns,
+# violations, power_mw (tt)
 flow:
 	@mkdir -p $(FLOW_WORK)
 	FLOW_CORES=$(FLOW_CORES) python3 flow/run.py --work $(FLOW_WORK)/orfs

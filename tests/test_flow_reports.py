@@ -29,8 +29,15 @@ def test_known_answer():
     assert fig["hold_slack_ns"] == pytest.approx(0.0712)
     # final drc 3 plus the last antenna count 2 (not the first, 9)
     assert fig["violations"] == 5
-    # fast corner's Total, W to mW (slow reads 1.77)
-    assert fig["power_mw"] == pytest.approx(2.51)
+    # tt, set activity; not the default case (1.88) nor the still one (0.91)
+    assert fig["power_mw"] == pytest.approx(1.23)
+    assert fig["power_tt_default_mw"] == pytest.approx(1.88)
+    assert fig["power_tt_still_mw"] == pytest.approx(0.91)
+    assert fig["tt_groups"] == pytest.approx({"Sequential": 0.50, "Combinational": 0.23,
+                                              "Clock": 0.50})
+    # the flow's own Totals, W to mW
+    assert fig["power_slow_mw"] == pytest.approx(1.77)
+    assert fig["power_fast_mw"] == pytest.approx(2.51)
     assert fig["instances"] == 1432
 
 
@@ -46,8 +53,49 @@ def test_garbled_power_table(case):
         read(case)
 
 
+def test_garbled_tt_table(case):
+    shutil.copy(CASES / "garbled" / "6_power_tt.rpt", case / "6_power_tt.rpt")
+    with pytest.raises(flow_run.ReportError, match="Total row at tt, case set"):
+        read(case)
+
+
+def test_tt_not_read(case):
+    f = case / "6_power_tt.rpt"
+    f.write_text(f.read_text().replace("tt_025C_1v80", "ff_n40C_1v95"))
+    with pytest.raises(flow_run.ReportError, match="tt_025C_1v80 not read"):
+        read(case)
+
+
+def test_tt_case_missing(case):
+    f = case / "6_power_tt.rpt"
+    f.write_text(f.read_text().split("case still")[0])
+    with pytest.raises(flow_run.ReportError, match="case still"):
+        read(case)
+
+
+@pytest.mark.parametrize("old,new", [("Found 3 unannotated", "Found 1176 unannotated"),
+                                     ("Found 0 partially", "Found 12 partially"),
+                                     ("cells 1180\n", "")])
+def test_tt_no_parasitics(case, old, new):
+    # without the SPEF nearly every driver is unannotated
+    f = case / "6_power_tt.rpt"
+    f.write_text(f.read_text().replace(old, new))
+    with pytest.raises(flow_run.ReportError, match="parasitics"):
+        read(case)
+
+
+def test_tt_sta_fails(tmp_path):
+    # no routed result: sta exits non-zero, and its log reads as no figure
+    with pytest.raises(SystemExit) as err:
+        flow_run.run_tt_power(tmp_path, 0.02)
+    assert err.value.code not in (0, None)
+    with pytest.raises(flow_run.ReportError):
+        flow_run.tt_power(flow_run.read_text(
+            tmp_path.joinpath("reports", *flow_run.RUN, "6_power_tt.rpt")), "x")
+
+
 @pytest.mark.parametrize("name", ["6_report.json", "5_2_route.json", "6_finish.rpt",
-                                  "6_report.log", "6_final.sdc"])
+                                  "6_report.log", "6_final.sdc", "6_power_tt.rpt"])
 def test_missing_report(case, name):
     (case / name).unlink()
     with pytest.raises(flow_run.ReportError):
