@@ -19,23 +19,23 @@ REF_BAND = 1                               # the line's curve in full in one ban
 REF_V = [0.35, 0.5, 0.6, 0.7, 0.85, 1.1, 1.35]   # speed is linear between (knee near 0.6 V)
 BAND_V = [0.6, 1.35]                       # the other bands: their ratio to it
 TRIM_POINTS = [(0, 0), (0, 255), (1, 0), (1, 64), (1, 128), (1, 255)]   # (pol, code), at the bench's duty
-STEP_V = (0.85, 0.75)                      # vctrl step for the line's bias pole
-STEP_NS = 8
+BIAS_V = 0.8                               # vctrl for the line's bias pole
+BIAS_HZ = (1e5, 1e10)                      # the pole near 20..60 MHz
 TRIM_CYCLES = 5                            # from the operating point: no bias to follow
 TRIM_BAND, TRIM_V = 1, 1.35                # line fast, so it passes every width
 PUMP_V = 0.8                               # vctrl held for the pump's gain
 PUMP_PH = [-40, -15, 0, 15, 40]            # ps, t(fb) - t(ref); the gain is not one slope
 OFFSET_V = [0.5, 0.8, 1.1]                 # vctrl for the charge at zero error
-PUMP_CYCLES = 26
+PUMP_CYCLES = 22                           # start at 2.2, the lag settled by 15 (ss_hot: 0.3 %)
 ICP_V = [0.35, 0.55, 0.75, 0.95, 1.15, 1.35, 1.45]
 DET_DUTY = [48.0, 52.0]
 DET_NS = 160                               # 10 filter time constants
 WIN_STEP = 1.5e-12                         # ck8 against ck0, a cycle, from WIN_FROM
-WIN_FROM = -45e-12
-WIN_CYCLES = 68                            # -45..+55 ps
+WIN_FROM = -39e-12                         # on the -45 ps sweep's points
+WIN_CYCLES = 54                            # -39..+40.5 ps: 15 ps past the widest window read (24.6, ss_hot)
 WIN_T0 = 200e-12
 CAP_V = [0.5, 0.8, 1.1]                    # vctrl for the loop node's capacitance
-CAP_HZ = (1e4, 1e8)                        # either side of the dutydet input's 100 k, 1 pF
+CAP_HZ = (1e4, 1e8)                        # a decade either side of any branch the loop could see
 
 
 def settle_cycles(fin):
@@ -46,41 +46,42 @@ def settle_cycles(fin):
 
 # ---- line, dcc, interp, obuf: the loop's own netlist with vctrl held ----
 
-def line_deck(folder, fin, duties, points, steps=None):
+def line_deck(folder, fin, duty, points, bias_at=None):
     """One transient a point (band, vctrl, pol, code, cycles), each from its own operating point;
-    steps: point index -> (vctrl after, cycle of the step)."""
-    steps = steps or {}
+    bias_at (band, vctrl): an AC run from vctrl to the line's bias node vbp."""
     period = 1 / fin
+    vdd = float(deck.env("SIGNOFF_VDD"))
     text, instances = deck.metered_top(drop=("xcp", "xdiv8", "xdutydet"))
     top = folder / "top_line.spice"
     top.write_text(text)
     lines = ["* khutap bench model: line, corrector, interpolator, buffer at held vctrl",
              *deck.header_lines(top), *deck.instance(deck.ports_of_top(), instances)]
-    lines += [f"vck ckin_src 0 pulse(0 {{vdd}} 0 {deck.EDGE:.3e} {deck.EDGE:.3e} {{dt/100*{period:.6e}-{deck.EDGE:.3e}}} {period:.6e})",
+    lines += [f"vck ckin_src 0 pulse(0 {{vdd}} 0 {deck.EDGE:.3e} {deck.EDGE:.3e} {duty / 100 * period - deck.EDGE:.6e} {period:.6e})",
               "rck ckin_src ckin 50"]
-    params = {"vc": 1.0, "vc2": 1.0, "ts": 1.0, "pl": 0, "dt": 50, **{f"b{k}": 0 for k in range(3)}, **{f"c{k}": 0 for k in range(8)}}
-    for pin, name in [("pol", "pl")] + [(f"t{k}", f"c{k}") for k in range(8)] + [(f"bt{k}", f"b{k}") for k in range(3)]:
-        lines += [f"vc_{pin} {pin}_drv 0 {{{name}*vdd}}", f"rc_{pin} {pin}_drv {pin} {deck.CONTROL_R}"]
+    held = ["pol"] + [f"t{k}" for k in range(8)] + [f"bt{k}" for k in range(3)]
+    for pin in held:
+        lines += [f"vc_{pin} {pin}_drv 0 dc 0", f"rc_{pin} {pin}_drv {pin} {deck.CONTROL_R}"]
     for pin in [f"s{k}" for k in range(6)] + ["preset", "psel", "start", "wsel", "strobe"]:
         lines += deck.control(pin, [(0, 0)])
     lines += deck.control("rst_n", [(0, 0)])
-    lines += [".param " + " ".join(f"{k}={v}" for k, v in params.items()), "vvc vctrl 0 pwl(0 {vc} {ts} {vc} {ts+100p} {vc2})",
-              ".options klu method=trap", ".control", "set num_threads=1", "set filetype=binary",
-              deck.OPTRAN]
+    # alter, not alterparam: a reset a point re-reads the kit's models (20 s of a 40 s point)
+    lines += ["vvc vctrl 0 dc 1.0 ac 1", ".options klu method=trap", ".control", "set num_threads=1", "set filetype=binary",
+              deck.OPTRAN, "reset"]
+    # the reset drops optran: each point's op is ngspice's own (3 s at ss_hot; optran's 1 us took 30)
+
+    def alter(band, volts, pol=0, code=0):
+        levels = {"pol": pol, **{f"t{k}": (code >> k) & 1 for k in range(8)}, **deck.thermometer(band)}
+        return [f"alter vvc dc = {volts:.4f}"] + [f"alter vc_{pin} dc = {levels[pin] * vdd:.4f}" for pin in held]
     saves = " ".join([f"v(xk.ck{k})" for k in range(9)] + ["v(xk.ckd)", "v(xk.ckrx)", "v(ckout)", "v(xk.xpfd.refi)", "v(xk.xpfd.fbi)",
                                                         "v(xk.vlo)", "v(xk.vtest)", "v(xk.vstart)"])
-    sets, runs = [], []
     for index, (band, volts, pol, code, cycles) in enumerate(points):
-        step = steps.get(index, (volts, cycles + 1))
-        sets.append({"vc": volts, "vc2": step[0], "ts": f"{step[1] * period:.6e}", "dt": duties[index], "pl": pol,
-                     **deck.band_params(band), **{f"c{k}": (code >> k) & 1 for k in range(8)}})
-        runs.append(f"tran {period / 50:.4e} {cycles * period:.6e}")
-    lines += deck.points(sets, runs, "line", saves)
+        lines += alter(band, volts, pol, code) + [f"tran {period / 50:.4e} {cycles * period:.6e}", f"write line{index}.raw {saves}"]
+    if bias_at:
+        lines += alter(*bias_at) + [f"ac dec 10 {BIAS_HZ[0]:.3e} {BIAS_HZ[1]:.3e}", "write line_ac.raw v(xk.xvcdl.vbp)"]
     lines += [".endc", ".end"]
     path = folder / "line.sp"
     path.write_text("\n".join(lines) + "\n")
     minutes = deck.run(path, folder / "line.log", folder / "line0.raw")
-    vdd = float(deck.env("SIGNOFF_VDD"))
     found = []
     for index, (*_, cycles) in enumerate(points):
         plot = raw.last(folder / f"line{index}.raw")
@@ -103,20 +104,37 @@ def line_deck(folder, fin, duties, points, steps=None):
         except (wave.MeasureError, ValueError):
             skew = math.nan
         widths = {"skew": skew, "ladder": [float(np.mean(plot[f"v(xk.{n})"])) for n in ("vlo", "vtest", "vstart")]}
-        if index in steps:
-            widths["per_cycle"] = []
-            for k in range(cycles - 1):
-                try:
-                    widths["per_cycle"].append(sum(wave.stage_delays(taps, k * period, (k + 1.1) * period)))
-                except wave.MeasureError:
-                    widths["per_cycle"].append(math.nan)
         for node in ["v(xk.ckrx)", "v(xk.ckd)", "v(xk.ck0)", "v(xk.ck8)", "v(ckout)"]:
             try:
                 widths[node] = wave.duty(rise(node), fall(node), start, stop) / 100 * period
             except wave.MeasureError:
                 widths[node] = None
         found.append((td, widths))
-    return found, minutes
+    if bias_at:
+        ac = raw.last(folder / "line_ac.raw")
+        tau = bias_pole(np.real(np.asarray(ac.time)), ac["v(xk.xvcdl.vbp)"])
+        print(f"line: bias pole at {bias_at[1]:.3f} V (band {bias_at[0]}), AC vctrl to vbp: {tau * 1e9:.2f} ns")
+        print(f"bias_tau_ns = {tau * 1e9:.4f}")
+        return found, tau, minutes
+    return found, None, minutes
+
+
+def bias_pole(freq, h):
+    """Time constant of vbp's response to vctrl, 1 / (2 pi f_3dB), f_3dB where |H| falls 3 dB
+    below its low-frequency value (log-log between the points either side)."""
+    freq, mag = np.real(np.asarray(freq, complex)), np.abs(np.asarray(h, complex))
+    if freq.size < 5 or freq.shape != mag.shape or not np.isfinite(mag).all() or not (freq > 0).all():
+        raise wave.MeasureError("line: no AC response on vbp to read")
+    if not mag[0] > 0 or abs(mag[1] / mag[0] - 1) > 0.01:
+        raise wave.MeasureError(f"line: vbp's response is not flat at {freq[0]:.3g} Hz")
+    level = mag[0] / math.sqrt(2)
+    below = np.nonzero(mag < level)[0]
+    if not len(below):
+        raise wave.MeasureError(f"line: vbp's response holds to {freq[-1]:.3g} Hz")
+    k = below[0]
+    f3 = math.exp(np.interp(math.log(level), [math.log(mag[k]), math.log(mag[k - 1])],
+                            [math.log(freq[k]), math.log(freq[k - 1])]))
+    return 1 / (2 * math.pi * f3)
 
 
 def line_and_dcc(folder, fin, duty):
@@ -124,12 +142,7 @@ def line_and_dcc(folder, fin, duty):
     grid = [(REF_BAND, v, 0, 0, settle_cycles(fin)) for v in REF_V]
     grid += [(band, v, 0, 0, settle_cycles(fin)) for band in range(4) if band != REF_BAND for v in BAND_V]
     trims = [(TRIM_BAND, TRIM_V, pol, code, TRIM_CYCLES) for pol, code in TRIM_POINTS]
-    at = settle_cycles(fin) - 1
-    stepped = [(REF_BAND, STEP_V[0], 0, 0, at + max(6, math.ceil(STEP_NS * 1e-9 * fin)) + 1)]
-    everything = grid + trims + stepped
-    found, minutes = line_deck(folder, fin, [duty] * len(everything), everything,
-                               steps={len(everything) - 1: (STEP_V[1], at)})
-    bias_tau = pole(found[-1][1]["per_cycle"], at, 1 / fin)
+    found, bias_tau, minutes = line_deck(folder, fin, duty, grid + trims, bias_at=(REF_BAND, BIAS_V))
     ladder = found[0][1]["ladder"]
     print(f"ladder: vlo {ladder[0]:.3f} V, vtest {ladder[1]:.3f} V, vstart {ladder[2]:.3f} V")
     measured = {(band, v): t for (band, v, *_), (t, _) in zip(grid, found)}
@@ -159,34 +172,6 @@ def line_and_dcc(folder, fin, duty):
                 line_dw=median("v(xk.ck0)", "v(xk.ck8)"), out_dw=median("v(xk.ck8)", "v(ckout)"), s=s), minutes
 
 
-def pole(per_cycle, at, period, step=STEP_V):
-    """Time constant of the line's delay after a vctrl step at cycle `at`, from the ratio of
-    its cycle-to-cycle changes (the final value need not be reached); the cycle the step
-    meets part-way down the line is left out."""
-    after = np.array(per_cycle[at + 1:], float)
-    if len(after) < 5 or not np.isfinite(after).all():
-        raise wave.MeasureError(f"the line's step response has gaps: {per_cycle}")
-    moves = np.abs(np.diff(after))
-    use = moves > 0.05 * moves.max()
-    slope = np.polyfit(np.nonzero(use)[0], np.log(moves[use]), 1)[0] if use.sum() >= 2 else -5.0
-    tau = -period / slope if slope < 0 else math.inf
-    if not math.isfinite(tau):
-        # cycle-to-cycle alternation hides the ratio: fit the approach itself
-        from scipy.optimize import curve_fit
-        k, ps, ns = np.arange(len(after)), after * 1e12, period * 1e9
-        try:
-            (_, _, tau), _ = curve_fit(lambda x, end, size, t: end - size * np.exp(-x * ns / t), k, ps,
-                                       p0=(ps[-1], ps[-1] - ps[0], 5.0), bounds=([-np.inf, -np.inf, 0.1], [np.inf, np.inf, 100.0]))
-            tau = tau * 1e-9 if tau < 99.0 else math.inf
-        except (RuntimeError, ValueError):
-            tau = math.inf
-    print(f"line: delay after a {step[0]:.3f} -> {step[1]:.3f} V step " + ", ".join(f"{x * 1e12:.0f}" for x in after) +
-          f" ps; pole {tau * 1e9:.2f} ns")
-    if not math.isfinite(tau):
-        raise wave.MeasureError("the line's delay does not settle after a vctrl step")
-    return tau
-
-
 # ---- pfd and cp ----
 
 def pump(folder, fin, v_gain=PUMP_V):
@@ -194,9 +179,24 @@ def pump(folder, fin, v_gain=PUMP_V):
     pulse; the cp's own capacitor. A second pfd and cp, vctrl free on its own capacitor: the
     gain with vctrl moving, as in the loop (it read within 1 % of the held one)."""
     period = 1 / fin
-    lines = ["* khutap bench model: pfd into cp, vctrl held; static currents; C_loop",
-             f'.include "{deck.env("SIGNOFF_HEADER")}"', f'.include "{deck.env("SIGNOFF_NETLIST")}"',
-             f".param ph=0 vh={v_gain:.4f} per={period:.6e}", "vdd vdd 0 {vdd}"]
+    head = [f'.include "{deck.env("SIGNOFF_HEADER")}"', f'.include "{deck.env("SIGNOFF_NETLIST")}"', "vdd vdd 0 {vdd}",
+            "xref vlo vtest vstart vdd 0 dcc_ref"]
+    # static pumps in a deck of their own: in the transients they cost 3 of 5 pumps a step
+    static = ["* khutap bench model: static pump currents; C_loop", *head,
+              # A up on (I_up), B up and down on (I_up - I_dn); C off, for C_loop
+              "vsw sv 0 0.8", "vma sv ca 0", "vmb sv cb 0",
+              "xcpa vdd 0 0 vdd 0 0 vtest vstart ca vdd 0 cp",
+              "xcpb vdd 0 vdd 0 0 0 vtest vstart cb vdd 0 cp",
+              f"vcc ccs 0 {v_gain:.4f}", "rcc ccs cc 1g", "icc 0 cc dc 0 ac 1",
+              "xcpc 0 vdd 0 vdd 0 0 vtest vstart cc vdd 0 cp",
+              ".control", "set num_threads=1", "set filetype=binary",
+              f"dc vsw {ICP_V[0]} {ICP_V[-1]} 0.1", "write pump_dc.raw i(vma) i(vmb) v(vstart)",
+              "ac lin 3 50meg 150meg", "write pump_ac.raw v(cc)", ".endc", ".end"]
+    path = folder / "pump_static.sp"
+    path.write_text("\n".join(static) + "\n")
+    minutes = deck.run(path, folder / "pump_static.log", folder / "pump_ac.raw")
+    lines = ["* khutap bench model: pfd into cp, vctrl held and free", *head,
+             f".param ph=0 vh={v_gain:.4f} per={period:.6e}"]
     # ref and fb as the line's taps drive them: a kit inverter from a 50 ohm source
     for name, delay in (("r", "0"), ("f", "ph")):
         lines += [f"v{name}s {name}s 0 pulse(0 {{vdd}} {{0.2n+{delay}}} {deck.EDGE:.3e} {deck.EDGE:.3e} {{per/2-{deck.EDGE:.3e}}} {{per}})",
@@ -209,30 +209,24 @@ def pump(folder, fin, v_gain=PUMP_V):
                   f"cw{name}2 {name}in2 0 8f"]
     lines += deck.control("start", [(0, 0), (2.2 * period, 1)])
     lines += deck.control("preset", [(0, 0)]) + deck.control("psel", [(0, 0)])
-    lines += ["vvt vtest 0 1.25", "vvs vstart 0 1.35",
-              "xpfd rin fin start up upb dn dnb vdd 0 pfd",
+    lines += ["xpfd rin fin start up upb dn dnb vdd 0 pfd",
               "xcp up upb dn dnb preset psel vtest vstart vctrl vdd 0 cp",
               "vh hv 0 {vh}", "vhm hv vctrl 0",
               # free: 1 Mohm to vh sets the operating point and drains 1 % of the pump's charge
               "xpfd2 rin2 fin2 start up2 upb2 dn2 dnb2 vdd 0 pfd",
               "xcp2 up2 upb2 dn2 dnb2 preset psel vtest vstart vfree vdd 0 cp", "rfree hv vfree 1meg",
-              # static pumps: A up on (I_up), B up and down on (I_up - I_dn); C off, for C_loop
-              "vsw sv 0 0.8", "vma sv ca 0", "vmb sv cb 0",
-              "xcpa vdd 0 0 vdd 0 0 vtest vstart ca vdd 0 cp",
-              "xcpb vdd 0 vdd 0 0 0 vtest vstart cb vdd 0 cp",
-              f"vcc ccs 0 {v_gain:.4f}", "rcc ccs cc 1g", "icc 0 cc dc 0 ac 1",
-              "xcpc 0 vdd 0 vdd 0 0 vtest vstart cc vdd 0 cp",
-              ".options method=trap", ".control", "set num_threads=1", "set filetype=binary",
-              f"dc vsw {ICP_V[0]} {ICP_V[-1]} 0.1", "write pump_dc.raw i(vma) i(vmb)",
-              "ac lin 3 50meg 150meg", "write pump_ac.raw v(cc)"]
+              ".options method=trap", ".control", "set num_threads=1", "set filetype=binary"]
     runs = [(v_gain, ph) for ph in PUMP_PH] + [(v, 0) for v in OFFSET_V if abs(v - v_gain) > 0.01]
-    lines += deck.points([{"ph": f"{ph * 1e-12:.4e}", "vh": volts} for volts, ph in runs],
-                         f"tran {period / 200:.4e} {PUMP_CYCLES * period:.6e}", "pump", "i(vhm) v(up) v(dn) v(vfree)")
+    vdd = float(deck.env("SIGNOFF_VDD"))
+    # alter, not alterparam and reset: a reset re-reads the kit's models
+    for index, (volts, ph) in enumerate(runs):
+        fb = [0, vdd, 0.2e-9 + ph * 1e-12, deck.EDGE, deck.EDGE, period / 2 - deck.EDGE, period]
+        lines += ["alter @vfs[pulse] = [ " + " ".join(f"{x:.6e}" for x in fb) + " ]", f"alter vh dc = {volts:.4f}",
+                  f"tran {period / 200:.4e} {PUMP_CYCLES * period:.6e}", f"write pump{index}.raw i(vhm) v(up) v(dn) v(vfree)"]
     lines += [".endc", ".end"]
     path = folder / "pump.sp"
     path.write_text("\n".join(lines) + "\n")
-    minutes = deck.run(path, folder / "pump.log", folder / "pump0.raw")
-    vdd = float(deck.env("SIGNOFF_VDD"))
+    minutes += deck.run(path, folder / "pump.log", folder / "pump0.raw")
 
     dc = raw.last(folder / "pump_dc.raw")
     sweep = np.arange(ICP_V[0], ICP_V[-1] + 1e-6, 0.1)
@@ -247,8 +241,8 @@ def pump(folder, fin, v_gain=PUMP_V):
     for index, (volts, ph) in enumerate(runs):
         plot = raw.last(folder / f"pump{index}.raw")
         t, i = np.asarray(plot.time, float), -np.asarray(plot["i(vhm)"], float)
-        # free vctrl, mid-cycle (clear of the pulses), over the last ten cycles: V a cycle
-        ks = np.arange(PUMP_CYCLES - 12, PUMP_CYCLES - 1)
+        # free vctrl, mid-cycle (clear of the pulses), over the last six cycles: V a cycle
+        ks = np.arange(PUMP_CYCLES - 7, PUMP_CYCLES - 1)
         moves.append(float(np.polyfit(ks, np.interp((ks + 0.7) * period, t, np.asarray(plot["v(vfree)"], float)), 1)[0]))
         per_cycle = []
         for k in range(PUMP_CYCLES - 1):
@@ -285,44 +279,65 @@ def pump(folder, fin, v_gain=PUMP_V):
           f"gain {gain * 1e6:.1f} uA ({gain * 1e3:.4f} fC/ps); charge at zero error " + ", ".join(f"{q * 1e15:.2f}" for _, q in offsets) + f" fC at " + ", ".join(f"{v}" for v, _ in offsets) + f" V; "
           f"reset pulse {pulse * 1e12:.0f} ps; C_loop {c_loop * 1e12:.3f} pF; lag {mem_gain:.2f} Icp, {mem_tau * 1e9:.2f} ns; "
           "gain by error, free (held) " + ", ".join(f"{w} ps {g * 1e6:.1f} ({h * 1e6:.1f}) uA" for w, g, h in zip(widths, slopes, held)))
-    scale = np.interp(ICP_V, sweep, 0.5 * (iup + idn)) / i_ref
+    vstart = float(np.mean(dc["v(vstart)"]))
+    icp_v = [v for v in ICP_V if v < vstart - 0.05] + [round(vstart, 4)]   # 0.35 V..vstart
+    scale = np.interp(icp_v, sweep, 0.5 * (iup + idn)) / i_ref
     return dict(icp_up=float(np.interp(v_gain, sweep, iup)), icp_dn=float(np.interp(v_gain, sweep, idn)),
-                icp_vgrid=list(ICP_V), icp_scale=[float(x) for x in scale], q_off=float(settled[zero]), q_off_vgrid=[v for v, _ in offsets], q_off_v=[float(q) for _, q in offsets],
+                icp_vgrid=icp_v, icp_scale=[float(x) for x in scale], q_off=float(settled[zero]), q_off_vgrid=[v for v, _ in offsets], q_off_v=[float(q) for _, q in offsets],
                 mem_gain=float(mem_gain), mem_wgrid=[w * 1e-12 for w in widths], mem_gain_w=[float(g) for g in mem_by_width],
                 mem_tau=float(mem_tau), c_loop=c_loop, t_rst=pulse), minutes
 
 
+def node_cap(freq, v_ac, c_ref=None):
+    """C(f) = Im(Y) / w of a node driven by 1 A AC: (C at each f, its median over f, the largest
+    deviation in % from c_ref, or from that median where c_ref is None)."""
+    freq, v_ac = np.asarray(freq, float), np.asarray(v_ac, complex)
+    if freq.size < 3 or freq.shape != v_ac.shape or not np.all(np.isfinite(v_ac)) or np.any(v_ac == 0):
+        raise wave.MeasureError("vctrl: no AC response to read")
+    c = np.imag(1 / v_ac) / (2 * np.pi * freq)
+    mid = float(np.median(c))
+    ref = mid if c_ref is None else c_ref
+    if not (mid > 0 and ref > 0):
+        raise wave.MeasureError("vctrl: no capacitance on the node")
+    return c, mid, float(100 * np.max(np.abs(c / ref - 1)))
+
+
 def vctrl_cap(folder, fin, band, volts=CAP_V):
-    """Capacitance of vctrl in the loop (the pump's capacitor, the line's and the interpolator's
-    V-to-I gates, the window comparator's input), pump off, at each vctrl in volts: C on the
-    node, and a slow C behind a resistor (the window comparator's input filter) with its time
-    constant, fitted to Y = jw (C + Cs / (1 + jw tau))."""
-    from scipy.optimize import curve_fit
+    """Capacitance of vctrl in the loop's own netlist (the pump's capacitor, the line's and the
+    interpolator's V-to-I gates, the window comparator's gate), pump off, at each vctrl in volts,
+    from CAP_HZ[0] to CAP_HZ[1], against C_loop, a second cp alone (its own capacitor) in the
+    same run: one capacitor on the node if it holds within a few % of C_loop over the span."""
     text, instances = deck.metered_top()
     top = folder / "top_cap.spice"
     top.write_text(text)
-    lines = ["* khutap bench model: capacitance on vctrl, every block on it",
+    lines = ["* khutap bench model: capacitance on vctrl, every block on it; a cp alone beside",
              *deck.header_lines(top), *deck.instance(deck.ports_of_top(), instances),
-             "vck ckin 0 0", ".param vh=0.8", "vcc ccs 0 {vh}", "rcc ccs vctrl 1g", "icc 0 vctrl dc 0 ac 1"]
+             "vck ckin 0 0", ".param vh=0.8", "vcc ccs 0 {vh}", "rcc ccs vctrl 1g", "icc 0 vctrl dc 0 ac 1",
+             # preset off: its pass gates shorted to the node they would drive
+             "xcpc 0 vdd 0 vdd 0 0 cc cc cc vdd vss cp", "rcc2 ccs cc 1g", "icc2 0 cc dc 0 ac 1"]
     lines += deck.controls(1 / fin, band, {})
     lines += [".control", "set num_threads=1", "set filetype=binary"]
-    lines += deck.points([{"vh": v} for v in volts], f"ac dec 4 {CAP_HZ[0]:.3e} {CAP_HZ[1]:.3e}", "cap", "v(vctrl)")
+    lines += deck.points([{"vh": v} for v in volts], f"ac dec 4 {CAP_HZ[0]:.3e} {CAP_HZ[1]:.3e}", "cap", "v(vctrl) v(cc)")
     lines += [".endc", ".end"]
     path = folder / "cap.sp"
     path.write_text("\n".join(lines) + "\n")
     minutes = deck.run(path, folder / "cap.log", folder / "cap0.raw")
-    fits = []
-    for index in range(len(volts)):
+    c_v, devs = [], []
+    for index, v in enumerate(volts):
         ac = raw.last(folder / f"cap{index}.raw")
-        w = 2 * np.pi * np.real(np.asarray(ac.time))
-        c = np.imag(1 / np.asarray(ac["v(vctrl)"])) / w
-        model_c = lambda x, c1, c2, lt: c1 + c2 / (1 + (x * 10 ** lt) ** 2)
-        (c1, c2, lt), _ = curve_fit(model_c, w, c, p0=(c[-1], max(c[0] - c[-1], 1e-14), -7), maxfev=5000)
-        fits.append((float(c1), float(abs(c2)), float(10 ** lt)))
-    print("vctrl: " + ", ".join(f"{c1 * 1e12:.3f} pF + {c2 * 1e12:.3f} pF over {tau * 1e9:.0f} ns at {v} V" for v, (c1, c2, tau) in zip(volts, fits))
-          + f" (band {band})")
-    return dict(c_vgrid=list(volts), c_v=[f[0] for f in fits], c_slow=float(np.median([f[1] for f in fits])),
-                tau_slow=float(np.median([f[2] for f in fits]))), minutes
+        freq = np.real(np.asarray(ac.time))
+        if freq.size < 3 or freq.min() > 1.01 * CAP_HZ[0] or freq.max() < 0.99 * CAP_HZ[1]:
+            raise wave.MeasureError(f"vctrl: AC run at {v} V spans {freq.min():.3g}..{freq.max():.3g} Hz only")
+        _, c_loop, _ = node_cap(freq, ac["v(cc)"])
+        c, c_node, dev = node_cap(freq, ac["v(vctrl)"], c_loop)
+        print(f"vctrl {v} V (band {band}): " + ", ".join(f"{x * 1e12:.3f}" for x in c) + f" pF, {freq[0]:.0f}..{freq[-1]:.3g} Hz")
+        print(f"vctrl_cap_pf = {c.min() * 1e12:.4f}")
+        print(f"vctrl_cap_pf = {c.max() * 1e12:.4f}")
+        print(f"c_loop_pf = {c_loop * 1e12:.4f}")
+        c_v.append(c_node)
+        devs.append(dev)
+    print(f"vctrl_cap_dev_pct = {max(devs):.3f}")
+    return dict(c_vgrid=list(volts), c_v=c_v), minutes
 
 
 # ---- tapsamp's fine window ----
@@ -354,7 +369,7 @@ def window(folder, fin):
     lines += ["xts ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 q1 q2 q3 q4 q5 q6 q7 q8 qe ql vdd 0 tapsamp"]
     lines += [f"xl{k} {n} vdd 0 wlgc" for k, n in enumerate([f"q{j}" for j in range(1, 9)] + ["qe", "ql"])]
     lines += [".options klu method=trap", ".control", "set num_threads=1", "set filetype=binary",
-              f"tran 5p {WIN_T0 + WIN_CYCLES * period:.6e} 0 5p uic", "write win.raw v(ck0) v(ck8) v(qe) v(ql)", ".endc", ".end"]
+              f"tran {period / 250:.4e} {WIN_T0 + WIN_CYCLES * period:.6e} 0 {period / 250:.4e} uic", "write win.raw v(ck0) v(ck8) v(qe) v(ql)", ".endc", ".end"]
     path = folder / "win.sp"
     path.write_text("\n".join(lines) + "\n")
     minutes = deck.run(path, folder / "win.log", folder / "win.raw")
@@ -392,17 +407,19 @@ def detector(folder, fin):
              "rck cks ckin 50",
              "xrx ckin ckrx vdd 0 rx", "xob ckrx out outb vdd 0 obuf", "cl out 0 250f",
              "xdd out outb vc vlo vst wsel strobe ddec vdec vdd 0 dutydet",
-             "vvc vc 0 0.8", "vlo vlo 0 0.4", "vst vst 0 1.35"]
+             "vvc vc 0 0.8", "xref vlo vtest vst vdd 0 dcc_ref"]
     lines += deck.control("wsel", [(0, 0)])
     lines += deck.control("strobe", [(0, 0), ((DET_NS - 6) * 1e-9, 1), ((DET_NS - 3) * 1e-9, 0)])
     lines += [".options klu method=trap", ".control", "set num_threads=1", "set filetype=binary"]
-    lines += deck.points([{"dt": d} for d in DET_DUTY], f"tran {period / 50:.4e} {DET_NS * 1e-9:.4e}", "det",
-                         "v(out) v(xdd.fo) v(xdd.fob) v(ddec)")
+    vdd = float(deck.env("SIGNOFF_VDD"))
+    for index, d in enumerate(DET_DUTY):
+        ck = [0, vdd, 0, deck.EDGE, deck.EDGE, d / 100 * period - deck.EDGE, period]
+        lines += ["alter @vck[pulse] = [ " + " ".join(f"{x:.6e}" for x in ck) + " ]",
+                  f"tran {period / 50:.4e} {DET_NS * 1e-9:.4e}", f"write det{index}.raw v(out) v(xdd.fo) v(xdd.fob) v(ddec)"]
     lines += [".endc", ".end"]
     path = folder / "det.sp"
     path.write_text("\n".join(lines) + "\n")
     minutes = deck.run(path, folder / "det.log", folder / "det0.raw")
-    vdd = float(deck.env("SIGNOFF_VDD"))
     duty, diff, decided, fit = [], [], [], None
     for index in range(len(DET_DUTY)):
         plot = raw.last(folder / f"det{index}.raw")
@@ -530,21 +547,19 @@ def measure(folder, fin_hz, duty_pct):
 def measure_for_loop(folder, fin_hz, duty_pct, band, curve, vtest, v0, vlock):
     """Params for the loop bench's step, at its corner: the line from the loop bench's own curve
     of the kept band, with points added on the step's path (v0 to vlock, where the loop spends
-    its cycles); the bias pole and the pfd's buffers from a stepped point at vlock; the pump and
-    vctrl's capacitance at vlock; tapsamp's fine window."""
+    its cycles); the pfd's buffers at vlock, the bias pole by AC at vlock; vlo and vstart from
+    the ladder; the pump and vctrl's capacitance at vlock; tapsamp's fine window."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     period = 1 / fin_hz
     vlock = min(max(vlock, ICP_V[0] + 0.05), ICP_V[-1] - 0.15)
-    at = settle_cycles(fin_hz) - 1
-    step = (vlock + 0.05, vlock - 0.05)
     # the 4-point curve puts vlock high where it bends: a point below it brackets the lock
     path = [v0, 0.5 * (v0 + vlock), vlock, vlock - 0.08]
     points = [(band, v, 0, 0, settle_cycles(fin_hz)) for v in path]
-    points.append((band, step[0], 0, 0, at + max(6, math.ceil(STEP_NS * 1e-9 * fin_hz)) + 1))
-    found, m1 = line_deck(folder, fin_hz, [LINE_DUTY] * len(points), points, steps={len(points) - 1: (step[1], at)})
-    bias_tau = pole(found[-1][1]["per_cycle"], at, period, step)
-    skew = found[-1][1]["skew"]
+    found, bias_tau, m1 = line_deck(folder, fin_hz, LINE_DUTY, points, bias_at=(band, vlock))
+    vlo, _, vstart = found[0][1]["ladder"]
+    print(f"ladder: vlo {vlo:.3f} V, vstart {vstart:.3f} V")
+    skew = found[2][1]["skew"]
     if not math.isfinite(skew):
         raise wave.MeasureError("no pfd input edges at the lock point")
     added = [(v, td) for v, (td, _) in zip(path, found) if math.isfinite(td)]
@@ -566,7 +581,7 @@ def measure_for_loop(folder, fin_hz, duty_pct, band, curve, vtest, v0, vlock):
         # the loop runs trimmed: 50 % at ck0; the rest is not used by the step
         dcc_dw=(0.5 - duty_pct / 100) * period,
         codes=nominal.codes, s_pol0=nominal.s_pol0, s_pol1=nominal.s_pol1, line_dw=nominal.line_dw,
-        out_dw=nominal.out_dw, k_loss=nominal.k_loss, vlo=nominal.vlo, vstart=nominal.vstart,
+        out_dw=nominal.out_dw, k_loss=nominal.k_loss, vlo=vlo, vstart=vstart,
         jitter=nominal.jitter, w_min=nominal.w_min, t_blind=nominal.t_blind, r_preset=nominal.r_preset,
         aperture=nominal.aperture), m1 + m2 + m3 + m4
 

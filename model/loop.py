@@ -70,7 +70,7 @@ def step_response(params, fin_hz, duty_pct, band, seed=1, cycles=LOOP_CYCLES):
         # as the loop bench: the shortest point of the band's range, still short of T
         v0 = 1.35
     plant = Plant(params, fin_hz, duty_pct, seed)
-    plant.vctrl = plant.vbias = plant.vslow = v0
+    plant.vctrl = plant.vbias = v0
     plant.drive(band=band, preset=0, start=0)
     errors = []
     for cycle in range(cycles):

@@ -48,8 +48,6 @@ class Params:
     c_loop: float = 3.4e-12                       # F, the pump's own capacitor
     c_vgrid: list = field(default_factory=list)   # V; where empty, c_loop at every vctrl
     c_v: list = field(default_factory=list)       # F, all of vctrl in the loop (line and interp bias gates)
-    c_slow: float = 0.0                           # F, behind a resistor on vctrl (dutydet's input filter)
-    tau_slow: float = 100e-9                      # s, that resistor times c_slow
     t_rst: float = 163e-12                        # s, pfd reset pulse
     pfd_skew: float = 0.0                         # s, fb buffer later than ref in the loop
     t_blind: float = 330e-12                      # s, pfd re-arm after reset

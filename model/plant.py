@@ -16,7 +16,6 @@ class Plant:
         self.t = 0.0                    # next ck0 rising edge
         self.vctrl = params.vtest
         self.vbias = params.vtest
-        self.vslow = params.vtest       # dutydet's input filter capacitor
         self.fb = []                    # ck8 edges in flight
         self.state = 0                  # pfd: +1 up, -1 dn
         self.armed = True               # fb first after start
@@ -132,19 +131,11 @@ class Plant:
         # the match loop trims the sink a few cycles late: a lagging share of the pulse charge
         self.mem += (pulses - self.mem) * (1 - math.exp(-T / p.mem_tau))
         charge = pulses + resets + p.mem_at(self.mem / (p.icp_up * p.icp_at(self.vctrl))) * self.mem
-        c1 = p.c_at(self.vctrl)
-        v = self.vctrl + charge / c1
-        if p.c_slow > 0:
-            # the slow capacitor shares charge with vctrl through its resistor
-            mean = (c1 * v + p.c_slow * self.vslow) / (c1 + p.c_slow)
-            apart = (v - self.vslow) * math.exp(-T * (c1 + p.c_slow) / (p.tau_slow * c1))
-            v, self.vslow = mean + apart * p.c_slow / (c1 + p.c_slow), mean - apart * c1 / (c1 + p.c_slow)
+        v = self.vctrl + charge / p.c_at(self.vctrl)
         if self.pins["preset"]:
             target = p.vstart if self.pins["psel"] else p.vtest
             v = target + (v - target) * math.exp(-T / (p.r_preset * p.c_loop))
         self.vctrl = min(max(v, 0.0), p.vdd)
-        if self.pins["preset"] or not p.c_slow:
-            self.vslow = self.vctrl
         self.vbias += (self.vctrl - self.vbias) * (1 - math.exp(-T / p.bias_tau))
         duty = 100.0 * (widths[9] / T if widths[9] is not None and self.running else levels[9])
         self.det1 += (duty - self.det1) * (1 - math.exp(-T / p.det_tau1))

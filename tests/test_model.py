@@ -147,14 +147,6 @@ from benches import model_blocks  # noqa: E402
 from khutap import wave  # noqa: E402
 
 
-def test_pole_of_a_known_step():
-    r = math.exp(-T / 3e-9)
-    cycles = [1e-9] * 5 + [1e-9 + 100e-12 * (1 - r ** k) for k in range(1, 10)]
-    assert model_blocks.pole(cycles, 4, T) == pytest.approx(3e-9, rel=0.02)
-    with pytest.raises(wave.MeasureError):
-        model_blocks.pole(cycles[:5] + [math.nan] * 9, 4, T)
-
-
 def test_filter_poles_of_a_known_rise():
     t = np.arange(0, 160e-9, T / 50)
     t1, t2 = 15e-9, 7e-9
@@ -193,3 +185,29 @@ def test_settle_cycles_known_and_never():
     e = np.array([-100.0 * 0.9 ** k for k in range(200)])
     assert loop.settle_cycles(e) == math.ceil(math.log(0.1) / math.log(0.9))
     assert loop.settle_cycles(np.r_[e[:100], np.full(100, 50.0) * (-1) ** np.arange(100)]) is None
+
+
+def test_node_cap_flat_and_slow_branch():
+    f = np.logspace(4, 8, 17)
+    w = 2 * np.pi * f
+    c, c_loop, dev = model_blocks.node_cap(f, 1 / (1j * w * 3.9e-12))
+    assert c_loop == pytest.approx(3.9e-12, rel=1e-6) and dev < 1e-6
+    # R23's first build: 1.11 pF behind 116 k under vctrl's own 3.9 pF
+    slow = 1j * w * 3.9e-12 + 1 / (116e3 + 1 / (1j * w * 1.11e-12))
+    c, c_loop, dev = model_blocks.node_cap(f, 1 / slow)
+    assert c[0] == pytest.approx(5.01e-12, rel=0.01) and c[-1] == pytest.approx(3.9e-12, rel=0.01)
+    assert dev > 10
+    # a 1 pF error at one point, either side of C_loop
+    for sign in (1, -1):
+        y = 1j * w * 3.9e-12
+        y[5] += sign * 1j * w[5] * 1e-12
+        assert model_blocks.node_cap(f, 1 / y)[2] == pytest.approx(100 / 3.9, rel=1e-3)
+    # against the pump's own 3.8 pF, either side
+    for c_node, dev in ((3.9e-12, 100 * 0.1 / 3.8), (3.7e-12, 100 * 0.1 / 3.8)):
+        assert model_blocks.node_cap(f, 1 / (1j * w * c_node), 3.8e-12)[2] == pytest.approx(dev, rel=1e-3)
+    with pytest.raises(wave.MeasureError):
+        model_blocks.node_cap(f[:2], 1 / (1j * w[:2] * 3.9e-12))
+    with pytest.raises(wave.MeasureError):
+        model_blocks.node_cap(f, 1 / (1j * w * 3.9e-12), 0.0)
+    with pytest.raises(wave.MeasureError):
+        model_blocks.node_cap(f, np.full(f.shape, np.nan + 0j))

@@ -1,0 +1,64 @@
+# model: the block runs took 14..17 minutes a corner against 8
+
+**What failed.** The model bench's block runs (benches/model_blocks.py, measure()) took 14.3
+minutes at ss_hot 800 MHz and 16.0 at 400 MHz (`signoff sim signoff/khutap.toml model --corner
+ss_hot --at fin_mhz=F --out build/mb/base_ss_hot_F`, schematic, two benches side by side, load
+average 8..12 on 8 cores). The architecture allows 8 (R28).
+
+**Cause.** Minutes by deck (file times in the run folders; every run is `signoff sim
+signoff/khutap.toml model --corner C --at fin_mhz=F --out build/mb/NAME`, schematic):
+
+| run | code | line | pump | det | cap | win | all |
+|---|---|---|---|---|---|---|---|
+| ss_hot 800, base_ss_hot_800 | before | 8.13 | 3.57 | 0.32 | 0.35 | 1.92 | 14.28 |
+| ss_hot 400, base_ss_hot_400 | before | 8.85 | 3.25 | 0.16 | 0.39 | 3.35 | 16.01 |
+| ss_hot 800, new1_ss_hot_800 | line, pump alter | 7.41 | 5.10 | 0.49 | 0.70 | 2.52 | 16.22 |
+| ss_hot 400, new1_ss_hot_400 | line, pump alter | 8.41 | 5.44 | 0.27 | 0.62 | 2.14 | 16.89 |
+| tt 800, final_tt | line, pump alter | 8.33 | 3.95 | 0.43 | 0.49 | 2.16 | 15.36 |
+| tt 400, final_tt | line, pump alter | 9.86 | 4.17 | 0.23 | 0.43 | 2.25 | 16.94 |
+| ff_cold 800, final_ff_cold | + det alter, window | 23.04 | 4.27 | 0.44 | 2.87 | 1.30 | 31.91 |
+| ss_hot 400, fault copy | all below | 6.78 | 1.97 | 0.21 | 0.37 | 1.68 | 11.00 |
+| ss_hot 800, final_ss_hot_800 (load 3..4) | all below | 5.24 | 1.94 | 0.30 | 0.46 | 1.08 | 9.02 |
+
+The runs shared the machine with other benches (load 6..14 on 8 cores): the cap deck, which did
+not change, took 1.6..2.0x its "before" time in new1. `/usr/bin/time` on final_tt (both rates,
+-j 2) read 1632 s of CPU for 1023 s of wall: the decks are CPU-bound. The fault copy's run has
+the doubled pump (tests/faults/cp_pump_mirror_doubled.patch), which does not change the decks'
+cost.
+
+- Line deck: 20 points (13 grid, 6 trims, 1 stepped) each behind `alterparam` and `reset`. A
+  reset re-reads the kit's models: one point of 7 cycles took 19 s of analysis and 40 s of wall
+  (`ngspice -b build/mb/exp/A.sp`), 1 cycle 5.5 s (T1.sp); the load and reset took 20..26 s a point.
+  After the reset the grid's cycles set the cost: 2.3..4 s a cycle, 121 cycles at 800 MHz.
+- Pump: 7 runs of 26 cycles at T/200, each behind a reset, with three static pumps (for the DC
+  sweep and the AC) idling through every transient step.
+- Window: a fixed 5 ps step, so 500 steps a cycle at 400 MHz over 68 cycles.
+- Stepped point for the bias pole: 14 cycles at 800 MHz.
+
+**Fix (benches/model_blocks.py).**
+- Line: one reset, then `alter` on the sources for each point. The stepped point is gone (the pole is AC on vbp, model-bias-pole-400.md, 3 s).
+  Td, widths, skew, s(code) and the ladder read the same to 0.000 % (ss_hot, both rates).
+- Pump: `alter` for its runs; 22 cycles, the gain fitted over the last six (the lag has settled
+  by cycle 15: the free node's move a cycle is within 0.3 % from there); gain -0.28 % at 800,
+  -0.23 % at 400. The static pumps run in a deck of their own: the pump's decks took 1.75
+  minutes at ss_hot 800 against 4.14 with them inside (build/mb/runpump.py into build/mb/pumpsplit, the pump
+  alone on the same netlist); in final_ss_hot_800 Icp, q_off, t_rst and C_loop read as before, the gain
+  -0.3 %. T/100 in place of T/200 moved q_off from 0.64 to 0.82 fC, so the step stays T/200.
+- Detector: `alter` for its two duties.
+- Window: T/250 (5 ps at 800 MHz as before, 10 ps at 400: early 21.92 -> 21.97 ps, late 24.59
+  -> 24.61); sweep -39..+40.5 ps, 54 cycles, on the old sweep's points, 15 ps past the widest window read
+  (21.9 / 24.6 ps at ss_hot 800, as before).
+
+**Still open.** Not met: 9.0 minutes at ss_hot 800 and 11.0 at 400 on the final code, 31.9 at
+ff_cold 800 (before the pump's split).
+The line deck alone is 5.2..9.9 minutes a rate at ss_hot and tt: 19 points, 121 cycles at 800
+MHz and 95 at 400, each cycle at T/50. The grid cannot be read sooner: at 800 MHz the cycle
+before the read differs by 1.5 % (band 1, 0.5 V) and 20 % (band 2, 0.6 V) from the read, and at
+400 MHz by up to 0.7 %; the trims' ckd width still moves 3..15 ps a cycle at their read.
+At ff_cold each line point costs ~60 s: its operating point fails dynamic and true gmin
+stepping and comes from source stepping (17 points) or the transient op (3). `optran` (deck.OPTRAN)
+is not in effect in either form of the deck: the "before" logs show gmin stepping at every point
+too, so the setting does not survive a reset. Where it was in effect (`ngspice -b build/mb/exp/B.sp`,
+no reset) a 7-cycle point at ss_hot took 50 s of analysis against 19. Next: optran for ff_cold's
+points only, if it beats source stepping there, then the trims in a deck of rx, dcc and the line
+only (ckd does not see the taps' loads). ff_cold 400 was stopped unfinished.
