@@ -16,9 +16,9 @@ CAL_CYCLES = 12          # a trial code from its operating point, as the loop's 
 READ_CYCLES = 4          # means and swing over the last four
 OFS_SPAN = 0.04          # comparator offset searched over +-40 mV
 OFS_STEPS = 12           # 20 uV resolution
-OFS_STROBE = 4e-9        # strobes at 4 and 8 ns; the second decides
+OFS_STROBE = 4e-9        # strobe period; in the trials the first comes at 4 ns
+OFS_FIRST = 0.5e-9       # offset runs: the deck sits at its operating point until the first strobe
 STROBE = 2e-9            # strobe high time; ddec is read 0.8 ns after it falls
-DUTY_CYCLES = 16         # ckout duty at the trimmed code, over these cycles
 FINE_STEPS = 250         # steps of T/250: at T/50 ckout read 0.26 % wide at ss_hot (bench-timestep-duty.md)
 POINT_CYCLES = 10        # curve points: each from its own operating point
 FLIP_CYCLES = 8          # runt deck: cycles between pol flips
@@ -101,24 +101,24 @@ def trim_deck(folder, netlist, fin, duty, vdd):
     period = 1 / fin
     width = duty / 100 * period - deck.EDGE
     lines = head("SAR trim, then the output duty", netlist)
-    lines += [".param run=1 code=0 pl=0 xo=0 xob=0",
+    lines += [f".param run=1 code=0 pl=0 xo=0 xob=0 sd={OFS_STROBE:.3e}",
               f"vck ckin_src 0 pulse(0 {{vdd*run}} 0 {deck.EDGE:.3e} {deck.EDGE:.3e} {width:.6e} {period:.6e})",
               "rck ckin_src ckin 50", *code_pins("{pl*vdd}")]
     lines += ["xob ck0 ckout ckoutb vdd vss obuf", "cl ckout vss 250f",
               "* zero while trimming; set the filters' DC for the offset bisection",
               "vxo dout ckout dc {xo}", "vxob doutb ckoutb dc {xob}",
               "xdd dout doutb vstart vlo vstart vss strobe ddec vdec vdd vss dutydet",
-              f"vc_strobe strobe_drv 0 pulse(0 {{vdd}} {OFS_STROBE:.3e} {deck.CONTROL_EDGE:.3e} "
+              f"vc_strobe strobe_drv 0 pulse(0 {{vdd}} {{sd}} {deck.CONTROL_EDGE:.3e} "
               f"{deck.CONTROL_EDGE:.3e} {STROBE:.3e} {OFS_STROBE:.3e})",
               f"rc_strobe strobe_drv strobe {deck.CONTROL_R}"]
     # let const.X sets only a vector that const already holds
     c = [".control", "set num_threads=1", "set filetype=binary", "setplot const",
          *[f"let {name} = 0" for name in ("vo0", "vob0", "mid", "dm", "dd", "sw")],
          "* comparator offset: clock stopped, filters on vdd/2 +- dv/2",
-         "alterparam run = 0", "reset", "op",
+         "alterparam run = 0", f"alterparam sd = {OFS_FIRST:.3e}", "reset", "op",
          "let const.vo0 = v(ckout)", "let const.vob0 = v(ckoutb)", "setplot const",
          "echo \"rest ckout $&vo0 ckoutb $&vob0\"", f"let lo = {-OFS_SPAN:.4f}", f"let hi = {OFS_SPAN:.4f}"]
-    read_at = 2 * OFS_STROBE + STROBE + 0.8e-9
+    read_at = OFS_FIRST + OFS_STROBE + STROBE + 0.8e-9
     for _ in range(OFS_STEPS):
         c += ["setplot const", "let mid = (lo + hi) / 2",
               f"let xa = {vdd / 2:.5f} + mid / 2 - vo0", f"let xb = {vdd / 2:.5f} - mid / 2 - vob0",
@@ -126,7 +126,7 @@ def trim_deck(folder, netlist, fin, duty, vdd):
               f"tran 20p {read_at + 0.2e-9:.4e}", f"meas tran qd find v(ddec) at={read_at:.4e}",
               f"if qd gt {vdd / 2:.4f}", "let const.hi = const.mid", "else", "let const.lo = const.mid", "end"]
     c += ["setplot const", "let vos = (lo + hi) / 2", "let vos_mv = 1000 * vos", 'echo "offset_mv $&vos_mv"',
-          "alterparam xo = 0", "alterparam xob = 0", "alterparam run = 1",
+          "alterparam xo = 0", "alterparam xob = 0", "alterparam run = 1", f"alterparam sd = {OFS_STROBE:.3e}",
           "let sar_code = 0", "let sar_pol = 0"]
     hi, lo = 0.8 * vdd, 0.2 * vdd
     stop = CAL_CYCLES * period
@@ -135,6 +135,7 @@ def trim_deck(folder, netlist, fin, duty, vdd):
     def trial(k, code_expr):
         return ["setplot const", f"let trial = {code_expr}", "alterparam code = $&trial", "alterparam pl = $&sar_pol",
                 "reset", f"tran {period / 50:.4e} {stop:.6e} 0 {period / FINE_STEPS:.4e}",
+                f"write trial{k}.raw v(ckout) i(vam_dcc)",
                 f"meas tran mo avg v(ckout) from={read_from:.6e} to={stop:.6e}",
                 f"meas tran mob avg v(ckoutb) from={read_from:.6e} to={stop:.6e}",
                 f"meas tran ckmax max v(ckout) from={read_from:.6e} to={stop:.6e}",
@@ -148,13 +149,15 @@ def trim_deck(folder, netlist, fin, duty, vdd):
     for k in range(1, 9):
         c += trial(k, f"sar_code + {1 << (8 - k)}")
         c += ["if (dd eq start) and (sw eq 1)", "let sar_code = trial", "end"]
+    # the duty is read on the trimmed code's own trial; code 0 at pol 1 is the one never tried
     c += ['echo "trimmed code $&sar_code pol $&sar_pol"',
-          "alterparam code = $&sar_code", "alterparam pl = $&sar_pol", "reset",
-          f"tran {period / 50:.4e} {(CAL_CYCLES + DUTY_CYCLES) * period:.6e} 0 {period / FINE_STEPS:.4e}",
-          "write trim.raw v(ckout) i(vam_dcc)", ".endc", ".end"]
+          "if (sar_code eq 0) and (sar_pol eq 1)",
+          "alterparam code = 0", "alterparam pl = 1", "reset",
+          f"tran {period / 50:.4e} {stop:.6e} 0 {period / FINE_STEPS:.4e}",
+          "write trial9.raw v(ckout) i(vam_dcc)", "end", ".endc", ".end"]
     path = folder / "trim.sp"
     path.write_text("\n".join(lines + c) + "\n")
-    return path, CAL_CYCLES * period, (CAL_CYCLES + DUTY_CYCLES) * period
+    return path, read_from, stop
 
 
 def curve_deck(folder, netlist, fin, duty, pol, codes, name, fine=False):
@@ -215,10 +218,15 @@ def widths(folder, name, count, fin, vdd, lost_ok=False):
 def trim(folder, netlist, fin, duty, vdd):
     """The SAR trim as the logic runs it, on this run's mismatch draw."""
     path, begin, stop = trim_deck(folder, netlist, fin, duty, vdd)
-    minutes = deck.run(path, folder / "trim.log", folder / "trim.raw")
+    minutes = deck.run(path, folder / "trim.log", folder / "trial8.raw")
     log = (folder / "trim.log").read_text()
     steps = dcc.sar_record(log)
     code, pol = dcc.sar_replay(steps)
+    own = dcc.trial_of(steps, code, pol)
+    own = 9 if own is None else own
+    read = folder / f"trial{own}.raw"
+    if not read.is_file():
+        raise deck.SimError(f"ngspice wrote no {read.name} for code {code} pol {pol}")
     said = re.search(r"^trimmed code (\d+) pol ([01])\s*$", log, re.M)
     if not said or (int(said[1]), int(said[2])) != (code, pol):
         raise wave.MeasureError(f"the deck's SAR ended on {said and said.groups()}, the record on {(code, pol)}")
@@ -233,13 +241,14 @@ def trim(folder, netlist, fin, duty, vdd):
         # mean(ckout) - mean(ckoutb) is vdd (2 duty - 1) for full swings
         print(f"sar step {k}: code {trial} pol {p}: ckout - ckoutb {means[k]:.2f} mV "
               f"(~{50 + means[k] / (20 * vdd):.2f} %), ddec {d}, swing {s}")
-    plot = raw.last(folder / "trim.raw")
+    plot = raw.last(read)
     rises = wave.edges(plot.time, plot["v(ckout)"], vdd / 2)
     falls = wave.edges(plot.time, plot["v(ckout)"], vdd / 2, rising=False)
     print(f"det_offset_mv = {vos:.3f}")
     print(f"det_offset_pct = {vos / (20 * vdd):.4f}")
     print(f"trim_code = {code}")
     print(f"trim_pol = {pol}")
+    print(f"duty_trial = {own}")
     print(f"duty_pct = {wave.duty(rises, falls, begin, stop):.3f}")
     inside = plot.time >= begin
     print(f"power_dcc_mw = {np.mean(plot['i(vam_dcc)'][inside]) * vdd * 1e3:.4f}")

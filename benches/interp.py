@@ -14,14 +14,18 @@ from khutap import deck, interp, raw, wave  # noqa: E402
 
 # blocks of the level above that this bench leaves out; the input clock drives the line's in
 DROP = ("xrx", "xdcc", "xcp", "xdiv8", "xdutydet")
-VTEST = 0.694           # the ladder's vtest, share of vdd (blocks/dcc.spice)
+VTEST = 0.644           # the ladder's vtest, share of vdd (dcc_ref)
 TARGET = 25e-12         # line held this much longer than T
 SETTLE = 20e-9          # the line's bias after the start of switching
 LINE_MIN_CYCLES = 12
-CURVE_V = [1.35, 1.15, 0.95, 0.75, 0.55, 0.35]
+COARSE_CYCLES = 8       # band search and bracket: Td read ~3 ps short at 6 cycles, settled reads refine it
+V_LOW, V_HIGH = 0.35, 1.35
+SLOPE = -0.35           # d ln Td / dV, first guess: vtest to T + 25 ps, -0.36 (tt, band 1), -0.33 (ss_hot, band 0)
+TRIES = 6
+CLOSE = 0.004           # ln Td within 0.4 % of the target ends the coarse search
 REFINE = 0.015          # V either side of the first estimate
-NC = 5                  # cycles a code: the measured pulse ends before the next change reaches out
-WAIT = 3.0              # code change to measured edge, cycles: at ss_hot the first two after a tree switch read up to 0.5 LSB off
+NC = 4                  # cycles a code; its edge is read 3.25 T after the change (tt: 2.5 T reads within 0.006 LSB)
+ALIGN = 0.75            # change this share of T after out's rise: the read pulse (48..52 % at tt) has ended
 TAPS = [f"ck{k}" for k in range(9)]
 
 
@@ -62,9 +66,10 @@ def header(top_file):
             f'.include "{top_file}"', ".options klu method=trap"]
 
 
-def bench_lines(ports, instances, fin, duty, codes=None, period=None, settle=0):
-    """Instance, supplies, clock and control pins. codes None: code 0 and the band from the
-    parameters b0..b2, vctrl from vc; else the band from them too and s5..s0 stepping."""
+def bench_lines(ports, instances, fin, duty, changes=None):
+    """Instance, supplies, clock and control pins. changes None: code 0 and the band from the
+    parameters b0..b2, vctrl from vc; else the band from them too and s5..s0 stepping to code k
+    at changes[k] (code 0 from the start)."""
     lines = [f"xk {' '.join(ports)} interp_top"]
     lines += [f"vam_{one} vdd vdd_{one} 0" for one in instances]
     lines += ["vdd vdd 0 {vdd}", "vss vss 0 0", "cl ckout vss 250f", "vvc vctrl 0 {vc}"]
@@ -74,30 +79,28 @@ def bench_lines(ports, instances, fin, duty, codes=None, period=None, settle=0):
     # pfd held cleared: its input buffers still load ck0 and ck8
     lines += deck.control("start", [(0, 0)])
     for bit in range(6):
-        if codes is None:
-            steps = [(0, 0)]
-        else:
-            steps = [(0, 0)]
-            for code in range(1, codes):
-                level = (code >> bit) & 1
-                if level != steps[-1][1]:
-                    steps.append(((settle + code * NC) * period, level))
+        steps = [(0, 0)]
+        for code, at in enumerate([] if changes is None else changes):
+            level = (code >> bit) & 1
+            if code and level != steps[-1][1]:
+                steps.append((at, level))
         lines += deck.control(f"s{bit}", steps)
     return lines
 
 
-def line_points(folder, name, fin, duty, points):
+def line_points(folder, name, fin, duty, points, coarse=False):
     """Td a point (band, vctrl), each a transient from its own operating point, read in the
-    cycle before last once the bias has settled; inf where the pulse did not get through."""
+    cycle before last once the bias has settled (coarse: after COARSE_CYCLES); inf where the
+    pulse did not get through. Settled points also give out's rise after the grid's edges."""
     period = 1 / fin
-    cycles = max(LINE_MIN_CYCLES, math.ceil(SETTLE / period) + 2)
+    cycles = COARSE_CYCLES if coarse else max(LINE_MIN_CYCLES, math.ceil(SETTLE / period) + 2)
     text, ports, instances = top()
     top_file = folder / f"top_{name}.spice"
     top_file.write_text(text)
     lines = [f"* bench interp: line points, {name}", *header(top_file)]
     lines += bench_lines(ports, instances, fin, duty)
     lines += [".param vc=1.0 b0=0 b1=0 b2=0", ".control", "set filetype=binary"]
-    saves = " ".join(f"v(xk.{tap})" for tap in TAPS)
+    saves = " ".join([f"v(xk.{tap})" for tap in TAPS] + ([] if coarse else ["v(ckout)"]))
     sets = [{**deck.band_params(band), "vc": f"{volts:.4f}"} for band, volts in points]
     lines += deck.points(sets, f"tran {period / 50:.4e} {cycles * period:.6e}", name, saves)
     lines += [".endc", ".end"]
@@ -105,9 +108,15 @@ def line_points(folder, name, fin, duty, points):
     path.write_text("\n".join(lines) + "\n")
     minutes = deck.run(path, folder / f"{name}.log", folder / f"{name}0.raw")
     vdd = float(deck.env("SIGNOFF_VDD"))
-    delays = []
+    delays, phases = [], []
     for index in range(len(points)):
         plot = raw.last(folder / f"{name}{index}.raw")
+        if not coarse:
+            # out's rise after the grid's edges at code 0, for the sweep's schedule
+            rises = wave.window(wave.edges(plot.time, plot["v(ckout)"], vdd / 2), (cycles - 3) * period, cycles * period)
+            phases.append(float(np.median(rises % period)) if len(rises) else np.nan)
+        else:
+            phases.append(np.nan)
         taps = [wave.edges(plot.time, plot[f"v(xk.{tap})"], vdd / 2) for tap in TAPS]
         start = (cycles - 2) * period
         try:
@@ -115,8 +124,8 @@ def line_points(folder, name, fin, duty, points):
         except wave.MeasureError:
             delays.append(np.inf)
     for (band, volts), td in zip(points, delays):
-        print(f"line band {band} {volts:.3f} V: {td * 1e12:.1f} ps")
-    return delays, minutes
+        print(f"line band {band} {volts:.3f} V: {td * 1e12:.1f} ps{' (coarse)' if coarse else ''}")
+    return delays, minutes, phases
 
 
 def pick_band(at_vtest, period):
@@ -139,46 +148,95 @@ def vctrl_for(points, target):
     return float(np.interp(np.log(target), np.log(tds[::-1]), vs[::-1]))
 
 
+def bracket(folder, fin, duty, band, known, target):
+    """vctrl near Td = target on one band from coarse points (secant on log Td), or None where
+    the band cannot reach it between V_LOW and V_HIGH. known: coarse points already run."""
+    points, minutes = list(known), 0.0
+    for run in range(TRIES):
+        volts = round(interp.next_vctrl(points, target, V_LOW, V_HIGH, SLOPE), 4)
+        near = min(points, key=lambda p: abs(p[0] - volts))
+        if abs(near[0] - volts) < 1e-4:
+            # clamped onto a point already run: the band ends short of the target
+            return None, minutes
+        (td,), more, _ = line_points(folder, f"coarse{band}_{run}", fin, duty, [(band, volts)], coarse=True)
+        minutes += more
+        if not np.isfinite(td):
+            return None, minutes
+        points.append((volts, td))
+        if abs(np.log(td / target)) < CLOSE:
+            return volts, minutes
+    good = vctrl_for(points, target)
+    if good is None:
+        raise wave.MeasureError(f"band {band}: no bracket of Td = {target * 1e12:.1f} ps after {TRIES} points")
+    return good, minutes
+
+
 def operating_point(folder, fin, duty, vdd):
     """Band and vctrl for Td = T + 25 ps: the band the loop keeps, or, where the line there
-    cannot reach T + 25 ps between 0.35 and 1.35 V, the nearest band that can."""
+    cannot reach T + 25 ps between 0.35 and 1.35 V, the nearest band that can. Coarse points
+    find the band and a first vctrl; two settled points either side of it set vctrl."""
     period = 1 / fin
     target = period + TARGET
     vtest = VTEST * vdd
-    search, minutes = line_points(folder, "search", fin, duty, [(b, vtest) for b in range(4)])
+    search, minutes, _ = line_points(folder, "search", fin, duty, [(b, vtest) for b in range(4)], coarse=True)
     kept = pick_band(search, period)
     print(f"band_kept = {kept}")
     order = sorted(range(4), key=lambda b: (abs(b - kept), -b))
-    for run, band in enumerate(order):
-        curve, more = line_points(folder, f"curve{run}", fin, duty, [(band, v) for v in CURVE_V])
+    for band in order:
+        known = [(vtest, search[band])] if np.isfinite(search[band]) else []
+        if not known:
+            (td,), more, _ = line_points(folder, f"coarse{band}_v", fin, duty, [(band, V_HIGH)], coarse=True)
+            minutes += more
+            if not np.isfinite(td):
+                continue
+            known = [(V_HIGH, td)]
+        v0, more = bracket(folder, fin, duty, band, known, target)
         minutes += more
-        points = list(zip(CURVE_V, curve))
-        v0 = vctrl_for(points, target)
         if v0 is not None:
             break
     else:
-        v0 = None
-    if v0 is None:
-        raise wave.MeasureError(f"no band reaches Td = T + 25 ps between {min(CURVE_V)} and {max(CURVE_V)} V")
+        raise wave.MeasureError(f"no band reaches Td = T + 25 ps between {V_LOW} and {V_HIGH} V")
     near = [round(v0 + REFINE, 4), round(v0 - REFINE, 4)]
-    fine, more = line_points(folder, "refine", fin, duty, [(band, v) for v in near])
-    volts = vctrl_for(list(zip(near, fine)), target) or vctrl_for(points + list(zip(near, fine)), target)
+    fine, more, phases = line_points(folder, "refine", fin, duty, [(band, v) for v in near])
+    minutes += more
+    points = list(zip(near, fine))
+    phase = dict(zip(near, phases))
+    volts = vctrl_for(points, target)
+    for run in range(TRIES):
+        if volts is not None:
+            break
+        # the pair missed: one more settled point beyond its nearer end
+        side = min(points, key=lambda p: abs(np.log(p[1] / target)))
+        away = round(side[0] + (REFINE if side[1] > target else -REFINE) * 2, 4)
+        if not V_LOW <= away <= V_HIGH:
+            break
+        (td,), more, (one,) = line_points(folder, f"refine_{run}", fin, duty, [(band, away)])
+        minutes += more
+        points.append((away, td))
+        phase[away] = one
+        volts = vctrl_for(points, target)
+    if volts is None:
+        raise wave.MeasureError(f"band {band}: the settled points do not bracket Td = {target * 1e12:.1f} ps")
     print(f"band = {band}")
     print(f"vtest_v = {vtest:.4f}")
-    print(f"op_minutes = {minutes + more:.2f}")
-    return band, volts
+    print(f"op_minutes = {minutes:.2f}")
+    nearest = min((v for v in phase if np.isfinite(phase[v])), key=lambda v: abs(v - volts), default=None)
+    if nearest is None:
+        raise wave.MeasureError("ckout does not toggle at the settled points")
+    return band, volts, phase[nearest]
 
 
-def sweep(folder, fin, duty, band, volts):
+def sweep(folder, fin, duty, band, volts, phase):
     period = 1 / fin
     settle = math.ceil(SETTLE / period)
-    stop = (settle + 64 * NC + 2) * period
+    starts, reads, end = interp.code_schedule(settle * period, period, phase, [NC] * 64, ALIGN)
+    stop = end + period
     text, ports, instances = top()
     top_file = folder / "top_sweep.spice"
     top_file.write_text(text)
     code = deck.thermometer(band)
     lines = ["* bench interp: 64 codes", *header(top_file)]
-    lines += bench_lines(ports, instances, fin, duty, codes=64, period=period, settle=settle)
+    lines += bench_lines(ports, instances, fin, duty, changes=starts)
     lines += [f".param vc={volts:.4f} b0={code['bt0']} b1={code['bt1']} b2={code['bt2']}"]
     saves = [f"v(xk.{tap})" for tap in TAPS] + ["v(ckout)", "v(xk.ckint)", "v(xk.xinterp.ea)", "v(xk.xinterp.eb)"]
     saves += [f"i(vam_{one})" for one in instances]
@@ -187,7 +245,7 @@ def sweep(folder, fin, duty, band, volts):
     path = folder / "sweep.sp"
     path.write_text("\n".join(lines) + "\n")
     minutes = deck.run(path, folder / "sweep.log", folder / "sweep.raw")
-    return raw.last(folder / "sweep.raw"), instances, settle, minutes
+    return raw.last(folder / "sweep.raw"), instances, (settle * period, end, reads), minutes
 
 
 def main():
@@ -199,23 +257,23 @@ def main():
     period = 1 / fin
 
     print(f"duty_in_pct = {duty:.1f}")
-    band, volts = operating_point(folder, fin, duty, vdd)
+    band, volts, phase = operating_point(folder, fin, duty, vdd)
     print(f"vctrl_v = {volts:.4f}")
-    plot, instances, settle, minutes = sweep(folder, fin, duty, band, volts)
+    print(f"out_phase_ps = {phase * 1e12:.1f}")
+    plot, instances, times, minutes = sweep(folder, fin, duty, band, volts, phase)
     print(f"sweep_minutes = {minutes:.2f}")
-    figures(folder, plot, instances, settle, period, vdd)
+    figures(folder, plot, instances, times, period, vdd)
     return 0
 
 
-def figures(folder, plot, instances, settle, period, vdd):
+def figures(folder, plot, instances, times, period, vdd):
     t = plot.time
     taps = [wave.edges(t, plot[f"v(xk.{tap})"], vdd / 2) for tap in TAPS]
-    begin, end = settle * period, (settle + 64 * NC) * period
+    begin, end, starts = times
     td = sum(wave.stage_delays(taps, begin, end - 2 * period))
     print(f"td_ps = {td * 1e12:.2f}")
     print(f"td_error_ps = {(td - period) * 1e12:.2f}")
 
-    starts = (settle + NC * np.arange(64) + WAIT) * period
     ck0 = taps[0]
     rises = wave.edges(t, plot["v(ckout)"], vdd / 2)
     falls = wave.edges(t, plot["v(ckout)"], vdd / 2, rising=False)

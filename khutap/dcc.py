@@ -114,6 +114,18 @@ def sar_replay(steps):
     return kept, pol
 
 
+def trial_of(steps, code, pol):
+    """The last SAR step that ran the trimmed code at the trimmed pol, or None (code 0 at pol 1
+    is never a trial: step 0 runs code 0 at pol 0)."""
+    if not steps:
+        raise MeasureError("no SAR steps")
+    found = None
+    for k, trial, step_pol, _, _ in steps:
+        if trial == code and step_pol == pol:
+            found = k
+    return found
+
+
 def until_lost(codes, points):
     """The curve up to the first code whose output no longer toggles (point None): returns
     (codes, points, the first lost code or None). Code 0 must toggle."""

@@ -91,3 +91,51 @@ def transitions(time, volts, low, high, rising=True):
         if len(done) and (not len(turned) or done[0] < turned[0]):
             out.append(done[0] - one)
     return np.array(out)
+
+
+def next_vctrl(points, target, low, high, slope):
+    """The next vctrl to try for Td = target on one band, on log Td against vctrl: the secant
+    through the two points nearest the target, kept inside the bracket where the points have
+    one (else the secant of the bracket's ends); from one point, slope (d ln Td / dV,
+    negative). Clamped to [low, high]. points: (vctrl, Td), Td falling with vctrl."""
+    good = sorted((float(v), float(td)) for v, td in points)
+    if not good or not all(np.isfinite(td) and td > 0 for _, td in good) or not target > 0:
+        raise MeasureError(f"next_vctrl needs finite points and a target, got {points!r}, {target!r}")
+    if not slope < 0:
+        raise MeasureError(f"Td falls with vctrl: slope {slope!r} must be negative")
+    aim = np.log(target)
+
+    def secant(one, two):
+        (v1, t1), (v2, t2) = one, two
+        step = (np.log(t2) - np.log(t1)) / (v2 - v1) if v2 != v1 else slope
+        return v1 + (aim - np.log(t1)) / (step if step < 0 else slope)
+
+    nearest = sorted(good, key=lambda p: abs(np.log(p[1]) - aim))
+    guess = secant(*nearest[:2]) if len(nearest) >= 2 else secant(nearest[0], nearest[0])
+    longer = [p for p in good if p[1] >= target]
+    shorter = [p for p in good if p[1] < target]
+    if longer and shorter:
+        lo, hi = max(longer), min(shorter)
+        if not lo[0] < guess < hi[0]:
+            guess = secant(lo, hi)
+    return float(np.clip(guess, low, high))
+
+
+def code_schedule(first, period, phase, cycles, align=0.7, early=0.3):
+    """When each code starts and from when its edge is read, with every change placed align of
+    a period after out's rise, so a high pulse shorter than align ends before the next change.
+
+    first: time from which code 0 is settled; phase: out's rise after the grid's edges (k T)
+    at code 0, moving T/64 a code; cycles: one count a code. Returns (starts, reads, end):
+    starts[0] is code 0's window (code 0 is set from time 0), reads the time from which each
+    code's last rise in its window is the first, end the close of the last window."""
+    cycles = np.asarray(cycles)
+    if not period > 0 or not np.all(cycles >= 1) or not 0 < align < 1 or not 0 < early < 1:
+        raise MeasureError(f"schedule: period {period!r}, cycles {cycles!r}, align {align!r}, early {early!r}")
+    step = period / len(cycles)
+    grid = np.ceil(first / period) * period
+    start = grid + (phase + align * period) % period
+    starts = start + np.concatenate([[0], np.cumsum(cycles[:-1])]) * period + step * np.arange(len(cycles))
+    reads = starts + (cycles - align - early) * period
+    end = starts[-1] + cycles[-1] * period + step
+    return starts, reads, end

@@ -122,6 +122,17 @@ def test_sar_replay_catches_a_wrong_trial():
         dcc.sar_replay(dcc.sar_record(RECORD.replace("sar 3 code 96", "sar 3 code 32")))
 
 
+def test_trial_of_finds_the_trimmed_run():
+    steps = dcc.sar_record(RECORD)
+    assert dcc.trial_of(steps, 85, 1) == 8
+    assert dcc.trial_of(steps, 84, 1) == 6
+    assert dcc.trial_of(steps, 0, 0) == 0
+    assert dcc.trial_of(steps, 0, 1) is None
+    assert dcc.trial_of(steps, 85, 0) is None
+    with pytest.raises(MeasureError):
+        dcc.trial_of([], 85, 1)
+
+
 def test_until_lost_cuts_at_the_first_lost_code():
     codes, points, lost = dcc.until_lost([0, 8, 16, 24], [(1, 1), (2, 1), None, (3, 1)])
     assert codes == [0, 8] and points == [(1, 1), (2, 1)] and lost == 16

@@ -152,3 +152,59 @@ def test_transitions_known():
     # a runt that turns back is no transition
     runt = np.where((time > 3 * T) & (time < 3 * T + 50e-12), 1.0, 0.0)
     assert len(interp.transitions(time, runt, 0.18, 1.62)) == 0
+
+
+def test_next_vctrl_exact_on_an_exponential():
+    td = lambda v: 2e-9 * np.exp(-0.9 * v)  # noqa: E731
+    target = 1.275e-9
+    answer = np.log(2e-9 / target) / 0.9
+    one = interp.next_vctrl([(1.2, td(1.2)), (0.9, td(0.9))], target, 0.35, 1.35, -0.7)
+    assert one == pytest.approx(answer, abs=1e-9)
+    two = interp.next_vctrl([(1.2, td(1.2)), (0.6, td(0.6)), (0.3, td(0.3))], target, 0.2, 1.35, -0.7)
+    assert two == pytest.approx(answer, abs=1e-9)
+
+
+def test_next_vctrl_stays_inside_the_bracket():
+    # a kinked curve: the two nearest points' secant leaves the bracket, the bracket's own does not
+    points = [(0.5, 1.6e-9), (0.8, 1.2e-9), (0.9, 1.19e-9)]
+    guess = interp.next_vctrl(points, 1.3e-9, 0.35, 1.35, -0.7)
+    assert 0.5 < guess < 0.8
+    assert guess == pytest.approx(0.5 + np.log(1.3 / 1.6) / (np.log(1.2 / 1.6) / 0.3))
+
+
+def test_next_vctrl_first_step_and_clamp():
+    # one point: the given slope; longer than the target means a higher vctrl
+    assert interp.next_vctrl([(0.8, 1.4e-9)], 1.3e-9, 0.35, 1.35, -0.5) == pytest.approx(0.8 + np.log(1.4 / 1.3) / 0.5)
+    assert interp.next_vctrl([(0.5, 1.0e-9)], 2e-9, 0.35, 1.35, -0.7) == 0.35
+
+
+def test_next_vctrl_fails_on_garbled():
+    with pytest.raises(wave.MeasureError):
+        interp.next_vctrl([], 1e-9, 0.35, 1.35, -0.7)
+    with pytest.raises(wave.MeasureError):
+        interp.next_vctrl([(0.8, np.inf)], 1e-9, 0.35, 1.35, -0.7)
+    with pytest.raises(wave.MeasureError):
+        interp.next_vctrl([(0.8, 1e-9)], 1e-9, 0.35, 1.35, 0.7)
+
+
+def test_schedule_reads_the_last_rise_before_the_change():
+    phase = 0.3e-9
+    cycles = [4 if code % 8 == 0 else 3 for code in range(64)]
+    starts, reads, end = interp.code_schedule(20e-9, T, phase, cycles)
+    assert np.all(np.diff(starts) > 0) and end > starts[-1]
+    assert starts[1] - starts[0] == pytest.approx(4 * T + LSB)
+    assert starts[2] - starts[1] == pytest.approx(3 * T + LSB)
+    for code in range(64):
+        # out's rises at code c: the grid plus phase plus c LSB
+        rises = np.arange(400) * T + phase + code * LSB
+        read = rises[rises >= reads[code]][0]
+        nxt = starts[code + 1] if code < 63 else end
+        assert starts[code] + (cycles[code] - 1) * T < read < nxt
+        assert read + 0.45 * T < nxt  # a 45 % pulse ends before the next change
+
+
+def test_schedule_fails_on_garbled():
+    with pytest.raises(wave.MeasureError):
+        interp.code_schedule(20e-9, T, 0.3e-9, [3, 0, 3])
+    with pytest.raises(wave.MeasureError):
+        interp.code_schedule(20e-9, -T, 0.3e-9, [3, 3])
