@@ -27,15 +27,20 @@ layout:
 	  $(CURDIR)/layout/vcdl.tcl >vcdl.log 2>&1 </dev/null
 	@test -s build/layout/vcdl.gds || { tail -20 build/layout/vcdl.log; echo "magic wrote no vcdl.gds"; exit 1; }
 
-# ---- main job: the transistor loop at one corner, rate and input duty ----------------
+# ---- main job: the whole transistor loop (benches/lock.toml), one corner or three side by side --
 CORNER ?= tt
 FIN_MHZ ?= 800
 DUTY_IN ?= 40
 LOCK_NAME := $(CORNER)_$(FIN_MHZ)_$(DUTY_IN)
-.PHONY: lock plots
+.PHONY: lock lock-corners plots
 lock: all
 	@python3 benches/lock_job.py --corner $(CORNER) --fin-mhz $(FIN_MHZ) --duty-in $(DUTY_IN) \
 	  --out build/lock/$(LOCK_NAME) --plot build/plots/lock_$(LOCK_NAME).png
+
+# tt, ss_hot and ff_cold at once (three ngspice, ~40 minutes), one row a corner, failures too
+lock-corners: all
+	@python3 benches/lock_job.py --corners tt ss_hot ff_cold --fin-mhz $(FIN_MHZ) --duty-in $(DUTY_IN) \
+	  --out build/lock --csv doc/lock_corners.csv
 
 # committed plots: the tt run of `make lock` (made first if missing), the drawn line
 plots: layout

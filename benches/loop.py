@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
-"""Bench loop: the closed khutap loop on transistors with the logic in d_cosim, at one corner;
-with --until model, the model bench; --until calibrate stops after the trim's calibration."""
+"""Bench loop: the closed khutap loop with the logic in d_cosim, at one corner, in the specification's
+two runs (a settling run with the line and divider behavioural, fitted here, and ten reference
+cycles of the whole transistor deck started near lock); --whole runs the whole transistor loop
+instead (make lock). --until model is the model bench; --until calibrate stops after the trim."""
 
 import argparse
 import json
 import math
+import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +18,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from khutap import deck, line, raw, wave  # noqa: E402
+from khutap import behave, deck, line, raw, reference, wave  # noqa: E402
 from khutap.deck import header_lines, instance  # noqa: E402
 
 CURVE_STEPS = [0.1, -0.15, -0.4, -0.65]  # vctrl points of the kept band, from vtest
@@ -27,7 +29,6 @@ LOOP_FLOOR = 160        # shortest loop run, input cycles
 LOOP_MARGIN = 8
 FLAG_CYCLES = 16 * 8 + 24 + 16  # 16 good reads a clk_ctl apart, their latency (150 in all at ff_cold), held 16
 ENTRY_MARGIN = 1.5      # model 77 cycles into the window, transistors 90 (ff_cold, L2); ss_hot flagged late (L3)
-LOOP_TIMEOUT_S = 3600   # a d_cosim that hangs (a missing vvp file) fails here
 WINDOW = 64             # lock is judged on the last WINDOW cycles
 TAPS = [f"ck{k}" for k in range(9)]
 
@@ -38,14 +39,16 @@ def line_cycles(fin):
     return max(3, math.ceil(6e-9 * fin)) + 2
 
 
-def line_runs(folder, name, fin, duty, points, pump):
+def line_runs(folder, name, fin, duty, points, pump, cells=None, defs="", left_out=(), cycles=None):
     """One transient a point, each from its own operating point, so the line's bias has settled
     (the bias takes ~10 ns to follow a vctrl step, eight cycles at 800 MHz). A point is
     (band, vctrl); vctrl None means the pump's preset holds vctrl at vtest (psel = 0) instead of
-    a source. Returns the line delay at each point (inf where the clock did not get through) and
-    the ladder's vtest."""
+    a source. cells, defs, left_out: the top as the settling run's (top_with), and a point's
+    cycles. Returns the line delay at each point (inf where the clock did not get through), the
+    ladder's vtest and minutes."""
     period = 1 / fin
-    text, instances = deck.metered_top(drop=() if pump else ("xcp",))
+    cycles = cycles or line_cycles(fin)
+    text, instances = top_with(cells, defs, tuple(left_out) + (() if pump else ("xcp",)))
     top = folder / f"top_{name}.spice"
     top.write_text(text)
     ports = deck.ports_of_top()
@@ -60,7 +63,7 @@ def line_runs(folder, name, fin, duty, points, pump):
     saves = " ".join(f"v(xk.{tap})" for tap in TAPS)
     lines += [".options klu", ".control", "set filetype=binary"]
     sets = [{**deck.band_params(band), **({} if volts is None else {"vc": f"{volts:.4f}"})} for band, volts in points]
-    lines += deck.points(sets, f"tran {period / 50:.4e} {line_cycles(fin) * period:.6e}", name, f"{saves} v(xk.vtest) v(vctrl)")
+    lines += deck.points(sets, f"tran {period / 50:.4e} {cycles * period:.6e}", name, f"{saves} v(xk.vtest) v(vctrl)")
     lines += [".endc", ".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -70,7 +73,7 @@ def line_runs(folder, name, fin, duty, points, pump):
     for index in range(len(points)):
         plot = raw.last(folder / f"{name}{index}.raw")
         taps = [wave.edges(plot.time, plot[f"v(xk.{tap})"], vdd / 2) for tap in TAPS]
-        start = (line_cycles(fin) - 2) * period
+        start = (cycles - 2) * period
         try:
             delays.append(sum(wave.stage_delays(taps, start, start + period * 1.1)))
         except wave.MeasureError:
@@ -106,7 +109,6 @@ def pick_band(at_vtest, period):
 
 CAL_CODES = [0, 16, 32, 64, 96, 128, 160, 192, 224, 255]  # trim codes read a calibration run
 CAL_CYCLES = 12         # cycles a code from its operating point; duty read on the last four
-CAL_SPLIT = 7           # codes in the first calibration deck; the rest run beside it or after
 
 
 def held_duty(folder, name, fin, duty, band, vhold, pins, codes):
@@ -169,39 +171,23 @@ def sar(duty_at, offset_pct=0.0):
     return pol, code
 
 
-def calibrate(folder, fin, duty, band, vlock, beside=None):
+def calibrate(folder, fin, duty, band, vlock):
     """The trim code for this corner: output duty against code on its transistors, the
     detector's trip (rx, obuf, dutydet), and the SAR on that curve (interpolated between the
-    codes read) against that trip. One worker beside the main thread, so two ngspice run at
-    once at most: the worker takes the detector, then beside (the model's block runs), then the
-    codes after CAL_SPLIT unless the main thread gets to them first.
-    Returns (pol, code, minutes, beside's result or error)."""
+    codes read) against that trip. One deck after another. Returns (pol, code, minutes)."""
     import model_blocks
     started = time.monotonic()
 
     def held(name, pol, codes):
         return dict(zip(codes, held_duty(folder, name, fin, duty, band, vlock, {"pol": [(0, pol)]}, codes)[0]))
 
-    def model_runs():
-        try:
-            return beside()
-        except (deck.SimError, raw.RawError, wave.MeasureError, ValueError) as error:
-            return error
-
     (folder / "det").mkdir(exist_ok=True)
-    with ThreadPoolExecutor(1) as worker:
-        trip = worker.submit(model_blocks.detector, folder / "det", fin)
-        aside = worker.submit(model_runs) if beside else None
-        code0 = held("cal_code0", 0, [0])[0]
-        offset = trip.result()[0]["det_offset"]
-        print(f"calibration: duty at code 0: {code0:.2f} %; the detector trips at {50 + offset:.2f} %", flush=True)
-        print(f"det_offset_pct = {offset:.3f}")
-        pol = 0 if code0 > 50 + offset else 1
-        late = worker.submit(held, f"cal_pol{pol}_1", pol, CAL_CODES[CAL_SPLIT:])
-        found = held(f"cal_pol{pol}_0", pol, CAL_CODES[:CAL_SPLIT])
-        # the worker is still on the model's runs: take the rest here
-        found.update(held(f"cal_pol{pol}_1", pol, CAL_CODES[CAL_SPLIT:]) if late.cancel() else late.result())
-        result = aside.result() if aside else None
+    offset = model_blocks.detector(folder / "det", fin)[0]["det_offset"]
+    code0 = held("cal_code0", 0, [0])[0]
+    print(f"calibration: duty at code 0: {code0:.2f} %; the detector trips at {50 + offset:.2f} %", flush=True)
+    print(f"det_offset_pct = {offset:.3f}")
+    pol = 0 if code0 > 50 + offset else 1
+    found = held(f"cal_pol{pol}", pol, CAL_CODES)
     duties = [found[c] for c in CAL_CODES]
     print("calibration pol %d: " % pol + ", ".join(f"{c}: {d:.2f} %" for c, d in zip(CAL_CODES, duties)), flush=True)
     known = [(c, d) for c, d in zip(CAL_CODES, duties) if np.isfinite(d)]
@@ -216,7 +202,7 @@ def calibrate(folder, fin, duty, band, vlock, beside=None):
     chosen, code = sar(duty_at, offset)
     if chosen != pol:
         raise wave.MeasureError(f"the SAR chose pol {chosen}, the calibration read pol {pol}")
-    return pol, code, (time.monotonic() - started) / 60, result
+    return pol, code, (time.monotonic() - started) / 60
 
 
 LOGIC_IN = ["clk_ctl", "rst_n", *[f"q{k}" for k in range(1, 9)], "qe", "ql", "ddec", "vdec"]
@@ -232,12 +218,21 @@ def compile_logic(folder, band, pol, code):
     rtl = sorted((deck.ROOT / "rtl").glob("*.sv"))
     package = deck.ROOT / "rtl" / "khutap_pkg.sv"
     sources = [package] + [one for one in rtl if one != package] + [deck.ROOT / "tb" / "cosim" / "khutap_cosim.sv"]
+    target = folder / "khutap_cosim"
+    target.unlink(missing_ok=True)
     command = ["iverilog", "-g2012", "-s", "khutap_cosim", "-Pkhutap_cosim.STRAP=1",
                f"-Pkhutap_cosim.STRAP_BAND={band}", f"-Pkhutap_cosim.STRAP_TRIM={pol * 256 + code}",
-               f"-Pkhutap_cosim.SP={COSIM_SP}", "-o", str(folder / "khutap_cosim"), *map(str, sources)]
+               f"-Pkhutap_cosim.SP={COSIM_SP}", "-o", str(target), *map(str, sources)]
     done = subprocess.run(command, capture_output=True, text=True)
-    if done.returncode or not (folder / "khutap_cosim").is_file():
+    if done.returncode or not target.is_file():
         raise deck.SimError(f"iverilog failed on the logic: {done.stderr.strip()[:400]}")
+
+
+def built_logic(folder):
+    """d_cosim hangs on a missing or unbuilt vvp file: check it before ngspice starts."""
+    target = folder / "khutap_cosim"
+    if not target.is_file() or not target.read_bytes()[:64].startswith(b"#!") or b"vvp" not in target.read_bytes()[:64]:
+        raise deck.SimError(f"{target} is not a vvp file: the logic is not built")
 
 
 def logic_lines():
@@ -256,29 +251,55 @@ def logic_lines():
     return lines
 
 
-def run_loop(folder, fin, duty, vdd, band, v0, pol=0, code=0, cycles=LOOP_CYCLES):
-    """The whole transistor deck with the logic's RTL in d_cosim, from the preset codes."""
-    period = 1 / fin
+def top_with(cells=None, defs="", left_out=()):
+    """The metered top with instances given other cells (cells: instance -> cell, defined in
+    defs), and the instances in left_out taken out, each of their nets held by 1 Mohm."""
     text, instances = deck.metered_top()
-    top = folder / "top_loop.spice"
+    tied = []
+    for line_ in text.split("\n"):
+        words = line_.split()
+        if words and words[0].lower() in left_out:
+            tied += [net for net in words[1:-3] if net not in tied]
+    text, instances = deck.metered_top(drop=tuple(left_out))
+    if cells:
+        text = behave.swap(text, cells)
+    if tied:
+        ties = [f"rtie_{net} {net} vss 1meg" for net in tied]
+        text = text.replace("\n.ends khutap_metered", "\n" + "\n".join(ties) + "\n.ends khutap_metered")
+    return text + defs, instances
+
+
+def loop_deck(folder, name, fin, duty, band, v0, pol, code, cycles, reset=RESET_CYCLES, cells=None, defs="",
+              left_out=(), saves=()):
+    """The loop deck with the logic's RTL in d_cosim, from the preset codes and vctrl at v0:
+    the whole transistor deck, or with instances swapped or left out (top_with)."""
+    period = 1 / fin
+    text, instances = top_with(cells, defs, left_out)
+    top = folder / f"top_{name}.spice"
     top.write_text(text)
     ports = deck.ports_of_top()
-    stop = cycles * period
     compile_logic(folder, band, pol, code)
-    lines = ["* khutap bench loop, step 3: the whole transistor loop and the logic", *header_lines(top)]
+    lines = [f"* khutap bench loop: {name}, the loop and the logic", *header_lines(top)]
     lines += instance(ports, instances)
     lines += deck.clock("ck", "ckin", fin, duty)
-    lines += deck.control("rst_n", [(0, 0), (RESET_CYCLES * period, 1)])
+    lines += deck.control("rst_n", [(0, 0), (reset * period, 1)])
     lines += logic_lines()
     lines += [f".ic v(vctrl)={v0:.5f}"]
-    saves = " ".join([f"v(xk.{tap})" for tap in TAPS] + ["v(vctrl)", "v(ckout)", "v(start)", "v(strobe)", "v(lg_locked)"]
-                     + [f"i(vam_{one})" for one in instances])
-    lines += [".options klu", f".tran {period / 50:.4e} {stop:.6e}", ".control", "set filetype=binary", "run",
-              f"write loop.raw {saves}", ".endc", ".end"]
-    path = folder / "loop.sp"
+    kept = [f"v(xk.{tap})" for tap in TAPS] + ["v(vctrl)", "v(ckout)", "v(start)", "v(strobe)", "v(lg_locked)",
+                                                "v(clk_ctl)", "v(xk.ckrx)", "v(xk.ckd)"]
+    kept += [one for one in saves if one not in kept] + [f"i(vam_{one})" for one in instances]
+    lines += [".options klu", f".tran {period / 50:.4e} {cycles * period:.6e}", ".control", "set filetype=binary", "run",
+              "rusage all", f"write {name}.raw {' '.join(kept)}", ".endc", ".end"]
+    path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
-    minutes = deck.run(path, folder / "loop.log", folder / "loop.raw", timeout_s=LOOP_TIMEOUT_S, shim_step=period / 50)
-    return raw.last(folder / "loop.raw"), instances, minutes
+    built_logic(folder)
+    minutes = deck.run(path, folder / f"{name}.log", folder / f"{name}.raw", shim_step=period / 50)
+    return raw.last(folder / f"{name}.raw"), instances, minutes
+
+
+def run_loop(folder, fin, duty, vdd, band, v0, pol=0, code=0, cycles=LOOP_CYCLES):
+    """The whole transistor deck with the logic's RTL in d_cosim, from the preset codes."""
+    return loop_deck(folder, "loop", fin, duty, band, v0, pol, code, cycles)
 
 
 def loop_length(n_model, n_in=None):
@@ -303,9 +324,245 @@ def model_step(folder, fin, duty, band, curve, vtest, v0, vlock):
     return params, model.loop.settle_cycles(errors), model.loop.inside_from(errors, params.window, params.window_late), minutes
 
 
+REF_CYCLES = 10         # reference cycles of the whole deck after start
+REF_ERROR = 20e-12      # the reference run starts ck8 this early
+REF_RESET = 1           # rst_n rises here in the reference run; start two clk_ctl cycles later
+REF_START = REF_RESET + 20   # start came 19.2 cycles after reset on the stand-ins
+FIT = {"xvcdl": "vcdl_fit", "xdiv8": "div8_fit", "xdcc": "dcc_fit"}
+SETTLE_LEFT_OUT = ("xinterp", "xobuf")   # doc/notes/loop-block-cost.md
+FIT_CYCLES = 4          # a fitted line point: no bias to settle from its operating point
+LOAD_HZ = 1e7
+QS = [f"q{k}" for k in range(1, 9)]
+
+
+def say(figures, name, value, form="{:.2f}", prefix=""):
+    """Print a figure as the bench's line (its name after prefix) and keep it."""
+    figures[name] = value
+    print(f"{prefix}{name} = {form.format(value)}", flush=True)
+
+
+def settled(plot, folder, name, period, vdd, prefix=""):
+    """The lock figures of a loop run: the error over its last WINDOW cycles, the logic's flag,
+    the settling, vctrl. Returns (figures, errors, (begin, end)); figures lacks what could not
+    be read (its note printed). Names print after prefix."""
+    figures = {}
+    ck0 = wave.edges(plot.time, plot["v(xk.ck0)"], vdd / 2)
+    ck8 = wave.edges(plot.time, plot["v(xk.ck8)"], vdd / 2)
+    released = wave.edges(plot.time, plot["v(start)"], vdd / 2)
+    if not len(released):
+        raise wave.MeasureError(f"{name}: the logic never raised start")
+    say(figures, "start_cycle", released[0] / period, "{:.1f}", prefix=prefix)
+    started = released[0] + period
+    at, errors = wave.phase_errors(ck0[ck0 > started], ck8[ck8 > started])
+    np.savetxt(folder / ("phase_error.csv" if name == "loop" else f"phase_error_{name}.csv"),
+               np.column_stack([at, errors]), header="time_s error_s", fmt="%.6e")
+    if len(errors) < WINDOW:
+        print(f"note: {name}: only {len(errors)} cycles of phase error; the line or the pfd stopped")
+        say(figures, "locked", 0, "{:d}", prefix)
+        return figures, errors, None
+    held, spe, moved = wave.lock(errors, WINDOW)
+    begin, end = at[-WINDOW], at[-1]
+    flag = plot["v(lg_locked)"]
+    raised = wave.edges(plot.time, flag, vdd / 2)
+    tail = plot.time >= end - 16 * period
+    flag_held = bool(np.all(flag[tail] > vdd / 2))  # up at the end of the run
+    say(figures, "error_held", int(held), "{:d}", prefix=prefix)
+    say(figures, "logic_locked", int(flag_held), "{:d}", prefix=prefix)
+    if len(raised):
+        say(figures, "lock_flag_cycle", raised[0] / period, "{:.1f}", prefix=prefix)
+    say(figures, "locked", int(held and flag_held), "{:d}", prefix=prefix)
+    say(figures, "spe_ps", spe * 1e12, prefix=prefix)
+    say(figures, "drift_ps", abs(moved) * 1e12, prefix=prefix)
+    say(figures, "start_error_ps", abs(errors[0]) * 1e12, "{:.1f}", prefix=prefix)
+    try:
+        say(figures, "n_tr", wave.settle_cycles(errors, float(np.mean(errors[-WINDOW:]))), "{:d}", prefix=prefix)
+    except wave.MeasureError as error:
+        print(f"note: {name}: {error}")
+    inside = (plot.time >= begin) & (plot.time <= end)
+    say(figures, "vctrl_v", float(np.mean(plot["v(vctrl)"][inside])), "{:.4f}", prefix=prefix)
+    return figures, errors, (begin, end)
+
+
+def powers(plot, instances, begin, end, vdd, prefix=""):
+    """Mean supply power of each block's ammeter over [begin, end], mW; and their sum."""
+    inside = (plot.time >= begin) & (plot.time <= end)
+    figures, total = {}, 0.0
+    for one in instances:
+        current = np.trapezoid(plot[f"i(vam_{one})"][inside], plot.time[inside]) / (plot.time[inside][-1] - plot.time[inside][0])
+        total += current * vdd
+        say(figures, f"{prefix}power_{one[1:]}_mw", current * vdd * 1e3, "{:.4f}")
+    say(figures, f"{prefix}power_mw", total * 1e3, "{:.4f}")
+    return figures
+
+
+def output_duty(plot, begin, end, vdd):
+    rises = wave.edges(plot.time, plot["v(ckout)"], vdd / 2)
+    falls = wave.edges(plot.time, plot["v(ckout)"], vdd / 2, rising=False)
+    return wave.duty(rises, falls, begin, end)
+
+
+def reference_run(folder, fin, duty, vdd, band, curve, pol, code):
+    """Ten cycles of the whole transistor deck, the logic in d_cosim, vctrl where the line is
+    REF_ERROR short of T: the line's count, the sampler's pattern, the correction's sign, the
+    output duty and power, and the fits' inputs (div8's delay, the taps' duty drift)."""
+    period = 1 / fin
+    vref = line.vctrl_for(curve, period - REF_ERROR)
+    if vref is None:
+        raise wave.MeasureError(f"no vctrl of band {band} puts the line {REF_ERROR * 1e12:.0f} ps short of T")
+    cycles = REF_START + REF_CYCLES + 3
+    figures = {}
+    say(figures, "ref_vctrl_start_v", vref, "{:.4f}")
+    say(figures, "ref_cycles", cycles, "{:d}")
+    plot, instances, minutes = loop_deck(folder, "ref", fin, duty, band, vref, pol, code, cycles, reset=REF_RESET,
+                                         saves=[f"v({q})" for q in QS])
+    say(figures, "ref_minutes", minutes)
+    ck0 = wave.edges(plot.time, plot["v(xk.ck0)"], vdd / 2)
+    ck8 = wave.edges(plot.time, plot["v(xk.ck8)"], vdd / 2)
+    released = wave.edges(plot.time, plot["v(start)"], vdd / 2)
+    if not len(released) or released[0] > REF_START * period:
+        raise wave.MeasureError(f"ref: the logic raised start at {released[:1] / period} cycles, not by {REF_START}")
+    started = released[0] + period
+    at, errors = wave.phase_errors(ck0[ck0 > started], ck8[ck8 > started])
+    if len(errors) < REF_CYCLES:
+        raise wave.MeasureError(f"ref: {len(errors)} cycles of phase error after start, not {REF_CYCLES}")
+    at, errors = at[:REF_CYCLES], errors[:REF_CYCLES]
+    np.savetxt(folder / "phase_error_ref.csv", np.column_stack([at, errors]), header="time_s error_s", fmt="%.6e")
+    begin, end = started, at[-1]
+    say(figures, "ref_error_first_ps", errors[0] * 1e12)
+    say(figures, "ref_error_last_ps", errors[-1] * 1e12)
+    right, worst, pairs = reference.count(ck0, ck8, period, begin, end)
+    say(figures, "ref_count_ok", int(right), "{:d}")
+    say(figures, "ref_count_worst_ps", worst * 1e12, "{:.1f}")
+    taps = {k: plot[f"v(xk.ck{k})"] for k in range(1, 9)}
+    reads = {k: plot[f"v(q{k})"] for k in range(1, 9)}
+    compared, wrong, where = reference.pattern(plot.time, taps, reads, ck0, vdd, begin, end - period)
+    say(figures, "ref_pattern_reads", compared, "{:d}")
+    say(figures, "ref_pattern_wrong", wrong, "{:d}")
+    if wrong:
+        print("note: ref: sampler reads wrong at " + ", ".join(f"q{k} {r / period:.1f}" for r, k in where[:8]))
+    vc = plot["v(vctrl)"]
+    v_first = float(np.interp(started, plot.time, vc))
+    v_last = float(np.interp(end, plot.time, vc))
+    slope = (line.td_at(curve, vref + 0.02) - line.td_at(curve, vref - 0.02)) / 0.04
+    ok, ratio, moved = reference.correction(errors, v_first, v_last, slope)
+    say(figures, "ref_correction_ok", int(ok), "{:d}")
+    say(figures, "ref_error_ratio", ratio, "{:.3f}")
+    say(figures, "ref_vctrl_move_mv", moved * 1e3)
+    figures["right"] = int(right and wrong == 0 and ok)
+    say(figures, "ref_right", figures["right"], "{:d}")
+    try:
+        say(figures, "ref_duty_pct", output_duty(plot, begin, end, vdd))
+    except wave.MeasureError as error:
+        print(f"note: ref: no output duty: {error}")
+    figures.update(powers(plot, instances, begin, end, vdd, "ref_"))
+    delay, ratio = behave.divider_delay(plot["v(xk.ckrx)"], plot["v(clk_ctl)"], vdd, plot.time)
+    if abs(ratio - 8) > 0.5:
+        raise wave.MeasureError(f"ref: div8 gives an edge pair every {ratio:.2f} clock falls")
+    say(figures, "ref_div8_delay_ps", delay * 1e12, "{:.1f}")
+    tap0 = wave.duty(ck0, wave.edges(plot.time, plot["v(xk.ck0)"], vdd / 2, rising=False), begin, end)
+    tap8 = wave.duty(ck8, wave.edges(plot.time, plot["v(xk.ck8)"], vdd / 2, rising=False), begin, end)
+    say(figures, "ref_duty_ck0_pct", tap0)
+    say(figures, "ref_duty_ck8_pct", tap8)
+    figures["div8_delay"] = delay
+    figures["stage_drift"] = (tap8 - tap0) / 100 * period / 8
+    figures["vlock"] = float(np.mean(plot["v(vctrl)"][(plot.time >= begin) & (plot.time <= end)]))
+    # the line's input stage reshapes ckd (41 % in, 49 % at ck0 at tt): the fitted corrector
+    # gives the clock whose first fitted stage makes ck0's pulse
+    phase, width, edge = behave.clock_of(plot.time, plot["v(xk.ckd)"], vdd, begin, end, period)
+    say(figures, "ref_duty_ckd_pct", 100 * width / period)
+    figures["ckd"] = (phase, tap0 / 100 * period - figures["stage_drift"], edge)
+    return figures
+
+
+def vctrl_load(folder, fin, band, volts):
+    """Capacitance on vctrl of the blocks the settling run takes off it (the line's and the
+    interpolator's V-to-I gates), clock stopped, at volts: AC of 1 A into the node at LOAD_HZ."""
+    lines = ["* khutap bench loop: the line's and the interpolator's load on vctrl",
+             f'.include "{deck.env("SIGNOFF_HEADER")}"', f'.include "{deck.env("SIGNOFF_NETLIST")}"',
+             "vdd vdd 0 {vdd}", f"vbias vb 0 {volts:.4f}", "rb vb vctrl 1g", "iac 0 vctrl dc 0 ac 1",
+             "xv 0 c0 c1 c2 c3 c4 c5 c6 c7 c8 vctrl bt2 bt1 bt0 vdd 0 vcdl",
+             "xi c0 c1 c2 c3 c4 c5 c6 c7 0 0 0 0 0 0 bt2 bt1 bt0 vctrl ci vdd 0 interp"]
+    lines += [f"vb{k} bt{k} 0 {{{deck.thermometer(band)[f'bt{k}']}*vdd}}" for k in range(3)]
+    lines += [".control", "set filetype=binary", f"ac lin 1 {LOAD_HZ:.3e} {LOAD_HZ:.3e}", "write load.raw v(vctrl)",
+              ".endc", ".end"]
+    path = folder / "load.sp"
+    path.write_text("\n".join(lines) + "\n")
+    minutes = deck.run(path, folder / "load.log", folder / "load.raw")
+    z = complex(np.asarray(raw.last(folder / "load.raw")["v(vctrl)"])[0])
+    if not z.imag < 0:
+        raise wave.MeasureError(f"vctrl's load at {LOAD_HZ:.3g} Hz is not a capacitance: {z}")
+    return -1 / (2 * np.pi * LOAD_HZ * z.imag), minutes
+
+
+def fitted(folder, fin, duty, vdd, band, params, ref):
+    """The behavioural line, divider and corrector's clock at this corner, and the line's fit
+    error at each of its points, in the settling run's top with vctrl held. A table
+    corrected once by the first check's errors where they pass FIT_TOL (at T/50 the fitted
+    stage reads up to 7 ps long: doc/notes/loop-two-run.md). Returns (defs, errors s, minutes)."""
+    curve = [(v, td) for v, td in zip(params.vgrid, params.td[band]) if math.isfinite(td)]
+    load, minutes = vctrl_load(folder, fin, band, ref["vlock"])
+    print(f"fit_vctrl_load_ff = {load * 1e15:.1f}")
+    table = curve
+    for attempt in (1, 2):
+        defs = (behave.line_cell(table, params.bias_tau, vdd, ref["stage_drift"], load) + behave.divider_cell(ref["div8_delay"], vdd)
+                + behave.clock_cell(ref["ckd"][0], ref["ckd"][1], 1 / fin, ref["ckd"][2], vdd))
+        (folder / f"fit{attempt}").mkdir(exist_ok=True)
+        modelled, _, more = line_runs(folder / f"fit{attempt}", "fit", fin, duty, [(band, v) for v, _ in curve],
+                                      pump=False, cells=FIT, defs=defs, left_out=SETTLE_LEFT_OUT, cycles=FIT_CYCLES)
+        minutes += more
+        errors = behave.fit_errors([td for _, td in curve], modelled)
+        print(f"line fit {attempt}, band {band}: " + ", ".join(f"{v:.3f} V {e * 1e12:+.1f} ps" for (v, _), e in zip(curve, errors)))
+        if np.max(np.abs(errors)) <= behave.FIT_TOL:
+            break
+        table = [(v, td - e) for (v, td), e in zip(table, errors)]
+    return defs, errors, minutes
+
+
+COST_VARIANTS = [
+    ("whole", {}, ()),
+    ("vcdl_div8_fitted", {"xvcdl": "vcdl_fit", "xdiv8": "div8_fit"}, ()),
+    ("dcc_fitted", {"xdcc": "dcc_fit"}, ()),
+    ("interp_obuf_out", {}, ("xinterp", "xobuf")),
+    ("settle", FIT, SETTLE_LEFT_OUT),
+    ("settle_tapsamp_out", FIT, SETTLE_LEFT_OUT + ("xtapsamp",)),
+    ("settle_dutydet_out", FIT, SETTLE_LEFT_OUT + ("xdutydet",)),
+]
+COST_SHORT, COST_LONG = 4, 16
+
+
+def analysis_seconds(log):
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", Path(log).read_text(errors="replace"))
+    if not found:
+        raise deck.SimError(f"{log}: no analysis time (rusage)")
+    return float(found[-1])
+
+
+def cost(folder, fin, duty, vdd, which):
+    """Seconds a cycle of the loop deck, whole and with blocks fitted or left out: the analysis
+    time of a COST_LONG-cycle run less a COST_SHORT-cycle one (operating point and start-up
+    cancel), vctrl near lock, the logic in d_cosim."""
+    period = 1 / fin
+    band, curve, _, _ = measure_line(folder, fin, duty)
+    vref = line.vctrl_for(curve, period - REF_ERROR)
+    defs = (behave.line_cell(curve, 2.5e-9, vdd) + behave.divider_cell(300e-12, vdd)
+            + behave.clock_cell(0.5 * period, 0.5 * period, period, 60e-12, vdd))
+    for name, cells, left_out in COST_VARIANTS:
+        if which and name not in which:
+            continue
+        seconds = []
+        for cycles in (COST_SHORT, COST_LONG):
+            loop_deck(folder, f"cost_{name}_{cycles}", fin, duty, band, vref, 0, 0, cycles, reset=REF_RESET,
+                      cells=cells, defs=defs, left_out=left_out)
+            seconds.append(analysis_seconds(folder / f"cost_{name}_{cycles}.log"))
+        print(f"cost_{name}_s_per_cycle = {(seconds[1] - seconds[0]) / (COST_LONG - COST_SHORT):.3f}", flush=True)
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--until", choices=["model", "calibrate", "loop"], default="loop")
+    parser.add_argument("--whole", action="store_true", help="the whole transistor loop (make lock)")
+    parser.add_argument("--cost", nargs="*", help="seconds a cycle of the loop deck, whole and by block")
     args = parser.parse_args()
     sys.stdout.reconfigure(line_buffering=True)
     if args.until == "model":
@@ -317,9 +574,12 @@ def main():
     duty = float(deck.env("SIGNOFF_DUTY_IN"))
     vdd = float(deck.env("SIGNOFF_VDD"))
     period = 1 / fin
+    if args.cost is not None:
+        return cost(folder, fin, duty, vdd, args.cost)
+    minutes = {}
 
-    band, curve, vtest, line_minutes = measure_line(folder, fin, duty)
-    print(f"line_minutes = {line_minutes:.2f}", flush=True)
+    band, curve, vtest, minutes["line"] = measure_line(folder, fin, duty)
+    print(f"line_minutes = {minutes['line']:.2f}", flush=True)
     print(f"vtest_v = {vtest:.4f}")
     v0 = line.vctrl_for(curve, (1 - START_SHORT) * period)
     if v0 is None:
@@ -332,92 +592,91 @@ def main():
     print(f"td_start_ps = {line.td_at(curve, v0) * 1e12:.1f}")
     vlock = line.vctrl_for(curve, period)
 
-    # the model beside the calibration: its settling sets the loop run's length
-    import model
-    beside = None if args.until == "calibrate" else (
-        lambda: model_step(folder, fin, duty, band, curve, vtest, v0, v0 if vlock is None else vlock))
-    pol, code, cal_minutes, stepped = calibrate(folder, fin, duty, band, v0 if vlock is None else vlock, beside)
+    pol, code, minutes["cal"] = calibrate(folder, fin, duty, band, v0 if vlock is None else vlock)
     print(f"trim_pol = {pol}")
     print(f"trim_code = {code}")
-    print(f"cal_minutes = {cal_minutes:.2f}", flush=True)
+    print(f"cal_minutes = {minutes['cal']:.2f}", flush=True)
+    if args.until == "calibrate":
+        return 0
+    import model
     model_failed, params, n_long, n_in = None, None, None, None
-    if isinstance(stepped, Exception):
-        model_failed = stepped
-        print(f"note: the model's block runs failed; the loop runs {LOOP_CYCLES} cycles: {stepped}")
-    elif stepped is not None:
-        params, n_long, n_in, model_minutes = stepped
-        print(f"model_minutes = {model_minutes:.2f}")
+    try:
+        params, n_long, n_in, minutes["model"] = model_step(folder, fin, duty, band, curve, vtest, v0,
+                                                              v0 if vlock is None else vlock)
+        print(f"model_minutes = {minutes['model']:.2f}")
         if n_long is not None:
             print(f"n_model_long = {n_long}")
         else:
             print("note: the model's step never settles; the loop runs its fixed length")
         if n_in is not None:
             print(f"n_model_window = {n_in}")
+    except (deck.SimError, raw.RawError, wave.MeasureError, ValueError) as error:
+        model_failed = error
+        print(f"note: the model's block runs failed; the loop runs {LOOP_CYCLES} cycles: {error}")
     cycles = loop_length(n_long, n_in)
     print(f"loop_cycles = {cycles}", flush=True)
-    if args.until == "calibrate":
-        return 0
 
-    plot, instances, loop_minutes = run_loop(folder, fin, duty, vdd, band, v0, pol, code, cycles)
-    print(f"loop_minutes = {loop_minutes:.2f}")
-    ck0 = wave.edges(plot.time, plot["v(xk.ck0)"], vdd / 2)
-    ck8 = wave.edges(plot.time, plot["v(xk.ck8)"], vdd / 2)
-    released = wave.edges(plot.time, plot["v(start)"], vdd / 2)
-    if not len(released):
-        raise wave.MeasureError("the logic never raised start")
-    print(f"start_cycle = {released[0] / period:.1f}")
-    started = released[0] + period
-    at, errors = wave.phase_errors(ck0[ck0 > started], ck8[ck8 > started])
-    np.savetxt(folder / "phase_error.csv", np.column_stack([at, errors]), header="time_s error_s", fmt="%.6e")
-    if len(errors) < WINDOW:
-        print(f"note: only {len(errors)} cycles of phase error; the line or the pfd stopped")
-        print("locked = 0")
-        return 0
-    held, spe, moved = wave.lock(errors, WINDOW)
-    begin, end = at[-WINDOW], at[-1]
-    inside = (plot.time >= begin) & (plot.time <= end)
-    flag = plot["v(lg_locked)"]
-    raised = wave.edges(plot.time, flag, vdd / 2)
-    tail = plot.time >= end - 16 * period
-    flag_held = bool(np.all(flag[tail] > vdd / 2))  # up at the end of the run
-    print(f"error_held = {int(held)}")
-    print(f"logic_locked = {int(flag_held)}")
-    if len(raised):
-        print(f"lock_flag_cycle = {raised[0] / period:.1f}")
-    print(f"locked = {int(held and flag_held)}")
-    print(f"spe_ps = {spe * 1e12:.2f}")
-    print(f"drift_ps = {abs(moved) * 1e12:.2f}")
-    print(f"start_error_ps = {abs(errors[0]) * 1e12:.1f}")
-    final = float(np.mean(errors[-WINDOW:]))
-    try:
-        n_tr = wave.settle_cycles(errors, final)
-        print(f"n_tr = {n_tr}")
-    except wave.MeasureError as error:
-        n_tr = None
-        print(f"note: {error}")
-    vlocked = float(np.mean(plot["v(vctrl)"][inside]))
-    print(f"vctrl_v = {vlocked:.4f}")
-    rises = wave.edges(plot.time, plot["v(ckout)"], vdd / 2)
-    falls = wave.edges(plot.time, plot["v(ckout)"], vdd / 2, rising=False)
-    try:
-        print(f"duty_pct = {wave.duty(rises, falls, begin, end):.2f}")
-    except wave.MeasureError as error:
-        # A dead or glitching output is the circuit's failure: no duty is printed, so the
-        # duty rows fail as unmeasured.
-        print(f"note: no output duty: {error}")
+    figures, ref = {}, None
+    if args.whole:
+        plot, instances, minutes["loop"] = run_loop(folder, fin, duty, vdd, band, v0, pol, code, cycles)
+        print(f"loop_minutes = {minutes['loop']:.2f}")
+        figures, errors, window = settled(plot, folder, "loop", period, vdd)
+        if window is None:
+            return 0
+        try:
+            say(figures, "duty_pct", output_duty(plot, *window, vdd))
+        except wave.MeasureError as error:
+            # A dead or glitching output is the circuit's failure: no duty is printed, so the
+            # duty rows fail as unmeasured.
+            print(f"note: no output duty: {error}")
+        powers(plot, instances, *window, vdd)
+    else:
+        print("note: two runs (the specification's form past 30 minutes a corner): the settling run "
+              "(vcdl, div8 and the corrector's output behavioural, fitted at this corner, interp and obuf out; "
+              "settle_*) gives locked's error and flag, "
+              "spe_ps, vctrl_v, n_tr, logic_locked, model_err_pct; ten reference cycles of the whole "
+              "transistor deck (ref_*) give the count, the pattern, the correction's sign, duty_pct and "
+              "power_mw; locked needs both; duty_code37_pct is the held whole deck")
+        # the model's grid adds points on the step's path, where the lock lies
+        grid = curve if params is None else [(v, td) for v, td in zip(params.vgrid, params.td[band]) if math.isfinite(td)]
+        ref = reference_run(folder, fin, duty, vdd, band, grid, pol, code)
+        minutes["ref"] = ref["ref_minutes"]
+        if params is None:
+            raise deck.SimError(f"the model's block runs failed, so the line has no fit: {model_failed}")
+        defs, errors, minutes["fit"] = fitted(folder, fin, duty, vdd, band, params, ref)
+        print(f"fit_minutes = {minutes['fit']:.2f}")
+        say(figures, "fit_line_err_ps", float(np.max(np.abs(errors))) * 1e12)
+        plot, _, minutes["settle"] = loop_deck(folder, "settle", fin, duty, band, v0, pol, code, cycles, cells=FIT,
+                                               defs=defs, left_out=SETTLE_LEFT_OUT)
+        print(f"settle_minutes = {minutes['settle']:.2f}")
+        delay, _ = behave.divider_delay(plot["v(xk.ckrx)"], plot["v(clk_ctl)"], vdd, plot.time)
+        say(figures, "fit_div8_err_ps", (delay - ref["div8_delay"]) * 1e12, "{:.1f}")
+        ck0 = behave.clock_of(plot.time, plot["v(xk.ck0)"], vdd, plot.time[-1] - 8 * period, plot.time[-1], period)
+        say(figures, "fit_ck0_duty_err_pct", 100 * ck0[1] / period - ref["ref_duty_ck0_pct"])
+        found, errors, window = settled(plot, folder, "settle", period, vdd, "settle_")
+        if window is None:
+            print("locked = 0")
+            return 0
+        for name in ("error_held", "logic_locked", "spe_ps", "n_tr", "vctrl_v"):
+            if name in found:
+                say(figures, name, found[name], "{:d}" if isinstance(found[name], int) else "{:.4f}")
+        figures["locked"] = int(found["locked"] and ref["right"] and abs(figures["fit_line_err_ps"]) <= behave.FIT_TOL * 1e12)
+        print(f"locked = {figures['locked']}")
+        if "ref_duty_pct" in ref:
+            say(figures, "duty_pct", ref["ref_duty_pct"])
+        say(figures, "power_mw", ref["ref_power_mw"], "{:.4f}")
+        if abs(figures["fit_line_err_ps"]) > behave.FIT_TOL * 1e12:
+            raise wave.MeasureError(f"the line's fit is {figures['fit_line_err_ps']:.1f} ps off, more than "
+                                    f"{behave.FIT_TOL * 1e12:.0f}")
     # phase code 37, same trim, the line held where the loop locked
-    code37, more = held_duty(folder, "phase37", fin, duty, band, vlocked, {"pol": [(0, pol)], **phase_pins(37)}, [code])
+    code37, minutes["phase37"] = held_duty(folder, "phase37", fin, duty, band, figures["vctrl_v"],
+                                           {"pol": [(0, pol)], **phase_pins(37)}, [code])
     if np.isfinite(code37[0]):
         print(f"duty_code37_pct = {code37[0]:.2f}")
     else:
         print("note: no output pulse at phase code 37")
-    print(f"phase37_minutes = {more:.2f}")
-    total = 0.0
-    for one in instances:
-        current = np.trapezoid(plot[f"i(vam_{one})"][inside], plot.time[inside]) / (plot.time[inside][-1] - plot.time[inside][0])
-        total += current * vdd
-        print(f"power_{one[1:]}_mw = {current * vdd * 1e3:.4f}")
-    print(f"power_mw = {total * 1e3:.4f}")
+    print(f"phase37_minutes = {minutes['phase37']:.2f}")
+    print("minutes by part: " + ", ".join(f"{k} {v:.2f}" for k, v in minutes.items()))
     print(f"bench_minutes = {(time.monotonic() - began) / 60:.2f}")
     if model_failed is not None:
         raise deck.SimError(f"the model's block runs failed: {model_failed}")
@@ -426,10 +685,11 @@ def main():
     n_model = model.loop.settle_cycles(model_errors)
     if n_model is not None:
         print(f"n_model = {n_model}")
+    n_tr = figures.get("n_tr")
     if n_model is not None and n_tr:
         print(f"model_err_pct = {100 * abs(n_model - n_tr) / n_tr:.1f}")
     else:
-        print("note: no model_err_pct: the model or the transistor loop did not settle")
+        print("note: no model_err_pct: the model or the loop did not settle")
     return 0
 
 

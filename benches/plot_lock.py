@@ -2,7 +2,8 @@
 """Lock transient of a loop bench run. Usage: plot_lock.py RUN_FOLDER OUT.png CONDITIONS
 
 RUN_FOLDER is the --out folder of `signoff sim ... loop`; the plot reads the loop.raw and
-phase_error.csv that benches/loop.py left under it.
+phase_error.csv that benches/loop.py --whole left under it, or else the settling run's
+settle.raw and phase_error_settle.csv of its two-run form.
 """
 
 import sys
@@ -23,11 +24,14 @@ from loop import WINDOW  # noqa: E402
 
 def main(folder, out, conditions):
     found = sorted(Path(folder).glob("**/loop.raw"))
+    whole = len(found) == 1
+    if not whole:
+        found = sorted(Path(folder).glob("**/settle.raw"))
     if len(found) != 1:
-        raise SystemExit(f"plot_lock: expected one loop.raw under {folder}, found {len(found)}")
+        raise SystemExit(f"plot_lock: expected one loop.raw or settle.raw under {folder}, found {len(found)}")
     run = found[0].parent
     plot = raw.last(found[0])
-    errors = np.loadtxt(run / "phase_error.csv")
+    errors = np.loadtxt(run / ("phase_error.csv" if whole else "phase_error_settle.csv"))
     if errors.ndim != 2 or len(errors) < 2:
         raise SystemExit(f"plot_lock: {run / 'phase_error.csv'} holds no phase errors")
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True, dpi=90)
@@ -48,8 +52,10 @@ def main(folder, out, conditions):
     bottom.legend(loc="lower right", fontsize=7)
     bottom.set_ylabel("ck8 - ck0 (ps)")
     bottom.set_xlabel("input cycles")
-    figure.suptitle(f"khutap lock transient, transistor schematic: {conditions}\n"
-                    f"loop bench run {run.name} (benches/loop.py through signoff sim; make lock)", fontsize=8)
+    kind = "whole transistor schematic" if whole else "settling run: vcdl and div8 behavioural, fitted"
+    command = "benches/loop.py --whole; make lock" if whole else "benches/loop.py, CI's two-run form"
+    figure.suptitle(f"khutap lock transient, {kind}: {conditions}\n"
+                    f"loop bench run {run.name} ({command})", fontsize=8)
     figure.tight_layout()
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(out)

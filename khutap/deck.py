@@ -180,16 +180,14 @@ def failures(text, shim_step=None):
     return errors
 
 
-def run(deck_path, log_path, raw_path=None, timeout_s=None, shim_step=None):
+def run(deck_path, log_path, raw_path=None, shim_step=None):
     """Run ngspice in batch mode on a deck; raise SimError where it fails. Returns minutes.
+    A run is bounded by its deck's length and signoff's minutes, never by seconds here.
     shim_step: the largest time reversal of the Icarus shim let pass (see failures)."""
     started = time.monotonic()
     with open(log_path, "w") as log:
-        try:
-            done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, stdout=log,
-                                  stderr=subprocess.STDOUT, timeout=timeout_s)
-        except subprocess.TimeoutExpired:
-            raise SimError(f"ngspice ran past {timeout_s} s on {deck_path.name}; see {log_path}") from None
+        done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent, stdout=log,
+                              stderr=subprocess.STDOUT)
     text = Path(log_path).read_text(errors="replace")
     bad = failures(text, shim_step)
     if done.returncode or bad:

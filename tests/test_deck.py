@@ -22,7 +22,7 @@ def test_time_reversal_alone_is_not_a_failure(tmp_path, monkeypatch):
     sp.write_text("* deck\n")
 
     def fake(text, code):
-        def ngspice(command, cwd, stdout, stderr, timeout):
+        def ngspice(command, cwd, stdout, stderr):
             stdout.write(text)
             return subprocess.CompletedProcess(command, code)
         monkeypatch.setattr(deck.subprocess, "run", ngspice)

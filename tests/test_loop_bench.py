@@ -2,7 +2,7 @@
 
 The stand-ins have the blocks' ports and the plan's numbers at tt, 800 MHz, so the bench's own
 steps have known answers: the band its search must keep, a start 0.1 T (125 ps) short, lock.
-A copy with the pump's sign swapped must not lock.
+A copy with the pump's sign swapped must not lock, nor correct in the ten reference cycles.
 """
 
 import os
@@ -17,12 +17,13 @@ BLOCKS = ROOT / "tests" / "cases" / "behavioural" / "blocks.spice"
 LOOP_CYCLES = 320       # benches/loop.py's length where the model failed
 
 
-def run_bench(folder, netlist, fin=800, duty=40):
+def run_bench(folder, netlist, fin=800, duty=40, whole=True):
     header = folder / "header.spice"
     header.write_text(".param vdd=1.8\n.temp 27\n.option seed=1\n")
     env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
                SIGNOFF_FIN_MHZ=str(fin), SIGNOFF_DUTY_IN=str(duty), SIGNOFF_VDD="1.8")
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "loop.py")], env=env, capture_output=True, text=True)
+    command = [sys.executable, str(ROOT / "benches" / "loop.py")] + (["--whole"] if whole else [])
+    done = subprocess.run(command, env=env, capture_output=True, text=True)
     figures = {}
     for line in done.stdout.split("\n"):
         name, sep, value = line.partition(" = ")
@@ -92,3 +93,35 @@ def test_logic_flag_gates_lock(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     done, _ = run_bench(tmp_path, tmp_path / "none.spice")
     assert done.returncode != 0
+
+
+def reference_ran(done):
+    """The two-run form on the stand-ins: the model's block runs fail on them, so the bench runs
+    its ten reference cycles and then stops short of the fit, exiting 1."""
+    assert "ref_right" in done.stdout, done.stdout + done.stderr
+    assert done.returncode == 1 and "the line has no fit" in done.stderr, done.stderr
+    assert "\nlocked = " not in done.stdout
+
+
+def test_reference_cycles_count_and_correct(tmp_path):
+    done, figures = run_bench(tmp_path, BLOCKS, whole=False)
+    reference_ran(done)
+    assert figures["ref_count_ok"] == 1 and figures["ref_count_worst_ps"] < 40
+    assert figures["ref_pattern_wrong"] == 0 and figures["ref_pattern_reads"] >= 40
+    # started 20 ps short: vctrl falls (the stand-in's delay falls with vctrl) and the error shrinks
+    assert figures["ref_error_first_ps"] == pytest.approx(-20, abs=10)
+    assert figures["ref_vctrl_move_mv"] < 0
+    assert figures["ref_correction_ok"] == 1 and figures["ref_right"] == 1
+    assert figures["ref_div8_delay_ps"] > 0
+
+
+def test_reference_cycles_catch_a_swapped_pump(tmp_path):
+    text = BLOCKS.read_text()
+    swapped = text.replace("i = 100u*(0.5+0.5*tanh(50*(v(up)-0.9))) - 100u*(0.5+0.5*tanh(50*(v(dn)-0.9)))",
+                           "i = 100u*(0.5+0.5*tanh(50*(v(dn)-0.9))) - 100u*(0.5+0.5*tanh(50*(v(up)-0.9)))")
+    netlist = tmp_path / "swapped.spice"
+    netlist.write_text(swapped)
+    done, figures = run_bench(tmp_path, netlist, whole=False)
+    reference_ran(done)
+    assert figures["ref_vctrl_move_mv"] > 0
+    assert figures["ref_correction_ok"] == 0 and figures["ref_right"] == 0

@@ -26,12 +26,15 @@ c1 out vss 10f
 x1 in out vss kb_buf
 .ends rx
 
-.subckt dcc in out pol t7 t6 t5 t4 t3 t2 t1 t0 vlo vtest vstart vdd vss
-x1 in out vss kb_buf
+.subckt dcc_ref vlo vtest vstart vdd vss
 r1 vdd vstart 45k
 r2 vstart vtest 10k
 r3 vtest vlo 85k
 r4 vlo vss 40k
+.ends dcc_ref
+.subckt dcc in out pol t7 t6 t5 t4 t3 t2 t1 t0 vlo vtest vstart vdd vss
+x1 in out vss kb_buf
+xref vlo vtest vstart vdd vss dcc_ref
 .ends dcc
 
 * One line stage: a slew-limited node (I(vctrl, band) into 20 fF), then a sharp buffer.
