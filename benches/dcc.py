@@ -67,7 +67,7 @@ def head(title, netlist_text):
             ".options klu method=trap", "vdd vdd 0 {vdd}", "vss vss 0 0", "vam_dcc vdd vdd_dcc 0",
             "xrx ckin ckrx vdd vss rx",
             "xdiv ckrx vss clk_ctl vdd vss div8",
-            "xdcc ckrx ckd pol t7 t6 t5 t4 t3 t2 t1 t0 vlo vtest vstart vdd_dcc vss dcc",
+            "xdcc ckrx ckd pol t7 t6 t5 t4 t3 t2 t1 t0 vdd_dcc vss dcc", "xref vlo vtest vstart vdd vss dcc_ref",
             "xline ckd ck0 vstart bt2 bt1 bt0 vdd vss line_in",
             f"xcl vstart vss sky130_fd_pr__cap_mim_m3_1 {LOOP_CAP}",
             "* wire loads between blocks, as in blocks/khutap.spice",

@@ -11,9 +11,9 @@ Ro so out 50
 Rob sob outb 50
 Cspine out 0 250f
 Cspb outb 0 62f
-* references: dcc's ladder (dcc_ref) at the corner's vdd, from the block idle (R25)
+* references from the ladder at the corner's vdd (R25)
 Vddc vddc 0 {vdd}
-XDCC 0 dcco 0 0 0 0 0 0 0 0 0 vlo vtest vstart vddc 0 dcc
+Xref vlo vtest vstart vddc 0 dcc_ref
 * logic drivers: 1 kohm, 100 ps edges; strobe 2 ns high at tsb and tsb + 20 ns
 Vws ws0 0 {ws*vdd}
 Rws ws0 wsel 1k

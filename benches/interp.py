@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from khutap import deck, interp, raw, wave  # noqa: E402
 
 # blocks of the level above that this bench leaves out; the input clock drives the line's in
-DROP = ("xrx", "xdcc", "xcp", "xdiv8", "xdutydet")
+DROP = ("xrx", "xdcc", "xref", "xcp", "xdiv8", "xdutydet")
 VTEST = 0.644           # the ladder's vtest, share of vdd (dcc_ref)
 TARGET = 25e-12         # line held this much longer than T
 SETTLE = 20e-9          # the line's bias after the start of switching

@@ -5,10 +5,9 @@
 Vddp vddp 0 {vdd}
 Vddc vddc 0 {vdd}
 Vddx vddx 0 {vdd}
-* references from the dcc's ladder at the corner's vdd (R25); the corrector idle, code 0
-* the whole block, not dcc_ref alone: signoff wants every listed cell instanced
+* references from the ladder at the corner's vdd (R25)
 Vddr vddr 0 {vdd}
-XDCC 0 dcco 0 0 0 0 0 0 0 0 0 vlo vtest vstart vddr 0 dcc
+Xref vlo vtest vstart vddr 0 dcc_ref
 
 * one leg: ph = t(fb) - t(ref) at the pfd's pins
 .subckt pfdcp_leg vctrl vddc vtest vstart vddx vddp ph=0

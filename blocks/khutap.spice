@@ -11,7 +11,8 @@
 + s5 s4 s3 s2 s1 s0 preset psel start wsel strobe q1 q2 q3 q4 q5 q6 q7 q8 qe ql ddec vdec vctrl
 + vdd vss
 xrx      ckin ckrx vdd vss rx
-xdcc     ckrx ckd pol t7 t6 t5 t4 t3 t2 t1 t0 vlo vtest vstart vdd vss dcc
+xdcc     ckrx ckd pol t7 t6 t5 t4 t3 t2 t1 t0 vdd vss dcc
+xref     vlo vtest vstart vdd vss dcc_ref
 xvcdl    ckd ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 vctrl bt2 bt1 bt0 vdd vss vcdl
 xpfd     ck0 ck8 start up upb dn dnb vdd vss pfd
 xcp      up upb dn dnb preset psel vtest vstart vctrl vdd vss cp

@@ -151,16 +151,14 @@ def divider_delay(clk, out, vdd, time):
 
 def clock_cell(delay, width, period, edge, vdd, name="dcc_fit"):
     """The corrector's output as the clock it gives in lock at the calibrated code: rising at
-    delay (mod period), high for width, edges of edge (0-100 %), and its references ladder
-    (dcc_ref, transistors' resistors). The input is not read: the bench's clock is periodic."""
+    delay (mod period), high for width, edges of edge (0-100 %). The input is not read: the bench's clock is periodic."""
     if not 0 < width < period or not edge > 0 or not 0 <= delay:
         raise wave.MeasureError(f"no clock with width {width:.3g} s, edge {edge:.3g} s in {period:.3g} s")
     start = delay - edge / 2
     if start < 0:
         start += period
     return "\n".join([
-        f".subckt {name} in out pol t7 t6 t5 t4 t3 t2 t1 t0 vlo vtest vstart vdd vss",
-        "xref vlo vtest vstart vdd vss dcc_ref",
+        f".subckt {name} in out pol t7 t6 t5 t4 t3 t2 t1 t0 vdd vss",
         f"vo o vss pulse(0 {vdd} {start:.6e} {edge:.3e} {edge:.3e} {width - edge:.6e} {period:.6e})",
         f"ro o out {OUT_R}",
         f".ends {name}", ""])
@@ -186,11 +184,10 @@ def clock_of(time, volts, vdd, start, stop, period):
 
 
 def wire_cell(vdd, name="dcc_wire"):
-    """The corrector as a squaring wire with its references ladder (dcc_ref): for the block-cost
+    """The corrector as a squaring wire: for the block-cost
     runs, where the trim does not matter."""
     return "\n".join([
-        f".subckt {name} in out pol t7 t6 t5 t4 t3 t2 t1 t0 vlo vtest vstart vdd vss",
-        "xref vlo vtest vstart vdd vss dcc_ref",
+        f".subckt {name} in out pol t7 t6 t5 t4 t3 t2 t1 t0 vdd vss",
         f"bo o vss v = {vdd}*(0.5+0.5*tanh(40*(v(in)-{vdd / 2})))",
         f"ro o out {OUT_R}",
         f".ends {name}", ""])

@@ -32,9 +32,8 @@ r2 vstart vtest 10k
 r3 vtest vlo 85k
 r4 vlo vss 40k
 .ends dcc_ref
-.subckt dcc in out pol t7 t6 t5 t4 t3 t2 t1 t0 vlo vtest vstart vdd vss
+.subckt dcc in out pol t7 t6 t5 t4 t3 t2 t1 t0 vdd vss
 x1 in out vss kb_buf
-xref vlo vtest vstart vdd vss dcc_ref
 .ends dcc
 
 * One line stage: a slew-limited node (I(vctrl, band) into 20 fF), then a sharp buffer.
