@@ -20,7 +20,7 @@ here). What is not yet met or built is listed, with its reason, in `signoff/pend
           |   |  |                |  up, dn   tapsamp -q1..q8, qe, ql->+  dutydet -> ddec, vdec
           |   |  |                v                                    |     ^ vctrl, vlo, vstart
           |   |  |    vlo, vtest,cp -vctrl-> vcdl, interp, dutydet     |     |
-          |   |  +---- vstart (dcc ladder) -> cp preset, dutydet ------+-----+
+          |   |  +---- vstart (dcc_ref)    -> cp preset, dutydet ------+-----+
           +--> div8 -> clk_ctl -> logic (rtl/): sequencer, band search, SAR trim,
                                    lock and loss of lock, false-lock guard, registers
 ```
@@ -178,23 +178,26 @@ corrector's s curve, largest step, pol gap and pol-flip runt (`make dcc-bench`) 
 
 Two commands do all set-up on a fresh machine of this kind:
 
-- `make lock`: the main job. The closed transistor loop with the logic's RTL in ngspice
-  (d_cosim, Icarus) at one corner, rate and input duty, through `signoff sim signoff/khutap.toml
-  loop`. Pick them with `make lock CORNER=ss_hot FIN_MHZ=800 DUTY_IN=40` (corners tt, ss_hot,
-  ff_cold; the defaults are tt, 800, 40). It prints the bench's lines as they come (band search,
-  calibration, loop, model) and ends with one line: corner, rate, duty: locked, SPE, vctrl,
-  duty, power, minutes. It takes about 30 minutes at tt and ss_hot and 40 at ff_cold. Results
-  land in `build/lock/CORNER_FIN_DUTY/` (the run's decks, logs and command.log) and the lock
-  transient in `build/plots/lock_CORNER_FIN_DUTY.png`; `make plots` copies the tt plot into
-  `doc/plots/`. It exits non-zero when a row is missed, after printing its line.
+- `make lock`: the main job. The whole closed transistor loop with the logic's RTL in ngspice
+  (d_cosim, Icarus) at one corner, rate and input duty, through `signoff sim benches/lock.toml
+  loop` (`python3 benches/loop.py --whole`). Pick them with `make lock CORNER=ss_hot FIN_MHZ=800
+  DUTY_IN=40` (corners tt, ss_hot, ff_cold; the defaults are tt, 800, 40). It prints the bench's
+  lines as they come (band search, calibration, the model's block runs, loop) and ends with one
+  line: corner, rate, duty: locked, SPE, vctrl, duty, power, minutes. It took 31..40 minutes a
+  corner in CI's run of 44de2e7, before the loop lost its slow branch on vctrl. Results land in
+  `build/lock/CORNER_FIN_DUTY/` and the lock transient in `build/plots/lock_CORNER_FIN_DUTY.png`;
+  `make plots` copies the tt plot into `doc/plots/`. It exits non-zero when a row is missed, after
+  printing its line.
 - `make test`: builds everything from source, checks the RTL (Icarus, Yosys with read_slang,
   no latch), runs the d_cosim smoke deck and the pytest tests, draws the line (`make layout`),
   runs `signoff run` on every configuration in `signoff/` (khutap.toml, the design; vcdl.toml,
   the drawn line), and prints `signoff/pending`.
 
 `make` alone builds everything. `.ci/run` installs what the project uses and calls `make test`.
-`make dcc-bench` runs the corrector's s curve with its mismatch samples outside CI (27 runs of
-6..10 minutes each).
+Outside CI: `make lock-corners` runs the whole transistor loop at tt, ss_hot and ff_cold side by
+side (three ngspice) and writes `doc/lock_corners.csv`, a row a corner, failures too; `make flow`
+runs the logic through the kit's OpenROAD flow alone (it is bench flow in CI); `make dcc-bench`
+runs the corrector's s curve with its mismatch samples (27 runs of 6..10 minutes each).
 
 ## Tools this project needs
 
@@ -202,24 +205,31 @@ Two commands do all set-up on a fresh machine of this kind:
   project's sign-off: its last line is the verdict, and only **SIGNOFF PASS** is signed off.
   SIGNOFF OPEN means every failure is on the pending list.
 - ngspice 45, xschem, Magic and KLayout (the line's layout and its checks), Icarus Verilog 13
-  (iverilog, vvp), Yosys with read_slang, the sky130A kit
-  under `$PDK_ROOT`, GNU make, Python 3.11 with the packages in `requirements.txt` (cocotb among
-  them; installed by `.ci/run`).
+  (iverilog, vvp), Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under
+  `$FLOW_HOME` (the logic's flow), the sky130A kit under `$PDK_ROOT`, GNU make, Python 3.11 with
+  the packages in `requirements.txt` (cocotb among them; installed by `.ci/run`).
 
 ## Layout of the repository
 
 - `xschem/` leaf cells (one .sch and .sym each), netlisted into `build/xschem/` by `make`.
 - `layout/vcdl.tcl` the delay line drawn in Magic with the kit's device generators; `make
   layout` writes `build/layout/vcdl.gds`.
-- `blocks/` one SPICE subcircuit a block, and `khutap.spice`, the level above.
+- `blocks/` one SPICE subcircuit a block (`dcc_ref.spice` is the references ladder that gives
+  vlo, vtest and vstart), and `khutap.spice`, the level above.
 - `rtl/` the logic, one module a file; `tb/` its cocotb bench around the model, the Icarus
   reset test, the d_cosim top and its smoke deck (`tb/logic.mk`).
+- `flow/` the logic's OpenROAD design (`config.mk`, `constraint.sdc`) and `run.py`, which runs the
+  kit's stock flow on sky130hd from outside `$FLOW_HOME` and reads its reports.
 - `model/` the phase-domain model (NumPy, SciPy): plant, sequence, loop.
 - `benches/` the block benches (`line.py`, `interp.py`, `dcc.py`, `tapsamp.sp`, `pfdcp.sp`,
-  `dutydet.sp`), the model's block runs (`model_blocks.py`) and the loop bench (`loop.py`).
-- `khutap/` the project's measurements (raw files, edges, duty, spacing, DNL, phase error, lock).
+  `dutydet.sp`, `div8.sp`), the model's block runs (`model_blocks.py`), the loop bench
+  (`loop.py`: CI's two-run form, and `--whole`, the main job) and the configurations outside
+  CI (`lock.toml`, `dcc.toml`).
+- `khutap/` the project's measurements (raw files, edges, duty, spacing, DNL, phase error, lock,
+  the two-run form's fitted line and its reference-run figures).
 - `tests/` pytest; `tests/cases/` inputs the project writes (among them behavioural stand-ins
   of the blocks, used to test the loop bench); `tests/faults/` the planted faults.
 - `signoff/` the configuration, the locked limits' copies and `pending`.
-- `doc/` the review table (`design_review.rst`), design notes (`notes/`), plots, and
-  `results.py`, which writes the results table above from a signoff run.
+- `doc/` the review table (`design_review.rst`), design notes (`notes/`), plots,
+  `lock_corners.csv` (written by `make lock-corners`), and `results.py`, which writes the results
+  table above from a signoff run.
