@@ -30,3 +30,6 @@ Pin access (two passes, 4..6 CPU-minutes) stays and sets the floor; wall time fo
 Alone at a load of about 11, `signoff sim build/flow_work/flow.toml flow --out build/flow_work/sim`
 ran B in 8.1 minutes (global route 1.9, detailed route 4.0) to the same routed database and
 figures: setup 0.754 ns, hold 0.107 ns, 0 violations.
+
+Later the clock tree was lightened for power (clkbuf_4, no dummy loads; doc/notes/flow-logic-power.md):
+`signoff sim` on the flow bench then read setup 0.792 ns, hold 0.107 ns, 0 violations in 7.4 minutes.
