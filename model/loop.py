@@ -40,15 +40,22 @@ def passes(params, fin_hz, duty_pct, vctrl, band):
     return plant.widths(params.td_at(vctrl, band))[0][8] is not None and math.isfinite(params.td_at(vctrl, band))
 
 
-def worst_a(params, fin_hz, duty_pct, lo=0.35, hi=1.35, points=41):
+def worst_a(params, fin_hz, duty_pct, lo=0.35, hi=None, step=0.025):
     """Largest and smallest a over every band and lo..hi where the line passes the clock."""
+    # the loop runs at or below vstart (its preset, the window's top; Icp is measured to it),
+    # and 1.35 V is the specification's bound on vstart: above it a is not the loop's
+    hi = min(params.vstart, 1.35) if hi is None else hi
+    # a fixed step from lo, so a lower hi drops points and moves none; the curve's knees too,
+    # where a peaks (0.5 V at ff_cold)
+    volts = sorted({*(lo + step * np.arange(round((hi - lo) / step) + 1)), hi, *(v for v in params.vgrid if lo <= v <= hi)})
+    volts = [v for v in volts if v <= hi + 1e-9]
     found = []
     for band in range(4):
-        for v in np.linspace(lo, hi, points):
+        for v in volts:
             if passes(params, fin_hz, duty_pct, v, band):
                 found.append((loop_factor(params, v, band), band, float(v)))
     if not found:
-        raise ValueError("the line passes the clock nowhere in 0.35..1.35 V")
+        raise ValueError(f"the line passes the clock nowhere in {lo:.2f}..{hi:.2f} V")
     return max(found), min(found)
 
 

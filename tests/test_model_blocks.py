@@ -41,3 +41,54 @@ def test_bias_pole_fails_on_garbled_runs():
         model_blocks.bias_pole(F[:3], vbp(6e-9)[:3])
     with pytest.raises(wave.MeasureError):
         model_blocks.bias_pole(F, np.zeros(F.shape, complex))
+
+
+FF_COLD_OP = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+"""
+TT_OP = """Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+"""
+
+
+def probe_with(monkeypatch, tmp_path, log):
+    def run(path, log_path, raw_path=None, shim_step=None):
+        assert "\nop\n" in path.read_text()
+        log_path.write_text(log)
+        return 0.5
+    monkeypatch.setattr(model_blocks.deck, "run", run)
+    return model_blocks.op_options(tmp_path, "line", ["* deck", "v1 a 0 1"], ["alter v1 dc = 0.35"])
+
+
+def test_gmin_skipped_where_it_failed(monkeypatch, tmp_path):
+    assert probe_with(monkeypatch, tmp_path, FF_COLD_OP) == ([".options gminsteps=0"], 0.5)
+
+
+def test_op_kept_where_gmin_converged(monkeypatch, tmp_path):
+    assert probe_with(monkeypatch, tmp_path, TT_OP) == ([], 0.5)
+
+
+def test_failed_probe_fails(monkeypatch, tmp_path):
+    def run(*_, **__):
+        raise model_blocks.deck.SimError("ngspice failed")
+    monkeypatch.setattr(model_blocks.deck, "run", run)
+    with pytest.raises(model_blocks.deck.SimError):
+        model_blocks.op_options(tmp_path, "line", ["* deck"], [])
+
+
+def test_worst_a_stops_at_vstart():
+    from model import loop
+    from model.params import Params
+    p = Params.nominal()
+    # nominal: the smallest a at the range's top, band 0
+    assert loop.worst_a(p, 800e6, 50.0)[1][2] == pytest.approx(1.35)
+    p.vstart = 1.0
+    assert loop.worst_a(p, 800e6, 50.0)[1][2] == pytest.approx(1.0)
+    p.vstart = 1.5                         # past the specification's bound: 1.35 V
+    assert loop.worst_a(p, 800e6, 50.0)[1][2] == pytest.approx(1.35)
+    p.vstart = 1.0
+    assert loop.worst_a(p, 800e6, 50.0, hi=1.35) == loop.worst_a(Params.nominal(), 800e6, 50.0)

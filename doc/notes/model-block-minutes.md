@@ -62,3 +62,49 @@ too, so the setting does not survive a reset. Where it was in effect (`ngspice -
 no reset) a 7-cycle point at ss_hot took 50 s of analysis against 19. Next: optran for ff_cold's
 points only, if it beats source stepping there, then the trims in a deck of rx, dcc and the line
 only (ckd does not see the taps' loads). ff_cold 400 was stopped unfinished.
+
+## ff_cold: the operating point a point
+
+**What failed.** At ff_cold each line point took 40..60 s and each pol 1 trim 80..117 s
+(`signoff sim signoff/khutap.toml model --corner ff_cold --out build/mbff/base_ff_800`, schematic,
+800 MHz): the line deck 19.4 minutes.
+
+**Cause.** ngspice's op fails dynamic and true gmin stepping at every point, then source
+stepping converges (16 points) or fails and the transient op ends it (the three pol 1 trims).
+One point's op alone: 29.3 s with gmin stepping, 4.3 s with source stepping only (`ngspice -b`
+on build/mbff/exp/o_def.sp and o_g0.sp, copies of base_ff_800's line.sp). A short optran after the
+reset was no faster: 100 ns took 32 s of analysis for a point against 20 for source stepping
+(v3.sp, v1.sp). Nodesets from the converged op did not converge either (v5.sp).
+
+**Fix.** Each held deck (line, cap) first runs its first point's op alone; where that op reached
+source stepping the deck gets `.options gminsteps=0`. At tt and ss_hot dynamic gmin stepping
+converges and the op is as before. The unused optran and its reset are gone from the line deck.
+
+| run (`signoff sim signoff/khutap.toml model --corner C ...`) | line | pump | det | cap | win | all |
+|---|---|---|---|---|---|---|
+| ff_cold 800, before, final_ff_cold (build/mb) | 23.04 | 4.27 | 0.44 | 2.87 | 1.30 | 31.91 |
+| ff_cold 800, before, --out build/mbff/base_ff_800 | 19.4 | 1.9 | 0.25 | (1) | | |
+| ff_cold 800, after, --at fin_mhz=800 --out build/mbff/new_ff_800 | 10.9 | 1.4 | 0.3 | 0.8 (2) | 1.0 | 14.9 |
+| ff_cold 400, after, --at fin_mhz=400 --out build/mbff/new_ff_400 (load 10..13) | 15.53 | 1.78 | 1.36 (2) | 0.57 | 1.34 | 20.57 |
+| tt 800, after, --corner tt --at fin_mhz=800 --out build/mbff/new_tt_800 | 6.28 | 1.58 | 0.49 | 0.52 | 1.06 | 9.92 |
+
+(1) The tree's top changed under the run (dcc_ref split out, 31d84a0) and its cap deck failed.
+(2) det and cap with the cap deck's probe. model_block_minutes read 15.33 (800) and 21.15 (400)
+with both probes.
+Load 3..7 on 8 cores.
+
+A line point now takes 25..37 s, a pol 0 trim 22..25 s, a pol 1 trim 46..55 s (the transient
+op); the probe 0.45 minutes. Points 0..15 of base_ff_800 and new_ff_800 read the same edges to
+0.00 ps. The three pol 1 trims moved by up to 6 ps an edge: their transient op starts from
+wherever the failed source stepping left the state, so its end moves with what ran before
+(s(128) of pol 1 59 -> 63 ps, s(255) 218 -> 219). The fine window moved 0.5 ps with the
+sweep's start (-40 -> -39 ps, 057bb11), not with the op. lock_cycles 2248 and bw_ratio 0.03623 as in
+final_ff_cold.
+At tt the probe found gmin stepping converging and no option went in: params.json of
+new_tt_800 and final_tt agree within 0.01 % in every field; lock_cycles 2152, bw_ratio 0.03243.
+
+ff_cold 400 had no run to its end before (stopped in final_ff_cold's set, and in base_ff_800's):
+lock_cycles 2160, bw_ratio 0.03084.
+
+**Still open.** 14.9 minutes at ff_cold 800 and 20.6 at 400 (under a load of 10..13) against 12: the transients themselves (7 cycles at
+T/50, 20..30 s a point under load) and the pol 1 trims' transient op (3 x ~50 s) are most of it.
