@@ -235,19 +235,19 @@ def built_logic(folder):
         raise deck.SimError(f"{target} is not a vvp file: the logic is not built")
 
 
-def logic_lines():
+def logic_lines(held=()):
     """The logic in d_cosim: every input through an adc_bridge at vdd/2, every pin it drives
-    through a dac_bridge and the bench's 1 kohm."""
+    through a dac_bridge and the bench's 1 kohm; the pins in held are left to the deck."""
     inputs = [f"d_{name}" for name in LOGIC_IN]
     outputs = [f"d_{name}" for name in LOGIC_OUT]
-    analog = [f"lg_{name}" if name in STATUS else f"{name}_drv" for name in LOGIC_OUT]
+    analog = [f"lg_{name}" if name in STATUS or name in held else f"{name}_drv" for name in LOGIC_OUT]
     lines = [".model to_d adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)",
              ".model to_a dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)",
              '.model ctl d_cosim simulation="ivlng" sim_args=["khutap_cosim"] delay=10p',
              f"aadc [{' '.join(LOGIC_IN)}] [{' '.join(inputs)}] to_d",
              f"actl [{' '.join(inputs)}] [{' '.join(outputs)}] ctl",
              f"adac [{' '.join(outputs)}] [{' '.join(analog)}] to_a"]
-    lines += [f"rc_{name} {name}_drv {name} {deck.CONTROL_R}" for name in LOGIC_OUT if name not in STATUS]
+    lines += [f"rc_{name} {name}_drv {name} {deck.CONTROL_R}" for name in LOGIC_OUT if name not in STATUS and name not in held]
     return lines
 
 
@@ -270,9 +270,11 @@ def top_with(cells=None, defs="", left_out=()):
 
 
 def loop_deck(folder, name, fin, duty, band, v0, pol, code, cycles, reset=RESET_CYCLES, cells=None, defs="",
-              left_out=(), saves=()):
+              left_out=(), saves=(), hold_codes=False):
     """The loop deck with the logic's RTL in d_cosim, from the preset codes and vctrl at v0:
-    the whole transistor deck, or with instances swapped or left out (top_with)."""
+    the whole transistor deck, or with instances swapped or left out (top_with). hold_codes:
+    the trim pins held at the strap's code by the deck from t = 0, so the corrector's followers
+    start settled at the trimmed code (the logic drives its strap only after reset)."""
     period = 1 / fin
     text, instances = top_with(cells, defs, left_out)
     top = folder / f"top_{name}.spice"
@@ -283,7 +285,10 @@ def loop_deck(folder, name, fin, duty, band, v0, pol, code, cycles, reset=RESET_
     lines += instance(ports, instances)
     lines += deck.clock("ck", "ckin", fin, duty)
     lines += deck.control("rst_n", [(0, 0), (reset * period, 1)])
-    lines += logic_lines()
+    codes = {"pol": pol, **{f"t{k}": (code >> k) & 1 for k in range(8)}} if hold_codes else {}
+    lines += logic_lines(held=tuple(codes))
+    for pin, level in codes.items():
+        lines += deck.control(pin, [(0, level)])
     lines += [f".ic v(vctrl)={v0:.5f}"]
     kept = [f"v(xk.{tap})" for tap in TAPS] + ["v(vctrl)", "v(ckout)", "v(start)", "v(strobe)", "v(lg_locked)",
                                                 "v(clk_ctl)", "v(xk.ckrx)", "v(xk.ckd)"]
@@ -414,7 +419,7 @@ def reference_run(folder, fin, duty, vdd, band, curve, pol, code):
     say(figures, "ref_vctrl_start_v", vref, "{:.4f}")
     say(figures, "ref_cycles", cycles, "{:d}")
     plot, instances, minutes = loop_deck(folder, "ref", fin, duty, band, vref, pol, code, cycles, reset=REF_RESET,
-                                         saves=[f"v({q})" for q in QS])
+                                         saves=[f"v({q})" for q in QS], hold_codes=True)
     say(figures, "ref_minutes", minutes)
     ck0 = wave.edges(plot.time, plot["v(xk.ck0)"], vdd / 2)
     ck8 = wave.edges(plot.time, plot["v(xk.ck8)"], vdd / 2)
