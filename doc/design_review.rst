@@ -1,7 +1,7 @@
 khutap design review table
 ==========================
 
-Each finding of the plan's reviews (R1..R22) and each case of the second
+Each finding of the plan's reviews (R1..R29) and each case of the second
 review of the plan, with the test or run that answers it and its result now.
 Figures are from the transistor schematic unless a row says model or extracted. "signoff sim BENCH, CORNER" means `signoff sim
 signoff/khutap.toml BENCH --corner CORNER` while designing; "CI's signoff
@@ -46,12 +46,13 @@ First review of the plan
      - Static phase error at the slow corner
      - loop bench spe_ps; pfdcp bench: offset_ps, mismatch_pct,
        reset_pulse_ps
-     - Met: loop spe_ps 7.44 / 5.92 / 8.43 at tt / ss_hot / ff_cold (CI's
-       signoff run). pfdcp bench (signoff sim pfdcp):
-       reset pulse 141 / 182 / 230 ps at ff_cold / tt / ss_hot (limit 250);
-       static offset 7.6 / 5.4 / 9.7 ps against 8, after the pfd's output
-       pairs were given their own final inverters (was 24 / 19 / 16 ps); the
-       pump's match 3.7 % at ss_hot, 1.35 V, against 2 % is open.
+     - Met: whole-loop spe_ps 6.54 / 3.43 ps at tt / ss_hot (`make
+       lock-corners` on 31d84a0; 7.44 / 5.92 / 8.43 at tt / ss_hot / ff_cold
+       in CI's run of 44de2e7). pfdcp bench over 0.35 V..vstart from the
+       ladder (`signoff sim pfdcp` on 2b6c12f): reset pulse 182 / 230 / 141
+       ps at tt / ss_hot / ff_cold (limit 250); pump match 0.12 / 0.42 / 0.28
+       %, met; static offset 6.21 / 8.08 / 8.24 ps against 8, open at ss_hot
+       and ff_cold.
    * - R5
      - Transistor loop may not fit CI
      - loop bench minutes at each corner; CI wall time
@@ -187,10 +188,10 @@ Second round: the first built loop
      - N counted on the error less its settled mean in both (khutap/wave.py
        settle_cycles, model/loop.py settle_cycles). model_err_pct 11.7 / 21.2 /
        1.5 % at tt / ss_hot / ff_cold (CI's signoff run): open at ss_hot
-       (n_model 194 against n_tr 160; 19.4 % in the run of 6458dc5). The
-       model took the vctrl node's capacitance, the window comparator's slow
-       filter and the measured fine window; its tail at ss_hot now runs 2..4
-       ps behind the transistors (doc/notes/loop-model-agreement.md).
+       (n_model 194 against n_tr 160; 19.4 % in the run of 6458dc5). With
+       the window comparator on vctrl's gate and no slow capacitor in the
+       model (R23), the whole loop reads 17.6 / 13.1 % at tt / ss_hot (`make
+       lock-corners` on 31d84a0).
    * - R19
      - trim_fail set by every good trim
      - logic bench: trims at 40, 45, 55, 60 % and at 25 and 75 %
@@ -219,3 +220,98 @@ Second round: the first built loop
      - dcc curve bench (make dcc-bench): runt_edges
      - Met: no extra edge at any corner run (dcc bench before its split,
        `signoff sim` at tt, ss_hot and ff_cold, no mismatch).
+
+Third round: the trimmed loop and the first drawing of the line
+---------------------------------------------------------------
+
+"CI's run of COMMIT" below means `.ci/run` on a clean clone of that commit
+(`signoff run signoff/khutap.toml -j 8`); other runs are named by their
+command and commit. R24, R26, R27 and R29 are not answered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 44
+
+   * - #
+     - finding
+     - answered by
+     - result now
+   * - R23
+     - A slow branch on vctrl sets the loop's tail
+     - dutydet bench kick_mv (window_kick); model bench vctrl_cap_dev_pct
+       (vctrl_node_flat); loop bench model_err_pct, n_tr, its minutes
+     - The window comparator reads vctrl at its gate (no 100 k into 1 pF;
+       pair 1.25/0.35 lvt, doc/notes/dutydet-window-direct-gate.md); the
+       model has no slow capacitor. Kick 1.23 / 1.04 / 1.47 mV at tt /
+       ss_hot / ff_cold (`signoff sim dutydet` on 07fdfb3). vctrl's capacitance within
+       2.9..4.1 % of C_loop from 10 kHz to 100 MHz (vctrl_node_flat; 2.85 %
+       at ss_hot, `signoff sim model` on e285b94). The whole transistor loop
+       (`make lock-corners` on 31d84a0): model_err_pct 17.6 / 13.1 % at tt /
+       ss_hot (21.2 at ss_hot in CI's run of 44de2e7), n_tr 130 at ss_hot
+       (160 before); its length 359 / 395 cycles (389 / 451 before), set now
+       by the fine window's entry and the logic's flag; ff_cold ran past the
+       bench's bound at a load of 11..13. CI's two-run form: see R28.
+   * - R24
+     - The drawn line cannot reach its shortest delay
+     - vcdl.toml line bench on the extracted line at three corners; the
+       loop's rows on the extracted line
+     - Not answered yet. The stage re-sized for its drawn wiring, the band
+       MIMs drawn over the devices, LVS without the estimated wire loads and
+       vcdl's layout key in signoff/khutap.toml will answer it; until then the
+       extracted line reads 1731 / 1349 / 1063 ps (signoff/pending).
+   * - R25
+     - References scale with vdd, benches use 1.8 V values
+     - line, pfdcp and dutydet benches and the model's block runs at the
+       ladder's voltages at three corners; vctrl_locked
+     - The ladder (dcc_ref, its own block since 31d84a0) gives vstart 0.700,
+       vtest 0.644, vlo 0.222 of vdd: vlo 0.380 V at 1.71 V, vstart 1.323 V
+       at 1.89 V (doc/notes/references-supply-ends.md). Every bench takes
+       them from it at its corner. Band 0 at the ladder's vtest at ss_hot
+       1113.8 ps (1090.9 at the old fixed 1.25 V). Pump rows over 0.35
+       V..vstart: pump_match 0.42 / 0.12 / 0.28 % at ss_hot / tt / ff_cold,
+       met; pump_offset 8.08 / 6.21 / 8.24 ps, open at ss_hot and ff_cold
+       (`signoff sim pfdcp` on 2b6c12f). The release from vtest to vstart
+       moves the line only 15..22 ps against the sequence's 30 (open).
+       Band 0 at vtest, the
+       preset and the window in the loop follow the ladder through the level
+       above; vctrl_locked 0.83 / 0.75 V at tt / ss_hot in the whole loop
+       (`make lock-corners` on 31d84a0), inside vlo..vstart.
+   * - R26
+     - Duty jumps at every pol change in tracking
+     - logic bench case with a -100 ps gap in s(code); dcc bench duty step at
+       a pol change over the mismatch samples
+     - Not answered yet: a zero trim of the direct chain calibrated at start,
+       or the logic landing on the other pol's matching code, will answer it.
+   * - R27
+     - Jitter will be the corrector's
+     - noise bench at ss_hot: jitter_ps by source
+     - Not answered yet: the noise bench (ISF kicks and .noise) and the
+       corrector's chains at 2x minimum area with no shared fixed stage will
+       answer it.
+   * - R28
+     - CI cannot hold the rest of the specification
+     - CI's printed wall time; each bench's minutes in signoff's report
+     - CI's loop bench is the specification's two-run form (a settling run
+       with the line, divider and the corrector's output fitted at the
+       corner, and ten reference cycles of the whole transistor deck started
+       in lock; doc/notes/loop-two-run.md); the whole transistor loop is
+       `make lock` and `make lock-corners` (doc/lock_corners.csv). Each
+       bench runs one ngspice at a time with no time-out of its own. The
+       line's bias pole is read by AC on vbp: 5.70 ns at ss_hot at both 400
+       and 800 MHz (`signoff sim model` on 057bb11;
+       doc/notes/model-bias-pole-400.md). At tt and ss_hot (`signoff sim loop`
+       on 5eb94e0) the reference run counts right, reads the sampler's
+       pattern right and corrects with the right sign (ckout 49.82 / 50.59 %,
+       6.55 / 5.73 mW). The reference run first read ckout 61.18 % at ss_hot
+       (CI's run of 7def31f): its trim pins now hold the calibrated code from
+       t = 0 (doc/notes/loop-ref-trim-settling.md). The model's block runs take
+       9.0 / 11.0 minutes at ss_hot 800 / 400 MHz and 14.9 / 20.6 at ff_cold
+       at a load of 10..13, against 8 (open). CI's run of 7def31f shared the
+       machine with `make lock-corners` and design runs; its loop benches ran
+       past their 50-minute bound (now 90) and its ff_cold dcc samples past
+       20 minutes (now 40), so CI under 60 minutes is not shown (open).
+   * - R29
+     - The path spends the corrector's range
+     - dcc bench: duty at code 0 by block, s_max and LSB at each corner
+     - Not answered yet: the path's duty at code 0 by block and the
+       corrector's range at ff_cold will answer it.

@@ -51,3 +51,8 @@ without the slow capacitor settle in 150 cycles, 3.8 ps ahead at cycle 140: the 
 is the term that sets the tail, and its 1.11 pF behind 116 kohm is the schematic's. Not yet
 found: what speeds the transistors' tail (the pump's gain under 30 ps, the line's gain near
 vlock, the window comparator's kick on its input filter).
+
+**After R23.** The window comparator now reads vctrl at its gate and the model has no slow
+capacitor. The whole transistor loop (`make lock-corners` on 31d84a0) reads model_err_pct 17.6 %
+at tt and 13.1 % at ss_hot (n_tr 130, n_model 147; 21.2 % before); ff_cold ran past the bench's
+bound under load and gave no figure. The row is off signoff/pending.
