@@ -52,9 +52,14 @@ plots: layout
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 .PHONY: test pytest signoff
-test: all rtl-check cosim-smoke pytest signoff
-	@echo "---- signoff/pending: what is not yet met or built ----"
-	@cat signoff/pending
+# pytest beside signoff (one core against signoff's eight); its log is printed when both end
+test: all rtl-check cosim-smoke layout
+	@mkdir -p build; rm -f build/pytest.status; \
+	( python3 -m pytest -q tests >build/pytest.log 2>&1; echo $$? >build/pytest.status ) & \
+	$(MAKE) --no-print-directory signoff; status=$$?; wait; \
+	echo "---- pytest ----"; cat build/pytest.log; \
+	echo "---- signoff/pending: what is not yet met or built ----"; cat signoff/pending; \
+	test $$status -eq 0 && test "$$(cat build/pytest.status)" = 0
 
 pytest: all
 	python3 -m pytest -q tests

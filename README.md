@@ -189,9 +189,9 @@ Two commands do all set-up on a fresh machine of this kind:
   `make plots` copies the tt plot into `doc/plots/`. It exits non-zero when a row is missed, after
   printing its line.
 - `make test`: builds everything from source, checks the RTL (Icarus, Yosys with read_slang,
-  no latch), runs the d_cosim smoke deck and the pytest tests, draws the line (`make layout`),
-  runs `signoff run` on every configuration in `signoff/` (khutap.toml, the design; vcdl.toml,
-  the drawn line), and prints `signoff/pending`.
+  no latch), runs the d_cosim smoke deck, draws the line (`make layout`), runs `signoff run` on
+  every configuration in `signoff/` (khutap.toml, the design; vcdl.toml, the drawn line) with the
+  pytest tests beside it, prints pytest's log and `signoff/pending`, and fails if either failed.
 
 `make` alone builds everything. `.ci/run` installs what the project uses and calls `make test`.
 Outside CI: `make lock-corners` runs the whole transistor loop at tt, ss_hot and ff_cold side by
