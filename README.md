@@ -50,106 +50,84 @@ Blocks are SPICE subcircuits in `blocks/`, most built from xschem leaf cells in 
 ## Results
 
 Every figure below is from the transistor schematic (kit devices with junction areas,
-estimated wire loads), except the model's rows (lock_cycles, loop_bandwidth), which are the
-phase-domain model with parameters from block runs at the same corner, and the logic's rows
-(RTL in Icarus around the model). Nothing in the table is from the extracted line yet. The
-table comes from one run: `signoff run signoff/khutap.toml -j 8`, as `.ci/run` calls it, on a
-clean clone of commit 44de2e7, written by `python3 doc/results.py build/signoff/khutap/spec
-signoff/khutap.toml` from that run: each row's worst figure over its rates, duties and mismatch
-samples at each corner; "-" where the row is not held at that corner; "not run" where a run gave
-no value or its bench is not built. Rows are the specification's locked rows, then the
-project's rows for the review's cases (doc/design_review.rst).
+estimated wire loads), except the model's rows, which are the phase-domain model with
+parameters from block runs at the same corner, the logic's rows (RTL in Icarus around the
+model) and the flow's (the routed logic). Nothing in the table is from the extracted line yet.
+Each row names its run: "CI 7def31f" is `.ci/run` on a clean clone of 7def31f (its block
+benches; its loop benches ran past their 50-minute bound under a load of 11..13 and gave no
+figure), "sim C" is `signoff sim signoff/khutap.toml BENCH --corner C` on the commit given, and
+"lock-corners" is `make lock-corners` on 31d84a0 (doc/lock_corners.csv).
 
-| row (limit) | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| duty_trimmed (>= 48 <= 52 %) | 49.69 | 50.64 | 49.57 |
-| duty_trimmed_mismatch (>= 48 <= 52 %) | 50.1 | 50.877 | 49.556 |
-| duty_trimmed_stretch (>= 49 <= 51 %), stretch | 49.69 | 50.64 | 49.57 |
-| duty_trimmed_mismatch_stretch (>= 49 <= 51 %), stretch | 50.1 | 50.877 | 49.556 |
-| tap_spacing (<= 12 ps) | 8.78 | 8.19 | 5.97 |
-| tap_spacing_stretch (<= 8 ps), stretch | 8.78 (missed) | 8.19 (missed) | 5.97 |
-| line_min_delay (<= 1190 ps) | 844 | 1089.1 | 666.5 |
-| line_max_delay (>= 2625 ps) | 4235.5 | 5423.2 | 3076.8 |
-| band_overlap (>= 10 %) | 63.1 | 52.5 | 67.4 |
-| interp_dnl (<= 0.5 LSB) | 0.318 | 0.2876 | 0.3627 |
-| interp_monotonic (>= 1) | 1 | 1 | 1 |
-| lock_typical (>= 1) | 1 | - | - |
-| lock_corners (>= 1) | 1 | 1 | 1 |
-| static_phase_error (<= 25 ps) | 7.44 | 5.92 | 8.43 |
-| vctrl_locked (>= 0.35 <= 1.35 V) | 0.8356 | 0.7574 | 0.827 |
-| power (<= 8 mW) | 6.5878 | - | - |
-| model_agreement (<= 20 %) | 11.7 | 21.2 (missed) | 1.5 |
-| lock_cycles (<= 8000 cycles) | 2240 | 2256 | 2328 |
-| loop_bandwidth (<= 0.05) | 0.0373784 | 0.039082 | 0.0363114 |
-| jitter (<= 3.5 ps) | - | not run | - |
-| logic_bench (<= 0) | 0 | - | - |
-| logic_reset (<= 0) | 0 | - | - |
-| logic_trim_fail (>= 1) | 1 | - | - |
-| logic_false_lock (>= 1) | 1 | - | - |
-| flow_setup_slack (>= 0 ns) | not run | - | - |
-| flow_hold_slack (>= 0 ns) | not run | - | - |
-| flow_violations (<= 0) | not run | - | - |
-| tapsamp_pattern_40 (>= 1) | 1 | 1 | 1 |
-| tapsamp_pattern_50 (>= 1) | 1 | 1 | 1 |
-| tapsamp_pattern_60 (>= 1) | 1 | 1 | 1 |
-| lock_window_early (>= 15 <= 25 ps) | 18.63 | 21.94 | 16.89 |
-| lock_window_late (>= 15 <= 25 ps) | 21.93 | 24.61 | 17.64 |
-| window_kick (<= 2 mV) | 0.1674 | 0.11 | 0.2528 |
-| detector_offset (<= 0.5 %) | 0.00390625 | 0.0429688 | 0.0195313 |
-| detector_ripple (<= 0.2 %) | 0.222804 (missed) | 0.135978 | 0.377381 (missed) |
-| pump_offset (<= 8 ps) | 5.35118 | 9.74167 (missed) | 7.58619 |
-| pump_match (<= 2 %) | 0.517445 | 3.72946 (missed) | 0.27951 |
-| pfd_reset_pulse (<= 250 ps) | 181.506 | 230.205 | 141.329 |
-| line_pass_400 (<= 0.35 V) | 0.35 | 0.35 | 0.35 |
-| line_pass_800_b2 (<= 0.35 V) | 0.35 | 0.35 | 0.35 |
-| line_pass_800_b3 (<= 0.35 V) | 1.25 (missed) | 1.25 (missed) | 0.35 |
-| line_drift (<= 1 %) | 1.33 (missed) | 1.95 (missed) | 0.73 |
-| interp_duty_spread (<= 0.5 %) | 3.4692 (missed) | 3.8492 (missed) | 4.3882 (missed) |
-| loop_duty_code37 (>= 48 <= 52 %) | 49.58 | 52.28 (missed) | 47.4 (missed) |
-| loop_lock_flag (>= 1) | 1 | 1 | 1 |
+| row (limit) | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|
+| duty_trimmed (>= 48 <= 52 %) | 49.82 | 50.59 | not run | sim 5eb94e0, reference run |
+| duty_trimmed_mismatch (>= 48 <= 52 %) | 50.207 | 50.680 | not run | CI 7def31f, worst of 8 (ff_cold ran past 20 minutes) |
+| tap_spacing (<= 12 ps) | 8.31 | 8.63 | 8.08 | CI 7def31f, worst of 8 |
+| tap_spacing_stretch (<= 8 ps), stretch | 8.31 (missed) | 8.63 (missed) | 8.08 (missed) | CI 7def31f |
+| line_min_delay (<= 1190 ps) | 844 | 1092.3 | 666.5 | sim 2b6c12f, --samples 0 |
+| line_max_delay (>= 2625 ps) | 4235.5 | 5423.2 | 3076.8 | sim 2b6c12f |
+| band_overlap (>= 10 %) | 63.1 | 52.7 | 67.5 | sim 2b6c12f |
+| interp_dnl (<= 0.5 LSB), 800 / 400 MHz | 0.1845 / not run | 0.1815 / 0.2796 | not run | CI 7def31f (the rest had not ended) |
+| interp_monotonic (>= 1), 800 / 400 MHz | 1 / not run | 1 / 1 | not run | CI 7def31f |
+| lock_typical, lock_corners (>= 1) | 1 | 1 | not run | sim 5eb94e0, settling and reference runs |
+| static_phase_error (<= 25 ps) | 0.2696 | 2.0758 | not run | sim 5eb94e0, settling run |
+| vctrl_locked (>= 0.35 <= 1.35 V) | 0.8279 | 0.7461 | not run | sim 5eb94e0, settling run |
+| power (<= 8 mW) | 6.5495 | - | - | sim 5eb94e0, reference run |
+| model_agreement (<= 20 %) | 16.3 | 11.4 | not run | sim 5eb94e0, settling run against the model |
+| lock_cycles (<= 8000 cycles), 800 / 400 MHz | 2152 / - | 2040 / 2200 | 2248 / 2160 | sim, model bench as in e285b94 (tt 800 only) |
+| loop_bandwidth (<= 0.05), 800 / 400 MHz | 0.0324 / - | 0.0162 / 0.0391 | 0.0362 / 0.0308 | sim, model bench as in e285b94 (tt 800 only) |
+| jitter (<= 3.5 ps) | - | not run | - | no bench yet |
+| logic rows (failures 0, unknown outputs 0, trim_fail and false lock flagged) | 0, 0, 1, 1 | - | - | `make -s logic-bench` on 057bb11 |
+| flow setup / hold slack (>= 0 ns), violations (<= 0) | 0.792 / 0.107 / 0 | - | - | sim c21bddc, flow bench |
+| vctrl_node_flat (<= 5 %) | 3.33 | 2.85 | 4.05 | sim 057bb11 (ss_hot e285b94) |
+| window_kick (<= 2 mV) | 1.231 | 1.044 | 1.468 | sim 07fdfb3 |
+| detector_offset (<= 0.5 %) | 0.0039 | 0.0430 | 0.0195 | sim 07fdfb3 |
+| detector_ripple (<= 0.2 %) | 0.223 (missed) | 0.136 | 0.377 (missed) | sim 07fdfb3 |
+| pump_offset (<= 8 ps) | 6.21 | 8.08 (missed) | 8.24 (missed) | sim 2b6c12f |
+| pump_match (<= 2 %) | 0.123 | 0.416 | 0.280 | sim 2b6c12f |
+| pfd_reset_pulse (<= 250 ps) | 181.5 | 230.2 | 141.3 | sim 2b6c12f |
+| line_pass_400, line_pass_800_b2 (<= 0.35 V) | 0.35, 0.35 | 0.35, 0.35 | 0.35, 0.35 | sim 2b6c12f |
+| line_pass_800_b3 (<= 0.35 V) | 1.159 (missed) | 1.101 (missed) | 0.35 | sim 2b6c12f |
+| line_drift (<= 1 %) | 1.22 (missed) | 2.27 (missed) | 0.64 | sim 2b6c12f |
+| interp_duty_spread (<= 0.5 %), 800 / 400 MHz | 3.53 (missed) / not run | 3.89 / 2.09 (missed) | not run | CI 7def31f |
+| loop_duty_code37 (>= 48 <= 52 %) | 49.68 | 52.42 (missed) | not run | sim 5eb94e0, held deck |
+| loop_lock_flag (>= 1) | 1 | 1 | not run | sim 5eb94e0, settling run |
 
-That run ended SIGNOFF OPEN: every row it missed is on signoff/pending with its reason. Of the
-locked rows, model_agreement at ss_hot (21.2 %: n_model 194 against n_tr 160) is the one
-missed; it read 19.4 % in the run of 6458dc5 and 18.6 % in a single run before the corrector's
-last change (doc/notes/loop-model-agreement.md). jitter and the flow rows have no bench yet.
-The project's rows missed are the detector's ripple, the pump's offset and match at ss_hot,
-band 3's lowest passing vctrl at 800 MHz, the line's duty drift, the interpolator's duty spread,
-and the duty at phase code 37, which the interpolator's spread and the detector's trip
-(below) now take past 52 % at ss_hot and under 48 % at ff_cold.
+Rows missed are on signoff/pending with their reasons; of the locked rows, jitter has no bench
+yet. The logic's flow: setup +0.792 ns and hold +0.107 ns, worst of slow and fast with the 5 %
+derate, 0 routing and antenna violations, 7.4 minutes on 2 cores (`signoff sim` on the flow
+bench, c21bddc); its power at tt is 1.49 mW with its inputs at 0.02 a cycle (OpenSTA on the
+routed netlist and parasitics) against a budget of 0.4 (pending, doc/notes/flow-logic-power.md).
 
-duty_trimmed_mismatch comes from the dcc bench: rx, dcc, the line's input stage, obuf into
-250 fF and dutydet, one ngspice run a mismatch sample: the detector's comparator offset by
-bisection with its filters on DC, then each SAR trial code from its own operating point,
-decided as the detector decides at DC (the means of ckout and ckoutb against that offset), and
-ckout's duty read at the trimmed code, all at T/250 steps (eight samples a corner, 2.8 to 6.6
-minutes a run). The detector balances the means of ckout and ckoutb; at ss_hot that leaves
-ckout's duty, read at its 50 % crossings, 0.4..0.7 % above 50 % (doc/notes/dutydet-mean-vs-crossing.md).
+The loop bench in CI is the specification's two-run form (benches/loop.py; doc/notes/loop-two-run.md).
+It measures the line at its corner, presets band and vctrl 0.1 T short, calibrates the trim on
+the corner's transistors (ckout's duty against code with the line held at its lock point, the
+detector's trip from rx, obuf and dutydet, the logic's SAR on that curve), takes the model's
+block runs, then:
+- the reference run: ten cycles of the whole transistor deck with the logic in d_cosim, started
+  with the line 20 ps short of T and the trim pins at the calibrated code: the count (edge k of
+  ck8 against edge k+1 of ck0), the sampler's pattern against the taps, the correction's sign,
+  ckout's duty (duty_pct) and the power by block (power_mw);
+- the settling run: the line, div8 and the corrector's output replaced by models fitted at the
+  corner (the line's Td(vctrl) within 1.1 ps at its measured points at tt, its bias pole, the
+  vctrl load; interp and obuf left out), rx, pfd, cp, tapsamp and dutydet on transistors, the
+  logic in d_cosim, from the preset for the model's count of cycles: locked (with the reference
+  run's count, pattern and sign), spe_ps, vctrl_v, n_tr, model_err_pct, logic_locked.
+Each figure prints under its run's name too (ref_*, settle_*). The settling run's spe_ps reads
+well under the whole loop's (0.27 against 6.54 ps at tt, 2.08 against 3.43 at ss_hot): its
+fitted taps' edges are not the line's (pending, loop_two_run).
 
-The loop bench (benches/loop.py): 800 MHz, 40 % input from 50 ohm with 80 ps edges, ckout into
-250 fF. It measures the line at its corner, presets band and vctrl 0.1 T short, calibrates the
-trim on the corner's transistors (ckout duty against code, the detector's trip from rx, obuf
-and dutydet: 49.93 / 50.38 / 49.59 % at tt / ss_hot / ff_cold, and the logic's SAR on that
-curve against that trip) while the model's block runs go beside it, then runs the whole
-transistor deck with the logic's RTL in d_cosim, strapped to start in acquisition from those
-codes, for a count of cycles taken from the model (its settling, or its entry into the fine
-window plus the logic's flag, whichever is later); locked needs the error within 25 ps and
-still over the last 64 cycles and the logic's locked flag up. Minutes a corner in the run of
-44de2e7 (line, calibration with the model's runs beside it, loop and its cycles, all): tt
-1.15 + 3.36 + 25.82 (389) = 30.71, ss_hot 1.15 + 3.27 + 26.03 (451) = 30.82, ff_cold 2.89 +
-7.55 + 28.58 (310) = 40.12. That is over the specification's 30 minutes a corner; its two-run
-form is not built yet (signoff/pending, loop_two_run). The loop and its calibration read duty at
-T/50 steps, which read ckout 0.26 % wide at ss_hot on the dcc bench's deck
-(doc/notes/bench-timestep-duty.md).
+The whole transistor loop is the main job (`make lock`) and `make lock-corners`
+(doc/lock_corners.csv, on 31d84a0, three corners side by side beside CI's run of 7def31f, a
+load of 11..13): tt locked, SPE 6.54 ps, duty 49.70 %, 6.57 mW, model_err 17.6 %, 359 cycles;
+ss_hot locked, SPE 3.43 ps, duty 50.75 %, model_err 13.1 % (21.2 in CI's run of 44de2e7, before
+the window comparator read vctrl at its gate), 395 cycles, n_tr 130 (160 before); ff_cold ran
+past the bench's 90-minute bound there (its calibration took 28 minutes and the model's block
+runs 17 at that load) and is recorded as failed.
 
-CI wall time: `.ci/run` on a clean clone of 44de2e7, with an empty HOME, took 100 minutes on 8
-cores: the build and pytest (108 passed) 3, signoff's rows 59 (3553 s) and its three faults 39
-(2358 s; each caught: the pump fault reruns the model bench at every corner). That is over the
-specification's 30-minute aim; the loop's three corners (31, 31 and 40 minutes) and the faults
-set it. The commits after 44de2e7 add the drawn line (signoff/vcdl.toml, about 8 minutes more)
-and were not run through `.ci/run`.
+CI wall time is not shown for this change (signoff/pending, ci_minutes). `.ci/run` on a clean clone of 7def31f with an empty HOME ran 115 minutes beside `make lock-corners` (three ngspice) and design runs, at a load of 11..13 on 8 cores, and was stopped before its end: its loop benches had run past their 50-minute bound (now 90) and its ff_cold dcc samples past 20 minutes (now 40); the block rows it ended are in the table. At that load the two-run loop bench took 50.3 / 51.2 minutes at tt / ss_hot (line 5.0 / 5.0, calibration 10.2 / 9.0, the model's block runs 8.0 / 8.2, reference run 6.4 / 6.1, fit 1.6 / 1.4, settling run 18.6 / 21.1; `signoff sim loop` on 5eb94e0). In CI's run of 44de2e7, with the machine to itself, the whole loop took 31..40 minutes a corner and CI 100 minutes. `make test` now runs pytest beside signoff (169 passed in 146 s on this change's tree).
 
-Power at tt by block (run of 44de2e7), mW: vcdl 2.19, obuf 1.23, dcc 1.03, interp 1.00,
-tapsamp 0.43, pfd 0.34, cp 0.26, rx 0.07, div8 0.04, dutydet 0.003; 6.59 in all.
+Power at tt by block (reference run, `signoff sim loop --corner tt` on 5eb94e0), mW: rx 0.07, dcc 0.98, dcc_ref 0.03, vcdl 2.19, pfd 0.31, cp 0.26, tapsamp 0.43, div8 0.04, interp 0.99, obuf 1.24, dutydet 0.003; 6.55 in all (the logic's 1.49 from the flow is not in it).
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
