@@ -302,7 +302,9 @@ command and commit. R24, R26, R27 and R29 are not answered yet.
        doc/notes/model-bias-pole-400.md). At tt and ss_hot (`signoff sim loop`
        on 5eb94e0) the reference run counts right, reads the sampler's
        pattern right and corrects with the right sign (ckout 49.82 / 50.59 %,
-       6.55 / 5.73 mW). The reference run first read ckout 61.18 % at ss_hot
+       6.55 / 5.73 mW); at ff_cold it counts and reads right but overshoots,
+       -10.3 to +31.7 ps in ten cycles, so lock_corners is open there
+       (doc/notes/loop-ref-overshoot.md). The reference run first read ckout 61.18 % at ss_hot
        (CI's run of 7def31f): its trim pins now hold the calibrated code from
        t = 0 (doc/notes/loop-ref-trim-settling.md). The model's block runs take
        9.0 / 11.0 minutes at ss_hot 800 / 400 MHz and 14.9 / 20.6 at ff_cold

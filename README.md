@@ -60,7 +60,7 @@ figure), "sim C" is `signoff sim signoff/khutap.toml BENCH --corner C` on the co
 
 | row (limit) | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| duty_trimmed (>= 48 <= 52 %) | 49.82 | 50.59 | not run | sim 5eb94e0, reference run |
+| duty_trimmed (>= 48 <= 52 %) | 49.82 | 50.59 | 49.46 | sim 5eb94e0, reference run |
 | duty_trimmed_mismatch (>= 48 <= 52 %) | 50.207 | 50.680 | not run | CI 7def31f, worst of 8 (ff_cold ran past 20 minutes) |
 | tap_spacing (<= 12 ps) | 8.31 | 8.63 | 8.08 | CI 7def31f, worst of 8 |
 | tap_spacing_stretch (<= 8 ps), stretch | 8.31 (missed) | 8.63 (missed) | 8.08 (missed) | CI 7def31f |
@@ -69,7 +69,7 @@ figure), "sim C" is `signoff sim signoff/khutap.toml BENCH --corner C` on the co
 | band_overlap (>= 10 %) | 63.1 | 52.7 | 67.5 | sim 2b6c12f |
 | interp_dnl (<= 0.5 LSB), 800 / 400 MHz | 0.1845 / not run | 0.1815 / 0.2796 | not run | CI 7def31f (the rest had not ended) |
 | interp_monotonic (>= 1), 800 / 400 MHz | 1 / not run | 1 / 1 | not run | CI 7def31f |
-| lock_typical, lock_corners (>= 1) | 1 | 1 | not run | sim 5eb94e0, settling and reference runs |
+| lock_typical, lock_corners (>= 1) | 1 | 1 | 0 (missed) | sim 5eb94e0, settling and reference runs (ff_cold: the reference run overshoots) |
 | static_phase_error (<= 25 ps) | 0.2696 | 2.0758 | not run | sim 5eb94e0, settling run |
 | vctrl_locked (>= 0.35 <= 1.35 V) | 0.8279 | 0.7461 | not run | sim 5eb94e0, settling run |
 | power (<= 8 mW) | 6.5495 | - | - | sim 5eb94e0, reference run |
