@@ -191,7 +191,8 @@ Second round: the first built loop
        (n_model 194 against n_tr 160; 19.4 % in the run of 6458dc5). With
        the window comparator on vctrl's gate and no slow capacitor in the
        model (R23), the whole loop reads 17.6 / 13.1 % at tt / ss_hot (`make
-       lock-corners` on 31d84a0).
+       lock-corners` on 31d84a0); the two-run form 16.3 / 11.4 / 20.9 % at tt /
+       ss_hot / ff_cold (open at ff_cold).
    * - R19
      - trim_fail set by every good trim
      - logic bench: trims at 40, 45, 55, 60 % and at 25 and 75 %
@@ -250,7 +251,9 @@ command and commit. R24, R26, R27 and R29 are not answered yet.
        ss_hot (21.2 at ss_hot in CI's run of 44de2e7), n_tr 130 at ss_hot
        (160 before); its length 359 / 395 cycles (389 / 451 before), set now
        by the fine window's entry and the logic's flag; ff_cold ran past the
-       bench's bound at a load of 11..13. CI's two-run form: see R28.
+       bench's bound at a load of 11..13. CI's two-run form (`signoff sim
+       loop` on 5eb94e0): 16.3 / 11.4 / 20.9 % at tt / ss_hot / ff_cold, open
+       at ff_cold (n_tr 43 against n_model 52).
    * - R24
      - The drawn line cannot reach its shortest delay
      - vcdl.toml line bench on the extracted line at three corners; the

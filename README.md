@@ -70,10 +70,10 @@ figure), "sim C" is `signoff sim signoff/khutap.toml BENCH --corner C` on the co
 | interp_dnl (<= 0.5 LSB), 800 / 400 MHz | 0.1845 / not run | 0.1815 / 0.2796 | not run | CI 7def31f (the rest had not ended) |
 | interp_monotonic (>= 1), 800 / 400 MHz | 1 / not run | 1 / 1 | not run | CI 7def31f |
 | lock_typical, lock_corners (>= 1) | 1 | 1 | 0 (missed) | sim 5eb94e0, settling and reference runs (ff_cold: the reference run overshoots) |
-| static_phase_error (<= 25 ps) | 0.2696 | 2.0758 | not run | sim 5eb94e0, settling run |
-| vctrl_locked (>= 0.35 <= 1.35 V) | 0.8279 | 0.7461 | not run | sim 5eb94e0, settling run |
+| static_phase_error (<= 25 ps) | 0.2696 | 2.0758 | 1.8312 | sim 5eb94e0, settling run |
+| vctrl_locked (>= 0.35 <= 1.35 V) | 0.8279 | 0.7461 | 0.8199 | sim 5eb94e0, settling run |
 | power (<= 8 mW) | 6.5495 | - | - | sim 5eb94e0, reference run |
-| model_agreement (<= 20 %) | 16.3 | 11.4 | not run | sim 5eb94e0, settling run against the model |
+| model_agreement (<= 20 %) | 16.3 | 11.4 | 20.9 (missed) | sim 5eb94e0, settling run against the model |
 | lock_cycles (<= 8000 cycles), 800 / 400 MHz | 2152 / - | 2040 / 2200 | 2248 / 2160 | sim, model bench as in e285b94 (tt 800 only) |
 | loop_bandwidth (<= 0.05), 800 / 400 MHz | 0.0324 / - | 0.0162 / 0.0391 | 0.0362 / 0.0308 | sim, model bench as in e285b94 (tt 800 only) |
 | jitter (<= 3.5 ps) | - | not run | - | no bench yet |
@@ -90,8 +90,8 @@ figure), "sim C" is `signoff sim signoff/khutap.toml BENCH --corner C` on the co
 | line_pass_800_b3 (<= 0.35 V) | 1.159 (missed) | 1.101 (missed) | 0.35 | sim 2b6c12f |
 | line_drift (<= 1 %) | 1.22 (missed) | 2.27 (missed) | 0.64 | sim 2b6c12f |
 | interp_duty_spread (<= 0.5 %), 800 / 400 MHz | 3.53 (missed) / not run | 3.89 / 2.09 (missed) | not run | CI 7def31f |
-| loop_duty_code37 (>= 48 <= 52 %) | 49.68 | 52.42 (missed) | not run | sim 5eb94e0, held deck |
-| loop_lock_flag (>= 1) | 1 | 1 | not run | sim 5eb94e0, settling run |
+| loop_duty_code37 (>= 48 <= 52 %) | 49.68 | 52.42 (missed) | 47.27 (missed) | sim 5eb94e0, held deck |
+| loop_lock_flag (>= 1) | 1 | 1 | 1 | sim 5eb94e0, settling run |
 
 Rows missed are on signoff/pending with their reasons; of the locked rows, jitter has no bench
 yet. The logic's flow: setup +0.792 ns and hold +0.107 ns, worst of slow and fast with the 5 %

@@ -55,4 +55,6 @@ vlock, the window comparator's kick on its input filter).
 **After R23.** The window comparator now reads vctrl at its gate and the model has no slow
 capacitor. The whole transistor loop (`make lock-corners` on 31d84a0) reads model_err_pct 17.6 %
 at tt and 13.1 % at ss_hot (n_tr 130, n_model 147; 21.2 % before); ff_cold ran past the bench's
-bound under load and gave no figure. The row is off signoff/pending.
+bound under load and gave no figure. CI's two-run form (settling run against the model, `signoff
+sim loop` on 5eb94e0) reads 16.3 / 11.4 / 20.9 % at tt / ss_hot / ff_cold (n_tr 43 against
+n_model 52 at ff_cold): the row stays on signoff/pending for ff_cold.
