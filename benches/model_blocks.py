@@ -69,7 +69,7 @@ def line_deck(folder, fin, duty, points, bias_at=None):
     def alter(band, volts, pol=0, code=0):
         levels = {"pol": pol, **{f"t{k}": (code >> k) & 1 for k in range(8)}, **deck.thermometer(band)}
         return [f"alter vvc dc = {volts:.4f}"] + [f"alter vc_{pin} dc = {levels[pin] * vdd:.4f}" for pin in held]
-    options, probe = op_options(folder, "line", lines, alter(*points[0][:4]))
+    options, probe = deck.op_options(folder, "line", lines, alter(*points[0][:4]))
     lines += options
     lines += [".control", "set num_threads=1", "set filetype=binary"]
     saves = " ".join([f"v(xk.ck{k})" for k in range(9)] + ["v(xk.ckd)", "v(xk.ckrx)", "v(ckout)", "v(xk.xpfd.refi)", "v(xk.xpfd.fbi)",
@@ -118,20 +118,6 @@ def line_deck(folder, fin, duty, points, bias_at=None):
         print(f"bias_tau_ns = {tau * 1e9:.4f}")
         return found, tau, minutes
     return found, None, minutes
-
-
-def op_options(folder, name, lines, setup):
-    """`.options gminsteps=0` where gmin stepping fails on the deck's first operating point:
-    at ff_cold it failed at every point, 29 s of a 33 s op, where source stepping alone took 4
-    (doc/notes/model-block-minutes.md); where it converges the op stays ngspice's own."""
-    path = folder / f"{name}_op.sp"
-    path.write_text("\n".join([*lines, ".control", "set num_threads=1", *setup, "op", ".endc", ".end"]) + "\n")
-    minutes = deck.run(path, folder / f"{name}_op.log")
-    text = (folder / f"{name}_op.log").read_text(errors="replace")
-    if "Starting source stepping" in text or "Transient op started" in text:
-        print(f"{name}: gmin stepping failed on the first op; source stepping first")
-        return [".options gminsteps=0"], minutes
-    return [], minutes
 
 
 def bias_pole(freq, h):
@@ -331,7 +317,7 @@ def vctrl_cap(folder, fin, band, volts=CAP_V):
              # preset off: its pass gates shorted to the node they would drive
              "xcpc 0 vdd 0 vdd 0 0 cc cc cc vdd vss cp", "rcc2 ccs cc 1g", "icc2 0 cc dc 0 ac 1"]
     lines += deck.controls(1 / fin, band, {})
-    options, probe = op_options(folder, "cap", lines, [f"alterparam vh = {volts[0]}", "reset"])
+    options, probe = deck.op_options(folder, "cap", lines, [f"alterparam vh = {volts[0]}", "reset"])
     lines += options
     lines += [".control", "set num_threads=1", "set filetype=binary"]
     lines += deck.points([{"vh": v} for v in volts], f"ac dec 4 {CAP_HZ[0]:.3e} {CAP_HZ[1]:.3e}", "cap", "v(vctrl) v(cc)")

@@ -200,6 +200,20 @@ def run(deck_path, log_path, raw_path=None, shim_step=None):
     return (time.monotonic() - started) / 60
 
 
+def op_options(folder, name, lines, setup):
+    """`.options gminsteps=0` where gmin stepping fails on the deck's first operating point:
+    at ff_cold it failed at every point, 29 s of a 33 s op, where source stepping alone took 4
+    (doc/notes/model-block-minutes.md); where it converges the op stays ngspice's own."""
+    path = folder / f"{name}_op.sp"
+    path.write_text("\n".join([*lines, ".control", "set num_threads=1", *setup, "op", ".endc", ".end"]) + "\n")
+    minutes = run(path, folder / f"{name}_op.log")
+    text = (folder / f"{name}_op.log").read_text(errors="replace")
+    if "Starting source stepping" in text or "Transient op started" in text:
+        print(f"{name}: gmin stepping failed on the first op; source stepping first")
+        return [".options gminsteps=0"], minutes
+    return [], minutes
+
+
 def env(name, default=None):
     value = os.environ.get(name, default)
     if value is None:
