@@ -64,11 +64,19 @@ test: all rtl-check cosim-smoke layout
 pytest: all
 	python3 -m pytest -q tests
 
+# khutap on every core, printed as it runs; the drawn line's configuration beside it on one core
+# (its DRC, LVS and three line runs), printed after
+SIDE := signoff/vcdl.toml
 signoff: all layout
-	@set -e; for config in $(CONFIGS); do \
+	@mkdir -p build; rm -f build/signoff-side.status; \
+	( signoff run $(SIDE) -j 1 >build/signoff-side.log 2>&1; echo $$? >build/signoff-side.status ) & \
+	status=0; for config in $(filter-out $(SIDE),$(CONFIGS)); do \
 	  echo "---- signoff run $$config ----"; \
-	  signoff run $$config -j $(JOBS); \
-	done
+	  signoff run $$config -j $(JOBS) || status=1; \
+	done; wait; \
+	echo "---- signoff run $(SIDE) ----"; cat build/signoff-side.log; \
+	test "$$(cat build/signoff-side.status)" = 0 || status=1; \
+	exit $$status
 
 include tb/logic.mk
 include flow/flow.mk

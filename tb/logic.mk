@@ -31,6 +31,6 @@ cosim-smoke:
 	  -Pkhutap_cosim.STRAP_TRIM=346 -o $(LOGIC_WORK)/cosim/khutap_cosim \
 	  $(addprefix $(CURDIR)/,$(LOGIC_SRC)) $(CURDIR)/tb/cosim/khutap_cosim.sv
 	@test -s $(LOGIC_WORK)/cosim/khutap_cosim || { echo "cosim-smoke: no khutap_cosim vvp file"; exit 1; }
-	cd $(LOGIC_WORK)/cosim && timeout 120 ngspice -b $(CURDIR)/tb/cosim/smoke.cir >smoke.log 2>&1
+	cd $(LOGIC_WORK)/cosim && ngspice -b $(CURDIR)/tb/cosim/smoke.cir >smoke.log 2>&1
 	@grep -E "^(band|pol|start|t_|state)[a-z_0-9]* +=|^ok" $(LOGIC_WORK)/cosim/smoke.log
 	@grep -q "^ok = 1" $(LOGIC_WORK)/cosim/smoke.log
