@@ -61,7 +61,7 @@ def probe_with(monkeypatch, tmp_path, log):
         log_path.write_text(log)
         return 0.5
     monkeypatch.setattr(model_blocks.deck, "run", run)
-    return model_blocks.op_options(tmp_path, "line", ["* deck", "v1 a 0 1"], ["alter v1 dc = 0.35"])
+    return model_blocks.deck.op_options(tmp_path, "line", ["* deck", "v1 a 0 1"], ["alter v1 dc = 0.35"])
 
 
 def test_gmin_skipped_where_it_failed(monkeypatch, tmp_path):
@@ -77,7 +77,7 @@ def test_failed_probe_fails(monkeypatch, tmp_path):
         raise model_blocks.deck.SimError("ngspice failed")
     monkeypatch.setattr(model_blocks.deck, "run", run)
     with pytest.raises(model_blocks.deck.SimError):
-        model_blocks.op_options(tmp_path, "line", ["* deck"], [])
+        model_blocks.deck.op_options(tmp_path, "line", ["* deck"], [])
 
 
 def test_worst_a_stops_at_vstart():
