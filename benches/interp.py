@@ -26,6 +26,9 @@ CLOSE = 0.004           # ln Td within 0.4 % of the target ends the coarse searc
 REFINE = 0.015          # V either side of the first estimate
 NC = 4                  # cycles a code; its edge is read 3.25 T after the change (tt: 2.5 T reads within 0.006 LSB)
 ALIGN = 0.75            # change this share of T after out's rise: the read pulse (48..52 % at tt) has ended
+# sweep's largest step: at 50 ps (T/50 at 400 MHz) out's edge wandered +-8 ps from cycle to cycle at one
+# code (ff_cold), at 25 and 10 ps within 0.1 ps (interp-dnl-ff-cold-400.md); 800 MHz keeps T/50
+SWEEP_STEP_MAX = 25e-12
 TAPS = [f"ck{k}" for k in range(9)]
 
 
@@ -240,8 +243,9 @@ def sweep(folder, fin, duty, band, volts, phase):
     lines += [f".param vc={volts:.4f} b0={code['bt0']} b1={code['bt1']} b2={code['bt2']}"]
     saves = [f"v(xk.{tap})" for tap in TAPS] + ["v(ckout)", "v(xk.ckint)", "v(xk.xinterp.ea)", "v(xk.xinterp.eb)"]
     saves += [f"i(vam_{one})" for one in instances]
-    lines += [f".tran {period / 50:.4e} {stop:.6e}", ".control", "set filetype=binary", "run",
-              f"write sweep.raw {' '.join(saves)}", ".endc", ".end"]
+    # only what is read is kept: the rest took ~18 % of a design deck's CPU time
+    lines += [f".save {' '.join(saves)}", f".tran {period / 50:.4e} {stop:.6e} 0 {min(period / 50, SWEEP_STEP_MAX):.4e}",
+              ".control", "set filetype=binary", "run", f"write sweep.raw {' '.join(saves)}", ".endc", ".end"]
     path = folder / "sweep.sp"
     path.write_text("\n".join(lines) + "\n")
     minutes = deck.run(path, folder / "sweep.log", folder / "sweep.raw")
