@@ -14,8 +14,8 @@ from khutap import dcc, deck, raw, wave  # noqa: E402
 BAND = 1                 # line band during the trim (the loop keeps 1 or 2)
 CAL_CYCLES = 12          # a trial code from its operating point, as the loop's calibration
 READ_CYCLES = 4          # means and swing over the last four
-OFS_SPAN = 0.04          # comparator offset searched over +-40 mV
-OFS_STEPS = 12           # 20 uV resolution
+OFS_SPAN = 0.02          # offset searched over +-20 mV: past 0.5 % (18.9 mV at 1.89 V)
+OFS_STEPS = 11           # 20 uV resolution; the +-40 mV search's points less its second
 OFS_STROBE = 4e-9        # strobe period; in the trials the first comes at 4 ns
 OFS_FIRST = 0.5e-9       # offset runs: the deck sits at its operating point until the first strobe
 STROBE = 2e-9            # strobe high time; ddec is read 0.8 ns after it falls
@@ -110,13 +110,15 @@ def trim_deck(folder, netlist, fin, duty, vdd):
               "xdd dout doutb vstart vlo vstart vss strobe ddec vdec vdd vss dutydet",
               f"vc_strobe strobe_drv 0 pulse(0 {{vdd}} {{sd}} {deck.CONTROL_EDGE:.3e} "
               f"{deck.CONTROL_EDGE:.3e} {STROBE:.3e} {OFS_STROBE:.3e})",
-              f"rc_strobe strobe_drv strobe {deck.CONTROL_R}"]
-    # let const.X sets only a vector that const already holds
+              f"rc_strobe strobe_drv strobe {deck.CONTROL_R}", ".save v(ckout) v(ckoutb) v(ddec) i(vam_dcc)"]
+    stopped = ["alterparam run = 0", f"alterparam sd = {OFS_FIRST:.3e}", "reset"]
+    options, probe = deck.op_options(folder, "trim", lines, stopped)
+    lines += options
+    # let const.X sets only a vector that const already holds; a kept plot slows the runs after it
     c = [".control", "set num_threads=1", "set filetype=binary", "setplot const",
          *[f"let {name} = 0" for name in ("vo0", "vob0", "mid", "dm", "dd", "sw")],
          "* comparator offset: clock stopped, filters on vdd/2 +- dv/2",
-         "alterparam run = 0", f"alterparam sd = {OFS_FIRST:.3e}", "reset", "op",
-         "let const.vo0 = v(ckout)", "let const.vob0 = v(ckoutb)", "setplot const",
+         *stopped, "op", "let const.vo0 = v(ckout)", "let const.vob0 = v(ckoutb)", "setplot const", "destroy all",
          "echo \"rest ckout $&vo0 ckoutb $&vob0\"", f"let lo = {-OFS_SPAN:.4f}", f"let hi = {OFS_SPAN:.4f}"]
     read_at = OFS_FIRST + OFS_STROBE + STROBE + 0.8e-9
     for _ in range(OFS_STEPS):
@@ -124,7 +126,8 @@ def trim_deck(folder, netlist, fin, duty, vdd):
               f"let xa = {vdd / 2:.5f} + mid / 2 - vo0", f"let xb = {vdd / 2:.5f} - mid / 2 - vob0",
               "alterparam xo = $&xa", "alterparam xob = $&xb", "reset",
               f"tran 20p {read_at + 0.2e-9:.4e}", f"meas tran qd find v(ddec) at={read_at:.4e}",
-              f"if qd gt {vdd / 2:.4f}", "let const.hi = const.mid", "else", "let const.lo = const.mid", "end"]
+              f"if qd gt {vdd / 2:.4f}", "let const.hi = const.mid", "else", "let const.lo = const.mid", "end",
+              "setplot const", "destroy all"]
     c += ["setplot const", "let vos = (lo + hi) / 2", "let vos_mv = 1000 * vos", 'echo "offset_mv $&vos_mv"',
           "alterparam xo = 0", "alterparam xob = 0", "alterparam run = 1", f"alterparam sd = {OFS_STROBE:.3e}",
           "let sar_code = 0", "let sar_pol = 0"]
@@ -141,7 +144,7 @@ def trim_deck(folder, netlist, fin, duty, vdd):
                 f"meas tran ckmax max v(ckout) from={read_from:.6e} to={stop:.6e}",
                 f"meas tran ckmin min v(ckout) from={read_from:.6e} to={stop:.6e}",
                 "let const.dm = 1000 * (mo - mob)", "let const.dd = (mo - mob) gt const.vos",
-                f"let const.sw = (ckmax gt {hi:.4f}) and (ckmin lt {lo:.4f})", "setplot const",
+                f"let const.sw = (ckmax gt {hi:.4f}) and (ckmin lt {lo:.4f})", "setplot const", "destroy all",
                 f'echo "sar {k} code $&trial pol $&sar_pol ddec $&dd swing $&sw"', f'echo "mean {k} $&dm"']
     c += trial(0, "0")
     # a duty below 50 % (plus the offset) widens: pol 1
@@ -157,7 +160,7 @@ def trim_deck(folder, netlist, fin, duty, vdd):
           "write trial9.raw v(ckout) i(vam_dcc)", "end", ".endc", ".end"]
     path = folder / "trim.sp"
     path.write_text("\n".join(lines + c) + "\n")
-    return path, read_from, stop
+    return path, read_from, stop, probe
 
 
 def curve_deck(folder, netlist, fin, duty, pol, codes, name, fine=False):
@@ -217,8 +220,8 @@ def widths(folder, name, count, fin, vdd, lost_ok=False):
 
 def trim(folder, netlist, fin, duty, vdd):
     """The SAR trim as the logic runs it, on this run's mismatch draw."""
-    path, begin, stop = trim_deck(folder, netlist, fin, duty, vdd)
-    minutes = deck.run(path, folder / "trim.log", folder / "trial8.raw")
+    path, begin, stop, probe = trim_deck(folder, netlist, fin, duty, vdd)
+    minutes = probe + deck.run(path, folder / "trim.log", folder / "trial8.raw")
     log = (folder / "trim.log").read_text()
     steps = dcc.sar_record(log)
     code, pol = dcc.sar_replay(steps)
