@@ -44,6 +44,20 @@ def settle_cycles(fin):
     return max(3, math.ceil(6e-9 * fin)) + 2
 
 
+def first_run(folder, name, lines, control, raw_path):
+    """The deck's first point run alone, ngspice's own op, as deck.op_options probes it; the
+    rest of the deck gets `.options gminsteps=0` where that op reached source stepping (the
+    probe's op is the first point's, so the point is not run twice). Returns (options, minutes)."""
+    path = folder / f"{name}_first.sp"
+    path.write_text("\n".join([*lines, ".control", "set num_threads=1", "set filetype=binary", *control, ".endc", ".end"]) + "\n")
+    minutes = deck.run(path, folder / f"{name}_first.log", raw_path)
+    text = (folder / f"{name}_first.log").read_text(errors="replace")
+    if "Starting source stepping" in text or "Transient op started" in text:
+        print(f"{name}: gmin stepping failed on the first op; source stepping first")
+        return [".options gminsteps=0"], minutes
+    return [], minutes
+
+
 # ---- line, dcc, interp, obuf: the loop's own netlist with vctrl held ----
 
 def line_deck(folder, fin, duty, points, bias_at=None):
@@ -69,25 +83,35 @@ def line_deck(folder, fin, duty, points, bias_at=None):
     def alter(band, volts, pol=0, code=0):
         levels = {"pol": pol, **{f"t{k}": (code >> k) & 1 for k in range(8)}, **deck.thermometer(band)}
         return [f"alter vvc dc = {volts:.4f}"] + [f"alter vc_{pin} dc = {levels[pin] * vdd:.4f}" for pin in held]
-    options, probe = deck.op_options(folder, "line", lines, alter(*points[0][:4]))
-    lines += options
-    lines += [".control", "set num_threads=1", "set filetype=binary"]
     saves = " ".join([f"v(xk.ck{k})" for k in range(9)] + ["v(xk.ckd)", "v(xk.ckrx)", "v(ckout)", "v(xk.xpfd.refi)", "v(xk.xpfd.fbi)",
                                                         "v(xk.vlo)", "v(xk.vtest)", "v(xk.vstart)"])
+    # points on one operating point share one run, the longest: the trim at code 0 is the
+    # grid's band 1, 1.35 V (the step is T/50 in either; the shorter is read on its own cycles)
+    runs = {}
+    for band, volts, pol, code, cycles in points:
+        key = (band, round(volts, 4), pol, code)
+        runs[key] = max(runs.get(key, 0), cycles)
+    keys = list(runs)
+    control = [alter(*key) + [f"tran {period / 50:.4e} {runs[key] * period:.6e}", f"write line{index}.raw {saves}"]
+               for index, key in enumerate(keys)]
+    options, minutes = first_run(folder, "line", lines, control[0], folder / "line0.raw")
+    lines += options + [".control", "set num_threads=1", "set filetype=binary"]
     # alter, not alterparam: a reset a point re-reads the kit's models (20 s of a 40 s point)
-    for index, (band, volts, pol, code, cycles) in enumerate(points):
-        lines += alter(band, volts, pol, code) + [f"tran {period / 50:.4e} {cycles * period:.6e}", f"write line{index}.raw {saves}"]
+    lines += [line for point in control[1:] for line in point]
     if bias_at:
         lines += alter(*bias_at) + [f"ac dec 10 {BIAS_HZ[0]:.3e} {BIAS_HZ[1]:.3e}", "write line_ac.raw v(xk.xvcdl.vbp)"]
     lines += [".endc", ".end"]
     path = folder / "line.sp"
     path.write_text("\n".join(lines) + "\n")
-    minutes = probe + deck.run(path, folder / "line.log", folder / "line0.raw")
+    minutes += deck.run(path, folder / "line.log", folder / ("line_ac.raw" if bias_at else f"line{len(keys) - 1}.raw"))
     found = []
-    for index, (*_, cycles) in enumerate(points):
-        plot = raw.last(folder / f"line{index}.raw")
-        rise = lambda node: wave.edges(plot.time, plot[node], vdd / 2)
-        fall = lambda node: wave.edges(plot.time, plot[node], vdd / 2, rising=False)
+    for band, volts, pol, code, cycles in points:
+        plot = raw.last(folder / f"line{keys.index((band, round(volts, 4), pol, code))}.raw")
+        time = np.asarray(plot.time, float)
+        kept = time <= cycles * period * (1 + 1e-9)          # a shared run: this point's own cycles
+        at = lambda node: np.asarray(plot[node], float)[kept]
+        rise = lambda node: wave.edges(time[kept], at(node), vdd / 2)
+        fall = lambda node: wave.edges(time[kept], at(node), vdd / 2, rising=False)
         start, stop = (cycles - 3) * period, cycles * period
         taps = [rise(f"v(xk.ck{k})") for k in range(9)]
         try:
@@ -104,7 +128,7 @@ def line_deck(folder, fin, duty, points, bias_at=None):
             skew = late("v(xk.xpfd.fbi)", "v(xk.ck8)") - late("v(xk.xpfd.refi)", "v(xk.ck0)")
         except (wave.MeasureError, ValueError):
             skew = math.nan
-        widths = {"skew": skew, "ladder": [float(np.mean(plot[f"v(xk.{n})"])) for n in ("vlo", "vtest", "vstart")]}
+        widths = {"skew": skew, "ladder": [float(np.mean(at(f"v(xk.{n})"))) for n in ("vlo", "vtest", "vstart")]}
         for node in ["v(xk.ckrx)", "v(xk.ckd)", "v(xk.ck0)", "v(xk.ck8)", "v(ckout)"]:
             try:
                 widths[node] = wave.duty(rise(node), fall(node), start, stop) / 100 * period
@@ -313,18 +337,20 @@ def vctrl_cap(folder, fin, band, volts=CAP_V):
     top.write_text(text)
     lines = ["* khutap bench model: capacitance on vctrl, every block on it; a cp alone beside",
              *deck.header_lines(top), *deck.instance(deck.ports_of_top(), instances),
-             "vck ckin 0 0", ".param vh=0.8", "vcc ccs 0 {vh}", "rcc ccs vctrl 1g", "icc 0 vctrl dc 0 ac 1",
+             "vck ckin 0 0", f"vcc ccs 0 dc {volts[0]:.4f}", "rcc ccs vctrl 1g", "icc 0 vctrl dc 0 ac 1",
              # preset off: its pass gates shorted to the node they would drive
              "xcpc 0 vdd 0 vdd 0 0 cc cc cc vdd vss cp", "rcc2 ccs cc 1g", "icc2 0 cc dc 0 ac 1"]
     lines += deck.controls(1 / fin, band, {})
-    options, probe = deck.op_options(folder, "cap", lines, [f"alterparam vh = {volts[0]}", "reset"])
-    lines += options
-    lines += [".control", "set num_threads=1", "set filetype=binary"]
-    lines += deck.points([{"vh": v} for v in volts], f"ac dec 4 {CAP_HZ[0]:.3e} {CAP_HZ[1]:.3e}", "cap", "v(vctrl) v(cc)")
-    lines += [".endc", ".end"]
-    path = folder / "cap.sp"
-    path.write_text("\n".join(lines) + "\n")
-    minutes = probe + deck.run(path, folder / "cap.log", folder / "cap0.raw")
+    control = [[f"alter vcc dc = {v:.4f}", f"ac dec 4 {CAP_HZ[0]:.3e} {CAP_HZ[1]:.3e}", f"write cap{index}.raw v(vctrl) v(cc)"]
+               for index, v in enumerate(volts)]
+    options, minutes = first_run(folder, "cap", lines, control[0], folder / "cap0.raw")
+    if len(volts) > 1:
+        # alter, not alterparam and reset: a reset re-reads the kit's models
+        lines += options + [".control", "set num_threads=1", "set filetype=binary", *[line for point in control[1:] for line in point],
+                            ".endc", ".end"]
+        path = folder / "cap.sp"
+        path.write_text("\n".join(lines) + "\n")
+        minutes += deck.run(path, folder / "cap.log", folder / f"cap{len(volts) - 1}.raw")
     c_v, devs = [], []
     for index, v in enumerate(volts):
         ac = raw.last(folder / f"cap{index}.raw")

@@ -92,3 +92,19 @@ def test_worst_a_stops_at_vstart():
     assert loop.worst_a(p, 800e6, 50.0)[1][2] == pytest.approx(1.35)
     p.vstart = 1.0
     assert loop.worst_a(p, 800e6, 50.0, hi=1.35) == loop.worst_a(Params.nominal(), 800e6, 50.0)
+
+
+def first_with(monkeypatch, tmp_path, log):
+    def run(path, log_path, raw_path=None, shim_step=None):
+        text = path.read_text()
+        assert "\nop\n" not in text and "tran 1e-11 5e-09\nwrite line0.raw" in text
+        log_path.write_text(log)
+        return 0.5
+    monkeypatch.setattr(model_blocks.deck, "run", run)
+    return model_blocks.first_run(tmp_path, "line", ["* deck", "v1 a 0 1"],
+                                  ["alter v1 dc = 0.35", "tran 1e-11 5e-09", "write line0.raw v(a)"], tmp_path / "line0.raw")
+
+
+def test_first_point_is_the_probe(monkeypatch, tmp_path):
+    assert first_with(monkeypatch, tmp_path, FF_COLD_OP) == ([".options gminsteps=0"], 0.5)
+    assert first_with(monkeypatch, tmp_path, TT_OP) == ([], 0.5)

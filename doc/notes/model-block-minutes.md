@@ -108,3 +108,67 @@ lock_cycles 2160, bw_ratio 0.03084.
 
 **Still open.** 14.9 minutes at ff_cold 800 and 20.6 at 400 (under a load of 10..13) against 12: the transients themselves (7 cycles at
 T/50, 20..30 s a point under load) and the pol 1 trims' transient op (3 x ~50 s) are most of it.
+
+## ff_cold 400 MHz: the line's transients are the floor
+
+**What failed.** 14.19 minutes at ff_cold 400 MHz and 9.61 at 800 against 8 (`signoff sim
+signoff/khutap.toml model --corner ff_cold --at fin_mhz=F --out build/h_model/base_ff_F -j 1`,
+schematic, dad86b5, load 8..10 on 8 cores).
+
+**Cause.** Minutes by deck (file times):
+
+| run | line | pump | det | cap | win | all |
+|---|---|---|---|---|---|---|
+| ff_cold 400, base_ff_400 | 11.44 | 1.10 | 0.12 | 0.88 | 0.67 | 14.20 |
+| ff_cold 800, base_ff_800 | 7.27 | 0.81 | 0.20 | 0.79 | 0.55 | 9.62 |
+
+- A line point costs by the nanosecond, not by the cycle: 2.2 s a simulated ns at either rate
+  (a grid point 25..39 s at 400 MHz for 12.5 ns, 17..24 s at 800 for 8.75 ns). 400 MHz runs
+  237 ns of line transients, 800 MHz 151.
+- One point alone (`ngspice -b build/h_model/exp/p0.sp`, grid point 0 at 400 MHz, rusage):
+  op 3.4 s (source stepping, 537 iterations); transient 27.7 s, 470 steps taken and 130 rejected,
+  4171 iterations (7..9 a step), device load 19.5 s of it. The iterations are the line's own:
+  the line, dcc and rx alone take 6 a step. `itl4=30` changed nothing (the rejections are
+  truncation, not Newton).
+- The pol 1 trims at codes 64, 128 and 255 take 46..76 s: source stepping fails (7 s) and the
+  transient op runs its default 10 us (17 s). Run right after the code-0 op, it fails the same way.
+- Duplicated work: each probe's op is its deck's first op again (0.35 minutes line, 0.57 cap);
+  the trim at (pol 0, code 0) is the grid's band 1, 1.35 V point over its first 5 cycles; the
+  cap deck reset before each point.
+
+**Fix (benches/model_blocks.py).**
+- The first point of the line and cap decks runs whole in the probe's deck (ngspice's own op,
+  as deck.op_options reads it); the rest of the deck follows with its options.
+- Points on one operating point share one run, the longest; each reads its own cycles (the step
+  is T/50 in both). The (0, 0) trim is read from the grid's band 1, 1.35 V run.
+- Cap deck: `alter` on its source, no reset.
+
+Every figure is as before: params.json of new and base agree in every field at both rates
+(vctrl's capacitance within 1e-11 relative); lock_cycles 2160 / 2248, bw_ratio 0.0308408 /
+0.0362283, vctrl_cap_dev_pct 4.049, bias pole 4.1251 ns, the line's Td points, the pump's gain,
+C_loop and the window to the printed digit. At tt 800 likewise (lock_cycles 2152, bw_ratio
+0.0324314, vctrl_cap_dev_pct 3.326, bias pole 4.8436 ns).
+
+| run (`... --corner ff_cold --at fin_mhz=F --out build/h_model/RUN -j 1`) | line | pump | det | cap | win | all | load |
+|---|---|---|---|---|---|---|---|
+| 400, base_ff_400 (dad86b5) | 11.44 | 1.10 | 0.12 | 0.88 | 0.67 | 14.19 | 8..10 |
+| 400, new_ff_cold_400 (working tree) | 10.77 | 0.90 | 0.14 | 1.48 | 0.61 | 13.88 | 8..10 |
+| 800, base_ff_800 (dad86b5) | 7.27 | 0.81 | 0.20 | 0.79 | 0.55 | 9.61 | 9 |
+| 800, new_ff_cold_800 (working tree) | 7.40 | 1.03 | 0.15 | 0.98 | 0.63 | 10.18 | 7..8 |
+| tt 800, base_tt_800 (dad86b5's model_blocks.py) | 4.86 | 0.68 | 0.13 | 0.28 | 0.49 | 6.41 | 4..6 |
+| tt 800, new_tt_800 (working tree) | 3.28 | 0.61 | 0.12 | 0.27 | 0.51 | 4.78 | 7..8 |
+
+At ff_cold the saving is 4 % of the work (one 12.5 ns point, two ops, two loads, three resets), inside the
+machine's noise: the same cap probe took 34 s in base_ff_400 and 49..70 s in later runs.
+
+**Tried, not kept.** The cap's ops by continuation with no probe: ngspice starts every op from
+its initial junction voltages, not the last solution, so gmin stepping failed at all three points
+(145 s against 75). KLU in the pump deck: 53 -> 48.5 s, within the noise.
+
+**Still open.** Not met at ff_cold 400 (13.9) or 800 (10.2). The 18 line transients at 400 MHz
+(13 grid points and 5 trims, 12.5 ns each) take ~9 minutes alone at a load of 8..10: no change in
+the faithful list reaches 8 there. Each figure reads the last three cycles of its run; every grid
+point moves the model (all four bands enter worst_a and the band search); the trims' width still
+moves at its read. What would, for review: the trims in a deck of rx, dcc, dcc_ref and the line
+only (588 of the deck's 1107 transistors; ckd drives only the line's input), about 1.5 minutes at
+400 MHz; the pol 1 trims' op by a short optran of their own (~7 s each, but their op then moves).
