@@ -163,7 +163,9 @@ machine's noise: the same cap probe took 34 s in base_ff_400 and 49..70 s in lat
 
 **Tried, not kept.** The cap's ops by continuation with no probe: ngspice starts every op from
 its initial junction voltages, not the last solution, so gmin stepping failed at all three points
-(145 s against 75). KLU in the pump deck: 53 -> 48.5 s, within the noise.
+(145 s against 75). KLU in the pump deck: 53 -> 48.5 s, within the noise. `save` of the
+17 read vectors only: a 400 MHz grid point's transient 17.0 s with every vector, 18.0 with the
+17 (`ngspice -b build/h_model/exp/p0n.sp`, `p0s.sp`, load 4; the same point took 27.7 s at load 9).
 
 **Still open.** Not met at ff_cold 400 (13.9) or 800 (10.2). The 18 line transients at 400 MHz
 (13 grid points and 5 trims, 12.5 ns each) take ~9 minutes alone at a load of 8..10: no change in
