@@ -14,6 +14,7 @@ import time
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -39,6 +40,27 @@ def line_cycles(fin):
     return max(3, math.ceil(6e-9 * fin)) + 2
 
 
+HELD_OP = []            # the held decks' op options, probed on the first
+
+
+def op_lines(folder, name, lines, setup):
+    """Source stepping first in the held decks of the whole top where gmin stepping fails on
+    the first one's operating point (ff_cold: every point, 29 s of a 33 s op;
+    doc/notes/model-block-minutes.md). One probe a bench: the decks share the top and corner.
+    Each point keeps its reset: ff_cold's pol 1 code 96 found no operating point from the last
+    code's state (doc/notes/loop-bench-minutes.md)."""
+    if HELD_OP:
+        return HELD_OP[0], 0.0
+    options, minutes = deck.op_options(folder, name, lines, setup)
+    HELD_OP.append(options)
+    return options, minutes
+
+
+def parameters(values):
+    """A point's parameters, for the operating point's probe."""
+    return [f"alterparam {key} = {value}" for key, value in values.items()] + ["reset"]
+
+
 def line_runs(folder, name, fin, duty, points, pump, cells=None, defs="", left_out=(), cycles=None):
     """One transient a point, each from its own operating point, so the line's bias has settled
     (the bias takes ~10 ns to follow a vctrl step, eight cycles at 800 MHz). A point is
@@ -61,13 +83,15 @@ def line_runs(folder, name, fin, duty, points, pump, cells=None, defs="", left_o
     if not pump:
         lines += ["vvc vctrl 0 {vc}"]
     saves = " ".join(f"v(xk.{tap})" for tap in TAPS)
-    lines += [".options klu", ".control", "set filetype=binary"]
     sets = [{**deck.band_params(band), **({} if volts is None else {"vc": f"{volts:.4f}"})} for band, volts in points]
+    lines += [".options klu"]
+    options, minutes = op_lines(folder, name, lines, parameters(sets[0])) if cells is None else ([], 0.0)
+    lines += options + [".control", "set num_threads=1", "set filetype=binary"]
     lines += deck.points(sets, f"tran {period / 50:.4e} {cycles * period:.6e}", name, f"{saves} v(xk.vtest) v(vctrl)")
     lines += [".endc", ".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
-    minutes = deck.run(path, folder / f"{name}.log", folder / f"{name}0.raw")
+    minutes += deck.run(path, folder / f"{name}.log", folder / f"{name}0.raw")
     delays, vtest = [], None
     vdd = float(deck.env("SIGNOFF_VDD"))
     for index in range(len(points)):
@@ -124,14 +148,15 @@ def held_duty(folder, name, fin, duty, band, vhold, pins, codes):
     lines += instance(deck.ports_of_top(), instances)
     lines += deck.clock("ck", "ckin", fin, duty)
     lines += deck.controls(period, band, pins, trim="param", cycles=LOOP_CYCLES)
-    lines += [f"vvc vctrl 0 {vhold:.5f}", ".param " + " ".join(f"c{k}=0" for k in range(8)), ".options klu",
-              ".control", "set filetype=binary", deck.OPTRAN]
+    lines += [f"vvc vctrl 0 {vhold:.5f}", ".param " + " ".join(f"c{k}=0" for k in range(8)), ".options klu"]
     sets = [{f"c{k}": (code >> k) & 1 for k in range(8)} for code in codes]
+    options, minutes = op_lines(folder, name, lines, parameters(sets[0]))
+    lines += options + [".control", "set num_threads=1", "set filetype=binary", deck.OPTRAN]
     lines += deck.points(sets, f"tran {period / 50:.4e} {CAL_CYCLES * period:.6e}", name, "v(ckout)")
     lines += [".endc", ".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
-    minutes = deck.run(path, folder / f"{name}.log", folder / f"{name}0.raw")
+    minutes += deck.run(path, folder / f"{name}.log", folder / f"{name}0.raw")
     vdd = float(deck.env("SIGNOFF_VDD"))
     duties = []
     for index in range(len(codes)):
@@ -293,7 +318,10 @@ def loop_deck(folder, name, fin, duty, band, v0, pol, code, cycles, reset=RESET_
     kept = [f"v(xk.{tap})" for tap in TAPS] + ["v(vctrl)", "v(ckout)", "v(start)", "v(strobe)", "v(lg_locked)",
                                                 "v(clk_ctl)", "v(xk.ckrx)", "v(xk.ckd)"]
     kept += [one for one in saves if one not in kept] + [f"i(vam_{one})" for one in instances]
-    lines += [".options klu", f".tran {period / 50:.4e} {cycles * period:.6e}", ".control", "set filetype=binary", "run",
+    # the held decks' op options; never noopalter: the logic's strapped band then never
+    # reaches its dac bridges (doc/notes/loop-held-decks-op.md)
+    lines += [".options klu", *(HELD_OP[0] if HELD_OP else []),
+              f".tran {period / 50:.4e} {cycles * period:.6e}", ".control", "set filetype=binary", "run",
               "rusage all", f"write {name}.raw {' '.join(kept)}", ".endc", ".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -318,12 +346,62 @@ def loop_length(n_model, n_in=None):
     return max(LOOP_FLOOR, math.ceil(START_AT + after + LOOP_MARGIN))
 
 
+ARM_STEP = 10e-12       # gap step of the pfd's arm search
+ARM_FB = 1e-9           # the first fb edge after start
+
+
+def arm_delay(folder, fin):
+    """The pfd's first comparison after start: the first fb edge, then one ref edge a gap
+    later, each through a kit inverter as the taps drive them; one transient a gap, 0..T/2.
+    Returns (t_arm, minutes): the shortest gap whose ref edge ends the dn pulse (0 where every
+    gap does)."""
+    period = 1 / fin
+    folder.mkdir(parents=True, exist_ok=True)
+    gaps = ARM_STEP * np.arange(int(0.5 * period / ARM_STEP) + 1)
+    stop = ARM_FB + gaps[-1] + 1.5e-9
+    lines = ["* khutap bench loop: the pfd's first comparison after start",
+             f'.include "{deck.env("SIGNOFF_HEADER")}"', f'.include "{deck.env("SIGNOFF_NETLIST")}"', "vdd vdd 0 {vdd}"]
+    # ref and fb rise once: each source falls once into an inverter
+    for name in ("r", "f"):
+        lines += [f"v{name}s {name}s 0 pulse({{vdd}} 0 {ARM_FB:.6e} {deck.EDGE:.3e} {deck.EDGE:.3e} 10n 20n)",
+                  f"r{name}s {name}s {name}1 50",
+                  f"xp{name} {name}in {name}1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+                  f"xn{name} {name}in {name}1 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+                  f"cw{name} {name}in 0 8f"]
+    lines += deck.control("start", [(0, 0), (0.3e-9, 1)])
+    lines += ["xpfd rin fin start up upb dn dnb vdd 0 pfd", ".options method=trap", ".control", "set num_threads=1",
+              "set filetype=binary"]
+    for index, gap in enumerate(gaps):
+        ref = [float(deck.env("SIGNOFF_VDD")), 0, ARM_FB + gap, deck.EDGE, deck.EDGE, 10e-9, 20e-9]
+        lines += ["alter @vrs[pulse] = [ " + " ".join(f"{x:.6e}" for x in ref) + " ]",
+                  f"tran 2p {stop:.6e}", f"write arm{index}.raw v(up) v(dn)"]
+    lines += [".endc", ".end"]
+    path = folder / "arm.sp"
+    path.write_text("\n".join(lines) + "\n")
+    minutes = deck.run(path, folder / "arm.log", folder / "arm0.raw")
+    vdd = float(deck.env("SIGNOFF_VDD"))
+    counted = []
+    for index, gap in enumerate(gaps):
+        plot = raw.last(folder / f"arm{index}.raw")
+        if not len(wave.edges(plot.time, plot["v(dn)"], vdd / 2)):
+            raise wave.MeasureError(f"arm: no dn pulse on the first fb edge after start (gap {gap * 1e12:.0f} ps)")
+        counted.append(bool(plot["v(dn)"][-1] < vdd / 2))
+    if not counted[-1]:
+        raise wave.MeasureError(f"arm: the pfd misses a ref edge {gaps[-1] * 1e12:.0f} ps after the first fb edge")
+    missed = [gap for gap, ok in zip(gaps, counted) if not ok]
+    return (float(max(missed)) + ARM_STEP if missed else 0.0), minutes
+
+
 def model_step(folder, fin, duty, band, curve, vtest, v0, vlock):
     """The model on the loop's step, from this corner's block runs and the line curve above.
     Returns (params, its settling and its entry into the fine window over a long run, minutes)."""
     import model
     import model_blocks
     params, minutes = model_blocks.measure_for_loop(folder / "model", fin, duty, band, curve, vtest, v0, vlock)
+    params.t_arm, more = arm_delay(folder / "model", fin)
+    minutes += more
+    print(f"pfd: the first ref edge after start is counted {params.t_arm * 1e12:.0f} ps after the first fb edge")
+    print(f"t_arm_ps = {params.t_arm * 1e12:.0f}")
     (folder / "model" / "params.json").write_text(json.dumps(params.as_dict(), indent=1))
     errors, _ = model.loop.step_response(params, fin, duty, band)
     return params, model.loop.settle_cycles(errors), model.loop.inside_from(errors, params.window, params.window_late), minutes
@@ -406,20 +484,46 @@ def output_duty(plot, begin, end, vdd):
     return wave.duty(rises, falls, begin, end)
 
 
-def reference_run(folder, fin, duty, vdd, band, curve, pol, code):
-    """Ten cycles of the whole transistor deck, the logic in d_cosim, vctrl where the line is
-    REF_ERROR short of T: the line's count, the sampler's pattern, the correction's sign, the
-    output duty and power, and the fits' inputs (div8's delay, the taps' duty drift)."""
+def ref_start(params, fin, duty, band, vref):
+    """Where the reference run starts vctrl, and its lead-in: the pfd's first comparison after
+    start (a whole cycle of dn where the line starts within t_arm of T) and the line's bias after
+    it pass before the ten cycles, which then start in lock REF_ERROR short of T by the model.
+    Returns (vctrl, lead cycles, the model's first error)."""
+    import model
+    period = 1 / fin
+    lead = math.ceil(3 * params.bias_tau / period) + 2
+    cycles = model.loop.START_CYCLE + 1 + lead + REF_CYCLES
+    first = lambda v: float(model.loop.start_response(params, fin, duty, band, v, cycles=cycles)[lead])
+    top = max(v for v, td in zip(params.vgrid, params.td[band]) if math.isfinite(td))
+    lo, hi = max(vref - 0.05, 0.0), min(vref + 0.3, top)
+    if not first(lo) > -REF_ERROR > first(hi):
+        print(f"note: ref: the model puts no start in {lo:.3f}..{hi:.3f} V {REF_ERROR * 1e12:.0f} ps short after "
+              f"{lead} cycles; starting at {vref:.4f} V")
+        return vref, lead, first(vref)
+    volts = brentq(lambda v: first(v) + REF_ERROR, lo, hi, xtol=1e-4)
+    return volts, lead, first(volts)
+
+
+def reference_run(folder, fin, duty, vdd, band, curve, pol, code, params=None):
+    """Ten cycles of the whole transistor deck in lock, the logic in d_cosim, REF_ERROR short of
+    T (ref_start): the line's count, the sampler's pattern, the correction's sign, the output
+    duty and power, and the fits' inputs (div8's delay, the taps' duty drift). Without params
+    the ten cycles start at start, vctrl where the line's curve is REF_ERROR short."""
     period = 1 / fin
     vref = line.vctrl_for(curve, period - REF_ERROR)
     if vref is None:
         raise wave.MeasureError(f"no vctrl of band {band} puts the line {REF_ERROR * 1e12:.0f} ps short of T")
-    cycles = REF_START + REF_CYCLES + 3
     figures = {}
+    lead = 0
+    if params is not None:
+        vref, lead, expect = ref_start(params, fin, duty, band, vref)
+        say(figures, "ref_lead_cycles", lead, "{:d}")
+        say(figures, "ref_model_first_ps", expect * 1e12)
+    cycles = REF_START + lead + REF_CYCLES + 3
     say(figures, "ref_vctrl_start_v", vref, "{:.4f}")
     say(figures, "ref_cycles", cycles, "{:d}")
     plot, instances, minutes = loop_deck(folder, "ref", fin, duty, band, vref, pol, code, cycles, reset=REF_RESET,
-                                         saves=[f"v({q})" for q in QS], hold_codes=True)
+                                         saves=[f"v({q})" for q in QS] + ["v(xk.up)", "v(xk.dn)"], hold_codes=True)
     say(figures, "ref_minutes", minutes)
     ck0 = wave.edges(plot.time, plot["v(xk.ck0)"], vdd / 2)
     ck8 = wave.edges(plot.time, plot["v(xk.ck8)"], vdd / 2)
@@ -428,10 +532,18 @@ def reference_run(folder, fin, duty, vdd, band, curve, pol, code):
         raise wave.MeasureError(f"ref: the logic raised start at {released[:1] / period} cycles, not by {REF_START}")
     started = released[0] + period
     at, errors = wave.phase_errors(ck0[ck0 > started], ck8[ck8 > started])
-    if len(errors) < REF_CYCLES:
-        raise wave.MeasureError(f"ref: {len(errors)} cycles of phase error after start, not {REF_CYCLES}")
-    at, errors = at[:REF_CYCLES], errors[:REF_CYCLES]
+    if len(errors) < lead + REF_CYCLES:
+        raise wave.MeasureError(f"ref: {len(errors)} cycles of phase error after start, not {lead + REF_CYCLES}")
     np.savetxt(folder / "phase_error_ref.csv", np.column_stack([at, errors]), header="time_s error_s", fmt="%.6e")
+    if lead:
+        dn = wave.edges(plot.time, plot["v(xk.dn)"], vdd / 2)
+        dn_end = wave.edges(plot.time, plot["v(xk.dn)"], vdd / 2, rising=False)
+        first = dn[dn > released[0]]
+        if len(first) and (dn_end > first[0]).any():
+            say(figures, "ref_first_dn_ps", (dn_end[dn_end > first[0]][0] - first[0]) * 1e12, "{:.0f}")
+        print("ref: lead-in errors " + ", ".join(f"{e * 1e12:+.1f}" for e in errors[:lead]) + " ps")
+        started = at[lead - 1]
+    at, errors = at[lead:lead + REF_CYCLES], errors[lead:lead + REF_CYCLES]
     begin, end = started, at[-1]
     say(figures, "ref_error_first_ps", errors[0] * 1e12)
     say(figures, "ref_error_last_ps", errors[-1] * 1e12)
@@ -448,7 +560,7 @@ def reference_run(folder, fin, duty, vdd, band, curve, pol, code):
     vc = plot["v(vctrl)"]
     v_first = float(np.interp(started, plot.time, vc))
     v_last = float(np.interp(end, plot.time, vc))
-    slope = (line.td_at(curve, vref + 0.02) - line.td_at(curve, vref - 0.02)) / 0.04
+    slope = (line.td_at(curve, v_first + 0.02) - line.td_at(curve, v_first - 0.02)) / 0.04
     ok, ratio, moved = reference.correction(errors, v_first, v_last, slope)
     say(figures, "ref_correction_ok", int(ok), "{:d}")
     say(figures, "ref_error_ratio", ratio, "{:.3f}")
@@ -644,7 +756,7 @@ def main():
               "power_mw; locked needs both; duty_code37_pct is the held whole deck")
         # the model's grid adds points on the step's path, where the lock lies
         grid = curve if params is None else [(v, td) for v, td in zip(params.vgrid, params.td[band]) if math.isfinite(td)]
-        ref = reference_run(folder, fin, duty, vdd, band, grid, pol, code)
+        ref = reference_run(folder, fin, duty, vdd, band, grid, pol, code, params)
         minutes["ref"] = ref["ref_minutes"]
         if params is None:
             raise deck.SimError(f"the model's block runs failed, so the line has no fit: {model_failed}")

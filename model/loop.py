@@ -76,6 +76,12 @@ def step_response(params, fin_hz, duty_pct, band, seed=1, cycles=LOOP_CYCLES):
     if v0 is None:
         # as the loop bench: the shortest point of the band's range, still short of T
         v0 = 1.35
+    return start_response(params, fin_hz, duty_pct, band, v0, seed, cycles), v0
+
+
+def start_response(params, fin_hz, duty_pct, band, v0, seed=1, cycles=LOOP_CYCLES):
+    """vctrl and the line's bias at v0, start after START_CYCLE cycles: the per-cycle errors
+    after start, s."""
     plant = Plant(params, fin_hz, duty_pct, seed)
     plant.vctrl = plant.vbias = v0
     plant.drive(band=band, preset=0, start=0)
@@ -86,7 +92,7 @@ def step_response(params, fin_hz, duty_pct, band, seed=1, cycles=LOOP_CYCLES):
         obs = plant.step(1)
         if cycle > START_CYCLE:
             errors.append(obs["err_s"])
-    return np.array(errors), v0
+    return np.array(errors)
 
 
 def inside_from(errors, early, late):

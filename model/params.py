@@ -51,6 +51,7 @@ class Params:
     t_rst: float = 163e-12                        # s, pfd reset pulse
     pfd_skew: float = 0.0                         # s, fb buffer later than ref in the loop
     t_blind: float = 330e-12                      # s, pfd re-arm after reset
+    t_arm: float = 0.0                            # s, first fb edge after start to the up flop's release
     r_preset: float = 37.5e3                      # ohm, ladder and pass gates
     vtest: float = 1.25
     vstart: float = 1.35

@@ -19,6 +19,7 @@ class Plant:
         self.fb = []                    # ck8 edges in flight
         self.state = 0                  # pfd: +1 up, -1 dn
         self.armed = True               # fb first after start
+        self.arm_at = -1.0              # ref edges before this are not counted
         self.blind = -1.0
         self.mem = 0.0                  # pump's lagging charge, C a cycle
         self.det1 = self.det2 = duty_pct
@@ -95,6 +96,11 @@ class Plant:
             if kind == "ref":
                 return 0.0
             self.armed = False
+            self.arm_at = at + p.t_arm
+        if kind == "ref" and at < self.arm_at:
+            # the arm opens t_arm after the first fb edge: a ref edge sooner is missed, and
+            # dn runs to the next one (near a whole cycle where the line starts near T)
+            return 0.0
         step = 1 if kind == "ref" else -1
         if self.state == -step:
             self.state = 0

@@ -88,6 +88,34 @@ def test_locks_from_reset_and_swapped_pump_does_not():
     assert abs(errors[-1]) > 0.1 * T
 
 
+def test_late_arm_pumps_a_whole_cycle_at_start():
+    # the line 20 ps short: the first ref edge comes before the arm opens, dn runs to the next
+    moved = {}
+    for t_arm in (0.0, 300e-12):
+        p = plain(t_arm=t_arm)
+        plant = Plant(p, FIN, 50.0)
+        plant.drive(band=1, preset=0, start=0)
+        plant.vctrl = plant.vbias = 0.8 + 0.02      # 1 ns/V: Td = T - 20 ps
+        plant.step(4)
+        plant.drive(start=1)
+        plant.step(3)
+        moved[t_arm] = 0.82 - plant.vctrl
+    icp_per_ps = 100e-6 * 1e-12 / 2e-12
+    assert 0 < moved[0.0] < 3 * 20 * icp_per_ps                            # pulses of 20 ps at most
+    assert moved[300e-12] == pytest.approx(T * 1e12 * icp_per_ps, rel=0.1)
+    # 400 ps short, past t_arm: the first comparison is the plain one
+    far = {}
+    for t_arm in (0.0, 300e-12):
+        plant = Plant(plain(t_arm=t_arm), FIN, 50.0)
+        plant.drive(band=1, preset=0, start=0)
+        plant.vctrl = plant.vbias = 0.8 + 0.4
+        plant.step(4)
+        plant.drive(start=1)
+        plant.step(3)
+        far[t_arm] = plant.vctrl
+    assert far[0.0] == far[300e-12] < 1.2 - 2 * 300 * icp_per_ps
+
+
 def test_tap_pattern_in_lock():
     for duty in (40.0, 55.0, 70.0):
         plant = Plant(plain(), FIN, duty)

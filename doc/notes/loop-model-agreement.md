@@ -58,3 +58,24 @@ at tt and 13.1 % at ss_hot (n_tr 130, n_model 147; 21.2 % before); ff_cold ran p
 bound under load and gave no figure. CI's two-run form (settling run against the model, `signoff
 sim loop` on 5eb94e0) reads 16.3 / 11.4 / 20.9 % at tt / ss_hot / ff_cold (n_tr 43 against
 n_model 52 at ff_cold): the row stays on signoff/pending for ff_cold.
+
+**The pfd's start (t_arm).** At ff_cold the transistors settled faster than the model (n_tr 43
+against 52, 20.9 %), and at tt too (92 against 107, 16.3 %). The settling run starts 0.1 T
+(125 ps) short, inside the pfd's t_arm (300 ps at tt, 240 at ff_cold): its first comparison
+pumps dn for a whole cycle and lengthens the line by 40..57 ps at once (pfd-start-arm-late.md).
+The model's pfd armed at the first fb edge, so its step started the plain way. The model now
+has t_arm, measured by the loop bench on the corner's pfd (one transient a gap after the first
+fb edge, 10 ps steps), and misses a ref edge sooner than that, as the transistors do. The
+model's run length (n_model_long, the window's entry) comes from the same model.
+
+| run (`signoff sim signoff/khutap.toml loop --corner C`, schematic) | t_arm | n_model | n_tr | model_err_pct |
+|---|---|---|---|---|
+| tt, 5eb94e0 (before) | (0) | 107 | 92 | 16.3 |
+| ff_cold, 5eb94e0 (before) | (0) | 52 | 43 | 20.9 |
+| ss_hot, 5eb94e0 (before) | (0) | | | 11.4 |
+| tt, working tree of dcc9850, `--out build/h_loop/new_tt` | 300 ps | 97 | 93 | 4.3 |
+| ff_cold, same, `--out build/h_loop/new_ff3` (not ended) | 240 ps | 38 (long run) | (43 on 5eb94e0) | (11.6) |
+| ss_hot, same, `--out build/h_loop/new_ss` | 390 ps | 137 | 131 | 4.6 |
+
+The model bench (benches/model_blocks.py, `signoff sim model`) does not measure t_arm yet, so its
+lock_cycles and step keep t_arm = 0.

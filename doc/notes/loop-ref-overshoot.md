@@ -9,10 +9,48 @@ smaller than the first) fails and loop.locked reads 0. At tt the same run goes -
 (ratio 0.98) and at ss_hot -11.4 -> +6.9 ps (0.60): every corner crosses zero within ten cycles,
 which a first-order loop with a <= 0.15 does not do.
 
-**Cause (not yet shown).** The run starts the pfd with start raised two clk_ctl cycles after
-reset, with vctrl set by .ic and the pump's capacitor and the pfd's state from the operating
-point; the first comparisons after start pump far more charge than the error asks. Whether
-that is the pfd's first-edge rule meeting a line that is already near T, or the pump's
-lagging term (doc/notes/cp-dump-memory.md) from a cold start, is the next run to make.
+**Cause: the pfd's first comparison after start.** The run raised start with the line 20 ps
+short, so its ten cycles began with the pfd's start. The pfd's arm opens t_arm after the first
+fb edge (300 ps at tt, 240 at ff_cold), so it missed ck0's edge 13..20 ps after ck8's and
+pumped dn for a whole cycle (pfd-start-arm-late.md):
 
-**Status.** Open: lock_corners is on signoff/pending at ff_cold. The check is kept as it is.
+| run (schematic, 800 MHz, 40 %) | first dn pulse | vctrl in two cycles | error in ten cycles |
+|---|---|---|---|
+| tt, the reference deck of build/t0 with up, dn, armb saved (build/h_loop/x_tt) | 1.46 ns | 0.8504 -> 0.8104 V | -13.5 -> +13.3 ps |
+| ff_cold, `--out build/h_loop/base_ff`, working tree of dcc9850 | | -21.6 mV in ten | -10.3 -> +31.7 ps (3.08) |
+
+The model with t_arm gives the same overshoot from the same start: -19.9 -> +17.7 ps at tt and
+-20.8 -> +35.9 ps at ff_cold in ten cycles (the bench's params.json of each run); with
+t_arm = 0 it gives -19.9 -> -17.0 and -20.8 -> -17.1.
+
+The specification's reference cycles are "started in lock". A loop in lock has its pfd armed
+long before; the run measured the pfd's start instead. The kick itself is the product's (the
+settling run and the whole loop start from start as the product does, and keep it), and its
+pfd row is a design failure of its own, open in pfd-start-arm-late.md.
+
+**Fix (benches/loop.py).** The reference run starts where the model, with the corner's t_arm,
+puts the line 20 ps short once the start has passed: vctrl by the model's step from start
+(brentq on the model's error at cycle `lead`), and the ten cycles from start + lead, lead =
+3 bias_tau / T + 2 (the line's bias after the kick; 14 cycles at tt, 12 at ff_cold). The
+check is as before: count, pattern, vctrl's move against the first error, and the last three
+errors smaller than the first. Printed: ref_lead_cycles, ref_model_first_ps, ref_first_dn_ps,
+the lead-in errors.
+
+At ff_cold the reference deck's operating point then took 16 analog/event passes, each from
+gmin stepping (loop-held-decks-op.md); the loop decks now take the held decks' source stepping.
+
+| run (`signoff sim signoff/khutap.toml loop --corner C --out build/h_loop/NAME`, schematic) | start V | model's first | first -> last, ps | ratio | ref_correction_ok | locked |
+|---|---|---|---|---|---|---|
+| ff_cold, base_ff (before) | 0.8386 | | -10.34 -> +31.72 | 3.081 | 0 | 0 |
+| tt, new_tt | 0.9126 | -20.00 | -21.83 -> -17.06 | 0.804 | 1 | 1 |
+| ff_cold, new_ff3 | 0.9178 | -20.00 | see Status | | | |
+| ss_hot, new_ss | 0.8288 | -20.00 | -20.59 -> -16.54 | 0.813 | 1 | 1 |
+
+tt's lead-in read -54.4, -50.1, -46.0, -40.8, -37.8 ... -22.8 ps against the model's -52.4,
+-46.9, -42.0, -37.9, -34.4 ... -20.6, and its first dn pulse 1502 ps.
+
+**Status.** tt and ss_hot: the reference run in lock corrects (ratios 0.80 and 0.81) and
+loop.locked = 1. ff_cold: build/h_loop/new_ff3 had not ended its reference run when this was
+written (its operating point took 14 analog/event passes, loop-held-decks-op.md); the model
+gives -20.0 -> -14.1 ps there. lock_corners stays on signoff/pending for ff_cold until a run
+shows it. The check is kept as it is.
