@@ -756,7 +756,9 @@ def main():
               "power_mw; locked needs both; duty_code37_pct is the held whole deck")
         # the model's grid adds points on the step's path, where the lock lies
         grid = curve if params is None else [(v, td) for v, td in zip(params.vgrid, params.td[band]) if math.isfinite(td)]
-        ref = reference_run(folder, fin, duty, vdd, band, grid, pol, code, params)
+        # started at the curve's point, the pfd's start pulse inside the ten cycles: the lead-in
+        # start (ref_start) stalled ngspice's operating point at ff_cold (loop-ref-overshoot.md)
+        ref = reference_run(folder, fin, duty, vdd, band, grid, pol, code)
         minutes["ref"] = ref["ref_minutes"]
         if params is None:
             raise deck.SimError(f"the model's block runs failed, so the line has no fit: {model_failed}")
