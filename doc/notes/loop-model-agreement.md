@@ -79,3 +79,16 @@ model's run length (n_model_long, the window's entry) comes from the same model.
 
 The model bench (benches/model_blocks.py, `signoff sim model`) does not measure t_arm yet, so its
 lock_cycles and step keep t_arm = 0.
+
+On 8bb223a (the reference run back at the curve's point; the settling run and the model as
+above), `signoff sim signoff/khutap.toml loop --corner tt,ss_hot,ff_cold -j 3` (schematic, load
+2..5):
+
+| corner | t_arm | n_model | n_tr | model_err_pct | bench minutes |
+|---|---|---|---|---|---|
+| tt | 300 ps | 97 | 92 | 5.4 | 18.5 |
+| ss_hot | 390 ps | 137 | 132 | 3.8 | 18.5 |
+| ff_cold | 240 ps | 38 | 43 | 11.6 | 25.7 |
+
+model_agreement is met at the three corners and leaves signoff/pending; the issue's 10 % aim is
+missed at ff_cold by 1.6 %.

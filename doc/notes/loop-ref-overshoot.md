@@ -49,8 +49,23 @@ gmin stepping (loop-held-decks-op.md); the loop decks now take the held decks' s
 tt's lead-in read -54.4, -50.1, -46.0, -40.8, -37.8 ... -22.8 ps against the model's -52.4,
 -46.9, -42.0, -37.9, -34.4 ... -20.6, and its first dn pulse 1502 ps.
 
-**Status.** tt and ss_hot: the reference run in lock corrects (ratios 0.80 and 0.81) and
-loop.locked = 1. ff_cold: build/h_loop/new_ff3 had not ended its reference run when this was
-written (its operating point took 14 analog/event passes, loop-held-decks-op.md); the model
-gives -20.0 -> -14.1 ps there. lock_corners stays on signoff/pending for ff_cold until a run
-shows it. The check is kept as it is.
+**The lead-in start stalls at ff_cold.** new_ff3 was stopped after 28 analog/event passes of its
+operating point. Its reference deck run by `ngspice -b` alone (build/t2, copies of new_ff3's
+ref.sp; load 2..4):
+
+| deck | .ic vctrl | op options | analog/event passes (transient ops) | ended |
+|---|---|---|---|---|
+| A | 0.9178 (lead-in start) | ngspice's own | 24 in 12 minutes, still alternating | stopped |
+| B | 0.8386 (curve's point) | gminsteps=0 | 1 | 202 s |
+| C | 0.8386 (curve's point) | ngspice's own | 1 | 217 s |
+
+So the start point, not the op options, sets the alternation; why the logic's bridges and the
+analog solution do not agree from 0.918 V is not found. CI's bench cannot carry a run that may
+not end.
+
+**Status.** The reference run starts at the curve's point again (8bb223a), the pfd's start
+pulse inside its ten cycles, so at ff_cold it still overshoots and lock_corners stays on
+signoff/pending there; tt and ss_hot read as on 5eb94e0. The model keeps t_arm, which the
+settling run's count now meets (loop-model-agreement.md). ref_start stays in benches/loop.py for
+the day the pfd's arm is mended (pfd-start-arm-late.md), when a start 20 ps short is in lock
+without a lead-in. The check is kept as it is.
