@@ -192,7 +192,8 @@ Second round: the first built loop
        the window comparator on vctrl's gate and no slow capacitor in the
        model (R23), the whole loop reads 17.6 / 13.1 % at tt / ss_hot (`make
        lock-corners` on 31d84a0); the two-run form 16.3 / 11.4 / 20.9 % at tt /
-       ss_hot / ff_cold (open at ff_cold).
+       ss_hot / ff_cold, then, with the pfd's t_arm in the model, 5.4 / 3.8 /
+       11.6 % (`signoff sim loop` on 8bb223a; R23): met at three corners.
    * - R19
      - trim_fail set by every good trim
      - logic bench: trims at 40, 45, 55, 60 % and at 25 and 75 %
@@ -251,9 +252,16 @@ command and commit. R24, R26, R27 and R29 are not answered yet.
        ss_hot (21.2 at ss_hot in CI's run of 44de2e7), n_tr 130 at ss_hot
        (160 before); its length 359 / 395 cycles (389 / 451 before), set now
        by the fine window's entry and the logic's flag; ff_cold ran past the
-       bench's bound at a load of 11..13. CI's two-run form (`signoff sim
-       loop` on 5eb94e0): 16.3 / 11.4 / 20.9 % at tt / ss_hot / ff_cold, open
-       at ff_cold (n_tr 43 against n_model 52).
+       bench's bound at a load of 11..13; `make lock-corners` again (d3a2837,
+       its tree holding inert model edits, doc/lock_corners.csv) locked all
+       three, model_err 17.6 / 13.1 / 13.0 %. CI's two-run form read 16.3 /
+       11.4 / 20.9 % (`signoff sim loop` on 5eb94e0): the transistors settled
+       faster because the pfd misses the first ref edge after start within
+       t_arm (240..390 ps) and pumps a whole cycle (doc/notes/pfd-start-arm-late.md).
+       With t_arm measured on the corner's pfd and put in the model: 5.4 / 3.8 /
+       11.6 % (n_model 97 / 137 / 38 against n_tr 92 / 132 / 43; `signoff sim
+       loop --corner tt,ss_hot,ff_cold` on 8bb223a). Met; the 10 % aim missed
+       at ff_cold. The loop's minutes: 18.5 / 18.5 / 25.7 a corner there.
    * - R24
      - The drawn line cannot reach its shortest delay
      - vcdl.toml line bench on the extracted line at three corners; the
@@ -298,23 +306,25 @@ command and commit. R24, R26, R27 and R29 are not answered yet.
        with the line, divider and the corrector's output fitted at the
        corner, and ten reference cycles of the whole transistor deck started
        in lock; doc/notes/loop-two-run.md); the whole transistor loop is
-       `make lock` and `make lock-corners` (doc/lock_corners.csv). Each
-       bench runs one ngspice at a time with no time-out of its own. The
-       line's bias pole is read by AC on vbp: 5.70 ns at ss_hot at both 400
-       and 800 MHz (`signoff sim model` on 057bb11;
-       doc/notes/model-bias-pole-400.md). At tt and ss_hot (`signoff sim loop`
-       on 5eb94e0) the reference run counts right, reads the sampler's
-       pattern right and corrects with the right sign (ckout 49.82 / 50.59 %,
-       6.55 / 5.73 mW); at ff_cold it counts and reads right but overshoots,
-       -10.3 to +31.7 ps in ten cycles, so lock_corners is open there
-       (doc/notes/loop-ref-overshoot.md). The reference run first read ckout 61.18 % at ss_hot
-       (CI's run of 7def31f): its trim pins now hold the calibrated code from
-       t = 0 (doc/notes/loop-ref-trim-settling.md). The model's block runs take
-       9.0 / 11.0 minutes at ss_hot 800 / 400 MHz and 14.9 / 20.6 at ff_cold
-       at a load of 10..13, against 8 (open). CI's run of 7def31f shared the
-       machine with `make lock-corners` and design runs; its loop benches ran
-       past their 50-minute bound (now 90) and its ff_cold dcc samples past
-       20 minutes (now 40), so CI under 60 minutes is not shown (open).
+       `make lock` and `make lock-corners` (doc/lock_corners.csv, d3a2837: tt,
+       ss_hot and ff_cold locked in 54.2 / 51.3 / 69.7 minutes; `make lock` at
+       tt 400 MHz locked in 40.0). Each bench runs one ngspice at a time with
+       no time-out of its own; the cosim smoke deck lost its own. The line's
+       bias pole is read by AC on vbp (doc/notes/model-bias-pole-400.md). CI's
+       run of 4cdbfb5 (`.ci/run` on a clean clone, the machine to itself):
+       green, 66 minutes against 60 (open, ci_minutes;
+       doc/notes/ci-minutes.md): spec 43.7 minutes, faults 23.1 (the
+       pump-mirror fault's model bench a corner after another), vcdl.toml
+       beside them. The loop bench 22.7 / 23.0 / 27.5 minutes a corner; the
+       model's block runs 11.2 / 8.4 minutes at ff_cold 400 / 800 MHz
+       against 8 (open). The reference run counts right, reads the sampler
+       right and corrects with the right sign at tt and ss_hot (ratio 0.92 /
+       0.51); at ff_cold it overshoots, -10.3 to +31.7 ps: the pfd's arm opens
+       240..390 ps after the first fb edge after start and misses the next ref
+       edge, a whole cycle of dn (doc/notes/pfd-start-arm-late.md, open), and a
+       start past that pulse stalled ngspice's operating point
+       (doc/notes/loop-ref-overshoot.md). What each block costs a cycle of the
+       loop deck: doc/notes/loop-block-cost.md.
    * - R29
      - The path spends the corrector's range
      - dcc bench: duty at code 0 by block, s_max and LSB at each corner

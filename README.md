@@ -53,33 +53,33 @@ Every figure below is from the transistor schematic (kit devices with junction a
 estimated wire loads), except the model's rows, which are the phase-domain model with
 parameters from block runs at the same corner, the logic's rows (RTL in Icarus around the
 model) and the flow's (the routed logic). Nothing in the table is from the extracted line yet.
-Each row names its run: "CI 7def31f" is `.ci/run` on a clean clone of 7def31f (its block
-benches; its loop benches ran past their 50-minute bound under a load of 11..13 and gave no
-figure), "sim C" is `signoff sim signoff/khutap.toml BENCH --corner C` on the commit given, and
-"lock-corners" is `make lock-corners` on 31d84a0 (doc/lock_corners.csv).
+Each row names its run: "CI 4cdbfb5" is `.ci/run` on a clean clone of 4cdbfb5 with an empty
+HOME and the machine to itself, "sim C" is `signoff sim signoff/khutap.toml BENCH --corner C` on
+the commit given (benches unchanged since; CI 4cdbfb5 read the same worst figure), and
+"lock-corners" is `make lock-corners` (doc/lock_corners.csv).
 
 | row (limit) | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| duty_trimmed (>= 48 <= 52 %) | 49.82 | 50.59 | 49.46 | sim 5eb94e0, reference run |
-| duty_trimmed_mismatch (>= 48 <= 52 %) | 50.207 | 50.680 | not run | CI 7def31f, worst of 8 (ff_cold ran past 20 minutes) |
-| tap_spacing (<= 12 ps) | 8.31 | 8.63 | 8.08 | CI 7def31f, worst of 8 |
-| tap_spacing_stretch (<= 8 ps), stretch | 8.31 (missed) | 8.63 (missed) | 8.08 (missed) | CI 7def31f |
-| line_min_delay (<= 1190 ps) | 844 | 1092.3 | 666.5 | sim 2b6c12f, --samples 0 |
-| line_max_delay (>= 2625 ps) | 4235.5 | 5423.2 | 3076.8 | sim 2b6c12f |
-| band_overlap (>= 10 %) | 63.1 | 52.7 | 67.5 | sim 2b6c12f |
-| interp_dnl (<= 0.5 LSB), 800 / 400 MHz | 0.1845 / not run | 0.1815 / 0.2796 | not run | CI 7def31f (the rest had not ended) |
-| interp_monotonic (>= 1), 800 / 400 MHz | 1 / not run | 1 / 1 | not run | CI 7def31f |
-| lock_typical, lock_corners (>= 1) | 1 | 1 | 0 (missed) | sim 5eb94e0, settling and reference runs (ff_cold: the reference run overshoots) |
-| static_phase_error (<= 25 ps) | 0.2696 | 2.0758 | 1.8312 | sim 5eb94e0, settling run |
-| vctrl_locked (>= 0.35 <= 1.35 V) | 0.8279 | 0.7461 | 0.8199 | sim 5eb94e0, settling run |
-| power (<= 8 mW) | 6.5495 | - | - | sim 5eb94e0, reference run |
-| model_agreement (<= 20 %) | 16.3 | 11.4 | 20.9 (missed) | sim 5eb94e0, settling run against the model |
-| lock_cycles (<= 8000 cycles), 800 / 400 MHz | 2152 / - | 2040 / 2200 | 2248 / 2160 | sim, model bench as in e285b94 (tt 800 only) |
-| loop_bandwidth (<= 0.05), 800 / 400 MHz | 0.0324 / - | 0.0162 / 0.0391 | 0.0362 / 0.0308 | sim, model bench as in e285b94 (tt 800 only) |
+| duty_trimmed (>= 48 <= 52 %) | 49.82 | 50.59 | 49.46 | CI 4cdbfb5, reference run |
+| duty_trimmed_mismatch (>= 48 <= 52 %) | 50.207 | 50.680 | 49.568 | CI 4cdbfb5, worst of 8 |
+| tap_spacing (<= 12 ps) | 8.31 | 8.63 | 8.08 | CI 4cdbfb5, worst of 8 |
+| tap_spacing_stretch (<= 8 ps), stretch | 8.31 (missed) | 8.63 (missed) | 8.08 (missed) | CI 4cdbfb5 |
+| line_min_delay (<= 1190 ps) | 844 | 1092.3 | 666.5 | CI 4cdbfb5 |
+| line_max_delay (>= 2625 ps) | 4235.5 | 5423.2 | 3076.8 | CI 4cdbfb5 |
+| band_overlap (>= 10 %) | 63.1 | 52.7 | 67.5 | CI 4cdbfb5 |
+| interp_dnl (<= 0.5 LSB), 800 / 400 MHz | 0.1845 / 0.1810 | 0.1815 / 0.2072 | 0.3464 / 0.2939 | CI 4cdbfb5 (0.5852 at ff_cold 400 at T/50 steps before 0d05d8a) |
+| interp_monotonic (>= 1), 800 / 400 MHz | 1 / 1 | 1 / 1 | 1 / 1 | CI 4cdbfb5 |
+| lock_typical, lock_corners (>= 1) | 1 | 1 | 0 (missed) | CI 4cdbfb5, settling and reference runs (ff_cold: the reference run overshoots, the pfd's start) |
+| static_phase_error (<= 25 ps) | 0.265 | 2.075 | 1.816 | CI 4cdbfb5, settling run |
+| vctrl_locked (>= 0.35 <= 1.35 V) | 0.828 | 0.7461 | 0.8199 | CI 4cdbfb5, settling run |
+| power (<= 8 mW) | 6.5495 | - | - | CI 4cdbfb5, reference run |
+| model_agreement (<= 20 %) | 5.4 | 3.8 | 11.6 | CI 4cdbfb5, settling run against the model with the pfd's t_arm |
+| lock_cycles (<= 8000 cycles), 800 / 400 MHz | 2152 / 2192 | 2040 / 2200 | 2248 / 2160 | CI 4cdbfb5, model bench |
+| loop_bandwidth (<= 0.05), 800 / 400 MHz | 0.0324 / 0.0373 | 0.0162 / 0.0391 | 0.0362 / 0.0308 | CI 4cdbfb5, model bench |
 | jitter (<= 3.5 ps) | - | not run | - | no bench yet |
-| logic rows (failures 0, unknown outputs 0, trim_fail and false lock flagged) | 0, 0, 1, 1 | - | - | `make -s logic-bench` on 057bb11 |
-| flow setup / hold slack (>= 0 ns), violations (<= 0) | 0.792 / 0.107 / 0 | - | - | sim c21bddc, flow bench |
-| vctrl_node_flat (<= 5 %) | 3.33 | 2.85 | 4.05 | sim 057bb11 (ss_hot e285b94) |
+| logic rows (failures 0, unknown outputs 0, trim_fail and false lock flagged) | 0, 0, 1, 1 | - | - | CI 4cdbfb5 |
+| flow setup / hold slack (>= 0 ns), violations (<= 0) | 0.792 / 0.107 / 0 | - | - | CI 4cdbfb5, flow bench |
+| vctrl_node_flat (<= 5 %) | 3.33 | 2.85 | 4.05 | CI 4cdbfb5 |
 | window_kick (<= 2 mV) | 1.231 | 1.044 | 1.468 | sim 07fdfb3 |
 | detector_offset (<= 0.5 %) | 0.0039 | 0.0430 | 0.0195 | sim 07fdfb3 |
 | detector_ripple (<= 0.2 %) | 0.223 (missed) | 0.136 | 0.377 (missed) | sim 07fdfb3 |
@@ -87,11 +87,11 @@ figure), "sim C" is `signoff sim signoff/khutap.toml BENCH --corner C` on the co
 | pump_match (<= 2 %) | 0.123 | 0.416 | 0.280 | sim 2b6c12f |
 | pfd_reset_pulse (<= 250 ps) | 181.5 | 230.2 | 141.3 | sim 2b6c12f |
 | line_pass_400, line_pass_800_b2 (<= 0.35 V) | 0.35, 0.35 | 0.35, 0.35 | 0.35, 0.35 | sim 2b6c12f |
-| line_pass_800_b3 (<= 0.35 V) | 1.159 (missed) | 1.101 (missed) | 0.35 | sim 2b6c12f |
-| line_drift (<= 1 %) | 1.22 (missed) | 2.27 (missed) | 0.64 | sim 2b6c12f |
-| interp_duty_spread (<= 0.5 %), 800 / 400 MHz | 3.53 (missed) / not run | 3.89 / 2.09 (missed) | not run | CI 7def31f |
-| loop_duty_code37 (>= 48 <= 52 %) | 49.68 | 52.42 (missed) | 47.27 (missed) | sim 5eb94e0, held deck |
-| loop_lock_flag (>= 1) | 1 | 1 | 1 | sim 5eb94e0, settling run |
+| line_pass_800_b3 (<= 0.35 V) | 1.159 (missed) | 1.101 (missed) | 0.35 | CI 4cdbfb5 |
+| line_drift (<= 1 %) | 1.22 (missed) | 2.27 (missed) | 0.64 | CI 4cdbfb5 |
+| interp_duty_spread (<= 0.5 %), 800 / 400 MHz | 3.53 / 2.25 (missed) | 3.89 / 1.97 (missed) | 3.24 / 3.48 (missed) | CI 4cdbfb5 |
+| loop_duty_code37 (>= 48 <= 52 %) | 49.68 | 52.42 (missed) | 47.22 (missed) | CI 4cdbfb5, held deck |
+| loop_lock_flag (>= 1) | 1 | 1 | 1 | CI 4cdbfb5, settling run |
 
 Rows missed are on signoff/pending with their reasons; of the locked rows, jitter has no bench
 yet. The logic's flow: setup +0.792 ns and hold +0.107 ns, worst of slow and fast with the 5 %
@@ -118,16 +118,28 @@ well under the whole loop's (0.27 against 6.54 ps at tt, 2.08 against 3.43 at ss
 fitted taps' edges are not the line's (pending, loop_two_run).
 
 The whole transistor loop is the main job (`make lock`) and `make lock-corners`
-(doc/lock_corners.csv, on 31d84a0, three corners side by side beside CI's run of 7def31f, a
-load of 11..13): tt locked, SPE 6.54 ps, duty 49.70 %, 6.57 mW, model_err 17.6 %, 359 cycles;
-ss_hot locked, SPE 3.43 ps, duty 50.75 %, model_err 13.1 % (21.2 in CI's run of 44de2e7, before
-the window comparator read vctrl at its gate), 395 cycles, n_tr 130 (160 before); ff_cold ran
-past the bench's 90-minute bound there (its calibration took 28 minutes and the model's block
-runs 17 at that load) and is recorded as failed.
+(doc/lock_corners.csv, d3a2837; its tree then held edits to model/ that stay inert with that
+commit's bench, t_arm at 0, and to benches/model_blocks.py that move no figure, 5043af3; three
+corners side by side beside design runs, a load of 8..10): all three locked. tt SPE 6.54 ps,
+duty 49.70 %, 6.57 mW, model_err 17.6 %, 359 cycles, 54.2 minutes; ss_hot 3.43 ps, 50.75 %,
+13.1 %, 395 cycles, 51.3 minutes; ff_cold 7.76 ps, 49.28 %, 7.51 mW, 13.0 %, 289 cycles, 69.7
+minutes, all under the bench's 90. At 400 MHz (`make lock CORNER=tt FIN_MHZ=400` on dad86b5)
+the whole loop locked in 40.0 minutes: SPE 4.89 ps, vctrl 0.760 V, duty 49.94 %, 4.26 mW; its
+model_err read 68.8 % (n_tr 16 against 27) before the model had the pfd's start
+(model_agreement_400 on signoff/pending). The pfd's arm opens 240..390 ps after the first fb
+edge after start, so a start within that of T pumps dn for a whole cycle
+(doc/notes/pfd-start-arm-late.md, pfd_start_arm): the loop still locks from the right side.
 
-CI wall time is not shown for this change (signoff/pending, ci_minutes). `.ci/run` on a clean clone of 7def31f with an empty HOME ran 115 minutes beside `make lock-corners` (three ngspice) and design runs, at a load of 11..13 on 8 cores, and was stopped before its end: its loop benches had run past their 50-minute bound (now 90) and its ff_cold dcc samples past 20 minutes (now 40); the block rows it ended are in the table. At that load the two-run loop bench took 50.3 / 51.2 minutes at tt / ss_hot (line 5.0 / 5.0, calibration 10.2 / 9.0, the model's block runs 8.0 / 8.2, reference run 6.4 / 6.1, fit 1.6 / 1.4, settling run 18.6 / 21.1; `signoff sim loop` on 5eb94e0). In CI's run of 44de2e7, with the machine to itself, the whole loop took 31..40 minutes a corner and CI 100 minutes. `make test` now runs pytest beside signoff (169 passed in 146 s on this change's tree).
+CI took 66 minutes (`.ci/run` on a clean clone of 4cdbfb5, empty HOME, the machine to itself,
+8 cores), against 60 (pending, ci_minutes; doc/notes/ci-minutes.md): signoff's spec 43.7
+minutes (77 jobs, 312 job-minutes: dcc 103, loop 73, line 42, model 41, interp 40), its faults
+23.1 (the pump-mirror fault reruns the model bench a corner after another: tt 6, ss_hot 6,
+ff_cold 11), vcdl.toml beside them 22.6, pytest beside them 2.9 (171 passed). The loop bench took
+22.7 / 23.0 / 27.5 minutes at tt / ss_hot / ff_cold (line 2.3 / 2.1 / 3.6, calibration 4.5 / 4.2
+/ 10.2, the model's block runs 3.4 / 3.3 / 4.4, reference run 3.4 / 2.9 / 4.0, fit 0.4, settling
+run 8.4 / 9.9 / 4.1).
 
-Power at tt by block (reference run, `signoff sim loop --corner tt` on 5eb94e0), mW: rx 0.07, dcc 0.98, dcc_ref 0.03, vcdl 2.19, pfd 0.31, cp 0.26, tapsamp 0.43, div8 0.04, interp 0.99, obuf 1.24, dutydet 0.003; 6.55 in all (the logic's 1.49 from the flow is not in it).
+Power at tt by block (reference run, CI 4cdbfb5), mW: rx 0.07, dcc 0.98, dcc_ref 0.03, vcdl 2.19, pfd 0.31, cp 0.26, tapsamp 0.43, div8 0.04, interp 0.99, obuf 1.24, dutydet 0.003; 6.55 in all (the logic's 1.49 from the flow is not in it).
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
@@ -161,14 +173,16 @@ Two commands do all set-up on a fresh machine of this kind:
   loop` (`python3 benches/loop.py --whole`). Pick them with `make lock CORNER=ss_hot FIN_MHZ=800
   DUTY_IN=40` (corners tt, ss_hot, ff_cold; the defaults are tt, 800, 40). It prints the bench's
   lines as they come (band search, calibration, the model's block runs, loop) and ends with one
-  line: corner, rate, duty: locked, SPE, vctrl, duty, power, minutes. It took 31..40 minutes a
-  corner in CI's run of 44de2e7, before the loop lost its slow branch on vctrl. Results land in
+  line: corner, rate, duty: locked, SPE, vctrl, duty, power, minutes. It took 51..70 minutes a
+  corner in `make lock-corners` on d3a2837 (three side by side at a load of 8..10), 40 at tt and
+  400 MHz. Results land in
   `build/lock/CORNER_FIN_DUTY/` and the lock transient in `build/plots/lock_CORNER_FIN_DUTY.png`;
   `make plots` copies the tt plot into `doc/plots/`. It exits non-zero when a row is missed, after
   printing its line.
 - `make test`: builds everything from source, checks the RTL (Icarus, Yosys with read_slang,
   no latch), runs the d_cosim smoke deck, draws the line (`make layout`), runs `signoff run` on
-  every configuration in `signoff/` (khutap.toml, the design; vcdl.toml, the drawn line) with the
+  every configuration in `signoff/` (khutap.toml, the design, on every core; vcdl.toml, the drawn
+  line, beside it on one) with the
   pytest tests beside it, prints pytest's log and `signoff/pending`, and fails if either failed.
 
 `make` alone builds everything. `.ci/run` installs what the project uses and calls `make test`.

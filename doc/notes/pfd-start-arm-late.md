@@ -39,7 +39,7 @@ the kick at ff_cold, and the line gives only 15..22 ps of it (release_step, pend
 
 **In the benches.** The model now has t_arm (benches/loop.py measures it on the pfd at the
 corner, one transient a gap, 0..T/2 in 10 ps steps), so its step has the same kick as the
-transistors' (loop-model-agreement.md). The reference run starts where the model puts the
-line 20 ps short once this pulse and the line's bias after it have passed
-(loop-ref-overshoot.md). Neither hides the pulse: the settling run still starts 0.1 T short,
-from start, and keeps it.
+transistors' (loop-model-agreement.md). The reference run still starts 20 ps short at start
+with the pulse inside its ten cycles (a start past the pulse stalled ngspice's operating point at
+ff_cold, loop-ref-overshoot.md), so it overshoots there. Nothing hides the pulse: the settling
+run and the whole loop start 0.1 T short, from start, and keep it.
