@@ -38,5 +38,30 @@ What follows from it:
 - The whole deck's set-up (43 s of subcircuit and parameter expansion at this load) is paid by
   every whole deck; the settling run's is 5 s.
 
-`python3 benches/loop.py --cost` runs every variant at 4 and 16 cycles and prints
-cost_VARIANT_s_per_cycle from ngspice's analysis times; it was not run whole on this tree.
+## A block at a time (4cdbfb5)
+
+`python3 benches/loop.py --cost VARIANT` runs a variant at 4 and 16 cycles and prints
+cost_VARIANT_s_per_cycle from ngspice's analysis times (the 16-cycle run less the 4-cycle one).
+Each variant ran as its own `signoff sim` of a one-bench copy of benches/lock.toml with that
+command (tt, 800 MHz, 40 %, schematic, build/cost on 4cdbfb5), eleven side by side, so the
+load was 4..11 on 8 cores and the figures compare within this set only (the whole deck alone,
+at a load of 2..5, read 4.93):
+
+| variant (from the whole deck) | s a cycle | against whole |
+|---|---|---|
+| whole | 3.56 | 1.00 |
+| dcc fitted | 2.43 | 0.68 |
+| interp and obuf out | 2.72 | 0.76 |
+| tapsamp out | 2.89 | 0.81 |
+| div8 fitted | 3.31 | 0.93 |
+| dutydet out | 3.48 | 0.98 |
+| vcdl fitted | not read | |
+| vcdl and div8 fitted | not read | |
+| settling run (vcdl, div8, dcc fitted; interp, obuf out) | 0.72 | 0.20 |
+| settling run, dutydet out too | 0.60 | 0.17 |
+| settling run, tapsamp out too | 0.27 | 0.07 |
+
+So a cycle of the whole deck goes about a third to the corrector (1.1 s), a quarter to interp
+and obuf (0.8), a fifth to tapsamp (0.7), and less than a tenth each to div8 and dutydet; in
+the settling run tapsamp is 0.45 of its 0.72 s. The line's fitted stage is the one variant
+that costs more than the transistors it replaces (its fast switch adds time points).
