@@ -63,5 +63,9 @@ at a load of 2..5, read 4.93):
 
 So a cycle of the whole deck goes about a third to the corrector (1.1 s), a quarter to interp
 and obuf (0.8), a fifth to tapsamp (0.7), and less than a tenth each to div8 and dutydet; in
-the settling run tapsamp is 0.45 of its 0.72 s. The line's fitted stage is the one variant
-that costs more than the transistors it replaces (its fast switch adds time points).
+the settling run tapsamp is 0.45 of its 0.72 s. The two variants with the fitted line beside the
+other blocks' transistors did not end their 4-cycle runs in 11 minutes: their operating point
+met a singular matrix at ck8 (cost() fits the line with a 2.5 ns bias pole on the band's four
+curve points) and fell to the transient op; they were stopped. The line's own share is not
+read here. By difference, if the savings add, the fitted line saves 3.56 - 1.13 - 0.84 - 0.25 -
+0.72 = 0.62 s a cycle (0.17 of the whole deck); that is an inference, not a run.
