@@ -50,12 +50,12 @@ A node with a time constant of about 40 cycles sets this, so no trial reaches 0.
 hold in fewer cycles than the 12 it has now. The trials stay one op each.
 
 **Runs** (schematic; minutes are wall-clock under the load given). exp/ runs are the bench
-script run again on a signoff run's header and netlist, in build/h_dcc.
+script run again on a signoff run's header and netlist, in build/runs_dcc.
 
 | run | tt 1 | tt 2 | ff_cold 1 | ff_cold 2 |
 |---|---|---|---|---|
-| before, dcc9850, build/h_dcc/base_tt, base_ff (load 4..9) | 4.33 | 4.35 | 9.03 | 9.64 |
-| after, working tree, build/h_dcc/new_tt, new_ff (load 6..8) | 4.03 | 4.04 | 3.64 | 3.47 |
+| before, dcc9850, build/runs_dcc/base_tt, base_ff (load 4..9) | 4.33 | 4.35 | 9.03 | 9.64 |
+| after, working tree, build/runs_dcc/new_tt, new_ff (load 6..8) | 4.03 | 4.04 | 3.64 | 3.47 |
 | before, side by side with the next, exp/ab2_old_tt1 (load 8..10) | 5.54 | | | |
 | after less the offset span, exp/ab2_rsd_tt1 (load 8..10) | 4.49 | | | |
 

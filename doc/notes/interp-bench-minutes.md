@@ -1,10 +1,10 @@
 # interp bench: minutes at ff_cold, 400 MHz (open)
 
 **What failed.** The plan gives the interp bench 5 minutes a run; CI's run of 75609e5 took 12.8
-at ff_cold, 400 MHz (op 4.11, sweep 8.69). The brief's goal was 6.
+at ff_cold, 400 MHz (op 4.11, sweep 8.69). The aim here was 6.
 
 **Where the minutes go.** `signoff sim signoff/khutap.toml interp --corner ff_cold --at
-fin_mhz=400 --out build/h_interp/base -j 1` (dcc9850, schematic, load 8..10): op 4.17, sweep
+fin_mhz=400 --out build/runs_interp/base -j 1` (dcc9850, schematic, load 8..10): op 4.17, sweep
 12.8. Each deck's wall time, from its deck to its log:
 
 | deck | what it runs | seconds |
@@ -33,7 +33,7 @@ fin_mhz=400 --out build/h_interp/base -j 1` (dcc9850, schematic, load 8..10): op
   the sweep is about where it was.
 
 **Runs.** Before: the base run above. After: `signoff sim signoff/khutap.toml interp --corner
-tt,ss_hot,ff_cold --out build/h_interp/six -j 2` (working tree on dcc9850, schematic, load
+tt,ss_hot,ff_cold --out build/runs_interp/six -j 2` (working tree on dcc9850, schematic, load
 8..10, two cases at once).
 
 | case | before op + sweep | after op + sweep | before dnl / spread / vctrl | after |
@@ -53,7 +53,7 @@ CI's 0.1845. Power at ff_cold 400: 0.6957 -> 0.6953 mW.
 **Tried, not kept.** `alter` on vctrl and the band pins in place of alterparam and reset (as the
 model's line deck does) should save ~12 s a point after the first. Here it moved the coarse reads:
 search 674.5 / 823.1 / 1047.7 / 1425.8 ps -> 676.0 / 822.3 / 1044.8 / 1431.4 ps (ff_cold 400,
-`python3 build/h_interp/tools/oponly.py` on the six run's header, build/h_interp/alter). Each
+`python3 build/runs_interp/tools/oponly.py` on the six run's header, build/runs_interp/alter). Each
 op then starts from the point before's state, and the 8-cycle reads at T/50 carry that start.
 The settled points ended 1.0 mV lower (vctrl 0.5456 against 0.5466 V), and the op took 5.76
 minutes at a load of 7..9, so the bench keeps the reset.

@@ -2,7 +2,7 @@
 
 **What failed.** CI on 75609e5: interp_dnl 0.5852 LSB (at most 0.5) at ff_cold, 400 MHz, step
 39 -> 40 only 0.4148 LSB. Reproduced: `signoff sim signoff/khutap.toml interp --corner ff_cold
---at fin_mhz=400 --out build/h_interp/base -j 1` (dcc9850, schematic): band 3 at 0.5466 V, td
+--at fin_mhz=400 --out build/runs_interp/base -j 1` (dcc9850, schematic): band 3 at 0.5466 V, td
 2523.4 ps, dnl_lsb 0.5852 at code 39, step_min 0.4148, step_max 1.3265, inl 0.4741, monotonic 1.
 
 **The reading, not the circuit.** In that run out's edge moved from cycle to cycle at one code
@@ -11,7 +11,7 @@ code 40 82.2, 88.3, 73.4. The bench reads one cycle a code, so the step 39 -> 40
 ck0's own period wandered +-1.7 ps, ea and eb +-8 ps. The taps and the biases were settled
 (line vbp flat to 0.1 mV).
 
-Design deck (build/h_interp/dd, that run's header and netlists, band 3, 0.5466 V; code 38 for
+Design deck (build/runs_interp/dd, that run's header and netlists, band 3, 0.5466 V; code 38 for
 16 cycles, then 39 and 40 for 8 each, changes placed as the bench places them): out's rise over
 each code's last five cycles, ps after ck0, against the largest step.
 
@@ -36,7 +36,7 @@ No cycle is dropped and the edge read is the same edge; the line points keep T/5
 one cycle carries ~1 ps, vctrl ~1 mV).
 
 **Runs.** After: `signoff sim signoff/khutap.toml interp --corner tt,ss_hot,ff_cold --out
-build/h_interp/six -j 2` (working tree on dcc9850, schematic).
+build/runs_interp/six -j 2` (working tree on dcc9850, schematic).
 
 | case | band | vctrl, V | dnl_lsb (code) | step min..max, LSB | inl_lsb | monotonic | duty_spread_pct |
 |---|---|---|---|---|---|---|---|

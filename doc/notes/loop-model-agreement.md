@@ -73,9 +73,9 @@ model's run length (n_model_long, the window's entry) comes from the same model.
 | tt, 5eb94e0 (before) | (0) | 107 | 92 | 16.3 |
 | ff_cold, 5eb94e0 (before) | (0) | 52 | 43 | 20.9 |
 | ss_hot, 5eb94e0 (before) | (0) | | | 11.4 |
-| tt, working tree of dcc9850, `--out build/h_loop/new_tt` | 300 ps | 97 | 93 | 4.3 |
-| ff_cold, same, `--out build/h_loop/new_ff3` (not ended) | 240 ps | 38 (long run) | (43 on 5eb94e0) | (11.6) |
-| ss_hot, same, `--out build/h_loop/new_ss` | 390 ps | 137 | 131 | 4.6 |
+| tt, working tree of dcc9850, `--out build/runs_loop/new_tt` | 300 ps | 97 | 93 | 4.3 |
+| ff_cold, same, `--out build/runs_loop/new_ff3` (not ended) | 240 ps | 38 (long run) | (43 on 5eb94e0) | (11.6) |
+| ss_hot, same, `--out build/runs_loop/new_ss` | 390 ps | 137 | 131 | 4.6 |
 
 The model bench (benches/model_blocks.py, `signoff sim model`) does not measure t_arm yet, so its
 lock_cycles and step keep t_arm = 0.

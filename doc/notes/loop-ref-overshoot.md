@@ -16,8 +16,8 @@ pumped dn for a whole cycle (pfd-start-arm-late.md):
 
 | run (schematic, 800 MHz, 40 %) | first dn pulse | vctrl in two cycles | error in ten cycles |
 |---|---|---|---|
-| tt, the reference deck of build/t0 with up, dn, armb saved (build/h_loop/x_tt) | 1.46 ns | 0.8504 -> 0.8104 V | -13.5 -> +13.3 ps |
-| ff_cold, `--out build/h_loop/base_ff`, working tree of dcc9850 | | -21.6 mV in ten | -10.3 -> +31.7 ps (3.08) |
+| tt, the reference deck of build/t0 with up, dn, armb saved (build/runs_loop/x_tt) | 1.46 ns | 0.8504 -> 0.8104 V | -13.5 -> +13.3 ps |
+| ff_cold, `--out build/runs_loop/base_ff`, working tree of dcc9850 | | -21.6 mV in ten | -10.3 -> +31.7 ps (3.08) |
 
 The model with t_arm gives the same overshoot from the same start: -19.9 -> +17.7 ps at tt and
 -20.8 -> +35.9 ps at ff_cold in ten cycles (the bench's params.json of each run); with
@@ -39,7 +39,7 @@ the lead-in errors.
 At ff_cold the reference deck's operating point then took 16 analog/event passes, each from
 gmin stepping (loop-held-decks-op.md); the loop decks now take the held decks' source stepping.
 
-| run (`signoff sim signoff/khutap.toml loop --corner C --out build/h_loop/NAME`, schematic) | start V | model's first | first -> last, ps | ratio | ref_correction_ok | locked |
+| run (`signoff sim signoff/khutap.toml loop --corner C --out build/runs_loop/NAME`, schematic) | start V | model's first | first -> last, ps | ratio | ref_correction_ok | locked |
 |---|---|---|---|---|---|---|
 | ff_cold, base_ff (before) | 0.8386 | | -10.34 -> +31.72 | 3.081 | 0 | 0 |
 | tt, new_tt | 0.9126 | -20.00 | -21.83 -> -17.06 | 0.804 | 1 | 1 |

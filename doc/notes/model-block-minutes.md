@@ -112,7 +112,7 @@ T/50, 20..30 s a point under load) and the pol 1 trims' transient op (3 x ~50 s)
 ## ff_cold 400 MHz: the line's transients are the floor
 
 **What failed.** 14.19 minutes at ff_cold 400 MHz and 9.61 at 800 against 8 (`signoff sim
-signoff/khutap.toml model --corner ff_cold --at fin_mhz=F --out build/h_model/base_ff_F -j 1`,
+signoff/khutap.toml model --corner ff_cold --at fin_mhz=F --out build/runs_model/base_ff_F -j 1`,
 schematic, dad86b5, load 8..10 on 8 cores).
 
 **Cause.** Minutes by deck (file times):
@@ -125,7 +125,7 @@ schematic, dad86b5, load 8..10 on 8 cores).
 - A line point costs by the nanosecond, not by the cycle: 2.2 s a simulated ns at either rate
   (a grid point 25..39 s at 400 MHz for 12.5 ns, 17..24 s at 800 for 8.75 ns). 400 MHz runs
   237 ns of line transients, 800 MHz 151.
-- One point alone (`ngspice -b build/h_model/exp/p0.sp`, grid point 0 at 400 MHz, rusage):
+- One point alone (`ngspice -b build/runs_model/exp/p0.sp`, grid point 0 at 400 MHz, rusage):
   op 3.4 s (source stepping, 537 iterations); transient 27.7 s, 470 steps taken and 130 rejected,
   4171 iterations (7..9 a step), device load 19.5 s of it. The iterations are the line's own:
   the line, dcc and rx alone take 6 a step. `itl4=30` changed nothing (the rejections are
@@ -149,7 +149,7 @@ Every figure is as before: params.json of new and base agree in every field at b
 C_loop and the window to the printed digit. At tt 800 likewise (lock_cycles 2152, bw_ratio
 0.0324314, vctrl_cap_dev_pct 3.326, bias pole 4.8436 ns).
 
-| run (`... --corner ff_cold --at fin_mhz=F --out build/h_model/RUN -j 1`) | line | pump | det | cap | win | all | load |
+| run (`... --corner ff_cold --at fin_mhz=F --out build/runs_model/RUN -j 1`) | line | pump | det | cap | win | all | load |
 |---|---|---|---|---|---|---|---|
 | 400, base_ff_400 (dad86b5) | 11.44 | 1.10 | 0.12 | 0.88 | 0.67 | 14.19 | 8..10 |
 | 400, new_ff_cold_400 (working tree) | 10.77 | 0.90 | 0.14 | 1.48 | 0.61 | 13.88 | 8..10 |
@@ -165,7 +165,7 @@ machine's noise: the same cap probe took 34 s in base_ff_400 and 49..70 s in lat
 its initial junction voltages, not the last solution, so gmin stepping failed at all three points
 (145 s against 75). KLU in the pump deck: 53 -> 48.5 s, within the noise. `save` of the
 17 read vectors only: a 400 MHz grid point's transient 17.0 s with every vector, 18.0 with the
-17 (`ngspice -b build/h_model/exp/p0n.sp`, `p0s.sp`, load 4; the same point took 27.7 s at load 9).
+17 (`ngspice -b build/runs_model/exp/p0n.sp`, `p0s.sp`, load 4; the same point took 27.7 s at load 9).
 
 **Still open.** Not met at ff_cold 400 (13.9) or 800 (10.2). The 18 line transients at 400 MHz
 (13 grid points and 5 trims, 12.5 ns each) take ~9 minutes alone at a load of 8..10: no change in

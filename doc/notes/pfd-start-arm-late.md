@@ -8,11 +8,11 @@ whole period of pump current at start.
 
 | corner | t_arm (first ref edge counted after the first fb edge) | run |
 |---|---|---|
-| tt | 300 ps | arm deck of benches/loop.py on the schematic (build/h_loop/arm_tt, working tree of dcc9850) |
-| ff_cold | 240 ps | `signoff sim signoff/khutap.toml loop --corner ff_cold --out build/h_loop/new_ff`, working tree of dcc9850 |
-| ss_hot | 390 ps | `signoff sim signoff/khutap.toml loop --corner ss_hot --out build/h_loop/new_ss`, working tree of dcc9850 |
+| tt | 300 ps | arm deck of benches/loop.py on the schematic (build/runs_loop/arm_tt, working tree of dcc9850) |
+| ff_cold | 240 ps | `signoff sim signoff/khutap.toml loop --corner ff_cold --out build/runs_loop/new_ff`, working tree of dcc9850 |
+| ss_hot | 390 ps | `signoff sim signoff/khutap.toml loop --corner ss_hot --out build/runs_loop/new_ss`, working tree of dcc9850 |
 
-In the whole transistor deck at tt, the line 13.5 ps short at start (build/h_loop/x_tt, the
+In the whole transistor deck at tt, the line 13.5 ps short at start (build/runs_loop/x_tt, the
 reference run of build/t0 with up, dn and the arm saved): ck8 at 21.851 ns, ck0 17 ps later
 at 21.868 ns, dn up at 22.047 ns, armb down at 22.184 ns (333 ps after ck8). The up flop
 missed ck0's edge at 21.868 ns and fired on the next one, at 23.120 ns, and dn fell at
