@@ -14,7 +14,6 @@ import time
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -373,7 +372,7 @@ def arm_delay(folder, fin):
               "set filetype=binary"]
     for index, gap in enumerate(gaps):
         ref = [float(deck.env("SIGNOFF_VDD")), 0, ARM_FB + gap, deck.EDGE, deck.EDGE, 10e-9, 20e-9]
-        lines += ["alter @vrs[pulse] = [ " + " ".join(f"{x:.6e}" for x in ref) + " ]",
+        lines += [deck.alter_pulse("vrs", ref),
                   f"tran 2p {stop:.6e}", f"write arm{index}.raw v(up) v(dn)"]
     lines += [".endc", ".end"]
     path = folder / "arm.sp"
@@ -484,46 +483,20 @@ def output_duty(plot, begin, end, vdd):
     return wave.duty(rises, falls, begin, end)
 
 
-def ref_start(params, fin, duty, band, vref):
-    """Where the reference run starts vctrl, and its lead-in: the pfd's first comparison after
-    start (a whole cycle of dn where the line starts within t_arm of T) and the line's bias after
-    it pass before the ten cycles, which then start in lock REF_ERROR short of T by the model.
-    Returns (vctrl, lead cycles, the model's first error)."""
-    import model
-    period = 1 / fin
-    lead = math.ceil(3 * params.bias_tau / period) + 2
-    cycles = model.loop.START_CYCLE + 1 + lead + REF_CYCLES
-    first = lambda v: float(model.loop.start_response(params, fin, duty, band, v, cycles=cycles)[lead])
-    top = max(v for v, td in zip(params.vgrid, params.td[band]) if math.isfinite(td))
-    lo, hi = max(vref - 0.05, 0.0), min(vref + 0.3, top)
-    if not first(lo) > -REF_ERROR > first(hi):
-        print(f"note: ref: the model puts no start in {lo:.3f}..{hi:.3f} V {REF_ERROR * 1e12:.0f} ps short after "
-              f"{lead} cycles; starting at {vref:.4f} V")
-        return vref, lead, first(vref)
-    volts = brentq(lambda v: first(v) + REF_ERROR, lo, hi, xtol=1e-4)
-    return volts, lead, first(volts)
-
-
-def reference_run(folder, fin, duty, vdd, band, curve, pol, code, params=None):
-    """Ten cycles of the whole transistor deck in lock, the logic in d_cosim, REF_ERROR short of
-    T (ref_start): the line's count, the sampler's pattern, the correction's sign, the output
-    duty and power, and the fits' inputs (div8's delay, the taps' duty drift). Without params
-    the ten cycles start at start, vctrl where the line's curve is REF_ERROR short."""
+def reference_run(folder, fin, duty, vdd, band, curve, pol, code):
+    """Ten cycles of the whole transistor deck, the logic in d_cosim, vctrl where the line is
+    REF_ERROR short of T: the line's count, the sampler's pattern, the correction's sign, the
+    output duty and power, and the fits' inputs (div8's delay, the taps' duty drift)."""
     period = 1 / fin
     vref = line.vctrl_for(curve, period - REF_ERROR)
     if vref is None:
         raise wave.MeasureError(f"no vctrl of band {band} puts the line {REF_ERROR * 1e12:.0f} ps short of T")
+    cycles = REF_START + REF_CYCLES + 3
     figures = {}
-    lead = 0
-    if params is not None:
-        vref, lead, expect = ref_start(params, fin, duty, band, vref)
-        say(figures, "ref_lead_cycles", lead, "{:d}")
-        say(figures, "ref_model_first_ps", expect * 1e12)
-    cycles = REF_START + lead + REF_CYCLES + 3
     say(figures, "ref_vctrl_start_v", vref, "{:.4f}")
     say(figures, "ref_cycles", cycles, "{:d}")
     plot, instances, minutes = loop_deck(folder, "ref", fin, duty, band, vref, pol, code, cycles, reset=REF_RESET,
-                                         saves=[f"v({q})" for q in QS] + ["v(xk.up)", "v(xk.dn)"], hold_codes=True)
+                                         saves=[f"v({q})" for q in QS], hold_codes=True)
     say(figures, "ref_minutes", minutes)
     ck0 = wave.edges(plot.time, plot["v(xk.ck0)"], vdd / 2)
     ck8 = wave.edges(plot.time, plot["v(xk.ck8)"], vdd / 2)
@@ -532,18 +505,10 @@ def reference_run(folder, fin, duty, vdd, band, curve, pol, code, params=None):
         raise wave.MeasureError(f"ref: the logic raised start at {released[:1] / period} cycles, not by {REF_START}")
     started = released[0] + period
     at, errors = wave.phase_errors(ck0[ck0 > started], ck8[ck8 > started])
-    if len(errors) < lead + REF_CYCLES:
-        raise wave.MeasureError(f"ref: {len(errors)} cycles of phase error after start, not {lead + REF_CYCLES}")
+    if len(errors) < REF_CYCLES:
+        raise wave.MeasureError(f"ref: {len(errors)} cycles of phase error after start, not {REF_CYCLES}")
     np.savetxt(folder / "phase_error_ref.csv", np.column_stack([at, errors]), header="time_s error_s", fmt="%.6e")
-    if lead:
-        dn = wave.edges(plot.time, plot["v(xk.dn)"], vdd / 2)
-        dn_end = wave.edges(plot.time, plot["v(xk.dn)"], vdd / 2, rising=False)
-        first = dn[dn > released[0]]
-        if len(first) and (dn_end > first[0]).any():
-            say(figures, "ref_first_dn_ps", (dn_end[dn_end > first[0]][0] - first[0]) * 1e12, "{:.0f}")
-        print("ref: lead-in errors " + ", ".join(f"{e * 1e12:+.1f}" for e in errors[:lead]) + " ps")
-        started = at[lead - 1]
-    at, errors = at[lead:lead + REF_CYCLES], errors[lead:lead + REF_CYCLES]
+    at, errors = at[:REF_CYCLES], errors[:REF_CYCLES]
     begin, end = started, at[-1]
     say(figures, "ref_error_first_ps", errors[0] * 1e12)
     say(figures, "ref_error_last_ps", errors[-1] * 1e12)
@@ -760,8 +725,8 @@ def main():
               "power_mw; locked needs both; duty_code37_pct is the held whole deck")
         # the model's grid adds points on the step's path, where the lock lies
         grid = curve if params is None else [(v, td) for v, td in zip(params.vgrid, params.td[band]) if math.isfinite(td)]
-        # started at the curve's point, the pfd's start pulse inside the ten cycles: the lead-in
-        # start (ref_start) stalled ngspice's operating point at ff_cold (loop-ref-overshoot.md)
+        # the pfd's start pulse falls inside the ten cycles; a start past it stalled ngspice's
+        # operating point at ff_cold (loop-ref-overshoot.md)
         ref = reference_run(folder, fin, duty, vdd, band, grid, pol, code)
         minutes["ref"] = ref["ref_minutes"]
         if params is None:

@@ -51,11 +51,7 @@ def first_run(folder, name, lines, control, raw_path):
     path = folder / f"{name}_first.sp"
     path.write_text("\n".join([*lines, ".control", "set num_threads=1", "set filetype=binary", *control, ".endc", ".end"]) + "\n")
     minutes = deck.run(path, folder / f"{name}_first.log", raw_path)
-    text = (folder / f"{name}_first.log").read_text(errors="replace")
-    if "Starting source stepping" in text or "Transient op started" in text:
-        print(f"{name}: gmin stepping failed on the first op; source stepping first")
-        return [".options gminsteps=0"], minutes
-    return [], minutes
+    return deck.gmin_options(name, folder / f"{name}_first.log"), minutes
 
 
 # ---- line, dcc, interp, obuf: the loop's own netlist with vctrl held ----
@@ -443,7 +439,7 @@ def detector(folder, fin):
     vdd = float(deck.env("SIGNOFF_VDD"))
     for index, d in enumerate(DET_DUTY):
         ck = [0, vdd, 0, deck.EDGE, deck.EDGE, d / 100 * period - deck.EDGE, period]
-        lines += ["alter @vck[pulse] = [ " + " ".join(f"{x:.6e}" for x in ck) + " ]",
+        lines += [deck.alter_pulse("vck", ck),
                   f"tran {period / 50:.4e} {DET_NS * 1e-9:.4e}", f"write det{index}.raw v(out) v(xdd.fo) v(xdd.fob) v(ddec)"]
     lines += [".endc", ".end"]
     path = folder / "det.sp"

@@ -207,11 +207,22 @@ def op_options(folder, name, lines, setup):
     path = folder / f"{name}_op.sp"
     path.write_text("\n".join([*lines, ".control", "set num_threads=1", *setup, "op", ".endc", ".end"]) + "\n")
     minutes = run(path, folder / f"{name}_op.log")
-    text = (folder / f"{name}_op.log").read_text(errors="replace")
+    return gmin_options(name, folder / f"{name}_op.log"), minutes
+
+
+def gmin_options(name, log_path):
+    """[".options gminsteps=0"] where the op in an ngspice log reached source stepping or the
+    transient op, else []."""
+    text = Path(log_path).read_text(errors="replace")
     if "Starting source stepping" in text or "Transient op started" in text:
         print(f"{name}: gmin stepping failed on the first op; source stepping first")
-        return [".options gminsteps=0"], minutes
-    return [], minutes
+        return [".options gminsteps=0"]
+    return []
+
+
+def alter_pulse(source, values):
+    """The control line that sets a pulse source's vector."""
+    return f"alter @{source}[pulse] = [ " + " ".join(f"{x:.6e}" for x in values) + " ]"
 
 
 def env(name, default=None):

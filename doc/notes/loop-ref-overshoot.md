@@ -28,13 +28,11 @@ long before; the run measured the pfd's start instead. The kick itself is the pr
 settling run and the whole loop start from start as the product does, and keep it), and its
 pfd row is a design failure of its own, open in pfd-start-arm-late.md.
 
-**Fix (benches/loop.py).** The reference run starts where the model, with the corner's t_arm,
-puts the line 20 ps short once the start has passed: vctrl by the model's step from start
-(brentq on the model's error at cycle `lead`), and the ten cycles from start + lead, lead =
-3 bias_tau / T + 2 (the line's bias after the kick; 14 cycles at tt, 12 at ff_cold). The
-check is as before: count, pattern, vctrl's move against the first error, and the last three
-errors smaller than the first. Printed: ref_lead_cycles, ref_model_first_ps, ref_first_dn_ps,
-the lead-in errors.
+**First fix (benches/loop.py on d6c200c, since removed).** The reference run started where the model, with the corner's t_arm,
+puts the line 20 ps short once the start has passed: vctrl by the model's step from start,
+and the ten cycles from start + 3 bias_tau / T + 2 cycles (the line's bias after the kick; 14
+cycles at tt, 12 at ff_cold). The check was as before: count, pattern, vctrl's move against
+the first error, and the last three errors smaller than the first.
 
 At ff_cold the reference deck's operating point then took 16 analog/event passes, each from
 gmin stepping (loop-held-decks-op.md); the loop decks now take the held decks' source stepping.
@@ -46,16 +44,17 @@ gmin stepping (loop-held-decks-op.md); the loop decks now take the held decks' s
 | ff_cold, new_ff3 | 0.9178 | -20.00 | see Status | | | |
 | ss_hot, new_ss | 0.8288 | -20.00 | -20.59 -> -16.54 | 0.813 | 1 | 1 |
 
-tt's lead-in read -54.4, -50.1, -46.0, -40.8, -37.8 ... -22.8 ps against the model's -52.4,
+tt's cycles before the ten read -54.4, -50.1, -46.0, -40.8, -37.8 ... -22.8 ps against the model's -52.4,
 -46.9, -42.0, -37.9, -34.4 ... -20.6, and its first dn pulse 1502 ps.
 
-**The lead-in start stalls at ff_cold.** new_ff3 was stopped after 28 analog/event passes of its
-operating point. Its reference deck run by `ngspice -b` alone (build/t2, copies of new_ff3's
+**A start past the pulse stalls at ff_cold.** `signoff sim signoff/khutap.toml loop --corner
+ff_cold` on d6c200c's tree (new_ff3) was stopped after 28 analog/event passes of its reference
+deck's operating point. Its reference deck run by `ngspice -b` alone (build/t2, copies of new_ff3's
 ref.sp; load 2..4):
 
 | deck | .ic vctrl | op options | analog/event passes (transient ops) | ended |
 |---|---|---|---|---|
-| A | 0.9178 (lead-in start) | ngspice's own | 24 in 12 minutes, still alternating | stopped |
+| A | 0.9178 (past the pulse) | ngspice's own | 24 in 12 minutes, still alternating | stopped |
 | B | 0.8386 (curve's point) | gminsteps=0 | 1 | 202 s |
 | C | 0.8386 (curve's point) | ngspice's own | 1 | 217 s |
 
@@ -66,6 +65,6 @@ not end.
 **Status.** The reference run starts at the curve's point again (8bb223a), the pfd's start
 pulse inside its ten cycles, so at ff_cold it still overshoots and lock_corners stays on
 signoff/pending there; tt and ss_hot read as on 5eb94e0. The model keeps t_arm, which the
-settling run's count now meets (loop-model-agreement.md). ref_start stays in benches/loop.py for
-the day the pfd's arm is mended (pfd-start-arm-late.md), when a start 20 ps short is in lock
-without a lead-in. The check is kept as it is.
+settling run's count now meets (loop-model-agreement.md). The model-placed start is removed
+from benches/loop.py (it is in d6c200c); once the pfd's arm is mended (pfd-start-arm-late.md)
+a start 20 ps short is in lock as it stands. The check is kept as it is.
