@@ -36,15 +36,18 @@ def render(gds, png, box, width):
 def main(gds, out):
     layout = db.Layout()
     layout.read(str(gds))
-    whole = layout.top_cell().dbbox()
-    stage = db.DBox(whole.left + 0.19 * whole.width(), whole.bottom, whole.left + 0.30 * whole.width(), whole.top)
+    top = layout.top_cell()
+    whole = top.dbbox()
+    cell = layout.cell("vcdl_stage")
+    left = sorted(i.dcplx_trans.disp.x for i in top.each_inst() if i.cell_index == cell.cell_index())[1]
+    stage = db.DBox(left, whole.bottom, left + cell.dbbox().right, whole.top)
     with tempfile.TemporaryDirectory() as folder:
         top, zoom = Path(folder) / "whole.png", Path(folder) / "stage.png"
         render(gds, top, whole, 1600)
         render(gds, zoom, stage, 1000)
-        fig, axes = plt.subplots(2, 1, figsize=(8, 4.6), gridspec_kw={"height_ratios": [1, 3.2]})
+        fig, axes = plt.subplots(2, 1, figsize=(8, 5.2), gridspec_kw={"height_ratios": [1, 5]})
         for ax, png, title in ((axes[0], top, f"vcdl, {whole.width():.1f} x {whole.height():.1f} um"),
-                               (axes[1], zoom, f"{stage.width():.0f} um of it, near the input")):
+                               (axes[1], zoom, f"stage 1: a, dummy, b, tap ({stage.width():.1f} um)")):
             ax.imshow(mpimg.imread(png))
             ax.set_title(title, fontsize=9)
             ax.axis("off")

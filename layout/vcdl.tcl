@@ -1,6 +1,15 @@
 # vcdl, drawn with the kit's device generators.
 # Run by `make layout` in an emptied build/layout: load adds to any .mag left there. um throughout.
 
+# ---- sizes (blocks/vcdl.spice) -------------------------------------------------------
+set psW 10; set psNF 3; set psL 0.35        ;# starve P, 3 x 10
+set pW 3;   set nW 2                         ;# switch pair
+set capW {1.55 1.87 2.47}                    ;# bands 0 1 2
+set swW  {1 1.5 2.5}                         ;# their switches
+set t1P 1;  set t1N 2;  set t2P 6;  set t2N 3 ;# tap, and the dummy's first stage
+set pdW 5;  set mvW 4;  set mvNF 8; set mvL 0.5
+set rfL 11.75; set rfN 8; set rvL 6          ;# RF as 8 legs in series
+
 proc f {v} {format %.3f $v}
 proc r {layer x1 y1 x2 y2} {
     box [f $x1]um [f $y1]um [f $x2]um [f $y2]um
@@ -31,26 +40,29 @@ proc lab {name layer x1 y1 x2 y2} {
 }
 
 # ---- row heights -------------------------------------------------------------------
-set H    19.2     ;# row height
-set ynt  8.3      ;# nfet gate pads, top
-set ypb  11.385   ;# pfet gate pads, bottom
-set ybt  {8.5 9.0 9.5}   ;# bt0 bt1 bt2 tracks (m2)
-set yio  10.5     ;# in / out track (m3), 0.7 um clear of the m2 tracks
-set yvbp 11.5     ;# vbp track (m2), on the pfet pads
-set yvdd 18.3     ;# vdd rail bottom (m1)
+# N side: the band plates stacked over the switches and N; P side: PS and P.
+set ynt  9.75               ;# nfet gate pads, top
+set yio  [expr {$ynt+0.2}]  ;# in / out track (m2), just over the plates
+set yvbp [expr {$yio+0.9}]  ;# vbp track (m2), on the pfet pads
+set ypb  [expr {$yvbp-0.115}] ;# pfet gate pads, bottom
+set yvdd [expr {$ypb+0.435+$psW+0.7}] ;# vdd rail bottom (m1)
+set H    [expr {$yvdd+0.9}]
 
-# nfet, pad on top at ynt: stripes [ynt-0.39-w, ynt-0.39]
-proc nat {cell w x} {at $cell $x [expr {$::ynt - $w/2.0 - 0.235}]}
-# pfet, pad below at ypb: stripes [ypb+0.435, ypb+0.435+w]
+proc nat {cell w x {yt ""}} {
+    if {$yt eq ""} {set yt $::ynt}
+    at $cell $x [expr {$yt - $w/2.0 - 0.235}]
+}
 proc pat {cell w x} {at $cell $x [expr {$::ypb + $w/2.0 + 0.255}]}
-proc nbot {w} {expr {$::ynt - 0.39 - $w}}
+proc nbot {w {yt ""}} {
+    if {$yt eq ""} {set yt $::ynt}
+    expr {$yt - 0.39 - $w}
+}
 proc ptop {w} {expr {$::ypb + 0.435 + $w}}
 # stripe to a rail, m1
 proc tovss {xs ybot} {r m1 [expr {$xs-0.115}] 0.3 [expr {$xs+0.115}] $ybot}
 proc tovdd {xs ytop} {r m1 [expr {$xs-0.115}] $ytop [expr {$xs+0.115}] $::yvdd}
-# in / out track on m3, away from the m2 tracks
-proc io {x} {via 1 $x $::yio; via 2 $x $::yio}
-proc iotrack {x1 x2} {r m3 $x1 [expr {$::yio-0.15}] $x2 [expr {$::yio+0.15}]}
+proc io {x} {via 1 $x $::yio}
+proc iotrack {x1 x2} {r m2 $x1 [expr {$::yio-0.15}] $x2 [expr {$::yio+0.15}]}
 # gate link from nfet pad to pfet pad, l = 0.15
 proc glink {x} {r m1 [expr {$x-0.145}] [expr {$::ynt-0.23}] [expr {$x+0.145}] [expr {$::ypb+0.23}]}
 # drain bar right of a stacked nfet/pfet pair, l = 0.15
@@ -61,90 +73,118 @@ proc dbar {x wn} {
     r m1 $xb [expr {$::ynt-0.9}] [expr {$xb+0.23}] [expr {$::ypb+0.8}]
     return [expr {$xb+0.115}]
 }
+# via stack to m4 on a 0.5 um m3 island (m3.6)
+proc up4 {x y} {
+    via 1 $x $y; via 2 $x $y; via 3 $x $y
+    r m3 [expr {$x-0.25}] [expr {$y-0.25}] [expr {$x+0.25}] [expr {$y+0.25}]
+}
 
 # ---- devices, from the kit's generators ------------------------------------------------
 set P {guard 0 topc 0 botc 1}
 set N {guard 0 topc 1 botc 0}
-dev vcdl_ps  sky130_fd_pr__pfet_01v8_lvt [dict merge $P {w 5 l 0.35 nf 6}]  ;# starve P, 6 x 5
-dev vcdl_pd  sky130_fd_pr__pfet_01v8_lvt [dict merge $P {w 5 l 0.35}]
-dev vcdl_p1  sky130_fd_pr__pfet_01v8 [dict merge $P {w 1 l 0.15}]
-dev vcdl_p3  sky130_fd_pr__pfet_01v8 [dict merge $P {w 3 l 0.15}]
-dev vcdl_p6  sky130_fd_pr__pfet_01v8 [dict merge $P {w 6 l 0.15}]
-dev vcdl_n1  sky130_fd_pr__nfet_01v8 [dict merge $N {w 1 l 0.15}]
-dev vcdl_n15 sky130_fd_pr__nfet_01v8 [dict merge $N {w 1.5 l 0.15}]
-dev vcdl_n2  sky130_fd_pr__nfet_01v8 [dict merge $N {w 2 l 0.15}]
-dev vcdl_n25 sky130_fd_pr__nfet_01v8 [dict merge $N {w 2.5 l 0.15}]
-dev vcdl_n3  sky130_fd_pr__nfet_01v8 [dict merge $N {w 3 l 0.15}]
-dev vcdl_mv  sky130_fd_pr__nfet_01v8_lvt [dict merge $N {w 4 l 0.5 nf 8}] ;# 8 x 4
-dev vcdl_c0  sky130_fd_pr__cap_mim_m3_1 {w 1.55 l 1.55}
-dev vcdl_c1  sky130_fd_pr__cap_mim_m3_1 {w 1.87 l 1.87}
-dev vcdl_c2  sky130_fd_pr__cap_mim_m3_1 {w 2.47 l 2.47}
-dev vcdl_rf  sky130_fd_pr__res_high_po_0p35 {w 0.35 l 11.75 guard 0}  ;# 8 in series: 94
-dev vcdl_rv  sky130_fd_pr__res_high_po_0p35 {w 0.35 l 6 guard 0}
+proc pdev {cell w {type sky130_fd_pr__pfet_01v8} {l 0.15} {nf 1}} {
+    dev $cell $type [dict merge $::P [list w $w l $l nf $nf]]
+}
+proc ndev {cell w {type sky130_fd_pr__nfet_01v8} {l 0.15} {nf 1}} {
+    dev $cell $type [dict merge $::N [list w $w l $l nf $nf]]
+}
+pdev vcdl_ps $psW sky130_fd_pr__pfet_01v8_lvt $psL $psNF
+pdev vcdl_pd $pdW sky130_fd_pr__pfet_01v8_lvt $psL
+pdev vcdl_p  $pW
+pdev vcdl_t1p $t1P
+pdev vcdl_t2p $t2P
+ndev vcdl_n  $nW
+ndev vcdl_t1n $t1N
+ndev vcdl_t2n $t2N
+# band 0's switch: pad below, so bt0 stays off the in / out track
+dev vcdl_b0 sky130_fd_pr__nfet_01v8 [list guard 0 topc 0 botc 1 w [lindex $swW 0] l 0.15]
+foreach k {1 2} {ndev vcdl_b$k [lindex $swW $k]}
+ndev vcdl_mv $mvW sky130_fd_pr__nfet_01v8_lvt $mvL $mvNF
+foreach k {0 1 2} {
+    set w [lindex $capW $k]
+    dev vcdl_c$k sky130_fd_pr__cap_mim_m3_1 [list w $w l $w]
+}
+dev vcdl_rf sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $rfL guard 0]
+dev vcdl_rv sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $rvL guard 0]
 
 # ---- starved inverter ------------------------------------------------------------------
-# Bands in a row at the bottom, each switch over its own MIM; N and P between bands 1 and 2,
-# PS beside P. MIMs keep 1.35 um of clear m3 round them (capm.2b, capm.11).
-set WI 10.4
+# Plates stacked on the N side, capm to the right (turned 180), their top-plate contacts
+# under one m4 strap from out. Each switch under its plate; its drain meets the plate in
+# the plate's tail, clear of capm (capm.8). Plates 1.2 apart (capm.2b); out's m3 island
+# 1.2 above the stack.
+set WI  4.1
+set xs  1.35    ;# switches
+set xv  0.5     ;# their vss strap
+set xps 1.4     ;# PS
+set xp  3.25    ;# P over N
+set xr  4.65    ;# plates' right edge
+# band k: plate bottom, switch pad top (band 0: diff bottom, pad below), drain via
+set band {0 {7.79 7.35 8.15} 1 {4.32 6.24 5.1} 2 {0.25 3.84 2.0}}
+set ybt {}
 load vcdl_inv -silent
-set xps 3.3
-set xp  6.0
-pat vcdl_ps 5 $xps
-pat vcdl_p3 3 $xp
-nat vcdl_n2 2 $xp
-# starve P: sources up, drains to np
-foreach k {0 2 4 6} {tovdd [expr {$xps-1.92+0.64*$k}] [ptop 5]}
-r m1 [expr {$xps-1.755}] $ypb [expr {$xps+1.755}] [expr {$ypb+0.23}]
-via 1 $xps $yvbp
-set ynp 14.0
-foreach k {1 3 5} {via 1 [expr {$xps-1.92+0.64*$k}] $ynp}
-via 1 [expr {$xp-0.25}] $ynp
-r m2 [expr {$xps-1.28-0.13}] [expr {$ynp-0.15}] [expr {$xp-0.12}] [expr {$ynp+0.15}]
-# N source, gate, out; out steps up to the m4 band bus below the tracks
-tovss [expr {$xp-0.22}] [nbot 2]
+foreach k {0 1 2} {
+    lassign [dict get $band $k] yc yt yv
+    set w  [lindex $capW $k]
+    set ws [lindex $swW $k]
+    at vcdl_c$k [expr {$xr - ($w+1.86)/2.0}] [expr {$yc + ($w+0.4)/2.0}] 180
+    if {$k == 0} {
+        at vcdl_b0 $xs [expr {$yt + $ws/2.0 - 0.155}]
+        set yb $yt
+        set yg [expr {$yt-0.3}]
+    } else {
+        nat vcdl_b$k $ws $xs $yt
+        set yb [nbot $ws $yt]
+        set yg [expr {$yt+0.1}]
+    }
+    # source: to the rail (band 2) or the strap
+    if {$k == 2} {
+        tovss [expr {$xs-0.22}] $yb
+    } else {
+        r m1 [expr {$xv-0.115}] [expr {$yb+0.1}] [expr {$xs-0.105}] [expr {$yb+0.4}]
+    }
+    via 1 [expr {$xs+0.22}] $yv
+    via 2 [expr {$xs+0.22}] $yv
+    via 1 $xs $yg
+    lappend ybt $yg
+}
+r m1 [expr {$xv-0.115}] 0.3 [expr {$xv+0.115}] 8.0
+# N and P, gate link, drain bar; out to m4 over the plates' contacts
+nat vcdl_n $nW $xp
+pat vcdl_p $pW $xp
+tovss [expr {$xp-0.22}] [nbot $nW]
 glink $xp
 io $xp
-set xo [dbar $xp 2]
-io $xo
 iotrack 0 [expr {$xp+0.19}]
+set xo [dbar $xp $nW]
+io $xo
 iotrack [expr {$xo-0.19}] $WI
-set yos 6.2
-r m1 [expr {$xp+0.105}] [nbot 2] [expr {$xo+0.115}] [expr {$ynt-0.39}]
-via 1 $xo $yos
-via 2 $xo $yos
-via 3 $xo $yos
-r m3 [expr {$xo-0.25}] [expr {$yos-0.25}] [expr {$xo+0.25}] [expr {$yos+0.25}]
-set ybus 4.6
-r m4 [expr {$xo-0.2}] $ybus [expr {$xo+0.2}] [expr {$yos+0.165}]
-# bands: MIM turned top plate up, switch above it, drain straight down to the bottom plate
-set xc 0.3
-foreach k {0 1 2} w {1.55 1.87 2.47} cell {vcdl_n1 vcdl_n15 vcdl_n25} ws {1 1.5 2.5} {
-    set xm [expr {$xc + $w/2.0 + 0.2}]
-    at vcdl_c$k $xm [expr {0.3 + $w/2.0 + 0.93}] 90
-    set x [expr {$xm-0.25}]
-    set yb [expr {0.3 + 1.04}]
-    nat $cell $ws $x
-    tovss [expr {$x-0.22}] [nbot $ws]
-    r m1 [expr {$x-0.145}] [expr {$ynt-0.1}] [expr {$x+0.145}] [lindex $ybt $k]
-    via 1 $x [lindex $ybt $k]
-    r m1 [expr {$x+0.135}] [expr {$yb-0.13}] [expr {$x+0.365}] [nbot $ws]
-    via 1 $xm $yb
-    via 2 $xm $yb
-    r m4 [expr {$xm-0.3}] [expr {$w+1.5}] [expr {$xm+0.3}] [expr {$ybus+0.4}]
-    set xc [expr {$xm + $w/2.0 + 0.2 + 1.35}]
+set yup [expr {$yvbp+0.5}]
+r m1 [expr {$xo-0.18}] [expr {$ypb+0.435}] [expr {$xo+0.18}] [expr {$yup+0.16}]
+up4 $xo $yup
+r m4 [expr {$xo-0.2}] 0.65 [expr {$xo+0.2}] [expr {$yup+0.165}]
+# PS: gates on vbp, even stripes to vdd, odd to np with P's source
+pat vcdl_ps $psW $xps
+set hp [expr {0.64*$psNF/2.0}]
+r m1 [expr {$xps-$hp+0.165}] $ypb [expr {$xps+$hp-0.165}] [expr {$ypb+0.23}]
+via 1 $xps $yvbp
+set ynp [expr {$ypb+2.0}]
+for {set k 0} {$k <= $psNF} {incr k} {
+    set x [expr {$xps-$hp+0.64*$k}]
+    if {$k % 2 == 0} {tovdd $x [ptop $psW]} else {via 1 $x $ynp}
 }
-r m4 1.0 $ybus 8.96 [expr {$ybus+0.4}]
+via 1 [expr {$xp-0.22}] $ynp
+r m2 [expr {$xps-$hp+0.64-0.13}] [expr {$ynp-0.15}] [expr {$xp-0.09}] [expr {$ynp+0.15}]
 
 # ---- dummy on a: a tap's input stage ----------------------------------------------------
 # 1/2, drawn alike in the dummy and the tap; returns its drain bar's x
 proc first {} {
-    pat vcdl_p1 1 0.6
-    nat vcdl_n2 2 0.6
-    tovdd 0.38 [ptop 1]
-    tovss 0.38 [nbot 2]
+    pat vcdl_t1p $::t1P 0.6
+    nat vcdl_t1n $::t1N 0.6
+    tovdd 0.38 [ptop $::t1P]
+    tovss 0.38 [nbot $::t1N]
     glink 0.6
     io 0.6
-    dbar 0.6 2
+    dbar 0.6 $::t1N
 }
 set WD 1.6
 load vcdl_dum -silent
@@ -152,31 +192,28 @@ first
 iotrack 0 $WD
 
 # ---- tap on b: 1/2 then 6/3, ck on m4 to the top edge ------------------------------------
-set WT 3.2
+set WT 2.8
 load vcdl_tap -silent
 set xm [first]
-pat vcdl_p6 6 2.0
-nat vcdl_n3 3 2.0
-tovss 1.78 [nbot 3]
-tovdd 1.78 [ptop 6]
+pat vcdl_t2p $t2P 2.0
+nat vcdl_t2n $t2N 2.0
+tovss 1.78 [nbot $t2N]
+tovdd 1.78 [ptop $t2P]
 glink 2.0
-r m1 [expr {$xm-0.115}] 9.55 1.9 9.8
-set xck [dbar 2.0 3]
-r m1 2.105 [expr {[nbot 3]+0.3}] [expr {$xck+0.115}] [expr {$ynt-0.39}]
-set yck [expr {[nbot 3]+0.6}]
-via 1 $xck $yck
-via 2 $xck $yck
-via 3 $xck $yck
-r m3 [expr {$xck-0.25}] [expr {$yck-0.25}] [expr {$xck+0.25}] [expr {$yck+0.25}]
-r m4 [expr {$xck-0.2}] [expr {$yck-0.165}] [expr {$xck+0.2}] $H
+r m1 [expr {$xm-0.115}] [expr {$ynt+0.35}] 1.9 [expr {$ynt+0.6}]
+set xck [dbar 2.0 $t2N]
+r m1 2.105 [expr {[nbot $t2N]+0.3}] [expr {$xck+0.115}] [expr {$ynt-0.39}]
+set yck [expr {$ypb+3.5}]
+up4 2.22 $yck
+r m4 2.02 [expr {$yck-0.165}] 2.42 $H
 iotrack 0 $WT
 
 # ---- b8's next stage, as a dummy, its gate where an inverter's is: b8 as long as b0..b7 ----
-set WE 6.8
+set WE [expr {$xp+1.0}]
 load vcdl_end -silent
-pat vcdl_p3 3 $xp
-nat vcdl_n2 2 $xp
-foreach xs [list [expr {$xp-0.22}] [expr {$xp+0.22}]] {tovdd $xs [ptop 3]; tovss $xs [nbot 2]}
+pat vcdl_p $pW $xp
+nat vcdl_n $nW $xp
+foreach xs [list [expr {$xp-0.22}] [expr {$xp+0.22}]] {tovdd $xs [ptop $pW]; tovss $xs [nbot $nW]}
 glink $xp
 io $xp
 iotrack 0 [expr {$xp+0.19}]
@@ -191,16 +228,16 @@ at vcdl_tap [expr {2*$WI+$WD}] 0
 
 # ---- V-to-I: RF as 8 legs, RV, MV, the diode -------------------------------------------------
 load vcdl_vi -silent
-set hf [expr {11.75/2.0 - 0.04 + 2.16}]  ;# leg half height
-set hv [expr {6/2.0 - 0.04 + 2.16}]
+set hf [expr {$rfL/2.0 - 0.04 + 2.16}]  ;# leg half height
+set hv [expr {$rvL/2.0 - 0.04 + 2.16}]
 set yr0 1.2
-for {set i 0} {$i < 8} {incr i} {
+for {set i 0} {$i < $rfN} {incr i} {
     set x [expr {0.6 + 1.2*$i}]
     at vcdl_rf $x [expr {$yr0+$hf}]
-    if {$i % 2 == 0 && $i < 7} {
+    if {$i % 2 == 0 && $i < $rfN-1} {
         r m1 [expr {$x-0.125}] [expr {$yr0+2*$hf-0.5}] [expr {$x+1.325}] [expr {$yr0+2*$hf-0.03}]
     }
-    if {$i % 2 == 1 && $i < 7} {
+    if {$i % 2 == 1 && $i < $rfN-1} {
         r m1 [expr {$x-0.125}] [expr {$yr0+0.03}] [expr {$x+1.325}] [expr {$yr0+0.5}]
     }
 }
@@ -214,7 +251,7 @@ set xmv 14.3
 set ymv [expr {3.7 + 2.235}]
 at vcdl_mv $xmv $ymv 180
 # sources up to ns, drains to vbp on m2
-set yns 9.6
+set yns 9.2
 foreach k {0 2 4 6 8} {
     set xs [expr {$xmv-3.16+0.79*$k}]
     r m1 [expr {$xs-0.115}] [expr {$ymv+2.0}] [expr {$xs+0.115}] [expr {$yns+0.3}]
@@ -228,8 +265,8 @@ foreach k {1 3 5 7} {
 }
 r m1 [expr {$xmv-2.995}] 3.7 [expr {$xmv+2.995}] 3.93
 set xpd 13.5
-pat vcdl_pd 5 $xpd
-tovdd [expr {$xpd-0.32}] [ptop 5]
+pat vcdl_pd $pdW $xpd
+tovdd [expr {$xpd-0.32}] [ptop $pdW]
 r m1 [expr {$xpd-0.18}] [expr {$yvbp-0.13}] [expr {$xpd+0.435}] [expr {$yvbp+0.13}]
 r m1 [expr {$xpd+0.205}] [expr {$yvbp-0.13}] [expr {$xpd+0.435}] [expr {$ypb+0.6}]
 via 1 $xpd $yvbp
@@ -261,12 +298,12 @@ foreach n {bt0 bt1 bt2} y $ybt {
     r m2 [expr {$X0-0.5}] [expr {$y-0.15}] $XE [expr {$y+0.15}]
     lab $n m2 [expr {$X0-0.5}] [expr {$y-0.15}] [expr {$X0}] [expr {$y+0.15}]
 }
-lab in m3 $X0 [expr {$yio-0.15}] [expr {$X0+0.5}] [expr {$yio+0.15}]
+lab in m2 $X0 [expr {$yio-0.15}] [expr {$X0+0.5}] [expr {$yio+0.15}]
 lab vctrl m1 [expr {$xmv-0.5}] 3.7 [expr {$xmv+0.5}] 3.93
 lab vdd m1 0 $yvdd 1 [expr {$yvdd+0.6}]
 lab vss m1 0 0 1 0.6
 for {set k 0} {$k < 9} {incr k} {
-    set x [expr {$X0 + $k*$WS + 2*$WI + $WD + $xck}]
+    set x [expr {$X0 + $k*$WS + 2*$WI + $WD + 2.22}]
     lab ck$k m4 [expr {$x-0.2}] [expr {$H-0.5}] [expr {$x+0.2}] $H
 }
 

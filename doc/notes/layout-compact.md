@@ -1,0 +1,56 @@
+# layout: the compact line, bands over the N side
+
+The three band MIMs of each inverter stand in one column over its N side, 1.2 um apart, capm to the
+right (turned 180). Each band switch sits under its own plate; its drain meets the plate in the
+plate's tail, clear of capm (capm.8). One m4 strap from out crosses the three top-plate contacts and
+rises to a 0.5 um m3 island 1.2 um above the stack, on the drain bar. PS is 3 fingers of 10 um on the
+P side beside P. The in / out track is m2, just above the plates, 0.6 um below vbp; bt0..bt2 run
+between the bands, at their switches' pads. An inverter is 4.1 um wide, set by the plate column
+(4.33 um, plus 1.2 um to the next one across the dummy); a hop is 5.7 um (with the dummy) or 6.9 um
+(with the tap).
+
+| | first draw (d290451) | compact (working tree) |
+|---|---|---|
+| hop, um | 12.0 / 13.6 | 5.7 / 6.9 |
+| outline, um | 255.8 x 19.2 | 136.3 x 22.8 |
+| area (signoff), um2 | 4922 | 3109.5 |
+| a0..a8, fF | 8.61..8.63 | 6.87..6.89 |
+| b0..b7 / b8, fF | 8.92 / 8.76 | 7.08 / 6.86 |
+| ck0..ck8, fF | 4.58..4.62 | 3.87..4.14 |
+| in, fF | 1.93 | 1.26 |
+| vbp, fF | 90.5 | 70.8 |
+| bt0 / bt1 / bt2, fF | 47.7 / 63.2 / 52.1 | 27.1 / 29.0 / 24.9 |
+| all wiring, fF | 834.4 | 643.9 |
+| DRC (KLayout deck, Magic full) | 0 / 0 | 0 / 0 |
+| LVS, Cw-free schematic | match | match, 222 devices, 16 ports |
+
+Runs: `make layout`; `signoff run signoff/vcdl.toml --only drc`; `signoff run <scratch> --only lvs`
+and `signoff extract <scratch> vcdl`, the scratch configuration naming blocks/vcdl.spice of d290451
+without its Cw lines; wiring is every Cw of build/extracted/vcdl.spice on the net, summed.
+
+## What failed
+
+**The island's pad notched the drain bar.** First compact draw: 18 m1.2 (KLayout) and 144 met1.2
+(Magic) at every inverter. The via1 pad under out's m3 island (0.36 um wide) overlapped the P-side
+jog of the drain bar by 0.025 um and hung 0.065 um past the 0.23 um bar on each side. Fix: one m1
+block as wide as the pad, from the jog to the pad.
+
+**bt0 and vbp flanked the in / out track.** Same draw, clean: a 7.49..7.51, b 7.77 fF. The m2 track
+ran 0.3 um from bt0 below and vbp above over the whole hop: 0.65 fF to bt0 and 0.74 fF to vbp on a4.
+Fix: band 0's switch drawn pad-down, so bt0 runs between bands 1 and 0; the in / out track sits just
+above the plates, 0.6 um from vbp. a 6.87..6.89, b 7.08 fF (a4: bt0 0.15, vbp 0.60).
+
+**The pad-down switch landed 0.39 um high.** LVS: "port bt0 lacks 18 nfet_01v8 gate; port vss also
+has 18"; 36 m1.1 at its gate via. The kit draws a pad-down nfet with its diffusion centred 0.155 um
+above the cell's origin, not 0.155 below as pad-up: its pad lay on the source strap's jog. Fix: the
+origin at the diffusion's bottom + w/2 - 0.155.
+
+**Short of 4.5 fF a node (open).** Of a4's 6.87 fF, 2.0 fF is to its own bottom plates, 0.8 / 0.6 /
+0.6 fF for bands 2 / 1 / 0: about 0.08 fF per um of capm edge, the kit cell's own, in parallel with
+each MIM and as large as in the first draw. The device stripes give about 1.3 fF more (P's drain
+beside np 0.52, gate links beside the drains of the next stage and the dummy or tap 0.9). What the
+hop sets, the in / out track, drain bar and gate links, is about 3.5 fF, mostly to vss and vdd. Tried
+and dropped (a4, fF): the strap outside the plates with fingers to the contacts, 7.29; the strap's
+end 0.75 um shorter, 6.87; the island 0.35 um higher, 6.91; vbp 0.4 um farther, 6.95 (longer gate
+links). The plate share falls only with fewer bands (a stage change); the hop is at its floor for
+three plates 1.2 um apart.
