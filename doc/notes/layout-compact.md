@@ -54,3 +54,15 @@ and dropped (a4, fF): the strap outside the plates with fingers to the contacts,
 end 0.75 um shorter, 6.87; the island 0.35 um higher, 6.91; vbp 0.4 um farther, 6.95 (longer gate
 links). The plate share falls only with fewer bands (a stage change); the hop is at its floor for
 three plates 1.2 um apart.
+
+**The extracted line is still slow (open, the stage's).** `signoff sim <scratch copy of
+signoff/vcdl.toml, the Cw-free d290451 schematic> line --corner ss_hot -j 1` on 4c9d505, extracted:
+
+| figure | first draw | compact |
+|---|---|---|
+| min_delay_ps (limit 1190) | 1731 | 1579 |
+| td_vstart_b0_ps / td_vtest_b0_ps | | 1608 / 1637 |
+| max_delay_ps | 6341 | 6171 |
+| overlap_pct | 68.6 | 67.7 |
+
+The drawing alone buys 9 %; the rest is the stage's re-sizing against these loads.
