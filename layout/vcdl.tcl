@@ -8,7 +8,7 @@ set capW {1.55 1.87 2.47}                    ;# bands 0 1 2
 set swW  {1 1.5 2.5}                         ;# their switches
 set t1P 1;  set t1N 2;  set t2P 6;  set t2N 3 ;# tap, and the dummy's first stage
 set pdW 5;  set mvW 4;  set mvNF 8; set mvL 0.5
-set rfL 11.75; set rfN 8; set rvL 6          ;# RF as 8 legs in series
+set rfL 11.75; set rfN 8; set rvL 6          ;# RF as rfN legs in series (rfN even)
 
 proc f {v} {format %.3f $v}
 proc r {layer x1 y1 x2 y2} {
@@ -41,11 +41,15 @@ proc lab {name layer x1 y1 x2 y2} {
 
 # ---- row heights -------------------------------------------------------------------
 # N side: the band plates stacked over the switches and N; P side: PS and P.
-set ynt  9.75               ;# nfet gate pads, top
+lassign $capW c0 c1 c2
+set yc2 0.25                                 ;# plates, bottom up: 2 1 0, 1.2 apart
+set yc1 [expr {$yc2 + $c2 + 0.4 + 1.2}]
+set yc0 [expr {$yc1 + $c1 + 0.4 + 1.2}]
+set ynt [expr {$yc0 + $c0 + 0.4 + 0.01}]     ;# nfet gate pads, top
 set yio  [expr {$ynt+0.2}]  ;# in / out track (m2), just over the plates
 set yvbp [expr {$yio+0.9}]  ;# vbp track (m2), on the pfet pads
 set ypb  [expr {$yvbp-0.115}] ;# pfet gate pads, bottom
-set yvdd [expr {$ypb+0.435+$psW+0.7}] ;# vdd rail bottom (m1)
+set yvdd [expr {$ypb+0.435+max($psW,$pW,$t2P,$pdW)+0.7}] ;# vdd rail bottom (m1)
 set H    [expr {$yvdd+0.9}]
 
 proc nat {cell w x {yt ""}} {
@@ -112,14 +116,25 @@ dev vcdl_rv sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $rvL guard 0]
 # under one m4 strap from out. Each switch under its plate; its drain meets the plate in
 # the plate's tail, clear of capm (capm.8). Plates 1.2 apart (capm.2b); out's m3 island
 # 1.2 above the stack.
-set WI  4.1
+set WD  1.6
 set xs  1.35    ;# switches
 set xv  0.5     ;# their vss strap
-set xps 1.4     ;# PS
-set xp  3.25    ;# P over N
-set xr  4.65    ;# plates' right edge
+set hp  [expr {0.32*$psNF}]
+set xps [expr {0.44+$hp}]                        ;# PS
+set xp  [expr {max(3.25, $xps+$hp+0.78)}]        ;# P over N
+set xo  [expr {$xp+0.765}]                       ;# drain bar
+set xr  [expr {$xo+0.6}]                         ;# plates' right edge
+set WI  [expr {ceil(20*max($xo+0.055, $c2+3.06-$WD))/20.0}]
 # band k: plate bottom, switch pad top (band 0: diff bottom, pad below), drain via
-set band {0 {7.79 7.35 8.15} 1 {4.32 6.24 5.1} 2 {0.25 3.84 2.0}}
+lassign $swW s0 s1 s2
+set yt2 [expr {0.95+$s2+0.39}]
+set yd1 [expr {$yt2+0.43}]
+set yt1 [expr {$yd1+$s1+0.39}]
+set yd0 [expr {max($yt1+0.84, $yc0+0.4-$s0)}]
+set band [list \
+    0 [list $yc0 $yd0 [expr {max($yc0+0.25, $yd0+0.3)}]] \
+    1 [list $yc1 $yt1 [expr {(max($yd1,$yc1)+min($yd1+$s1,$yc1+$c1+0.4))/2.0}]] \
+    2 [list $yc2 $yt2 [expr {min(0.95+$s2/2.0, $yc2+$c2+0.1)}]]]
 set ybt {}
 load vcdl_inv -silent
 foreach k {0 1 2} {
@@ -142,12 +157,16 @@ foreach k {0 1 2} {
     } else {
         r m1 [expr {$xv-0.115}] [expr {$yb+0.1}] [expr {$xs-0.105}] [expr {$yb+0.4}]
     }
-    via 1 [expr {$xs+0.22}] $yv
-    via 2 [expr {$xs+0.22}] $yv
+    # drain to the plate's tail, clear of capm
+    set xd [expr {$xs+0.22}]
+    set x2 [expr {min(max($xd, $xr-$w-1.655), $xr-0.48-$w)}]
+    via 1 $xd $yv
+    via 2 $x2 $yv
+    if {$x2 != $xd} {r m2 [expr {$xd-0.15}] [expr {$yv-0.15}] [expr {$x2+0.15}] [expr {$yv+0.15}]}
     via 1 $xs $yg
     lappend ybt $yg
 }
-r m1 [expr {$xv-0.115}] 0.3 [expr {$xv+0.115}] 8.0
+r m1 [expr {$xv-0.115}] 0.3 [expr {$xv+0.115}] [expr {$yd0+0.4}]
 # N and P, gate link, drain bar; out to m4 over the plates' contacts
 nat vcdl_n $nW $xp
 pat vcdl_p $pW $xp
@@ -155,7 +174,7 @@ tovss [expr {$xp-0.22}] [nbot $nW]
 glink $xp
 io $xp
 iotrack 0 [expr {$xp+0.19}]
-set xo [dbar $xp $nW]
+dbar $xp $nW
 io $xo
 iotrack [expr {$xo-0.19}] $WI
 set yup [expr {$yvbp+0.5}]
@@ -164,7 +183,6 @@ up4 $xo $yup
 r m4 [expr {$xo-0.2}] 0.65 [expr {$xo+0.2}] [expr {$yup+0.165}]
 # PS: gates on vbp, even stripes to vdd, odd to np with P's source
 pat vcdl_ps $psW $xps
-set hp [expr {0.64*$psNF/2.0}]
 r m1 [expr {$xps-$hp+0.165}] $ypb [expr {$xps+$hp-0.165}] [expr {$ypb+0.23}]
 via 1 $xps $yvbp
 set ynp [expr {$ypb+2.0}]
@@ -186,7 +204,6 @@ proc first {} {
     io 0.6
     dbar 0.6 $::t1N
 }
-set WD 1.6
 load vcdl_dum -silent
 first
 iotrack 0 $WD
@@ -242,29 +259,32 @@ for {set i 0} {$i < $rfN} {incr i} {
     }
 }
 tovss 0.6 [expr {$yr0+0.5}]
-via 1 9.0 [expr {$yr0+1.0}]
-r m2 8.87 [expr {$yr0+0.8}] 9.13 [expr {$yvbp+0.15}]
-set xrv 9.9
+set xrl [expr {0.6 + 1.2*($rfN-1)}]     ;# last leg, ends at its foot
+via 1 $xrl [expr {$yr0+1.0}]
+r m2 [expr {$xrl-0.13}] [expr {$yr0+0.8}] [expr {$xrl+0.13}] [expr {$yvbp+0.15}]
+set xrv [expr {$xrl+0.9}]
 at vcdl_rv $xrv [expr {$yr0+$hv}]
 tovss $xrv [expr {$yr0+0.5}]
-set xmv 14.3
-set ymv [expr {3.7 + 2.235}]
+set hm [expr {0.79*$mvNF/2.0}]
+set xmv [expr {$xrv+1.24+$hm}]
+set ymv [expr {3.7 + $mvW/2.0 + 0.235}]
 at vcdl_mv $xmv $ymv 180
 # sources up to ns, drains to vbp on m2
-set yns 9.2
-foreach k {0 2 4 6 8} {
-    set xs [expr {$xmv-3.16+0.79*$k}]
-    r m1 [expr {$xs-0.115}] [expr {$ymv+2.0}] [expr {$xs+0.115}] [expr {$yns+0.3}]
+set ymt [expr {$ymv + $mvW/2.0}]
+set yns [expr {$ymt+1.2}]
+for {set k 0} {$k <= $mvNF} {incr k} {
+    set xs [expr {$xmv-$hm+0.79*$k}]
+    if {$k % 2 == 0} {
+        r m1 [expr {$xs-0.115}] $ymt [expr {$xs+0.115}] [expr {$yns+0.3}]
+    } else {
+        via 1 $xs [expr {$ymt-0.5}]
+        r m2 [expr {$xs-0.13}] [expr {$ymt-0.6}] [expr {$xs+0.13}] [expr {$yvbp+0.15}]
+    }
 }
-r m1 [expr {$xrv-0.125}] $yns [expr {$xmv+3.275}] [expr {$yns+0.3}]
+r m1 [expr {$xrv-0.125}] $yns [expr {$xmv+$hm+0.115}] [expr {$yns+0.3}]
 r m1 [expr {$xrv-0.125}] [expr {$yr0+2*$hv-2.1}] [expr {$xrv+0.125}] [expr {$yns+0.3}]
-foreach k {1 3 5 7} {
-    set xs [expr {$xmv-3.16+0.79*$k}]
-    via 1 $xs 7.5
-    r m2 [expr {$xs-0.13}] 7.4 [expr {$xs+0.13}] [expr {$yvbp+0.15}]
-}
-r m1 [expr {$xmv-2.995}] 3.7 [expr {$xmv+2.995}] 3.93
-set xpd 13.5
+r m1 [expr {$xmv-$hm+0.165}] 3.7 [expr {$xmv+$hm-0.165}] 3.93
+set xpd [expr {$xmv-0.8}]
 pat vcdl_pd $pdW $xpd
 tovdd [expr {$xpd-0.32}] [ptop $pdW]
 r m1 [expr {$xpd-0.18}] [expr {$yvbp-0.13}] [expr {$xpd+0.435}] [expr {$yvbp+0.13}]
@@ -272,7 +292,7 @@ r m1 [expr {$xpd+0.205}] [expr {$yvbp-0.13}] [expr {$xpd+0.435}] [expr {$ypb+0.6
 via 1 $xpd $yvbp
 
 # ---- top: rails, wells, tracks, ports ---------------------------------------------------------
-set X0 18.2
+set X0 [expr {$xmv+$hm+0.74}]
 set XE [expr {$X0 + 9*$WS + $WE + 0.4}]
 load vcdl -silent
 at vcdl_vi 0 0
@@ -285,7 +305,7 @@ r psc 0.2 0.215 [expr {$XE-0.2}] 0.385
 r li 0.12 0.135 [expr {$XE-0.12}] 0.465
 r mcon 0.2 0.215 [expr {$XE-0.2}] 0.385
 # vdd rail, one well tied along it
-set xnw 12.4
+set xnw [expr {$xpd-1.1}]
 r nwell $xnw [expr {$ypb-0.6}] $XE $H
 r m1 0 $yvdd $XE [expr {$yvdd+0.6}]
 r nsd [expr {$xnw+0.3}] [expr {$yvdd+0.09}] [expr {$XE-0.3}] [expr {$yvdd+0.51}]
@@ -293,7 +313,7 @@ r nsc [expr {$xnw+0.425}] [expr {$yvdd+0.215}] [expr {$XE-0.425}] [expr {$yvdd+0
 r li [expr {$xnw+0.345}] [expr {$yvdd+0.135}] [expr {$XE-0.345}] [expr {$yvdd+0.465}]
 r mcon [expr {$xnw+0.425}] [expr {$yvdd+0.215}] [expr {$XE-0.425}] [expr {$yvdd+0.385}]
 # tracks
-r m2 8.87 [expr {$yvbp-0.15}] $XE [expr {$yvbp+0.15}]
+r m2 [expr {$xrl-0.13}] [expr {$yvbp-0.15}] $XE [expr {$yvbp+0.15}]
 foreach n {bt0 bt1 bt2} y $ybt {
     r m2 [expr {$X0-0.5}] [expr {$y-0.15}] $XE [expr {$y+0.15}]
     lab $n m2 [expr {$X0-0.5}] [expr {$y-0.15}] [expr {$X0}] [expr {$y+0.15}]
