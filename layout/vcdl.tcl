@@ -2,7 +2,7 @@
 # Run by `make layout` in an emptied build/layout: load adds to any .mag left there. um throughout.
 
 # ---- sizes (blocks/vcdl.spice) -------------------------------------------------------
-set psW 10; set psNF 3; set psL 0.35        ;# starve P, 3 x 10
+set psW 10; set psNF 3; set psL 0.35        ;# starve P, psNF x psW; psW <= 13.5 (LU.3)
 set pW 3;   set nW 2                         ;# switch pair
 set capW {1.55 1.87 2.47}                    ;# bands 0 1 2
 set swW  {1 1.5 2.5}                         ;# their switches
@@ -130,7 +130,7 @@ lassign $swW s0 s1 s2
 set yt2 [expr {0.95+$s2+0.39}]
 set yd1 [expr {$yt2+0.43}]
 set yt1 [expr {$yd1+$s1+0.39}]
-set yd0 [expr {max($yt1+0.84, $yc0+0.4-$s0)}]
+set yd0 [expr {max($yt1+0.95, $yc0+0.4-$s0)}]
 set band [list \
     0 [list $yc0 $yd0 [expr {max($yc0+0.25, $yd0+0.3)}]] \
     1 [list $yc1 $yt1 [expr {(max($yd1,$yc1)+min($yd1+$s1,$yc1+$c1+0.4))/2.0}]] \
@@ -284,7 +284,7 @@ for {set k 0} {$k <= $mvNF} {incr k} {
 r m1 [expr {$xrv-0.125}] $yns [expr {$xmv+$hm+0.115}] [expr {$yns+0.3}]
 r m1 [expr {$xrv-0.125}] [expr {$yr0+2*$hv-2.1}] [expr {$xrv+0.125}] [expr {$yns+0.3}]
 r m1 [expr {$xmv-$hm+0.165}] 3.7 [expr {$xmv+$hm-0.165}] 3.93
-set xpd [expr {$xmv-0.8}]
+set xpd [expr {$xmv-$hm+0.79*(2*round(($hm-0.8)/1.58-0.5)+1)}]   ;# on a drain stripe: its via joins the riser
 pat vcdl_pd $pdW $xpd
 tovdd [expr {$xpd-0.32}] [ptop $pdW]
 r m1 [expr {$xpd-0.18}] [expr {$yvbp-0.13}] [expr {$xpd+0.435}] [expr {$yvbp+0.13}]
@@ -315,8 +315,8 @@ r mcon [expr {$xnw+0.425}] [expr {$yvdd+0.215}] [expr {$XE-0.425}] [expr {$yvdd+
 # tracks
 r m2 [expr {$xrl-0.13}] [expr {$yvbp-0.15}] $XE [expr {$yvbp+0.15}]
 foreach n {bt0 bt1 bt2} y $ybt {
-    r m2 [expr {$X0-0.5}] [expr {$y-0.15}] $XE [expr {$y+0.15}]
-    lab $n m2 [expr {$X0-0.5}] [expr {$y-0.15}] [expr {$X0}] [expr {$y+0.15}]
+    r m2 [expr {$X0-0.3}] [expr {$y-0.15}] $XE [expr {$y+0.15}]
+    lab $n m2 [expr {$X0-0.3}] [expr {$y-0.15}] [expr {$X0}] [expr {$y+0.15}]
 }
 lab in m2 $X0 [expr {$yio-0.15}] [expr {$X0+0.5}] [expr {$yio+0.15}]
 lab vctrl m1 [expr {$xmv-0.5}] 3.7 [expr {$xmv+0.5}] 3.93
