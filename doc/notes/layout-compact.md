@@ -66,3 +66,20 @@ signoff/vcdl.toml, the Cw-free d290451 schematic> line --corner ss_hot -j 1` on 
 | overlap_pct | 68.6 | 67.7 |
 
 The drawing alone buys 9 %; the rest is the stage's re-sizing against these loads.
+
+**The draft sizes (vcdl_sizes.md, 01:20).** The same script, with the sizes at its top changed,
+draws the draft stage (PS 80, P 6, N 4, bands 1.96 / 2.37 / 3.12). Zero DRC; LVS matches a Cw-free
+copy of those sizes. Inverter 5.9 um, hop 7.5 / 8.7 um, 4791 um2; a 9.60, b 9.84, ck 4.19..4.49,
+vbp 147.2 fF; all wiring 1032 fF. Two failures on the way:
+
+- PS as 4 x 20 failed LU.3 (Magic, 184: P diffusion more than 15 um from an N tap). The only taps
+  are on the vdd rail. Fix: PS as 6 x 13.35 (80.1 um), its far end 14.2 um from the rail.
+- m2.2 (2 KLayout, 18 Magic). With an odd finger count the MV ends on a drain, and that drain's m2
+  riser stood 0.11 um from the start of the bt tracks at X0 - 0.5. Fix: the tracks start at
+  X0 - 0.3. In the same run bt0's via sat 0.105 um from bt1: band 0's switch was placed from bt1's
+  pad without the via's m2 overhang. Band 0 now starts 0.95 um above bt1's pad.
+
+**Layout fault.** tests/faults/vcdl_bt_tracks_swapped.patch labels bt1 and bt2 the wrong way
+round. DRC stays clean. A scratch configuration (the Cw-free schematic, `[[fault]]` with build
+`make -s layout`, fails `lvs`) reports "caught by lvs:vcdl: Xa0/XB1 is nfet_01v8 W=1.5 in the
+schematic and W=2.5 in the layout; ...".
