@@ -2,22 +2,27 @@
 * Only rising edges ramp; the next inverter's unstarved pull-down ends each ramp (vcdl-pulse-loss.md).
 
 .subckt vcdl_vi vctrl vbp vdd vss
-XMPD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1 $ bias diode; cells mirror it 6:1
-XMV vbp vctrl ns vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 m=1 $ V-to-I: wide, low Vt for headroom under vbp
-XRV vss ns vss sky130_fd_pr__res_high_po_0p35 W=0.35 L=6 mult=1 m=1 $ degeneration, ~5.5 kohm
-XRF vss vbp vss sky130_fd_pr__res_high_po_0p35 W=0.35 L=94 mult=1 m=1 $ floor: 6:1 mirror keeps the 0.35 V current
+XMPD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=1 $ bias diode; cells mirror it 4.5:1, for the vbp pole
+XMV vbp vctrl ns vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=61 nf=1 ad=17.69 as=17.69 pd=122.6 ps=122.6 m=1 $ V-to-I: wide, low Vt for headroom under vbp
+XRV vss ns vss sky130_fd_pr__res_high_po_0p35 W=0.35 L=3.1 mult=1 m=1 $ degeneration, ~3 kohm
+XRF vss vbp vss sky130_fd_pr__res_high_po_0p35 W=0.35 L=42 mult=1 m=1 $ floor: band 3 passes 400 MHz 40 % at 0.35 V
 .ends vcdl_vi
 
 .subckt vcdl_inv in out vbp bt2 bt1 bt0 vdd vss
-XPS np vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 m=1 $ starve P, 2L; 30 um buys back the tap's 1 um; np's charge kicks out ~0.2 V at each rise
-XP out in np vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1 $ switch P
-XN out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ unstarved pull-down: ~4x the ramp current
-XB0 c0 bt0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ band switches at the bottom plate
-XC0 out c0 sky130_fd_pr__cap_mim_m3_1 W=1.55 L=1.55 MF=1 m=1 $ band 1: ~1.4x band 0
-XB1 c1 bt1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1
-XC1 out c1 sky130_fd_pr__cap_mim_m3_1 W=1.87 L=1.87 MF=1 m=1 $ band 2: ~1.4x band 1
-XB2 c2 bt2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 m=1
-XC2 out c2 sky130_fd_pr__cap_mim_m3_1 W=2.47 L=2.47 MF=1 m=1 $ band 3: ~1.5x band 2
+XPS np vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=54 nf=4 ad=7.83 as=11.74 pd=55.16 ps=82.74 m=1 $ starve P, 2L; 4 fingers of 13.5 (LU.3); np's charge kicks out at each rise
+XP out in np vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6.5 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 m=1 $ switch P, 2x: 7..10 fF of wiring a node
+XN out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.5 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16 m=1 $ unstarved pull-down, 2x: half the delay at vstart is this fall
+XB0 c0 bt0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ band switches at the bottom plate
+XC0 out c0 sky130_fd_pr__cap_mim_m3_1 W=3.000 L=3.000 MF=1 m=1 $ band 1: ~1.5x band 0, so tt keeps band 0
+XB1 c1 bt1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XC1 out c1 sky130_fd_pr__cap_mim_m3_1 W=3.000 L=3.000 MF=1 m=1 $ band 2: ~1.45x band 1
+XB2 c2 bt2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XC2 out c2 sky130_fd_pr__cap_mim_m3_1 W=2.800 L=2.800 MF=1 m=1 $ band 3: ~1.3x band 2; more loses 800 MHz at 0.35 V, ff_cold
+* estimated wire loads: plate edges (0.08 fF/um of capm edge); np, 4 of the drawn 6 fingers' 14.5 fF
+Cwp0 out c0 0.96f
+Cwp1 out c1 0.96f
+Cwp2 out c2 0.90f
+Cwnp np vss 9.7f
 .ends vcdl_inv
 
 .subckt vcdl_tap in out vdd vss
@@ -71,26 +76,40 @@ Xa8 b7 a8 vbp bt2 bt1 bt0 vdd vss vcdl_inv
 Xb8 a8 b8 vbp bt2 bt1 bt0 vdd vss vcdl_inv
 Xd8 a8 vdd vss vcdl_dum
 Xt8 b8 ck8 vdd vss vcdl_tap
-* b8's next stage, as a dummy
-XM9p vdd b8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
-XM9n vss b8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-* estimated wire loads: ~10 um a hop (1 fF)
-Cwa0 a0 vss 1f
-Cwb0 b0 vss 1f
-Cwa1 a1 vss 1f
-Cwb1 b1 vss 1f
-Cwa2 a2 vss 1f
-Cwb2 b2 vss 1f
-Cwa3 a3 vss 1f
-Cwb3 b3 vss 1f
-Cwa4 a4 vss 1f
-Cwb4 b4 vss 1f
-Cwa5 a5 vss 1f
-Cwb5 b5 vss 1f
-Cwa6 a6 vss 1f
-Cwb6 b6 vss 1f
-Cwa7 a7 vss 1f
-Cwb7 b7 vss 1f
-Cwa8 a8 vss 1f
-Cwb8 b8 vss 1f
+* b8's next stage, as a dummy (follows XP, XN)
+XM9p vdd b8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 m=1
+XM9n vss b8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=1
+* estimated wire loads: the compact drawing of the draft sizes (PS 80, P 6, N 4), extracted; plate edges and np in vcdl_inv
+Cwa0 a0 vss 6.8f
+Cwb0 b0 vss 7.0f
+Cwa1 a1 vss 6.8f
+Cwb1 b1 vss 7.0f
+Cwa2 a2 vss 6.8f
+Cwb2 b2 vss 7.0f
+Cwa3 a3 vss 6.8f
+Cwb3 b3 vss 7.0f
+Cwa4 a4 vss 6.8f
+Cwb4 b4 vss 7.0f
+Cwa5 a5 vss 6.8f
+Cwb5 b5 vss 7.0f
+Cwa6 a6 vss 6.8f
+Cwb6 b6 vss 7.0f
+Cwa7 a7 vss 6.8f
+Cwb7 b7 vss 7.0f
+Cwa8 a8 vss 6.8f
+Cwb8 b8 vss 7.0f
+Cwk0 ck0 vss 4.3f
+Cwk1 ck1 vss 4.3f
+Cwk2 ck2 vss 4.3f
+Cwk3 ck3 vss 4.3f
+Cwk4 ck4 vss 4.3f
+Cwk5 ck5 vss 4.3f
+Cwk6 ck6 vss 4.3f
+Cwk7 ck7 vss 4.3f
+Cwk8 ck8 vss 4.3f
+Cwin in vss 1.7f
+Cwvbp vbp vss 147f
+Cwt0 bt0 vss 39f
+Cwt1 bt1 vss 36f
+Cwt2 bt2 vss 31f
 .ends vcdl
