@@ -15,6 +15,10 @@ from khutap import deck, raw, wave  # noqa: E402
 from khutap import line  # noqa: E402
 
 KEEP = ("xvcdl", "xpfd", "xtapsamp", "xinterp")
+# --alone (signoff/vcdl.toml): the drawn line with its loads' input gates (benches/line_loads.spice),
+# and the references from the ladder's resistor lengths; the blocks on its taps are not drawn yet
+ALONE = "--alone" in sys.argv[1:]
+LOADS = {"pfd": "pfd_load", "tapsamp": "tapsamp_load", "interp": "interp_load"}
 TAPS = [f"ck{k}" for k in range(9)]
 VLO, VHI = 0.35, 1.35    # the specification's control range
 REFS = ("vlo", "vtest", "vstart")   # the dcc ladder's taps; a point's vctrl may name one (R25)
@@ -39,7 +43,8 @@ def top_text():
     for words in instances:
         if words[-3] != "vdd":
             raise deck.SimError(f"{words[0]} does not end in 'vdd vss CELL'")
-        kept.append(" ".join(words[:-3] + [f"vdd_{words[0]}"] + words[-2:]))
+        cell = LOADS.get(words[-1].lower(), words[-1]) if ALONE else words[-1]
+        kept.append(" ".join(words[:-3] + [f"vdd_{words[0]}"] + [words[-2], cell]))
     for one in lines:
         words = one.split()
         if words[0][0].lower() == "c" and all(node in nodes | {"vss"} for node in words[1:3]):
@@ -60,12 +65,15 @@ def write_deck(folder, name, points):
     vdd = float(deck.env("SIGNOFF_VDD"))
     lines = [f"* khutap bench line, {name}", f'.include "{deck.env("SIGNOFF_HEADER")}"',
              f'.include "{deck.env("SIGNOFF_NETLIST")}"', f'.include "{top}"']
+    if ALONE:
+        lines.append(f'.include "{Path(__file__).resolve().parent / "line_loads.spice"}"')
     lines.append("xl " + " ".join(ports) + " line_top")
     lines += [f"vam_{port[4:]} vdd {port} 0" for port in ports if port.startswith("vdd_")]
     lines += ["vdd vdd 0 {vdd}", "vss vss 0 0",
               ".param vc=0 rt=0 rs=0 b0=0 b1=0 b2=0 per=1.25e-9 wid=0.4e-9"]
     # vctrl = vc + rt vtest + rs vstart: a fixed level, or a ladder tap through a unity buffer
-    lines += ["xref vlo vtest vstart vdd vss dcc_ref", "vvc vcx 0 {vc}",
+    lines += ladder_lines() if ALONE else ["xref vlo vtest vstart vdd vss dcc_ref"]
+    lines += ["vvc vcx 0 {vc}",
               "evt vcy vcx vtest vss {rt}", "evs vctrl vcy vstart vss {rs}"]
     # rx-like drive: 50 ohm source, 80 ps edges, rx's first inverter, the corrector's output inverter
     lines += [f"vck ckin_src 0 pulse(0 {{vdd}} 0.2e-9 {deck.EDGE:.3e} {deck.EDGE:.3e} {{wid}} {{per}})",
@@ -97,6 +105,29 @@ def write_deck(folder, name, points):
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path, vdd
+
+
+def ladder_lines():
+    """The ladder (blocks/dcc_ref.spice) as ideal resistors in its devices' length ratio: one
+    device and one width, so the ratio is the string's, less its heads (0.25 % at vtest)."""
+    text = (deck.ROOT / "blocks" / "dcc_ref.spice").read_text()
+    body = re.search(r"(?ims)^\.subckt\s+dcc_ref\s+(.*?)$(.*?)^\.ends", text)
+    if not body:
+        raise deck.SimError("blocks/dcc_ref.spice: no .subckt dcc_ref")
+    pins = body[1].split()
+    lines = []
+    for one in body[2].split("\n"):
+        words = one.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        length = re.search(r"\bL=([0-9.]+)", one)
+        if not length or "res_high_po" not in one:
+            raise deck.SimError(f"blocks/dcc_ref.spice: not a res_high_po with L: {one.strip()}")
+        ends = [dict(zip(pins, ("vlo", "vtest", "vstart", "vdd", "vss"))).get(w, w) for w in words[1:3]]
+        lines.append(f"rlad{len(lines)} {ends[0]} {ends[1]} {float(length[1]) * 1e3:.6g}")
+    if len(lines) != 4:
+        raise deck.SimError(f"blocks/dcc_ref.spice: {len(lines)} resistors, not 4")
+    return lines
 
 
 def ladder_volts(plot, vdd, start):
