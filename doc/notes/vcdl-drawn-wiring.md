@@ -68,7 +68,9 @@ change (runs build/runs_vcdl/b1_*).
 | power_mw at lock (2.8 at tt) | - | 2.705 | 2.485 | 2.888 | 2.867 | 4.061 |
 
 Every row that passed before passes; those that missed still miss (no lock at ss_hot before,
-so no drift). Power at tt at lock: 2.888 mW against 2.8. Of 2.90 mW at 0.567 V (band 0, Td 1251 ps, the
+so no drift). Tap spacing with mismatch (`--samples 8`, runs build/runs_vcdl/b1_*_mc): worst
+8.70 / 8.98 / 8.15 ps at ss_hot / tt / ff_cold against 12 (main, CI 4cdbfb5: 8.63 / 8.31 /
+8.08); the 8 ps stretch is missed at each, as on main. Power at tt at lock: 2.888 mW against 2.8. Of 2.90 mW at 0.567 V (band 0, Td 1251 ps, the
 bench's deck with the taps, dummies and bias metered apart): taps and dummies 1.07, bias 0.09,
 the 18 stages 1.74 mW.
 
