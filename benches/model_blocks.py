@@ -56,16 +56,42 @@ def first_run(folder, name, lines, control, raw_path):
 
 # ---- line, dcc, interp, obuf: the loop's own netlist with vctrl held ----
 
-def line_deck(folder, fin, duty, points, bias_at=None):
-    """One transient a point (band, vctrl, pol, code, cycles), each from its own operating point;
-    bias_at (band, vctrl): an AC run from vctrl to the line's bias node vbp."""
+LINE_DROP = ("xcp", "xdiv8", "xdutydet")
+# ckd drives only the line's input: its width reads the same without the taps' blocks
+TRIM_DROP = LINE_DROP + ("xpfd", "xtapsamp", "xinterp", "xobuf")
+TRIM_STEP = 10e-12                         # T/50 (50 ps at 400 MHz) read ckd up to 30 ps off 5 ps; 10 ps within 2.1
+TITLES = {"line": "line, corrector, interpolator, buffer", "trim": "receiver, corrector, line"}
+
+
+def held_top(folder, name, drop):
+    """The metered top without drop, less the top's wire caps on nodes no kept block reaches
+    (a node on a capacitor alone has no operating point)."""
+    text, instances = deck.metered_top(drop=drop)
+    kept, touched = [], set()
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0][0].lower() == "x":
+            touched.update(words[1:-1])
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0][0].lower() == "c" and not {words[1], words[2]} <= touched | {"vss"}:
+            continue
+        kept.append(line)
+    top = folder / f"top_{name}.spice"
+    top.write_text("\n".join(kept))
+    return top, instances
+
+
+def held_points(folder, name, fin, duty, points, saves, drop=LINE_DROP, step=None, tail=()):
+    """One transient a point (band, vctrl, pol, code, cycles) at step (T/50 where None), each from
+    its own operating point, then tail. Returns (plots a point, options, minutes)."""
     period = 1 / fin
     vdd = float(deck.env("SIGNOFF_VDD"))
-    text, instances = deck.metered_top(drop=("xcp", "xdiv8", "xdutydet"))
-    top = folder / "top_line.spice"
-    top.write_text(text)
-    lines = ["* khutap bench model: line, corrector, interpolator, buffer at held vctrl",
+    top, instances = held_top(folder, name, drop)
+    lines = [f"* khutap bench model: {TITLES[name]} at held vctrl",
              *deck.header_lines(top), *deck.instance(deck.ports_of_top(), instances)]
+    if "xobuf" in drop:
+        lines = [line for line in lines if not line.startswith("cl ckout")]
     lines += [f"vck ckin_src 0 pulse(0 {{vdd}} 0 {deck.EDGE:.3e} {deck.EDGE:.3e} {duty / 100 * period - deck.EDGE:.6e} {period:.6e})",
               "rck ckin_src ckin 50"]
     held = ["pol"] + [f"t{k}" for k in range(8)] + [f"bt{k}" for k in range(3)]
@@ -79,35 +105,45 @@ def line_deck(folder, fin, duty, points, bias_at=None):
     def alter(band, volts, pol=0, code=0):
         levels = {"pol": pol, **{f"t{k}": (code >> k) & 1 for k in range(8)}, **deck.thermometer(band)}
         return [f"alter vvc dc = {volts:.4f}"] + [f"alter vc_{pin} dc = {levels[pin] * vdd:.4f}" for pin in held]
-    saves = " ".join([f"v(xk.ck{k})" for k in range(9)] + ["v(xk.ckd)", "v(xk.ckrx)", "v(ckout)", "v(xk.xpfd.refi)", "v(xk.xpfd.fbi)",
-                                                        "v(xk.vlo)", "v(xk.vtest)", "v(xk.vstart)"])
-    # points on one operating point share one run, the longest: the trim at code 0 is the
-    # grid's band 1, 1.35 V (the step is T/50 in either; the shorter is read on its own cycles)
+    # points on one operating point share one run, the longest (the shorter read on its own cycles)
     runs = {}
     for band, volts, pol, code, cycles in points:
         key = (band, round(volts, 4), pol, code)
         runs[key] = max(runs.get(key, 0), cycles)
     keys = list(runs)
-    control = [alter(*key) + [f"tran {period / 50:.4e} {runs[key] * period:.6e}", f"write line{index}.raw {saves}"]
+    control = [alter(*key) + [f"tran {step or period / 50:.4e} {runs[key] * period:.6e}", f"write {name}{index}.raw {saves}"]
                for index, key in enumerate(keys)]
-    options, minutes = first_run(folder, "line", lines, control[0], folder / "line0.raw")
+    options, minutes = first_run(folder, name, lines, control[0], folder / f"{name}0.raw")
     lines += options + [".control", "set num_threads=1", "set filetype=binary"]
     # alter, not alterparam: a reset a point re-reads the kit's models (20 s of a 40 s point)
     lines += [line for point in control[1:] for line in point]
-    if bias_at:
-        lines += alter(*bias_at) + [f"ac dec 10 {BIAS_HZ[0]:.3e} {BIAS_HZ[1]:.3e}", "write line_ac.raw v(xk.xvcdl.vbp)"]
-    lines += [".endc", ".end"]
-    path = folder / "line.sp"
+    lines += [line for step in tail for line in (alter(*step[0]) + list(step[1:]))] + [".endc", ".end"]
+    path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
-    minutes += deck.run(path, folder / "line.log", folder / ("line_ac.raw" if bias_at else f"line{len(keys) - 1}.raw"))
-    found = []
+    last = tail[-1][-1].split()[1] if tail else f"{name}{len(keys) - 1}.raw"
+    minutes += deck.run(path, folder / f"{name}.log", folder / last)
+    plots = []
     for band, volts, pol, code, cycles in points:
-        plot = raw.last(folder / f"line{keys.index((band, round(volts, 4), pol, code))}.raw")
+        plot = raw.last(folder / f"{name}{keys.index((band, round(volts, 4), pol, code))}.raw")
         time = np.asarray(plot.time, float)
         kept = time <= cycles * period * (1 + 1e-9)          # a shared run: this point's own cycles
-        at = lambda node: np.asarray(plot[node], float)[kept]
-        rise = lambda node: wave.edges(time[kept], at(node), vdd / 2)
-        fall = lambda node: wave.edges(time[kept], at(node), vdd / 2, rising=False)
+        plots.append((time[kept], {node: np.asarray(plot[node], float)[kept] for node in saves.split()}, cycles))
+    return plots, options, minutes
+
+
+def line_deck(folder, fin, duty, points, bias_at=None):
+    """One transient a point (band, vctrl, pol, code, cycles), each from its own operating point;
+    bias_at (band, vctrl): an AC run from vctrl to the line's bias node vbp. Returns (found,
+    bias pole, the op options, minutes)."""
+    period = 1 / fin
+    vdd = float(deck.env("SIGNOFF_VDD"))
+    saves = " ".join([f"v(xk.ck{k})" for k in range(9)] + ["v(xk.ckd)", "v(xk.ckrx)", "v(ckout)", "v(xk.xpfd.refi)", "v(xk.xpfd.fbi)",
+                                                        "v(xk.vlo)", "v(xk.vtest)", "v(xk.vstart)"])
+    tail = [(bias_at, f"ac dec 10 {BIAS_HZ[0]:.3e} {BIAS_HZ[1]:.3e}", "write line_ac.raw v(xk.xvcdl.vbp)")] if bias_at else []
+    plots, options, minutes = held_points(folder, "line", fin, duty, points, saves, tail=tail)
+    found = []
+    for time, at, cycles in plots:
+        rise = lambda node: wave.edges(time, at[node], vdd / 2)
         start, stop = (cycles - 3) * period, cycles * period
         taps = [rise(f"v(xk.ck{k})") for k in range(9)]
         try:
@@ -124,20 +160,35 @@ def line_deck(folder, fin, duty, points, bias_at=None):
             skew = late("v(xk.xpfd.fbi)", "v(xk.ck8)") - late("v(xk.xpfd.refi)", "v(xk.ck0)")
         except (wave.MeasureError, ValueError):
             skew = math.nan
-        widths = {"skew": skew, "ladder": [float(np.mean(at(f"v(xk.{n})"))) for n in ("vlo", "vtest", "vstart")]}
+        widths = {"skew": skew, "ladder": [float(np.mean(at[f"v(xk.{n})"])) for n in ("vlo", "vtest", "vstart")]}
         for node in ["v(xk.ckrx)", "v(xk.ckd)", "v(xk.ck0)", "v(xk.ck8)", "v(ckout)"]:
-            try:
-                widths[node] = wave.duty(rise(node), fall(node), start, stop) / 100 * period
-            except wave.MeasureError:
-                widths[node] = None
+            widths[node] = width(time, at[node], vdd, period, cycles)
         found.append((td, widths))
     if bias_at:
         ac = raw.last(folder / "line_ac.raw")
         tau = bias_pole(np.real(np.asarray(ac.time)), ac["v(xk.xvcdl.vbp)"])
         print(f"line: bias pole at {bias_at[1]:.3f} V (band {bias_at[0]}), AC vctrl to vbp: {tau * 1e9:.2f} ns")
         print(f"bias_tau_ns = {tau * 1e9:.4f}")
-        return found, tau, minutes
-    return found, None, minutes
+        return found, tau, options, minutes
+    return found, None, options, minutes
+
+
+def width(time, volts, vdd, period, cycles):
+    """High width over the last three cycles, None where the node is static."""
+    try:
+        return wave.duty(wave.edges(time, volts, vdd / 2), wave.edges(time, volts, vdd / 2, rising=False),
+                         (cycles - 3) * period, cycles * period) / 100 * period
+    except wave.MeasureError:
+        return None
+
+
+def trim_deck(folder, fin, duty, points):
+    """ckd's width at each (pol, code) in a deck of rx, dcc, dcc_ref and the line."""
+    vdd = float(deck.env("SIGNOFF_VDD"))
+    points = [(TRIM_BAND, TRIM_V, pol, code, TRIM_CYCLES) for pol, code in points]
+    plots, _, minutes = held_points(folder, "trim", fin, duty, points, "v(xk.ckd)",
+                                    drop=TRIM_DROP, step=TRIM_STEP)
+    return [width(time, at["v(xk.ckd)"], vdd, 1 / fin, cycles) for time, at, cycles in plots], minutes
 
 
 def bias_pole(freq, h):
@@ -162,35 +213,37 @@ def line_and_dcc(folder, fin, duty):
     # the bench's own input duty at code 0: at 50 % the ss_hot path (+22 %) leaves ckout no low phase
     grid = [(REF_BAND, v, 0, 0, settle_cycles(fin)) for v in REF_V]
     grid += [(band, v, 0, 0, settle_cycles(fin)) for band in range(4) if band != REF_BAND for v in BAND_V]
-    trims = [(TRIM_BAND, TRIM_V, pol, code, TRIM_CYCLES) for pol, code in TRIM_POINTS]
-    found, bias_tau, minutes = line_deck(folder, fin, duty, grid + trims, bias_at=(REF_BAND, BIAS_V))
+    # dcc_dw: ck0 at code 0 on the trims' cycles, of the grid's band 1, 1.35 V run
+    code0 = (TRIM_BAND, TRIM_V, 0, 0, TRIM_CYCLES)
+    found, bias_tau, options, minutes = line_deck(folder, fin, duty, grid + [code0], bias_at=(REF_BAND, BIAS_V))
+    base = found.pop()[1]
+    ckd, more = trim_deck(folder, fin, duty, TRIM_POINTS)
+    minutes += more
     ladder = found[0][1]["ladder"]
     print(f"ladder: vlo {ladder[0]:.3f} V, vtest {ladder[1]:.3f} V, vstart {ladder[2]:.3f} V")
     measured = {(band, v): t for (band, v, *_), (t, _) in zip(grid, found)}
     for band in range(4):
         print(f"line band {band}: " + ", ".join(f"{v:.2f} V {t * 1e12:.0f} ps" for (b, v), t in measured.items() if b == band))
-    passing = [w for t, w in found[:len(grid)] if math.isfinite(t) and w["v(ckout)"] is not None and math.isfinite(w["skew"])]
+    passing = [w for t, w in found if math.isfinite(t) and w["v(ckout)"] is not None and math.isfinite(w["skew"])]
     if not passing:
         raise wave.MeasureError("the line passed the clock at no point of the grid")
     median = lambda a, b: float(np.median([w[b] - w[a] for w in passing]))
-    trimmed = dict(zip(TRIM_POINTS, [w for _, w in found[len(grid):len(grid) + len(trims)]]))
-    base = trimmed[(0, 0)]
-    if base["v(xk.ckd)"] is None or base["v(xk.ck0)"] is None:
+    trimmed = dict(zip(TRIM_POINTS, ckd))
+    if trimmed[(0, 0)] is None or base["v(xk.ck0)"] is None:
         raise wave.MeasureError("the corrector at code 0 passed no clock")
     s = {0: [], 1: []}
-    for (pol, code), widths in trimmed.items():
-        w = widths["v(xk.ckd)"]
+    for (pol, code), w in trimmed.items():
         if w is None:
             w = 0.0 if pol == 0 else 1 / fin   # slimmed or widened away
-        s[pol].append((code, (w - base["v(xk.ckd)"]) * (1 if pol else -1)))
+        s[pol].append((code, (w - trimmed[(0, 0)]) * (1 if pol else -1)))
     print("dcc s(code): " + "; ".join(f"pol {pol}: " + ", ".join(f"{c} {v * 1e12:.0f} ps" for c, v in s[pol]) for pol in s))
     # the pfd's buffers at the grid point nearest lock (their skew follows the taps' edges)
-    near = min(((abs(t - 1 / fin), w["skew"]) for t, w in found[:len(grid)] if math.isfinite(t) and math.isfinite(w["skew"])))
+    near = min(((abs(t - 1 / fin), w["skew"]) for t, w in found if math.isfinite(t) and math.isfinite(w["skew"])))
     skews = [w["skew"] for w in passing]
     print(f"pfd buffers: fb path {near[1] * 1e12:.1f} ps later than ref nearest lock ({min(skews) * 1e12:.1f}..{max(skews) * 1e12:.1f} over the grid)")
     return dict(measured=measured, bias_tau=bias_tau, vlo=ladder[0], vtest=ladder[1], vstart=ladder[2],
                 pfd_skew=float(near[1]), dcc_dw=base["v(xk.ck0)"] - duty / 100 / fin,
-                line_dw=median("v(xk.ck0)", "v(xk.ck8)"), out_dw=median("v(xk.ck8)", "v(ckout)"), s=s), minutes
+                line_dw=median("v(xk.ck0)", "v(xk.ck8)"), out_dw=median("v(xk.ck8)", "v(ckout)"), s=s, options=options), minutes
 
 
 # ---- pfd and cp ----
@@ -323,11 +376,12 @@ def node_cap(freq, v_ac, c_ref=None):
     return c, mid, float(100 * np.max(np.abs(c / ref - 1)))
 
 
-def vctrl_cap(folder, fin, band, volts=CAP_V):
+def vctrl_cap(folder, fin, band, volts=CAP_V, options=None):
     """Capacitance of vctrl in the loop's own netlist (the pump's capacitor, the line's and the
     interpolator's V-to-I gates, the window comparator's gate), pump off, at each vctrl in volts,
     from CAP_HZ[0] to CAP_HZ[1], against C_loop, a second cp alone (its own capacitor) in the
-    same run: one capacitor on the node if it holds within a few % of C_loop over the span."""
+    same run: one capacitor on the node if it holds within a few % of C_loop over the span.
+    options: the line deck's op reading, where it ran first (this deck holds every block of it)."""
     text, instances = deck.metered_top()
     top = folder / "top_cap.spice"
     top.write_text(text)
@@ -339,10 +393,13 @@ def vctrl_cap(folder, fin, band, volts=CAP_V):
     lines += deck.controls(1 / fin, band, {})
     control = [[f"alter vcc dc = {v:.4f}", f"ac dec 4 {CAP_HZ[0]:.3e} {CAP_HZ[1]:.3e}", f"write cap{index}.raw v(vctrl) v(cc)"]
                for index, v in enumerate(volts)]
-    options, minutes = first_run(folder, "cap", lines, control[0], folder / "cap0.raw")
-    if len(volts) > 1:
+    minutes = 0.0
+    if options is None:
+        options, minutes = first_run(folder, "cap", lines, control[0], folder / "cap0.raw")
+        control = control[1:]
+    if control:
         # alter, not alterparam and reset: a reset re-reads the kit's models
-        lines += options + [".control", "set num_threads=1", "set filetype=binary", *[line for point in control[1:] for line in point],
+        lines += options + [".control", "set num_threads=1", "set filetype=binary", *[line for point in control for line in point],
                             ".endc", ".end"]
         path = folder / "cap.sp"
         path.write_text("\n".join(lines) + "\n")
@@ -547,7 +604,7 @@ def measure(folder, fin_hz, duty_pct):
     line, m1 = line_and_dcc(folder, fin_hz, duty_pct)
     cp, m2 = pump(folder, fin_hz)
     det, m3 = detector(folder, fin_hz)
-    node, m4 = vctrl_cap(folder, fin_hz, REF_BAND)
+    node, m4 = vctrl_cap(folder, fin_hz, REF_BAND, options=line["options"])
     win, m5 = window(folder, fin_hz)
     print(f"model_block_minutes = {m1 + m2 + m3 + m4 + m5:.2f}")
     vdd = float(deck.env("SIGNOFF_VDD"))
@@ -581,7 +638,7 @@ def measure_for_loop(folder, fin_hz, duty_pct, band, curve, vtest, v0, vlock):
     # the 4-point curve puts vlock high where it bends: a point below it brackets the lock
     path = [v0, 0.5 * (v0 + vlock), vlock, vlock - 0.08]
     points = [(band, v, 0, 0, settle_cycles(fin_hz)) for v in path]
-    found, bias_tau, m1 = line_deck(folder, fin_hz, LINE_DUTY, points, bias_at=(band, vlock))
+    found, bias_tau, _, m1 = line_deck(folder, fin_hz, LINE_DUTY, points, bias_at=(band, vlock))
     vlo, _, vstart = found[0][1]["ladder"]
     print(f"ladder: vlo {vlo:.3f} V, vstart {vstart:.3f} V")
     skew = found[2][1]["skew"]

@@ -108,3 +108,16 @@ def first_with(monkeypatch, tmp_path, log):
 def test_first_point_is_the_probe(monkeypatch, tmp_path):
     assert first_with(monkeypatch, tmp_path, FF_COLD_OP) == ([".options gminsteps=0"], 0.5)
     assert first_with(monkeypatch, tmp_path, TT_OP) == ([], 0.5)
+
+
+def test_trim_top_keeps_the_line_and_its_caps(tmp_path):
+    top, instances = model_blocks.held_top(tmp_path, "trim", model_blocks.TRIM_DROP)
+    text = top.read_text()
+    assert instances == ["xrx", "xdcc", "xref", "xvcdl"]
+    assert "cwckd ckd vss 5f" in text and "cdck8 ck8 vss 2.5f" in text
+    assert "cwint" not in text                      # ckint: no block left on it
+
+
+def test_line_top_is_the_metered_top(tmp_path):
+    top, _ = model_blocks.held_top(tmp_path, "line", model_blocks.LINE_DROP)
+    assert top.read_text() == model_blocks.deck.metered_top(drop=model_blocks.LINE_DROP)[0]

@@ -174,3 +174,94 @@ point moves the model (all four bands enter worst_a and the band search); the tr
 moves at its read. What would, for review: the trims in a deck of rx, dcc, dcc_ref and the line
 only (588 of the deck's 1107 transistors; ckd drives only the line's input), about 1.5 minutes at
 400 MHz; the pol 1 trims' op by a short optran of their own (~7 s each, but their op then moves).
+
+## ff_cold: the trims in a deck of their own
+
+**What failed.** 11.47 minutes at ff_cold 400 MHz and 8.69 at 800 against 8 (`signoff sim
+signoff/khutap.toml model --corner ff_cold --at fin_mhz=F -j 1 --out build/runs_model/base2_ff_F`,
+schematic, d290451, load 3..4.5 on 8 cores).
+
+**Cause.** The six trims ran in the whole line deck: 3.0 minutes at 400 MHz, 1.7 at 800. The
+three pol 1 trims took 33..59 s each there (source stepping fails, the transient op runs 10 us).
+The cap deck's probe took 39 s, most of it gmin stepping failing.
+
+The trims' T/50 read is not settled. ckd's width at band 1, 1.35 V, against a 5 ps step
+(`ngspice -b` on copies of base2_ff_400's line.sp with the step changed, build/runs_model/exp2):
+
+| max step (400 MHz) | Td | ckd width | trims' ckd, six codes |
+|---|---|---|---|
+| 50 ps (T/50, as run) | +1.57 % | +15.7 ps | 0.0..30.0 ps |
+| 25 ps | +0.09 % | +3.2 ps | |
+| 20 ps | | | 0.3..9.0 ps |
+| 16.7 ps | +0.54 % | +0.6 ps | |
+| 10 ps | +0.18 % | +0.15 ps | 0.0..2.1 ps |
+
+At 50 ps ckd's pulse jumps 10..40 ps from cycle to cycle (base2_ff_400, (0, 255): 793, 835,
+834, 806, 817 ps). At 10 ps it settles within 0.5 ps (801.5, 801.1, 801.2). The "3..15 ps a
+cycle" of the last section was this. A deck that differs only in blocks off ckd moves ckd by up
+to 11.6 ps at 50 ps, and by 0.03 ps at 10 ps. A 10 ps point costs what a 50 ps point does: 4.3
+Newton iterations a step against 7.6, no rejected steps against 23 %.
+
+**Fix (benches/model_blocks.py).**
+- Trims: a deck of rx, dcc, dcc_ref and the line, with the top's wire and dummy caps on the
+  taps (TRIM_DROP), at a 10 ps step, with its own first-point probe. ckd drives only the
+  line's input. Against the whole deck at 10 ps, ckd reads the same to 0.03 ps at 400 MHz
+  ((0, 0), (0, 255), (1, 128)) and 0.014 ps at 800 ((0, 0), (1, 64), (1, 128)). Its pol 1
+  ops converge by source stepping.
+- dcc_dw keeps its source: ck0 over the trims' five cycles of the grid's band 1, 1.35 V run.
+- Cap deck: no probe of its own. It takes the line deck's op reading (it holds every block of
+  that deck). At ff_cold both probes found gmin stepping failing; vctrl's C reads the same
+  (1.5e-13 relative).
+- The line's grid, its AC, pump, detector and window decks are as before, T/50 included: their
+  figures are bit for bit the same.
+
+| run (`... --out build/runs_model/RUN -j 1`) | line | trims | pump | det | cap | win | all | load |
+|---|---|---|---|---|---|---|---|---|
+| ff_cold 400, base2_ff_400 (d290451) | 5.88 | 3.00 | 1.07 | 0.15 | 0.87 | 0.52 | 11.47 | 3..4.5 |
+| ff_cold 400, new1_ff_400 (working tree) | 5.68 | 2.11 | 0.91 | 0.11 | 0.37 | 0.55 | 9.72 | 4..5 |
+| ff_cold 800, base2_ff_800 (d290451) | 4.51 | 1.70 | 0.58 | 0.12 | 0.94 | 0.86 | 8.69 | 0..4.4 |
+| ff_cold 800, new2_ff_800 (working tree) | 4.24 | 0.83 | 0.68 | 0.13 | 0.28 | 0.54 | 6.69 | 4.3..5.6 |
+| tt 800, base2_tt_800 (d290451) | 4.14 (1) | | 0.70 | 0.13 | 0.40 | 0.96 | 6.32 | 3.7..4.6 |
+| tt 800, new2_tt_800 (working tree) | 3.23 | 0.84 | 0.71 | 0.17 | 0.31 | 0.86 | 6.10 | 3.7..4.7 |
+| ss_hot 400, base2_ss_400 (d290451) | 4.52 (1) | | 1.11 | 0.18 | 0.62 | 1.10 | 7.51 | 2.8..6.1 |
+| ss_hot 400, new2_ss_400 (working tree) | 3.55 | 1.35 | 1.58 | 0.19 | 0.44 | 1.01 | 8.09 | 2.8..5.6 |
+
+(1) With the trims. The tt pair and the ss_hot pair ran side by side.
+
+The working tree is d290451 with this model_blocks.py, run from a copy of d290451: blocks/pfd.spice
+was being changed in the tree. cells.spice of base and new are the same file. new1_ff_400 ran
+with the step as T/250 and ck0 saved in the trims: the same decks.
+
+Figures, new against base: params.json agrees in every field but s(code). lock_cycles 2160 /
+2248 / 2152 / 2200 (ff_cold 400 / 800, tt 800, ss_hot 400), bw_ratio 0.0308408 / 0.0362283 /
+0.0324314 / 0.0390569, vctrl_cap_dev_pct 4.049 / 4.049 / 3.326 / 2.852; the bias pole, the
+line's Td points, the pump's gain, C_loop, the window and pfd_skew to the printed digit; t_arm 0
+(not measured by this bench).
+
+| s(code), ps | pol 0: 255 | pol 1: 0 | 64 | 128 | 255 | trim_code | duty_out_pct |
+|---|---|---|---|---|---|---|---|
+| ff_cold 400, base2_ff_400 (50 ps) | 225 | -17 | 11 | 65 | 209 | 206 | 49.758 |
+| ff_cold 400, new1_ff_400 (10 ps) | 227 | -13 | 23 | 73 | 219 | 198 | 49.768 |
+| ff_cold 800, base2_ff_800 (25 ps) | 249 | -12 | 13 | 63 | 219 | 86 | 49.564 |
+| ff_cold 800, new2_ff_800 (10 ps) | 248 | -12 | 26 | 77 | 226 | 70 | 49.588 |
+| tt 800, base2_tt_800 (25 ps) | 530 | -19 | 32 | 112 | 316 | 19 | 50.091 |
+| tt 800, new2_tt_800 (10 ps) | 527 | -18 | 33 | 113 | 321 | 20 | 49.938 |
+| ss_hot 400, base2_ss_400 (50 ps) | 485 | -63 | 18 | 142 | 418 | 8 | 50.234 |
+| ss_hot 400, new2_ss_400 (10 ps) | 498 | -63 | 26 | 148 | 433 | 8 | 50.218 |
+
+s moved by up to 15 ps, inside the T/50 read's own error (up to 30 ps), not by the deck: the
+same step in the whole deck reads the new values. The model's trim moves 0..16 codes; its duty
+out 0.01..0.15 %.
+
+**Still open.**
+- ss_hot 400 MHz: 8.09 against 7.51, side by side. The same pump deck took 0.47 minutes more
+  in the new run; the trims took 1.35 against 0.95 inside the line deck. Where the whole
+  deck's ops converge, a 10 ps trim costs 13..15 s against 11..12 s at 50 ps (ss_hot).
+- ff_cold 400 MHz: 9.7 minutes. The 13 grid points are 5.7 of it (25 s a 12.5 ns point at a
+  load of 5). Blocks off the taps are already out of that deck; without pfd, tapsamp and
+  interp on the taps Td reads 0.44 % long (10 ps step, exp2).
+- The grid's Td carries the same T/50 error: +1.57 % at band 1, 1.35 V and -0.31 % at 0.5 V
+  against 5 ps. The tolerance of +-0.1 % is below it. A 10 ps grid costs what T/50 does; it
+  would move every Td point and the model's figures with it. For review.
+- At 800 MHz the trim at (0, 255) has not settled in its five cycles (306, 286, 276, 271 ps a
+  pulse at 5 ps): s(255) of pol 0 reads ~8 ps short. At 400 it settles by the third cycle.
