@@ -350,19 +350,19 @@ ARM_FB = 1e-9           # the first fb edge after start
 
 
 def arm_delay(folder, fin):
-    """The pfd's first comparison after start: the first fb edge, then one ref edge a gap
-    later, each through a kit inverter as the taps drive them; one transient a gap, 0..T/2.
-    Returns (t_arm, minutes): the shortest gap whose ref edge ends the dn pulse (0 where every
-    gap does)."""
+    """The pfd's first comparison after start: ref and fb clocks at 50 %, each through a kit
+    inverter as the taps drive them, fb from ARM_FB and ref a gap later; one transient a gap,
+    0..T/2. Returns (t_arm, minutes): the shortest gap whose ref edge ends the first dn pulse
+    (0 where every gap does)."""
     period = 1 / fin
     folder.mkdir(parents=True, exist_ok=True)
     gaps = ARM_STEP * np.arange(int(0.5 * period / ARM_STEP) + 1)
-    stop = ARM_FB + gaps[-1] + 1.5e-9
+    width = 0.5 * period - deck.EDGE
     lines = ["* khutap bench loop: the pfd's first comparison after start",
              f'.include "{deck.env("SIGNOFF_HEADER")}"', f'.include "{deck.env("SIGNOFF_NETLIST")}"', "vdd vdd 0 {vdd}"]
-    # ref and fb rise once: each source falls once into an inverter
+    # each source falls into an inverter: ref and fb rise at its delay
     for name in ("r", "f"):
-        lines += [f"v{name}s {name}s 0 pulse({{vdd}} 0 {ARM_FB:.6e} {deck.EDGE:.3e} {deck.EDGE:.3e} 10n 20n)",
+        lines += [f"v{name}s {name}s 0 pulse({{vdd}} 0 {ARM_FB:.6e} {deck.EDGE:.3e} {deck.EDGE:.3e} {width:.6e} {period:.6e})",
                   f"r{name}s {name}s {name}1 50",
                   f"xp{name} {name}in {name}1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
                   f"xn{name} {name}in {name}1 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
@@ -371,9 +371,11 @@ def arm_delay(folder, fin):
     lines += ["xpfd rin fin start up upb dn dnb vdd 0 pfd", ".options method=trap", ".control", "set num_threads=1",
               "set filetype=binary"]
     for index, gap in enumerate(gaps):
-        ref = [float(deck.env("SIGNOFF_VDD")), 0, ARM_FB + gap, deck.EDGE, deck.EDGE, 10e-9, 20e-9]
+        ref = [float(deck.env("SIGNOFF_VDD")), 0, ARM_FB + gap, deck.EDGE, deck.EDGE, width, period]
+        # past the first dn pulse's end on the second fb edge, paired or missed
+        stop = ARM_FB + gap + 1.5 * period + 0.3e-9
         lines += [deck.alter_pulse("vrs", ref),
-                  f"tran 2p {stop:.6e}", f"write arm{index}.raw v(up) v(dn)"]
+                  f"tran 5p {stop:.6e}", f"write arm{index}.raw v(up) v(dn)"]
     lines += [".endc", ".end"]
     path = folder / "arm.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -382,9 +384,16 @@ def arm_delay(folder, fin):
     counted = []
     for index, gap in enumerate(gaps):
         plot = raw.last(folder / f"arm{index}.raw")
-        if not len(wave.edges(plot.time, plot["v(dn)"], vdd / 2)):
-            raise wave.MeasureError(f"arm: no dn pulse on the first fb edge after start (gap {gap * 1e12:.0f} ps)")
-        counted.append(bool(plot["v(dn)"][-1] < vdd / 2))
+        rises = wave.edges(plot.time, plot["v(dn)"], vdd / 2)
+        if not len(rises):
+            raise wave.MeasureError(f"arm: no dn pulse after start (gap {gap * 1e12:.0f} ps)")
+        ups = wave.edges(plot.time, plot["v(up)"], vdd / 2)
+        if len(ups) and ups[0] < rises[0] - 0.25 * period:
+            raise wave.MeasureError(f"arm: the pfd counts ref first after start (gap {gap * 1e12:.0f} ps)")
+        # paired: dn ends on the next ref edge; missed: it runs a whole period more
+        ends = wave.edges(plot.time, plot["v(dn)"], vdd / 2, rising=False)
+        ends = ends[ends > rises[0]]
+        counted.append(bool(len(ends)) and bool(ends[0] - rises[0] < gap + 0.5 * period))
     if not counted[-1]:
         raise wave.MeasureError(f"arm: the pfd misses a ref edge {gaps[-1] * 1e12:.0f} ps after the first fb edge")
     missed = [gap for gap, ok in zip(gaps, counted) if not ok]

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pfd static inverter, minimum size (start to startb: the dn flop hold).} -300 -300 0 0 0.3 0.3 {}
+T {pfd static inverter, minimum size: a gate load on dnb, the input the pump offset was balanced with.} -300 -300 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -200 0 0 {name=p1 lab=a}
 C {opin.sym} -300 -160 0 0 {name=p2 lab=y}
 C {iopin.sym} -300 -120 0 0 {name=p3 lab=vdd}
