@@ -81,3 +81,8 @@ build/runs_pfd/loop_ff`, working tree of d290451, 24.2 minutes):
 The bench no longer prints ref_first_dn_ps; the ten cycles' vctrl move shows the whole-period
 pulse gone. The pfd's power at ff_cold is now 0.36 mW against 0.35: the arm's four gates on
 each of refi and fbi (pfd-arm-first-cut.md).
+
+At tt (`signoff sim signoff/khutap.toml loop --corner tt --out build/runs_pfd/loop_tt`, working
+tree of d290451, 12.7 minutes): reference run -17.06 -> -15.37 ps (ratio 0.937, was -13.54 ->
++13.25 on 5eb94e0), ref_correction_ok 1, locked 1, spe_ps 0.48, model_err_pct 1.9 (5.4 in CI's
+run of 4cdbfb5), ref_power_pfd_mw 0.3301 (0.3146 before).
