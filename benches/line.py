@@ -18,7 +18,8 @@ KEEP = ("xvcdl", "xpfd", "xtapsamp", "xinterp")
 # --alone (signoff/vcdl.toml): the drawn line with its loads' input gates (benches/line_loads.spice),
 # and the references from the ladder's resistor lengths; the blocks on its taps are not drawn yet
 ALONE = "--alone" in sys.argv[1:]
-LOADS = {"pfd": "pfd_load", "tapsamp": "tapsamp_load", "interp": "interp_load"}
+LOADS = {"pfd": "pfd_load", "tapsamp": "tapsamp_load", "interp": "interp_load", "tapdum": "tapdum_load"}
+DUMMIES = ("tapdum",)     # the taps' dummy loads, kept with the blocks
 TAPS = [f"ck{k}" for k in range(9)]
 VLO, VHI = 0.35, 1.35    # the specification's control range
 REFS = ("vlo", "vtest", "vstart")   # the dcc ladder's taps; a point's vctrl may name one (R25)
@@ -38,7 +39,11 @@ def top_text():
     instances = [one.split() for one in lines if one.split()[0].lower() in KEEP]
     if sorted(words[0].lower() for words in instances) != sorted(KEEP):
         raise deck.SimError(f"blocks/khutap.spice lacks one of {KEEP}")
+    dummies = [one.split() for one in lines if one.split()[-1].lower() in DUMMIES]
+    if len(dummies) != 1 or dummies[0][1:9] != TAPS[1:]:
+        raise deck.SimError("blocks/khutap.spice: no one tapdum on ck1..ck8")
     nodes = {node for words in instances for node in words[1:-3]}
+    instances += dummies
     kept = []
     for words in instances:
         if words[-3] != "vdd":

@@ -37,14 +37,8 @@ cwck6  ck6   vss 8f
 cwck7  ck7   vss 8f
 cwck8  ck8   vss 8f
 * Dummy loads: ck0 carries the sampler clock and pfd ref inputs (4.5 fF over a sampler D input),
-* ck8 the pfd fb input and the early and late samplers but no interpolator inputs.
+* ck8 the pfd fb input and the early and late samplers but no interpolator inputs. Kit gates, so they
+* track the corners as the inputs they copy do.
 * The interpolator's selected inputs add up to 16 fF more, with the phase code: not evened here.
-cdck1  ck1   vss 4.5f
-cdck2  ck2   vss 4.5f
-cdck3  ck3   vss 4.5f
-cdck4  ck4   vss 4.5f
-cdck5  ck5   vss 4.5f
-cdck6  ck6   vss 4.5f
-cdck7  ck7   vss 4.5f
-cdck8  ck8   vss 2.5f
+xtapdum  ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 vdd vss tapdum
 .ends khutap_analog
