@@ -2,13 +2,16 @@
 # Run by `make layout` in an emptied build/layout: load adds to any .mag left there. um throughout.
 
 # ---- sizes (blocks/vcdl.spice) -------------------------------------------------------
-set psW 10; set psNF 3; set psL 0.35        ;# starve P, psNF x psW; psW <= 13.5 (LU.3)
-set pW 3;   set nW 2                         ;# switch pair
-set capW {1.55 1.87 2.47}                    ;# bands 0 1 2
-set swW  {1 1.5 2.5}                         ;# their switches
+set psW 13.5; set psNF 4; set psL 0.35     ;# starve P, psNF x psW; psW <= 13.5 (LU.3)
+set pW 3.25; set nW 2.25                     ;# switch pair, a finger; 2 on one drain (out)
+set capW {3.0 3.0 2.8}                       ;# bands 0 1 2
+set swW  {2 2 2}                             ;# their switches
 set t1P 1;  set t1N 2;  set t2P 6;  set t2N 3 ;# tap, and the dummy's first stage
-set pdW 5;  set mvW 4;  set mvNF 8; set mvL 0.5
-set rfL 11.75; set rfN 8; set rvL 6          ;# RF as rfN legs in series (rfN even)
+set e9P 6.5; set e9N 4.5                     ;# b8's dummy, one finger
+set mimES 0.4                                ;# MIM end contact; the kit's 1.2 tail loads the floating plate
+set mimT [expr {0.66+$mimES}]                ;# plate cell width less w
+set pdW 12; set mvW 6.1; set mvNF 10; set mvL 0.5
+set rfL 10.5; set rfN 4; set rvL 3.1         ;# RF as rfN legs in series (rfN even)
 
 proc f {v} {format %.3f $v}
 proc r {layer x1 y1 x2 y2} {
@@ -42,14 +45,14 @@ proc lab {name layer x1 y1 x2 y2} {
 # ---- row heights -------------------------------------------------------------------
 # N side: the band plates stacked over the switches and N; P side: PS and P.
 lassign $capW c0 c1 c2
-set yc2 0.25                                 ;# plates, bottom up: 2 1 0, 1.2 apart
-set yc1 [expr {$yc2 + $c2 + 0.4 + 1.2}]
-set yc0 [expr {$yc1 + $c1 + 0.4 + 1.2}]
-set ynt [expr {$yc0 + $c0 + 0.4 + 0.01}]     ;# nfet gate pads, top
-set yio  [expr {$ynt+0.2}]  ;# in / out track (m2), just over the plates
+set yc2 0.25                                 ;# plates, bottom up: 2 1 0
+set yc1 [expr {$yc2 + $c2 + 0.4 + 1.2}]      ;# bt2 between 2 and 1
+set yc0 [expr {$yc1 + $c1 + 0.4 + 1.6}]      ;# bt1, bt0 between 1 and 0
+set ynt [expr {$yc0 + $c0 + 0.4 + 0.31}]     ;# nfet gate pads, top; 0.3 over plate 0
+set yio  [expr {$ynt+0.2}]  ;# in / out track (m2), 0.5 over plate 0
 set yvbp [expr {$yio+0.9}]  ;# vbp track (m2), on the pfet pads
 set ypb  [expr {$yvbp-0.115}] ;# pfet gate pads, bottom
-set yvdd [expr {$ypb+0.435+max($psW,$pW,$t2P,$pdW)+0.7}] ;# vdd rail bottom (m1)
+set yvdd [expr {$ypb+0.435+max($psW,$pW,$t2P,$pdW,$e9P)+0.7}] ;# vdd rail bottom (m1)
 set H    [expr {$yvdd+0.9}]
 
 proc nat {cell w x {yt ""}} {
@@ -95,18 +98,20 @@ proc ndev {cell w {type sky130_fd_pr__nfet_01v8} {l 0.15} {nf 1}} {
 pdev vcdl_ps $psW sky130_fd_pr__pfet_01v8_lvt $psL $psNF
 pdev vcdl_pd $pdW sky130_fd_pr__pfet_01v8_lvt $psL
 pdev vcdl_p  $pW
+pdev vcdl_p9 $e9P
 pdev vcdl_t1p $t1P
 pdev vcdl_t2p $t2P
 ndev vcdl_n  $nW
+ndev vcdl_n9 $e9N
 ndev vcdl_t1n $t1N
 ndev vcdl_t2n $t2N
-# band 0's switch: pad below, so bt0 stays off the in / out track
+# band 0's switch: pad below, in the gap with bt1
 dev vcdl_b0 sky130_fd_pr__nfet_01v8 [list guard 0 topc 0 botc 1 w [lindex $swW 0] l 0.15]
 foreach k {1 2} {ndev vcdl_b$k [lindex $swW $k]}
 ndev vcdl_mv $mvW sky130_fd_pr__nfet_01v8_lvt $mvL $mvNF
 foreach k {0 1 2} {
     set w [lindex $capW $k]
-    dev vcdl_c$k sky130_fd_pr__cap_mim_m3_1 [list w $w l $w]
+    dev vcdl_c$k sky130_fd_pr__cap_mim_m3_1 [list w $w l $w end_spacing $mimES]
 }
 dev vcdl_rf sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $rfL guard 0]
 dev vcdl_rv sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $rvL guard 0]
@@ -114,34 +119,35 @@ dev vcdl_rv sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $rvL guard 0]
 # ---- starved inverter ------------------------------------------------------------------
 # Plates stacked on the N side, capm to the right (turned 180), their top-plate contacts
 # under one m4 strap from out. Each switch under its plate; its drain meets the plate in
-# the plate's tail, clear of capm (capm.8). Plates 1.2 apart (capm.2b); out's m3 island
-# 1.2 above the stack.
+# the plate's tail, clear of capm (capm.8). Plates 1.2 / 1.6 apart (capm.2b), the bt
+# tracks between them; out's m3 island 1.2 above the stack.
 set WD  1.6
 set xs  1.35    ;# switches
 set xv  0.5     ;# their vss strap
 set hp  [expr {0.32*$psNF}]
 set xps [expr {0.44+$hp}]                        ;# PS
-set xp  [expr {max(3.25, $xps+$hp+0.78)}]        ;# P over N
-set xo  [expr {$xp+0.765}]                       ;# drain bar
+set xp  [expr {$xps+$hp+1.0}]                    ;# P over N
+set xo  [expr {$xp+0.88}]                        ;# out's bar and m4 strap
 set xr  [expr {$xo+0.6}]                         ;# plates' right edge
-set WI  [expr {ceil(20*max($xo+0.055, $c2+3.06-$WD))/20.0}]
-# band k: plate bottom, switch pad top (band 0: diff bottom, pad below), drain via
+set cmax [tcl::mathfunc::max {*}$capW]
+set WI  [expr {ceil(20*max($xo+0.055, $cmax+$mimT+1.2-$WD))/20.0}]
+# band k: plate bottom, switch pad top (band 0: diff bottom, pad below), drain via.
+# The bt tracks run in the gaps: under a floating plate each put 0.4..1 fF on it.
 lassign $swW s0 s1 s2
-set yt2 [expr {0.95+$s2+0.39}]
-set yd1 [expr {$yt2+0.43}]
-set yt1 [expr {$yd1+$s1+0.39}]
-set yd0 [expr {max($yt1+0.95, $yc0+0.4-$s0)}]
+set yt2 [expr {$yc1-0.7}]
+set yt1 [expr {$yc0-1.2}]
+set yd0 [expr {$yc0-0.2}]
 set band [list \
     0 [list $yc0 $yd0 [expr {max($yc0+0.25, $yd0+0.3)}]] \
-    1 [list $yc1 $yt1 [expr {(max($yd1,$yc1)+min($yd1+$s1,$yc1+$c1+0.4))/2.0}]] \
-    2 [list $yc2 $yt2 [expr {min(0.95+$s2/2.0, $yc2+$c2+0.1)}]]]
+    1 [list $yc1 $yt1 [expr {$yt1-0.39-$s1/2.0}]] \
+    2 [list $yc2 $yt2 [expr {$yt2-0.39-$s2/2.0}]]]
 set ybt {}
 load vcdl_inv -silent
 foreach k {0 1 2} {
     lassign [dict get $band $k] yc yt yv
     set w  [lindex $capW $k]
     set ws [lindex $swW $k]
-    at vcdl_c$k [expr {$xr - ($w+1.86)/2.0}] [expr {$yc + ($w+0.4)/2.0}] 180
+    at vcdl_c$k [expr {$xr - ($w+$mimT)/2.0}] [expr {$yc + ($w+0.4)/2.0}] 180
     if {$k == 0} {
         at vcdl_b0 $xs [expr {$yt + $ws/2.0 - 0.155}]
         set yb $yt
@@ -159,7 +165,7 @@ foreach k {0 1 2} {
     }
     # drain to the plate's tail, clear of capm
     set xd [expr {$xs+0.22}]
-    set x2 [expr {min(max($xd, $xr-$w-1.655), $xr-0.48-$w)}]
+    set x2 [expr {min(max($xd, $xr-$w-$mimT+0.205), $xr-0.48-$w)}]
     via 1 $xd $yv
     via 2 $x2 $yv
     if {$x2 != $xd} {r m2 [expr {$xd-0.15}] [expr {$yv-0.15}] [expr {$x2+0.15}] [expr {$yv+0.15}]}
@@ -167,18 +173,34 @@ foreach k {0 1 2} {
     lappend ybt $yg
 }
 r m1 [expr {$xv-0.115}] 0.3 [expr {$xv+0.115}] [expr {$yd0+0.4}]
-# N and P, gate link, drain bar; out to m4 over the plates' contacts
-nat vcdl_n $nW $xp
-pat vcdl_p $pW $xp
-tovss [expr {$xp-0.22}] [nbot $nW]
+# N and P, 2 fingers on one drain (out): one-finger cells 0.44 apart, their gate pads
+# joined by one contact bar. The kit's 2-finger cell at L 0.15 puts one pad on each side.
+foreach dx {-0.22 0.22} {
+    nat vcdl_n $nW [expr {$xp+$dx}]
+    pat vcdl_p $pW [expr {$xp+$dx}]
+}
+foreach y [list [expr {$ynt-0.115}] [expr {$ypb+0.115}]] {
+    r poly [expr {$xp-0.385}] [expr {$y-0.165}] [expr {$xp+0.385}] [expr {$y+0.165}]
+    r li [expr {$xp-0.385}] [expr {$y-0.085}] [expr {$xp+0.385}] [expr {$y+0.085}]
+    r pc [expr {$xp-0.305}] [expr {$y-0.085}] [expr {$xp+0.305}] [expr {$y+0.085}]
+    r m1 [expr {$xp-0.365}] [expr {$y-0.115}] [expr {$xp+0.365}] [expr {$y+0.115}]
+}
 glink $xp
+r m1 [expr {$xp-0.18}] [expr {$ynt-0.23}] [expr {$xp+0.18}] [expr {$yio+0.13}]
 io $xp
-iotrack 0 [expr {$xp+0.19}]
-dbar $xp $nW
-io $xo
-iotrack [expr {$xo-0.19}] $WI
+iotrack 0 [expr {$xp+0.13}]
+foreach dx {-0.44 0.44} {tovss [expr {$xp+$dx}] [nbot $nW]}
+# out: N's drain on m2 to the track, P's to the bar, the bar to m4 over the plates
+set ynj [expr {$ynt-0.39-0.25}]
+via 1 $xp $ynj
+r m2 [expr {$xp-0.13}] [expr {$ynj-0.15}] [expr {$xp+0.53}] [expr {$ynj+0.15}]
+r m2 [expr {$xp+0.27}] $ynj [expr {$xp+0.53}] $yio
+iotrack [expr {$xp+0.27}] $WI
 set yup [expr {$yvbp+0.5}]
-r m1 [expr {$xo-0.18}] [expr {$ypb+0.435}] [expr {$xo+0.18}] [expr {$yup+0.16}]
+via 1 $xp $yup
+r m2 [expr {$xp-0.13}] [expr {$yup-0.15}] $xo [expr {$yup+0.15}]
+r m1 [expr {$xo-0.115}] [expr {$yio-0.18}] [expr {$xo+0.115}] [expr {$yup+0.18}]
+io $xo
 up4 $xo $yup
 r m4 [expr {$xo-0.2}] 0.65 [expr {$xo+0.2}] [expr {$yup+0.165}]
 # PS: gates on vbp, even stripes to vdd, odd to np with P's source
@@ -190,8 +212,9 @@ for {set k 0} {$k <= $psNF} {incr k} {
     set x [expr {$xps-$hp+0.64*$k}]
     if {$k % 2 == 0} {tovdd $x [ptop $psW]} else {via 1 $x $ynp}
 }
-via 1 [expr {$xp-0.22}] $ynp
-r m2 [expr {$xps-$hp+0.64-0.13}] [expr {$ynp-0.15}] [expr {$xp-0.09}] [expr {$ynp+0.15}]
+via 1 [expr {$xp-0.44}] $ynp
+via 1 [expr {$xp+0.44}] $ynp
+r m2 [expr {$xps-$hp+0.64-0.13}] [expr {$ynp-0.15}] [expr {$xp+0.57}] [expr {$ynp+0.15}]
 
 # ---- dummy on a: a tap's input stage ----------------------------------------------------
 # 1/2, drawn alike in the dummy and the tap; returns its drain bar's x
@@ -228,9 +251,9 @@ iotrack 0 $WT
 # ---- b8's next stage, as a dummy, its gate where an inverter's is: b8 as long as b0..b7 ----
 set WE [expr {$xp+1.0}]
 load vcdl_end -silent
-pat vcdl_p $pW $xp
-nat vcdl_n $nW $xp
-foreach xs [list [expr {$xp-0.22}] [expr {$xp+0.22}]] {tovdd $xs [ptop $pW]; tovss $xs [nbot $nW]}
+pat vcdl_p9 $e9P $xp
+nat vcdl_n9 $e9N $xp
+foreach xs [list [expr {$xp-0.22}] [expr {$xp+0.22}]] {tovdd $xs [ptop $e9P]; tovss $xs [nbot $e9N]}
 glink $xp
 io $xp
 iotrack 0 [expr {$xp+0.19}]

@@ -83,3 +83,68 @@ vbp 147.2 fF; all wiring 1032 fF. Two failures on the way:
 round. DRC stays clean. A scratch configuration (the Cw-free schematic, `[[fault]]` with build
 `make -s layout`, fails `lvs`) reports "caught by lvs:vcdl: Xa0/XB1 is nfet_01v8 W=1.5 in the
 schematic and W=2.5 in the layout; ...".
+
+## The re-sized stage (efd3e5e)
+
+The same floorplan at the settled sizes. PS is 4 fingers of 13.5 (LU.3). P and N are 2 fingers on one
+drain: two one-finger cells 0.44 apart, their gate pads joined by one contact bar. The bt tracks run in
+the gaps between the plates, not under them; the gap between bands 1 and 0 is 1.6 um for bt1 and bt0.
+The in / out track is 0.5 um over plate 0. The MIMs' end contact sits 0.4 um from the plate
+(end_spacing, the kit's 1.2 otherwise). Inverter 4.95 um, hop 6.55 / 7.75 um.
+
+| | draft sizes (287b4a8) | re-sized (working tree of eaabfc4) |
+|---|---|---|
+| outline, um | 172.8 x 27.7 | 149.2 x 29.9 |
+| area (signoff), um2 | 4791 | 4462.7 |
+| a0..a8, fF (to own plates) | 9.60 (2.82) | 10.48..10.51 (3.67) |
+| b0..b7 / b8, fF | 9.84 / 9.53 | 10.70 / 10.11 |
+| c0 / c1 / c2 to all but own out, fF | | 2.17 / 2.26 / 2.08 |
+| np, fF | 14.5 | 10.70..10.74 |
+| ck0..ck8, fF | 4.19..4.49 | 4.00..4.27 |
+| in / vbp, fF | 1.67 / 147.2 | 1.87 / 107.4 |
+| bt0 / bt1 / bt2, fF | 39.1 / 35.7 / 30.7 | 30.9 / 30.8 / 25.5 |
+| all wiring, fF | 1032.0 | 895.0 |
+| DRC (KLayout deck, Magic full) | 0 / 0 | 0 / 0 |
+| LVS, Cw-free schematic | match | match, 238 devices |
+
+Runs: `make layout`; `signoff run signoff/vcdl.toml --only drc`; `signoff run <scratch> --only lvs` and
+`signoff extract <scratch> vcdl`, the scratch configuration naming blocks/vcdl.spice of efd3e5e without
+its Cw lines.
+
+Extracted line, `signoff sim <scratch copy of signoff/vcdl.toml, the Cw-free schematic> line --corner C
+-j 1` on the working tree of eaabfc4 (the drawing as committed here):
+
+| figure | ss_hot | tt | ff_cold | aim |
+|---|---|---|---|---|
+| td_vstart_b0_ps | 1219.0 | 956.7 | 742.9 | <= 1060 at ss_hot |
+| td_vtest_b0_ps | 1250.4 | 988.1 | 768.9 | <= 1125 at ss_hot |
+| min_delay_ps | 1189.1 | 952.1 | 735.9 | <= 1190 |
+| max_delay_ps | 6123.5 | 4980.1 | 3752.9 | |
+| overlap_pct | 46.1 | 58.0 | 63.6 | |
+| power_mw | 3.152 | 3.328 | 4.457 | |
+| pass_vmin_b2_800_v | 1.104 | 1.162 | 0.350 | <= 0.35 |
+| pass_vmin_b3_400_v | 0.350 | 0.350 | 0.350 | <= 0.35 |
+| pass_vmin_b3_800_v | none | 1.162 | 1.220 | <= 0.35 (pending) |
+
+The schematic (`signoff sim signoff/vcdl.toml line --corner C --schematic`, same tree) reads 1033.3 /
+1059.6 / 1009.6 ps at ss_hot, 817.1 / 844.0 / 807.8 at tt and 638.4 / 658.9 / 633.6 at ff_cold for the
+first three rows; band 2's 800 MHz pulse fails there at ss_hot and tt as well (1.104 / 1.162 V).
+The drawing adds 16 / 15 / 10 % to the line's power (2.708 / 2.892 / 4.066 mW on the schematic), and
+band 0 no longer passes 800 MHz at 0.35 V at ss_hot (1.104 V). min_delay holds at three corners, at
+ss_hot by 0.9 ps; band 0 misses both aims at ss_hot by 159 / 125 ps, nearly all of it the floating
+bottom plates (doc/notes/layout-floating-plates.md).
+
+### What failed
+
+**The kit's 2-finger cell alternates its gate pads.** At L 0.15 the generator puts finger 1's gate
+contact at the bottom and finger 2's at the top, whatever topc and botc say. Drawn so (N flipped, the
+outer pads brought round on m2 and m1): zero DRC and an LVS match, but b's input ran on m2 under its
+own plate 0 and round P beside PS's vdd stripe: a4 12.24 fF, 0.74 of it to b4's c0 and 0.56 to b4's
+np; ss_hot min_delay 1289.2 ps. Fix: two one-finger cells on the shared drain, their top (N) and bottom
+(P) pads joined by a poly, li and contact bar. a4 10.49 fF, min_delay 1225.9 ps.
+
+**m1.2 at P's gate loop and the source jog** (first draw, 90 KLayout / 1458 Magic). The 2-finger cell's
+stripes are 0.48 um from its centre, not 0.44. Fix: the loop and jog moved out; gone with the redraw.
+
+**A via pad notched the pad bar** (18 m1.2). in's via on the gate link hung 0.035 um past the link, 0.07
+um over the pad bar. Fix: the link 0.36 um wide from the bar to the via.
