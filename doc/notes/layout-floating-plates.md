@@ -23,7 +23,10 @@ um off the vss rail and N's two vss stripes joined into one, 116.7 -> 115.9 fF o
 What is left is the plate over the substrate.
 
 Open (the stage's): blocks/vcdl.spice should give each c_k its wiring to vss, 2.2 fF, and the stage be
-re-sized against it; the drawing already meets min_delay at three corners (1189.1 / 952.1 / 735.9 ps).
+re-sized against it. A scratch copy with Cwc0..2 = 2.2 fF to vss reads 1196.4 / 1229.6 / 1174.0 ps on
+the schematic at ss_hot, within 23 ps of the drawing (the rest: plate edges 1.42 / 1.22 / 1.03 fF drawn
+against 0.96 / 0.96 / 0.90, np 10.7 against 9.7). The drawing meets min_delay at three corners (1189.1 /
+952.1 / 735.9 ps), at ss_hot by 0.9 ps.
 
 Runs: `signoff sim <scratch copy of signoff/vcdl.toml, the Cw-free efd3e5e schematic> line --corner
 ss_hot -j 1` on the bench of eaabfc4, one scratch layout a row; the dropped rows set `extracted` to a copy
