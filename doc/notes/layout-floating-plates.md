@@ -4,7 +4,7 @@ What failed: the extracted line of the re-sized stage read band 0 at vstart 1251
 1033.3 on the schematic and an aim of 1060, though a and b carried the schematic's 6.8 / 7.0 fF.
 
 Cause: a band that is off floats its bottom plate c_k, which then loads out through the MIM. The
-schematic gives c_k only its switch's drain. Drawn, each plate has 2.1..2.7 fF more: its m3 and end
+schematic gives c_k only its switch's drain. Drawn, each plate had 2.4..3.0 fF more: its m3 and end
 contact over the substrate and the N side's vss stripes (1.1..1.6 fF), the bt tracks under it (0.4..1.0),
 in's track beside plate 0 (0.7). Through 19 fF of MIM, 1 fF on every plate costs about 2 fF on the node.
 
