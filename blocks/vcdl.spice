@@ -18,11 +18,15 @@ XB1 c1 bt1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.
 XC1 out c1 sky130_fd_pr__cap_mim_m3_1 W=3.000 L=3.000 MF=1 m=1 $ band 2: ~1.45x band 1
 XB2 c2 bt2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XC2 out c2 sky130_fd_pr__cap_mim_m3_1 W=2.800 L=2.800 MF=1 m=1 $ band 3: ~1.3x band 2; more loses 800 MHz at 0.35 V, ff_cold
-* estimated wire loads: plate edges (0.08 fF/um of capm edge); np, 4 of the drawn 6 fingers' 14.5 fF
-Cwp0 out c0 0.96f
-Cwp1 out c1 0.96f
-Cwp2 out c2 0.90f
-Cwnp np vss 9.7f
+* estimated wire loads, as drawn (b8bcc3f, extracted): plate edges; each plate over the substrate,
+* which loads out through its MIM while the band is off (layout-floating-plates.md); np
+Cwp0 out c0 1.42f
+Cwp1 out c1 1.22f
+Cwp2 out c2 1.03f
+Cwc0 c0 vss 2.2f
+Cwc1 c1 vss 2.2f
+Cwc2 c2 vss 2.2f
+Cwnp np vss 10.7f
 .ends vcdl_inv
 
 .subckt vcdl_tap in out vdd vss
@@ -79,7 +83,7 @@ Xt8 b8 ck8 vdd vss vcdl_tap
 * b8's next stage, as a dummy (follows XP, XN)
 XM9p vdd b8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 m=1
 XM9n vss b8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=1
-* estimated wire loads: the compact drawing of the draft sizes (PS 80, P 6, N 4), extracted; plate edges and np in vcdl_inv
+* estimated wire loads, as drawn (b8bcc3f, extracted); plate edges, plates and np in vcdl_inv
 Cwa0 a0 vss 6.8f
 Cwb0 b0 vss 7.0f
 Cwa1 a1 vss 6.8f
@@ -97,19 +101,19 @@ Cwb6 b6 vss 7.0f
 Cwa7 a7 vss 6.8f
 Cwb7 b7 vss 7.0f
 Cwa8 a8 vss 6.8f
-Cwb8 b8 vss 7.0f
-Cwk0 ck0 vss 4.3f
-Cwk1 ck1 vss 4.3f
-Cwk2 ck2 vss 4.3f
-Cwk3 ck3 vss 4.3f
-Cwk4 ck4 vss 4.3f
-Cwk5 ck5 vss 4.3f
-Cwk6 ck6 vss 4.3f
-Cwk7 ck7 vss 4.3f
-Cwk8 ck8 vss 4.3f
-Cwin in vss 1.7f
-Cwvbp vbp vss 147f
-Cwt0 bt0 vss 39f
-Cwt1 bt1 vss 36f
-Cwt2 bt2 vss 31f
+Cwb8 b8 vss 6.4f
+Cwk0 ck0 vss 4.1f
+Cwk1 ck1 vss 4.1f
+Cwk2 ck2 vss 4.1f
+Cwk3 ck3 vss 4.1f
+Cwk4 ck4 vss 4.1f
+Cwk5 ck5 vss 4.1f
+Cwk6 ck6 vss 4.1f
+Cwk7 ck7 vss 4.1f
+Cwk8 ck8 vss 4.1f
+Cwin in vss 1.9f
+Cwvbp vbp vss 107f
+Cwt0 bt0 vss 31f
+Cwt1 bt1 vss 31f
+Cwt2 bt2 vss 26f
 .ends vcdl
