@@ -228,7 +228,7 @@ Third round: the trimmed loop and the first drawing of the line
 
 "CI's run of COMMIT" below means `.ci/run` on a clean clone of that commit
 (`signoff run signoff/khutap.toml -j 8`); other runs are named by their
-command and commit. R24, R26, R27 and R29 are not answered yet.
+command and commit. R24 is partly answered; R26, R27 and R29 are not answered yet.
 
 .. list-table::
    :header-rows: 1
@@ -266,10 +266,19 @@ command and commit. R24, R26, R27 and R29 are not answered yet.
      - The drawn line cannot reach its shortest delay
      - vcdl.toml line bench on the extracted line at three corners; the
        loop's rows on the extracted line
-     - Not answered yet. The stage re-sized for its drawn wiring, the band
-       MIMs drawn over the devices, LVS without the estimated wire loads and
-       vcdl's layout key in signoff/khutap.toml will answer it; until then the
-       extracted line reads 1731 / 1349 / 1063 ps (signoff/pending).
+     - Partly answered. The stage re-sized for its drawn wiring (efd3e5e:
+       pair 2x, starve P 1.8x, bias 1.5x) and drawn with the band MIMs over
+       the N side (b8bcc3f: hop 6.55 / 7.75 um, a / b 6.8 / 7.0 fF, was 8.6 /
+       8.9; zero DRC, LVS matched without the estimated loads). Extracted,
+       alone with its loads' input gates (signoff/vcdl.toml's line bench on
+       eaabfc4): min_delay 1189.1 / 952.1 / 735.9 ps at ss_hot / tt / ff_cold,
+       met (was 1731 / 1349 / 1063). Not met: band 0 at ss_hot 1219.0 ps at
+       vstart and 1250.4 at vtest against 1060 / 1125, because an off band's
+       floating bottom plate (2.2 fF over the substrate) loads out through
+       its MIM (doc/notes/layout-floating-plates.md; vcdl_reach). The
+       schematic carries those loads and reads 1193.3 / 1227.4 ps
+       (`signoff sim line --samples 0` on 10bbf0c); signoff/khutap.toml
+       simulates it, and vcdl gets its layout key once the reach is met.
    * - R25
      - References scale with vdd, benches use 1.8 V values
      - line, pfdcp and dutydet benches and the model's block runs at the

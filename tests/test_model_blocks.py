@@ -113,8 +113,8 @@ def test_first_point_is_the_probe(monkeypatch, tmp_path):
 def test_trim_top_keeps_the_line_and_its_caps(tmp_path):
     top, instances = model_blocks.held_top(tmp_path, "trim", model_blocks.TRIM_DROP)
     text = top.read_text()
-    assert instances == ["xrx", "xdcc", "xref", "xvcdl"]
-    assert "cwckd ckd vss 5f" in text and "cdck8 ck8 vss 2.5f" in text
+    assert instances == ["xrx", "xdcc", "xref", "xvcdl", "xtapdum"]
+    assert "cwckd ckd vss 5f" in text and "xtapdum ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 vdd_xtapdum vss tapdum" in text
     assert "cwint" not in text                      # ckint: no block left on it
 
 

@@ -142,3 +142,14 @@ c4 fob vss 35f
 b1 ddec vss v = 0
 b2 vdec vss v = {vdd}*(0.5+0.5*tanh(40*(v(vctrl)-(v(wsel) > {vdd}/2 ? v(vstart) : v(vlo)))))
 .ends dutydet
+
+.subckt tapdum ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 vdd vss
+c1 ck1 vss 4.5f
+c2 ck2 vss 4.5f
+c3 ck3 vss 4.5f
+c4 ck4 vss 4.5f
+c5 ck5 vss 4.5f
+c6 ck6 vss 4.5f
+c7 ck7 vss 4.5f
+c8 ck8 vss 2.5f
+.ends tapdum

@@ -143,21 +143,27 @@ Power at tt by block (reference run, CI 4cdbfb5), mW: rx 0.07, dcc 0.98, dcc_ref
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
-The drawn line (layout/vcdl.tcl, `make layout`; picture by `make plots`): 255.9 x 19.2 um
-outline, 4922 um2 and 834 fF of wiring in Magic's capacitance-only extraction, zero DRC errors
-in the kit's KLayout deck and Magic's full rules; `signoff run signoff/vcdl.toml` on d9e626c
-ends SIGNOFF OPEN. Its LVS waits on the schematic's estimated wire loads. Extracted (capacitance
-only), with the pfd, tapsamp and interp schematics on its taps, the line's shortest delay is
-(`signoff sim signoff/vcdl.toml line --corner C` on 516ac41):
+The drawn line (layout/vcdl.tcl, `make layout`; picture by `make plots`) is the stage re-sized
+for its wiring (efd3e5e: switch pair 6.5 / 4.5 um in two fingers, starve P 54 um in four, bias
+1.5x on a 4.5:1 mirror, bands 3.0 / 3.0 / 2.8 um MIMs), drawn with the band MIMs over the N side
+and each switch under its plate (b8bcc3f): 149.2 x 29.9 um, 4462.7 um2, 895 fF of wiring in
+Magic's capacitance-only extraction (a / b 6.8 / 7.0 fF a node, 8.6 / 8.9 on the first drawing),
+zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS matched against the
+schematic without its estimated wire loads (doc/notes/layout-compact.md). The schematic carries
+the drawing's measured loads, each band plate's 2.2 fF over the substrate among them
+(doc/notes/layout-floating-plates.md), and signoff/khutap.toml still simulates it; the extracted
+line is signoff/vcdl.toml's, alone with its loads' input gates (doc/notes/line-alone-loads.md).
 
-| | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| min_delay_ps, schematic (CI's run of 44de2e7) | 844 | 1089 | 667 |
-| min_delay_ps, extracted (limit 1190) | 1349 | 1731 | 1063 |
+| line, ps | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|
+| min_delay, first drawing's sizes, 1 fF a node (limit 1190) | 844 | 1089 | 667 | schematic, CI 4cdbfb5 |
+| min_delay, first drawing, extracted | 1349 | 1731 | 1063 | `signoff sim signoff/vcdl.toml line` on 516ac41 |
+| min_delay, re-sized, extracted | 952.1 | 1189.1 | 735.9 | signoff/vcdl.toml's line bench on eaabfc4, b8bcc3f's drawing |
+| band 0 at vstart / vtest, re-sized, extracted (aim at ss_hot 1060 / 1125) | 956.7 / 988.1 | 1219.0 / 1250.4 | 742.9 / 768.9 | the same |
+| band 0 at vstart / vtest, re-sized, schematic with the drawn loads | | 1193.3 / 1227.4 | | `signoff sim signoff/khutap.toml line --samples 0` on 10bbf0c |
 
-At ss_hot and tt no band reaches T at 800 MHz on the extracted line: its a and b nodes carry
-8.6..8.9 fF of wiring against the schematic's 1 fF (doc/notes/layout-wire-loads.md). No figure
-in the table above is from the extracted line yet.
+The reach at ss_hot is not met (vcdl_reach on signoff/pending): an off band's floating plate
+loads out through its MIM.
 
 ![vcdl layout](doc/plots/layout_vcdl.png)
 

@@ -68,3 +68,9 @@ signoff/pending there; tt and ss_hot read as on 5eb94e0. The model keeps t_arm, 
 settling run's count now meets (loop-model-agreement.md). The model-placed start is removed
 from benches/loop.py (it is in d6c200c); once the pfd's arm is mended (pfd-start-arm-late.md)
 a start 20 ps short is in lock as it stands. The check is kept as it is.
+
+**Fixed (46d8816).** The pfd's arm now opens on the first ref rise after start, and both flops
+are held until then, so ck8 edge k meets ck0 edge k+1 at any gap 0..T/2 (t_arm_ps 0 at three
+corners; pfd-start-arm-late.md). The reference run, started 20 ps short as before: -20.08 ->
+-16.03 ps at ff_cold (ratio 0.83), ref_correction_ok 1, locked 1; -17.06 -> -15.37 at tt
+(`signoff sim signoff/khutap.toml loop --corner C` on the working tree of d290451 with that pfd).
