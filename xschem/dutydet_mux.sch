@@ -6,8 +6,9 @@ S {}
 E {}
 T {dutydet_mux: transmission-gate 2:1 mux for the window reference: y = a0 (vlo) when s = 0,
 a1 (vstart) when s = 1. Low-Vt devices: at 1.35 V a standard pfet (|Vt| ~0.9 V) and nfet would
-both be off. y drives the window StrongARM's gate and a 1 pF MIM hold cap: without it the StrongARM's
-kick (~0.4 V p-p on the switch's output) flips decisions (doc/notes/dutydet-window-kick.md).} -200 -300 0 0 0.3 0.3 {}
+both be off. y drives the window StrongARM's gate and a 0.24 pF MIM hold cap: without it the StrongARM's
+kick (~0.4 V p-p on the switch's output) flips decisions (doc/notes/dutydet-window-kick.md); 1 pF did not
+recharge from the ladder between reads (doc/notes/dutydet-window-reference-settling.md).} -200 -300 0 0 0.3 0.3 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=a0}
 C {ipin.sym} -200 40 0 0 {name=p2 lab=a1}
 C {ipin.sym} -200 80 0 0 {name=p3 lab=s}
@@ -37,7 +38,7 @@ C {lab_pin.sym} 380 -60 0 0 {name=l13 lab=sb}
 C {lab_pin.sym} 420 -90 0 0 {name=l14 lab=a1}
 C {lab_pin.sym} 420 -60 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 420 -30 0 0 {name=l16 lab=y}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 60 0 0 {name=CH W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {1 pF: holds vref within 4.5 mV of the comparator's kick (vlo, ff_cold)} 640 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 60 0 0 {name=CH W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {0.24 pF: kick 6 mV on vref; settles from the ladder in a read's 50 ns} 640 20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 30 0 0 {name=l17 lab=y}
 C {lab_pin.sym} 600 90 0 0 {name=l18 lab=vss}
