@@ -262,6 +262,10 @@ command and commit. R24 is partly answered; R26, R27 and R29 are not answered ye
        11.6 % (n_model 97 / 137 / 38 against n_tr 92 / 132 / 43; `signoff sim
        loop --corner tt,ss_hot,ff_cold` on 8bb223a). Met; the 10 % aim missed
        at ff_cold. The loop's minutes: 18.5 / 18.5 / 25.7 a corner there.
+       On the line with its drawn loads (CI's run of 1d9a0ca): 3.4 / 68.3 /
+       3.4 %, ss_hot open (the logic's flag, lock_corners); vctrl_node_flat
+       4.71 / 4.02 / 5.72 %, open at ff_cold (the line's V-to-I grew to
+       61 um).
    * - R24
      - The drawn line cannot reach its shortest delay
      - vcdl.toml line bench on the extracted line at three corners; the
@@ -320,20 +324,21 @@ command and commit. R24 is partly answered; R26, R27 and R29 are not answered ye
        tt 400 MHz locked in 40.0). Each bench runs one ngspice at a time with
        no time-out of its own; the cosim smoke deck lost its own. The line's
        bias pole is read by AC on vbp (doc/notes/model-bias-pole-400.md). CI's
-       run of 4cdbfb5 (`.ci/run` on a clean clone, the machine to itself):
-       green, 66 minutes against 60 (open, ci_minutes;
-       doc/notes/ci-minutes.md): spec 43.7 minutes, faults 23.1 (the
-       pump-mirror fault's model bench a corner after another), vcdl.toml
-       beside them. The loop bench 22.7 / 23.0 / 27.5 minutes a corner; the
-       model's block runs 11.2 / 8.4 minutes at ff_cold 400 / 800 MHz
-       against 8 (open). The reference run counts right, reads the sampler
-       right and corrects with the right sign at tt and ss_hot (ratio 0.92 /
-       0.51); at ff_cold it overshoots, -10.3 to +31.7 ps: the pfd's arm opens
-       240..390 ps after the first fb edge after start and misses the next ref
-       edge, a whole cycle of dn (doc/notes/pfd-start-arm-late.md, open), and a
-       start past that pulse stalled ngspice's operating point
-       (doc/notes/loop-ref-overshoot.md). What each block costs a cycle of the
-       loop deck: doc/notes/loop-block-cost.md.
+       run of 1d9a0ca (`.ci/run` on a clean clone, the machine to itself):
+       green in 45 minutes (doc/notes/ci-minutes.md; CI's own run at the
+       landing of d290451 read 56, CI's run of 4cdbfb5 here 66): spec 31.6
+       minutes, faults 13.9 (the pump-mirror fault's model bench a corner
+       after another). The loop bench 13.5 / 15.1 / 23.2 minutes a corner;
+       the model's block runs 8.39 / 6.88 minutes at ff_cold 400 / 800 MHz
+       against 8 (open, four attempts in doc/notes/model-block-minutes.md).
+       The pfd's arm now opens on the first ref rise after start (46d8816):
+       the reference run counts right, reads the sampler right and corrects
+       with the right sign at all three corners (ratio 0.86 / 0.96 / 0.91;
+       at ff_cold it overshot, -10.3 to +31.7 ps, before;
+       doc/notes/pfd-start-arm-late.md). At ss_hot the settling run on the
+       line with its drawn loads settles but the logic's flag stays down
+       (open, lock_corners). What each block costs a cycle of the loop deck:
+       doc/notes/loop-block-cost.md.
    * - R29
      - The path spends the corrector's range
      - dcc bench: duty at code 0 by block, s_max and LSB at each corner

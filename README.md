@@ -50,48 +50,48 @@ Blocks are SPICE subcircuits in `blocks/`, most built from xschem leaf cells in 
 ## Results
 
 Every figure below is from the transistor schematic (kit devices with junction areas,
-estimated wire loads), except the model's rows, which are the phase-domain model with
-parameters from block runs at the same corner, the logic's rows (RTL in Icarus around the
-model) and the flow's (the routed logic). Nothing in the table is from the extracted line yet.
-Each row names its run: "CI 4cdbfb5" is `.ci/run` on a clean clone of 4cdbfb5 with an empty
-HOME and the machine to itself, "sim C" is `signoff sim signoff/khutap.toml BENCH --corner C` on
-the commit given (benches unchanged since; CI 4cdbfb5 read the same worst figure), and
-"lock-corners" is `make lock-corners` (doc/lock_corners.csv).
+estimated wire loads; the line's are its drawing's, measured by extraction), except the model's
+rows, which are the phase-domain model with parameters from block runs at the same corner, the
+logic's rows (RTL in Icarus around the model) and the flow's (the routed logic). The extracted
+line's own figures are below the table. "CI 1d9a0ca" is `.ci/run` on a clean clone of 1d9a0ca
+with an empty HOME and the machine to itself; "lock-corners" is `make lock-corners`
+(doc/lock_corners.csv).
 
 | row (limit) | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| duty_trimmed (>= 48 <= 52 %) | 49.82 | 50.59 | 49.46 | CI 4cdbfb5, reference run |
-| duty_trimmed_mismatch (>= 48 <= 52 %) | 50.207 | 50.680 | 49.568 | CI 4cdbfb5, worst of 8 |
-| tap_spacing (<= 12 ps) | 8.31 | 8.63 | 8.08 | CI 4cdbfb5, worst of 8 |
-| tap_spacing_stretch (<= 8 ps), stretch | 8.31 (missed) | 8.63 (missed) | 8.08 (missed) | CI 4cdbfb5 |
-| line_min_delay (<= 1190 ps) | 844 | 1092.3 | 666.5 | CI 4cdbfb5 |
-| line_max_delay (>= 2625 ps) | 4235.5 | 5423.2 | 3076.8 | CI 4cdbfb5 |
-| band_overlap (>= 10 %) | 63.1 | 52.7 | 67.5 | CI 4cdbfb5 |
-| interp_dnl (<= 0.5 LSB), 800 / 400 MHz | 0.1845 / 0.1810 | 0.1815 / 0.2072 | 0.3464 / 0.2939 | CI 4cdbfb5 (0.5852 at ff_cold 400 at T/50 steps before 0d05d8a) |
-| interp_monotonic (>= 1), 800 / 400 MHz | 1 / 1 | 1 / 1 | 1 / 1 | CI 4cdbfb5 |
-| lock_typical, lock_corners (>= 1) | 1 | 1 | 0 (missed) | CI 4cdbfb5, settling and reference runs (ff_cold: the reference run overshoots, the pfd's start) |
-| static_phase_error (<= 25 ps) | 0.265 | 2.075 | 1.816 | CI 4cdbfb5, settling run |
-| vctrl_locked (>= 0.35 <= 1.35 V) | 0.828 | 0.7461 | 0.8199 | CI 4cdbfb5, settling run |
-| power (<= 8 mW) | 6.5495 | - | - | CI 4cdbfb5, reference run |
-| model_agreement (<= 20 %) | 5.4 | 3.8 | 11.6 | CI 4cdbfb5, settling run against the model with the pfd's t_arm |
-| lock_cycles (<= 8000 cycles), 800 / 400 MHz | 2152 / 2192 | 2040 / 2200 | 2248 / 2160 | CI 4cdbfb5, model bench |
-| loop_bandwidth (<= 0.05), 800 / 400 MHz | 0.0324 / 0.0373 | 0.0162 / 0.0391 | 0.0362 / 0.0308 | CI 4cdbfb5, model bench |
+| duty_trimmed (>= 48 <= 52 %) | 49.61 | 50.22 | 49.94 | CI 1d9a0ca, reference run |
+| duty_trimmed_mismatch (>= 48 <= 52 %), 8 samples | 49.92..50.18 | 50.38..50.82 | 49.58..49.80 | CI 1d9a0ca, dcc bench |
+| tap_spacing (<= 12 ps), worst of 8 | 7.56 | 6.60 | 6.72 | CI 1d9a0ca |
+| tap_spacing_stretch (<= 8 ps), stretch | 7.56 | 6.60 | 6.72 | CI 1d9a0ca |
+| line_min_delay (<= 1190 ps) | 923.6 | 1168.2 | 738.2 | CI 1d9a0ca |
+| line_max_delay (>= 2625 ps) | 4832.9 | 5968.0 | 3622.9 | CI 1d9a0ca |
+| band_overlap (>= 10 %) | 54.2 | 41.8 | 61.9 | CI 1d9a0ca |
+| interp_dnl (<= 0.5 LSB), 800 / 400 MHz | 0.2955 / 0.2250 | 0.2531 / 0.2226 | 0.3823 / 0.2931 | CI 1d9a0ca |
+| interp_monotonic (>= 1), 800 / 400 MHz | 1 / 1 | 1 / 1 | 1 / 1 | CI 1d9a0ca |
+| lock_typical, lock_corners (>= 1) | 1 | 0 (missed) | 1 | CI 1d9a0ca, settling and reference runs (ss_hot: the logic's flag, signoff/pending) |
+| static_phase_error (<= 25 ps) | 1.996 | 0.282 | 4.899 | CI 1d9a0ca, settling run |
+| vctrl_locked (>= 0.35 <= 1.35 V) | 0.716 | 1.034 | 0.923 | CI 1d9a0ca, settling run |
+| power (<= 8 mW) | 7.546 | - | - | CI 1d9a0ca, reference run |
+| model_agreement (<= 20 %) | 3.4 | 68.3 (missed) | 3.4 | CI 1d9a0ca, settling run against the model |
+| lock_cycles (<= 8000 cycles), 800 / 400 MHz | 1984 / 2200 | 1984 / 2064 | 2112 / 2168 | CI 1d9a0ca, model bench |
+| loop_bandwidth (<= 0.05), 800 / 400 MHz | 0.0257 / 0.0448 | 0.0102 / 0.0427 | 0.0317 / 0.0415 | CI 1d9a0ca, model bench |
 | jitter (<= 3.5 ps) | - | not run | - | no bench yet |
-| logic rows (failures 0, unknown outputs 0, trim_fail and false lock flagged) | 0, 0, 1, 1 | - | - | CI 4cdbfb5 |
-| flow setup / hold slack (>= 0 ns), violations (<= 0) | 0.792 / 0.107 / 0 | - | - | CI 4cdbfb5, flow bench |
-| vctrl_node_flat (<= 5 %) | 3.33 | 2.85 | 4.05 | CI 4cdbfb5 |
-| window_kick (<= 2 mV) | 1.231 | 1.044 | 1.468 | sim 07fdfb3 |
-| detector_offset (<= 0.5 %) | 0.0039 | 0.0430 | 0.0195 | sim 07fdfb3 |
-| detector_ripple (<= 0.2 %) | 0.223 (missed) | 0.136 | 0.377 (missed) | sim 07fdfb3 |
-| pump_offset (<= 8 ps) | 6.21 | 8.08 (missed) | 8.24 (missed) | sim 2b6c12f |
-| pump_match (<= 2 %) | 0.123 | 0.416 | 0.280 | sim 2b6c12f |
-| pfd_reset_pulse (<= 250 ps) | 181.5 | 230.2 | 141.3 | sim 2b6c12f |
-| line_pass_400, line_pass_800_b2 (<= 0.35 V) | 0.35, 0.35 | 0.35, 0.35 | 0.35, 0.35 | sim 2b6c12f |
-| line_pass_800_b3 (<= 0.35 V) | 1.159 (missed) | 1.101 (missed) | 0.35 | CI 4cdbfb5 |
-| line_drift (<= 1 %) | 1.22 (missed) | 2.27 (missed) | 0.64 | CI 4cdbfb5 |
-| interp_duty_spread (<= 0.5 %), 800 / 400 MHz | 3.53 / 2.25 (missed) | 3.89 / 1.97 (missed) | 3.24 / 3.48 (missed) | CI 4cdbfb5 |
-| loop_duty_code37 (>= 48 <= 52 %) | 49.68 | 52.42 (missed) | 47.22 (missed) | CI 4cdbfb5, held deck |
-| loop_lock_flag (>= 1) | 1 | 1 | 1 | CI 4cdbfb5, settling run |
+| logic rows (failures 0, unknown outputs 0, trim_fail and false lock flagged) | 0, 0, 1, 1 | - | - | CI 1d9a0ca |
+| flow setup / hold slack (>= 0 ns), violations (<= 0) | 0.792 / 0.107 / 0 | - | - | CI 1d9a0ca, flow bench |
+| vctrl_node_flat (<= 5 %) | 4.71 | 4.02 | 5.72 (missed) | CI 1d9a0ca |
+| window_kick (<= 2 mV) | 1.231 | 1.044 | 1.468 | CI 1d9a0ca |
+| detector_offset (<= 0.5 %) | 0.0039 | 0.0430 | 0.0195 | CI 1d9a0ca |
+| detector_ripple (<= 0.2 %) | 0.223 (missed) | 0.136 | 0.377 (missed) | CI 1d9a0ca |
+| pump_offset (<= 8 ps) | 6.10 | 7.93 | 8.13 (missed) | CI 1d9a0ca |
+| pump_match (<= 2 %) | 0.123 | 0.416 | 0.280 | CI 1d9a0ca |
+| pfd_reset_pulse (<= 250 ps) | 181.5 | 230.1 | 141.4 | CI 1d9a0ca |
+| line_pass_400 (<= 0.35 V) | 0.35 | 0.35 | 0.35 | CI 1d9a0ca |
+| line_pass_800_b2 (<= 0.35 V) | 1.159 (missed) | 1.101 (missed) | 0.35 | CI 1d9a0ca |
+| line_pass_800_b3 (<= 0.35 V) | 1.159 (missed) | no point passes (missed) | 1.217 (missed) | CI 1d9a0ca |
+| line_drift (<= 1 %) | 1.44 (missed) | 1.11 (missed) | 0.57 | CI 1d9a0ca |
+| interp_duty_spread (<= 0.5 %), 800 / 400 MHz | 2.64 / 1.78 (missed) | 1.85 / 1.66 (missed) | 2.38 / 2.78 (missed) | CI 1d9a0ca |
+| loop_duty_code37 (>= 48 <= 52 %) | 50.35 | 50.96 | 48.65 | CI 1d9a0ca, held deck |
+| loop_lock_flag (>= 1) | 1 | 0 (missed) | 1 | CI 1d9a0ca, settling run |
 
 Rows missed are on signoff/pending with their reasons; of the locked rows, jitter has no bench
 yet. The logic's flow: setup +0.792 ns and hold +0.107 ns, worst of slow and fast with the 5 %
@@ -114,32 +114,40 @@ block runs, then:
   logic in d_cosim, from the preset for the model's count of cycles: locked (with the reference
   run's count, pattern and sign), spe_ps, vctrl_v, n_tr, model_err_pct, logic_locked.
 Each figure prints under its run's name too (ref_*, settle_*). The settling run's spe_ps reads
-well under the whole loop's (0.27 against 6.54 ps at tt, 2.08 against 3.43 at ss_hot): its
-fitted taps' edges are not the line's (pending, loop_two_run).
+well under the whole loop's (0.27 against 6.54 ps at tt, 2.08 against 3.43 at ss_hot, CI 4cdbfb5
+against `make lock-corners` on d3a2837): its fitted taps' edges are not the line's (pending,
+loop_two_run). At ss_hot in CI 1d9a0ca the settling run settles (0.28 ps) but the logic's flag
+stays down (pending, lock_corners).
 
 The whole transistor loop is the main job (`make lock`) and `make lock-corners`
-(doc/lock_corners.csv, d3a2837; its tree then held edits to model/ that stay inert with that
-commit's bench, t_arm at 0, and to benches/model_blocks.py that move no figure, 5043af3; three
-corners side by side beside design runs, a load of 8..10): all three locked. tt SPE 6.54 ps,
-duty 49.70 %, 6.57 mW, model_err 17.6 %, 359 cycles, 54.2 minutes; ss_hot 3.43 ps, 50.75 %,
-13.1 %, 395 cycles, 51.3 minutes; ff_cold 7.76 ps, 49.28 %, 7.51 mW, 13.0 %, 289 cycles, 69.7
-minutes, all under the bench's 90. At 400 MHz (`make lock CORNER=tt FIN_MHZ=400` on dad86b5)
-the whole loop locked in 40.0 minutes: SPE 4.89 ps, vctrl 0.760 V, duty 49.94 %, 4.26 mW; its
-model_err read 68.8 % (n_tr 16 against 27) before the model had the pfd's start
-(model_agreement_400 on signoff/pending). The pfd's arm opens 240..390 ps after the first fb
-edge after start, so a start within that of T pumps dn for a whole cycle
-(doc/notes/pfd-start-arm-late.md, pfd_start_arm): the loop still locks from the right side.
+(doc/lock_corners.csv, d3a2837: the first line sizes with 1 fF wire loads and the pfd before its
+arm on ref; its tree then held edits to model/ that stay inert with that commit's bench, t_arm at
+0, and to benches/model_blocks.py that move no figure, 5043af3; three corners side by side
+beside design runs, a load of 8..10): all three locked. tt SPE 6.54 ps, duty 49.70 %, 6.57 mW,
+model_err 17.6 %, 359 cycles, 54.2 minutes; ss_hot 3.43 ps, 50.75 %, 13.1 %, 395 cycles, 51.3
+minutes; ff_cold 7.76 ps, 49.28 %, 7.51 mW, 13.0 %, 289 cycles, 69.7 minutes, all under the
+bench's 90. At 400 MHz (`make lock CORNER=tt FIN_MHZ=400` on dad86b5) the whole loop locked in
+40.0 minutes: SPE 4.89 ps, vctrl 0.760 V, duty 49.94 %, 4.26 mW; its model_err read 68.8 %
+(n_tr 16 against 27) before the model had the pfd's start (model_agreement_400 on
+signoff/pending). Neither has been run on the re-sized line yet. The pfd's arm now opens on the
+first ref rise after start (46d8816), so ck8 edge k meets ck0 edge k+1 at any gap: the
+reference run, started 20 ps short, corrects with the right sign at every corner (-9.5 -> -7.5,
+-18.5 -> -17.6, -17.0 -> -15.0 ps at tt / ss_hot / ff_cold, CI 1d9a0ca; at ff_cold it went -10.3
+-> +31.7 before, doc/notes/pfd-start-arm-late.md).
 
-CI took 66 minutes (`.ci/run` on a clean clone of 4cdbfb5, empty HOME, the machine to itself,
-8 cores), against 60 (pending, ci_minutes; doc/notes/ci-minutes.md): signoff's spec 43.7
-minutes (77 jobs, 312 job-minutes: dcc 103, loop 73, line 42, model 41, interp 40), its faults
-23.1 (the pump-mirror fault reruns the model bench a corner after another: tt 6, ss_hot 6,
-ff_cold 11), vcdl.toml beside them 22.6, pytest beside them 2.9 (171 passed). The loop bench took
-22.7 / 23.0 / 27.5 minutes at tt / ss_hot / ff_cold (line 2.3 / 2.1 / 3.6, calibration 4.5 / 4.2
-/ 10.2, the model's block runs 3.4 / 3.3 / 4.4, reference run 3.4 / 2.9 / 4.0, fit 0.4, settling
-run 8.4 / 9.9 / 4.1).
+CI took 45 minutes (`.ci/run` on a clean clone of 1d9a0ca, empty HOME, the machine to itself,
+8 cores), green: signoff's spec 31.6 minutes (77 jobs, 240 job-minutes by their folders' file
+times: dcc 60, loop 52, line 42, interp 41, model 33), its faults 13.9 (the pump-mirror fault's
+model bench a corner after another), vcdl.toml beside them, pytest beside them (173 passed).
+CI's own run at the landing of d290451 took 56 minutes (3357 s); CI 4cdbfb5 here took 66
+(doc/notes/ci-minutes.md). The loop bench took 13.5 / 15.1 / 23.2 minutes at tt / ss_hot /
+ff_cold (line 1.5 / 1.4 / 3.3, calibration 2.8 / 2.5 / 8.1, the model's block runs 2.9 / 2.8 /
+4.3, reference run 1.7 / 1.6 / 2.2, fit 0.3..0.4, settling run 4.0 / 6.4 / 4.3).
 
-Power at tt by block (reference run, CI 4cdbfb5), mW: rx 0.07, dcc 0.98, dcc_ref 0.03, vcdl 2.19, pfd 0.31, cp 0.26, tapsamp 0.43, div8 0.04, interp 0.99, obuf 1.24, dutydet 0.003; 6.55 in all (the logic's 1.49 from the flow is not in it).
+Power at tt by block (reference run, CI 1d9a0ca), mW: rx 0.07, dcc 1.01, dcc_ref 0.03, vcdl 3.17,
+pfd 0.33, cp 0.26, tapsamp 0.42, div8 0.04, interp 0.92, obuf 1.24, dutydet 0.00, tap dummies
+0.05; 7.55 in all (the logic's 1.49 from the flow is not in it). The line's 3.17 is over its
+budget of 2.8 (vcdl_targets).
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 

@@ -42,3 +42,19 @@ longest part (model_block_minutes). The spec stage is CPU-bound: its jobs ran 31
 Next: the model bench's line deck at 400 MHz (the trims in a deck of rx, dcc and the line only,
 ~1.5 minutes), and the dcc trials' settling (dcc_trial_settling), which decides whether twelve
 cycles a trial is the right count at all.
+
+## 45 minutes (CI 1d9a0ca)
+
+`.ci/run` on a clean clone of 1d9a0ca, HOME empty, CI=true, the machine to itself: exit 0, "CI
+wall time: 45 minutes"; khutap.toml SIGNOFF OPEN (spec 32 of 43, every miss on signoff/pending;
+faults 3 of 3), vcdl.toml SIGNOFF OPEN (lvs open; drc, pex and spec passed), pytest 173 passed.
+CI's own run at the landing of d290451 had read 56 minutes (3357 s).
+
+| part | minutes | what moved |
+|---|---|---|
+| signoff spec, 77 jobs | 31.6 (43.7) | loop 13.5 / 15.1 / 23.2 a corner (22.7 / 23.0 / 27.5): its calibration and settling run shorter; dcc 2.0..3.0 a sample (3.2..5.0); model 4.0..8.4 (4.8..11.2, 8a504d4's trims deck) |
+| signoff faults | 13.9 (23.1) | the pump-mirror fault's model bench, a corner after another |
+
+Job-minutes by their run folders' file times: dcc 60, loop 52, line 42, interp 41, model 33, the
+rest 12; 240 in all (312). The loop's parts, tt / ss_hot / ff_cold: calibration 2.8 / 2.5 / 8.1,
+settling run 4.0 / 6.4 / 4.3 (8.4 / 9.9 / 4.1 before), loop_cycles 281 / 482 / 302.
