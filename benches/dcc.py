@@ -25,14 +25,6 @@ FLIP_CYCLES = 8          # runt deck: cycles between pol flips
 LOOP_CAP = "W=30 L=30 MF=2"  # ~3.6 pF on vctrl (the pump holds ~2 pF there), held at vstart in the trim
 
 
-def subckt(text, name):
-    match = re.search(rf"(?ims)^\.subckt\s+{name}\s+(.*?)^\.ends\b[^\n]*", text)
-    if not match:
-        raise deck.SimError(f"$SIGNOFF_NETLIST has no .subckt {name}")
-    body = match[1].replace("\n+", " ").split("\n")
-    return body[0].split(), [line for line in body[1:] if line.strip() and not line.lstrip().startswith("*")]
-
-
 def nodes_of(line):
     words = line.split()
     plain = [w for w in words[1:] if "=" not in w]
@@ -45,7 +37,7 @@ def line_input_stage(netlist):
     """The vcdl's input stage with its own load, cut from the block as simulated: the bias, the
     devices on its input, the cells they drive and the devices on ck0/ckb0 (stage 1's cells
     and dummies), so ck0 sees the line's own load."""
-    ports, lines = subckt(netlist, "vcdl")
+    ports, lines = deck.subckt(netlist, "vcdl", "$SIGNOFF_NETLIST")
     fixed = {"vdd", "vss", "vctrl", "bt0", "bt1", "bt2", "0"}
     bias = [line for line in lines if "vctrl" in nodes_of(line)]
     if not bias:

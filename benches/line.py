@@ -115,20 +115,17 @@ def write_deck(folder, name, points):
 def ladder_lines():
     """The ladder (blocks/dcc_ref.spice) as ideal resistors in its devices' length ratio: one
     device and one width, so the ratio is the string's, less its heads (0.25 % at vtest)."""
-    text = (deck.ROOT / "blocks" / "dcc_ref.spice").read_text()
-    body = re.search(r"(?ims)^\.subckt\s+dcc_ref\s+(.*?)$(.*?)^\.ends", text)
-    if not body:
-        raise deck.SimError("blocks/dcc_ref.spice: no .subckt dcc_ref")
-    pins = body[1].split()
+    pins, devices = deck.subckt((deck.ROOT / "blocks" / "dcc_ref.spice").read_text(), "dcc_ref", "blocks/dcc_ref.spice")
+    nets = dict(zip(pins, ("vlo", "vtest", "vstart", "vdd", "vss")))
     lines = []
-    for one in body[2].split("\n"):
+    for one in devices:
         words = one.split()
-        if not words or not words[0].lower().startswith("x"):
+        if not words[0].lower().startswith("x"):
             continue
         length = re.search(r"\bL=([0-9.]+)", one)
         if not length or "res_high_po" not in one:
             raise deck.SimError(f"blocks/dcc_ref.spice: not a res_high_po with L: {one.strip()}")
-        ends = [dict(zip(pins, ("vlo", "vtest", "vstart", "vdd", "vss"))).get(w, w) for w in words[1:3]]
+        ends = [nets.get(w, w) for w in words[1:3]]
         lines.append(f"rlad{len(lines)} {ends[0]} {ends[1]} {float(length[1]) * 1e3:.6g}")
     if len(lines) != 4:
         raise deck.SimError(f"blocks/dcc_ref.spice: {len(lines)} resistors, not 4")

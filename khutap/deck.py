@@ -119,6 +119,16 @@ def top_text():
     return TOP.read_text()
 
 
+def subckt(text, name, where):
+    """A .subckt's ports and its device lines (continuations joined, comments out); where names
+    the text for the error."""
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s+(.*?)^\.ends\b[^\n]*", text)
+    if not match:
+        raise SimError(f"{where} has no .subckt {name}")
+    body = match[1].replace("\n+", " ").split("\n")
+    return body[0].split(), [line for line in body[1:] if line.strip() and not line.lstrip().startswith("*")]
+
+
 def metered_top(drop=(), name="khutap_metered"):
     """The level above with each block on its own supply pin vdd_<instance>, for one ammeter
     a block in the deck, and with the instances in drop left out. Returns (text, instances)."""
