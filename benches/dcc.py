@@ -22,7 +22,7 @@ STROBE = 2e-9            # strobe high time; ddec is read 0.8 ns after it falls
 FINE_STEPS = 250         # steps of T/250: at T/50 ckout read 0.26 % wide at ss_hot (bench-timestep-duty.md)
 POINT_CYCLES = 10        # curve points: each from its own operating point
 FLIP_CYCLES = 8          # runt deck: cycles between pol flips
-LOOP_CAP = "W=30 L=30 MF=2"  # ~3.6 pF on vctrl (the pump holds ~2 pF there), held at vstart in the trim
+LOOP_CAP = "W=30 L=30 MF=2"  # ~3.6 pF on vstart, the line's vctrl in the trim; C_loop is 4.1 pF
 
 
 def nodes_of(line):
@@ -33,24 +33,50 @@ def nodes_of(line):
     return plain[:2]
 
 
+SUPPLIES = {"vdd", "vss", "0"}
+BAND_PINS = {"bt0", "bt1", "bt2"}
+STAGE_NODE = re.compile(r"^(in|ck\d|[ab]\d|x[abdt]\d_.*)$")   # the signal path's named nets
+CORE = re.compile(r"^(in|a0|b0|x[abdt]0_.*)$")                  # stage 1's cells, dummy and tap
+LOAD = re.compile(r"^(a1|x[ad]1_.*)$")                           # stage 2's first cell and dummy: b0's load
+
+
 def line_input_stage(netlist):
-    """The vcdl's input stage with its own load, cut from the block as simulated: the bias, the
-    devices on its input, the cells they drive and the devices on ck0/ckb0 (stage 1's cells
-    and dummies), so ck0 sees the line's own load."""
-    ports, lines = deck.subckt(netlist, "vcdl", "$SIGNOFF_NETLIST")
-    fixed = {"vdd", "vss", "vctrl", "bt0", "bt1", "bt2", "0"}
-    bias = [line for line in lines if "vctrl" in nodes_of(line)]
-    if not bias:
-        raise deck.SimError("vcdl: no device on vctrl")
-    fixed |= {n for line in bias for n in nodes_of(line)}
-    kept, reach = list(bias), {"in"}
-    for _ in range(3):
-        found = [line for line in lines if line not in kept and reach & set(nodes_of(line))]
+    """The vcdl's input stage with its own load, cut from the block as simulated, hierarchical
+    or extracted flat: the bias (everything joined to vctrl off the signal path), every device
+    on stage 1's nets, stage 2's first cell whole, and the wiring capacitors on the nets kept,
+    their far ends on vss, so ck0 sees the line's own load."""
+    _, lines = deck.subckt(netlist, "vcdl", "$SIGNOFF_NETLIST")
+    devices = [line for line in lines if line[0].lower() != "c"]
+    caps = [line for line in lines if line[0].lower() == "c"]
+    bias_nodes, kept = {"vctrl"}, []
+    grown = True
+    while grown:
+        found = [line for line in devices if line not in kept and bias_nodes & set(nodes_of(line))
+                 and not any(STAGE_NODE.match(n) for n in nodes_of(line))]
         kept += found
-        reach = {n for line in found for n in nodes_of(line)} - fixed
-    if "ck0" not in {n for line in kept for n in nodes_of(line)}:
-        raise deck.SimError("vcdl: ck0 is not reached from in within the input stage")
-    return "\n".join([".subckt line_in in ck0 vctrl bt2 bt1 bt0 vdd vss", *kept, ".ends line_in"])
+        bias_nodes |= {n for line in found for n in nodes_of(line)} - SUPPLIES
+        grown = bool(found)
+    if not kept:
+        raise deck.SimError("vcdl: no device on vctrl")
+    for line in devices:
+        inner = [n for n in nodes_of(line) if n not in SUPPLIES | bias_nodes | BAND_PINS]
+        if line not in kept and inner and (any(CORE.match(n) for n in inner)
+                                           or all(LOAD.match(n) for n in inner)):
+            kept.append(line)
+    nodes = {n for line in kept for n in nodes_of(line)}
+    missing = {"in", "a0", "b0", "ck0", "a1"} - nodes
+    if missing:
+        raise deck.SimError(f"vcdl: the input stage has no net {', '.join(sorted(missing))}")
+    inside = nodes | SUPPLIES | BAND_PINS | {"vctrl", "ck0"}
+    wires = []
+    for line in caps:
+        words = line.split()
+        ends = words[1:3]
+        if not any(n in inside and n not in SUPPLIES for n in ends):
+            continue
+        # far end off the cut: on vss
+        wires.append(" ".join([words[0], *[n if n in inside else "vss" for n in ends], *words[3:]]))
+    return "\n".join([".subckt line_in in ck0 vctrl bt2 bt1 bt0 vdd vss", *kept, *wires, ".ends line_in"])
 
 
 def head(title, netlist_text):
@@ -93,7 +119,8 @@ def trim_deck(folder, netlist, fin, duty, vdd):
     period = 1 / fin
     width = duty / 100 * period - deck.EDGE
     lines = head("SAR trim, then the output duty", netlist)
-    lines += [f".param run=1 code=0 pl=0 xo=0 xob=0 sd={OFS_STROBE:.3e}",
+    # loaded as the offset search runs: clock stopped, first strobe early; alter starts the trials
+    lines += [f".param run=0 code=0 pl=0 xo=0 xob=0 sd={OFS_FIRST:.3e}",
               f"vck ckin_src 0 pulse(0 {{vdd*run}} 0 {deck.EDGE:.3e} {deck.EDGE:.3e} {width:.6e} {period:.6e})",
               "rck ckin_src ckin 50", *code_pins("{pl*vdd}")]
     lines += ["xob ck0 ckout ckoutb vdd vss obuf", "cl ckout vss 250f",
@@ -103,33 +130,41 @@ def trim_deck(folder, netlist, fin, duty, vdd):
               f"vc_strobe strobe_drv 0 pulse(0 {{vdd}} {{sd}} {deck.CONTROL_EDGE:.3e} "
               f"{deck.CONTROL_EDGE:.3e} {STROBE:.3e} {OFS_STROBE:.3e})",
               f"rc_strobe strobe_drv strobe {deck.CONTROL_R}", ".save v(ckout) v(ckoutb) v(ddec) i(vam_dcc)"]
-    stopped = ["alterparam run = 0", f"alterparam sd = {OFS_FIRST:.3e}", "reset"]
-    options, probe = deck.op_options(folder, "trim", lines, stopped)
-    lines += options
+    # source stepping first: at ff_cold gmin stepping took 9.9 s an op, source stepping 5.5 (dcc-trim-op.md)
+    lines += [".options gminsteps=0"]
     # let const.X sets only a vector that const already holds; a kept plot slows the runs after it
     c = [".control", "set num_threads=1", "set filetype=binary", "setplot const",
          *[f"let {name} = 0" for name in ("vo0", "vob0", "mid", "dm", "dd", "sw")],
          "* comparator offset: clock stopped, filters on vdd/2 +- dv/2",
-         *stopped, "op", "let const.vo0 = v(ckout)", "let const.vob0 = v(ckoutb)", "setplot const", "destroy all",
+         "op", "let const.vo0 = v(ckout)", "let const.vob0 = v(ckoutb)", "setplot const", "destroy all",
          "echo \"rest ckout $&vo0 ckoutb $&vob0\"", f"let lo = {-OFS_SPAN:.4f}", f"let hi = {OFS_SPAN:.4f}"]
     read_at = OFS_FIRST + OFS_STROBE + STROBE + 0.8e-9
     for _ in range(OFS_STEPS):
         c += ["setplot const", "let mid = (lo + hi) / 2",
               f"let xa = {vdd / 2:.5f} + mid / 2 - vo0", f"let xb = {vdd / 2:.5f} - mid / 2 - vob0",
-              "alterparam xo = $&xa", "alterparam xob = $&xb", "reset",
+              "alter vxo dc = $&xa", "alter vxob dc = $&xb",
               f"tran 20p {read_at + 0.2e-9:.4e}", f"meas tran qd find v(ddec) at={read_at:.4e}",
               f"if qd gt {vdd / 2:.4f}", "let const.hi = const.mid", "else", "let const.lo = const.mid", "end",
               "setplot const", "destroy all"]
     c += ["setplot const", "let vos = (lo + hi) / 2", "let vos_mv = 1000 * vos", 'echo "offset_mv $&vos_mv"',
-          "alterparam xo = 0", "alterparam xob = 0", "alterparam run = 1", f"alterparam sd = {OFS_STROBE:.3e}",
+          "* clock on, strobe as in the trials: alter, as a reset re-reads the deck",
+          "alter vxo dc = 0", "alter vxob dc = 0",
+          deck.alter_pulse("vck", [0, vdd, 0, deck.EDGE, deck.EDGE, width, period]),
+          deck.alter_pulse("vc_strobe", [0, vdd, OFS_STROBE, deck.CONTROL_EDGE, deck.CONTROL_EDGE, STROBE, OFS_STROBE]),
           "let sar_code = 0", "let sar_pol = 0"]
     hi, lo = 0.8 * vdd, 0.2 * vdd
     stop = CAL_CYCLES * period
     read_from = (CAL_CYCLES - READ_CYCLES) * period
 
+    def pins(code, pol):
+        """The code and pol pins by alter: a reset re-reads the kit's models (~4 s a trial)."""
+        return [f"let pin = {vdd:.4f} * {pol}", "alter vc_pol dc = $&pin"] + [
+            line for b in range(8) for line in
+            (f"let pin = {vdd:.4f} * (floor({code} / {1 << b}) - 2 * floor({code} / {2 << b}))", f"alter vc_t{b} dc = $&pin")]
+
     def trial(k, code_expr):
-        return ["setplot const", f"let trial = {code_expr}", "alterparam code = $&trial", "alterparam pl = $&sar_pol",
-                "reset", f"tran {period / 50:.4e} {stop:.6e} 0 {period / FINE_STEPS:.4e}",
+        return ["setplot const", f"let trial = {code_expr}", *pins("trial", "sar_pol"),
+                f"tran {period / 50:.4e} {stop:.6e} 0 {period / FINE_STEPS:.4e}",
                 f"write trial{k}.raw v(ckout) i(vam_dcc)",
                 f"meas tran mo avg v(ckout) from={read_from:.6e} to={stop:.6e}",
                 f"meas tran mob avg v(ckoutb) from={read_from:.6e} to={stop:.6e}",
@@ -147,12 +182,12 @@ def trim_deck(folder, netlist, fin, duty, vdd):
     # the duty is read on the trimmed code's own trial; code 0 at pol 1 is the one never tried
     c += ['echo "trimmed code $&sar_code pol $&sar_pol"',
           "if (sar_code eq 0) and (sar_pol eq 1)",
-          "alterparam code = 0", "alterparam pl = 1", "reset",
+          *pins("0", "1"),
           f"tran {period / 50:.4e} {stop:.6e} 0 {period / FINE_STEPS:.4e}",
-          "write trial9.raw v(ckout) i(vam_dcc)", "end", ".endc", ".end"]
+          "write trial9.raw v(ckout) i(vam_dcc)", "end", "rusage all", ".endc", ".end"]
     path = folder / "trim.sp"
     path.write_text("\n".join(lines + c) + "\n")
-    return path, read_from, stop, probe
+    return path, read_from, stop
 
 
 def curve_deck(folder, netlist, fin, duty, pol, codes, name, fine=False):
@@ -212,8 +247,8 @@ def widths(folder, name, count, fin, vdd, lost_ok=False):
 
 def trim(folder, netlist, fin, duty, vdd):
     """The SAR trim as the logic runs it, on this run's mismatch draw."""
-    path, begin, stop, probe = trim_deck(folder, netlist, fin, duty, vdd)
-    minutes = probe + deck.run(path, folder / "trim.log", folder / "trial8.raw")
+    path, begin, stop = trim_deck(folder, netlist, fin, duty, vdd)
+    minutes = deck.run(path, folder / "trim.log", folder / "trial8.raw")
     log = (folder / "trim.log").read_text()
     steps = dcc.sar_record(log)
     code, pol = dcc.sar_replay(steps)

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from khutap import deck, interp, raw, wave  # noqa: E402
+from khutap import deck, interp, raw, tapload, wave  # noqa: E402
 
 # blocks of the level above that this bench leaves out; the input clock drives the line's in
 DROP = ("xrx", "xdcc", "xref", "xcp", "xdiv8", "xdutydet")
@@ -61,12 +61,21 @@ def top(name="interp_top"):
         body.append(" ".join(words))
     used = {w for line in body for w in line.split()[1:]}
     ports = [p for p in lines[0].split() if p in used] + [f"vdd_{one}" for one in instances]
-    return "\n".join([f".subckt {name} " + " ".join(ports), *body, f".ends {name}", ""]), ports, instances
+    # the sampler and the pfd as the taps' loads only
+    cells = Path(deck.env("SIGNOFF_NETLIST")).read_text()
+    loads, cut = [], []
+    for cell in tapload.CUTS:
+        one, done = tapload.cut(cells, cell)
+        if done:
+            loads.append(one)
+            cut += [line.split()[0] for line in body if line.endswith(f" {cell}")]
+            body = [re.sub(rf" {cell}$", f" {cell}_load", line) for line in body]
+    text = "\n".join([*loads, f".subckt {name} " + " ".join(ports), *body, f".ends {name}", ""])
+    return text, ports, instances, cut
 
 
 def header(top_file):
-    return [f'.include "{deck.env("SIGNOFF_HEADER")}"', f'.include "{deck.env("SIGNOFF_NETLIST")}"',
-            f'.include "{top_file}"', ".options klu method=trap"]
+    return [*deck.header_lines(top_file), ".options klu method=trap"]
 
 
 def bench_lines(ports, instances, fin, duty, changes=None):
@@ -97,7 +106,7 @@ def line_points(folder, name, fin, duty, points, coarse=False):
     pulse did not get through. Settled points also give out's rise after the grid's edges."""
     period = 1 / fin
     cycles = COARSE_CYCLES if coarse else max(LINE_MIN_CYCLES, math.ceil(SETTLE / period) + 2)
-    text, ports, instances = top()
+    text, ports, instances, _ = top()
     top_file = folder / f"top_{name}.spice"
     top_file.write_text(text)
     lines = [f"* bench interp: line points, {name}", *header(top_file)]
@@ -181,12 +190,28 @@ def operating_point(folder, fin, duty, vdd):
     period = 1 / fin
     target = period + TARGET
     vtest = VTEST * vdd
-    search, minutes, _ = line_points(folder, "search", fin, duty, [(b, vtest) for b in range(4)], coarse=True)
-    kept = pick_band(search, period)
+    search, minutes = {}, 0.0
+
+    def at_vtest(band):
+        nonlocal minutes
+        if band not in search:
+            (search[band],), more, _ = line_points(folder, f"search{band}", fin, duty, [(band, vtest)], coarse=True)
+            minutes += more
+        return search[band]
+
+    # from the top band down: Td grows with the band, so the first band short of T is the one
+    # pick_band keeps, and the bands below it need no point (1 point at ff_cold 400 MHz, not 4)
+    for band in (3, 2, 1, 0):
+        if not at_vtest(band) >= period:
+            break
+    if not all(search[b] < search[b + 1] for b in sorted(search)[:-1]):
+        for band in range(4):
+            at_vtest(band)
+    kept = pick_band([search.get(b, -np.inf) for b in range(4)], period)
     print(f"band_kept = {kept}")
     order = sorted(range(4), key=lambda b: (abs(b - kept), -b))
     for band in order:
-        known = [(vtest, search[band])] if np.isfinite(search[band]) else []
+        known = [(vtest, at_vtest(band))] if np.isfinite(at_vtest(band)) else []
         if not known:
             (td,), more, _ = line_points(folder, f"coarse{band}_v", fin, duty, [(band, V_HIGH)], coarse=True)
             minutes += more
@@ -234,7 +259,7 @@ def sweep(folder, fin, duty, band, volts, phase):
     settle = math.ceil(SETTLE / period)
     starts, reads, end = interp.code_schedule(settle * period, period, phase, [NC] * 64, ALIGN)
     stop = end + period
-    text, ports, instances = top()
+    text, ports, instances, cut = top()
     top_file = folder / "top_sweep.spice"
     top_file.write_text(text)
     code = deck.thermometer(band)
@@ -242,14 +267,15 @@ def sweep(folder, fin, duty, band, volts, phase):
     lines += bench_lines(ports, instances, fin, duty, changes=starts)
     lines += [f".param vc={volts:.4f} b0={code['bt0']} b1={code['bt1']} b2={code['bt2']}"]
     saves = [f"v(xk.{tap})" for tap in TAPS] + ["v(ckout)", "v(xk.ckint)", "v(xk.xinterp.ea)", "v(xk.xinterp.eb)"]
-    saves += [f"i(vam_{one})" for one in instances]
+    saves += [f"i(vam_{one})" for one in instances if one not in cut]
     # only what is read is kept: the rest took ~18 % of a design deck's CPU time
     lines += [f".save {' '.join(saves)}", f".tran {period / 50:.4e} {stop:.6e} 0 {min(period / 50, SWEEP_STEP_MAX):.4e}",
               ".control", "set filetype=binary", "run", f"write sweep.raw {' '.join(saves)}", ".endc", ".end"]
     path = folder / "sweep.sp"
     path.write_text("\n".join(lines) + "\n")
     minutes = deck.run(path, folder / "sweep.log", folder / "sweep.raw")
-    return raw.last(folder / "sweep.raw"), instances, (settle * period, end, reads), minutes
+    # a cut block's supply draws for its kept stages alone: no power figure of its own
+    return raw.last(folder / "sweep.raw"), [one for one in instances if one not in cut], (settle * period, end, reads), minutes
 
 
 def main():

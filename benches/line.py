@@ -68,8 +68,7 @@ def write_deck(folder, name, points):
     top = folder / "top_line.spice"
     top.write_text(text)
     vdd = float(deck.env("SIGNOFF_VDD"))
-    lines = [f"* khutap bench line, {name}", f'.include "{deck.env("SIGNOFF_HEADER")}"',
-             f'.include "{deck.env("SIGNOFF_NETLIST")}"', f'.include "{top}"']
+    lines = [f"* khutap bench line, {name}", *deck.header_lines(top)]
     if ALONE:
         lines.append(f'.include "{Path(__file__).resolve().parent / "line_loads.spice"}"')
     lines.append("xl " + " ".join(ports) + " line_top")
@@ -105,6 +104,8 @@ def write_deck(folder, name, points):
         sets.append({**deck.band_params(band), **level, "per": f"{period:.6e}",
                      "wid": f"{duty / 100 * period - deck.EDGE:.6e}"})
         runs.append(f"tran {period / 50:.4e} {SETTLE + (CYCLES + 1) * period + 0.2e-9:.6e}")
+    # a reset a point, not alter: without it a point's op starts from the run before and band 0
+    # at 0.35 V, 400 MHz read 5 ps longer at ff_cold (line-bench-minutes.md)
     lines += deck.points(sets, runs, name, saves)
     lines += [".endc", ".end"]
     path = folder / f"{name}.sp"

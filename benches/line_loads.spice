@@ -39,12 +39,12 @@ xt7 ck7 vdd vss gate_in wp=2 wn=0.84 cl=4f
 .ends interp_load
 
 .subckt tapdum_load ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 vdd vss
-xg1 ck1 vdd vss gate_in wp=2.4 wn=1.2 cl=1e-18     $ blocks/tapdum.spice
-xg2 ck2 vdd vss gate_in wp=2.4 wn=1.2 cl=1e-18
-xg3 ck3 vdd vss gate_in wp=2.4 wn=1.2 cl=1e-18
-xg4 ck4 vdd vss gate_in wp=2.4 wn=1.2 cl=1e-18
-xg5 ck5 vdd vss gate_in wp=2.4 wn=1.2 cl=1e-18
-xg6 ck6 vdd vss gate_in wp=2.4 wn=1.2 cl=1e-18
-xg7 ck7 vdd vss gate_in wp=2.4 wn=1.2 cl=1e-18
-xg8 ck8 vdd vss gate_in wp=1.35 wn=0.68 cl=1e-18
+xg1 ck1 vdd vss gate_in wp=2.4 wn=1.2 cl=4f     $ blocks/tapdum.spice
+xg2 ck2 vdd vss gate_in wp=2.4 wn=1.2 cl=4f
+xg3 ck3 vdd vss gate_in wp=2.4 wn=1.2 cl=4f
+xg4 ck4 vdd vss gate_in wp=2.4 wn=1.2 cl=4f
+xg5 ck5 vdd vss gate_in wp=2.4 wn=1.2 cl=4f
+xg6 ck6 vdd vss gate_in wp=2.4 wn=1.2 cl=4f
+xg7 ck7 vdd vss gate_in wp=2.4 wn=1.2 cl=4f
+xg8 ck8 vdd vss gate_in wp=1.35 wn=0.68 cl=2f
 .ends tapdum_load

@@ -64,6 +64,14 @@ def figures_of(log):
     return found
 
 
+def missed_rows(log):
+    """The rows signoff sim printed as missed, by name (a row judged at one corner prints at every corner)."""
+    if not log.is_file():
+        return []
+    return [line.split(",")[0].split()[1] for line in log.read_text(errors="replace").splitlines()
+            if line.startswith("row ") and ", missed" in line]
+
+
 def one(args):
     out = Path(args.out)
     began = time.monotonic()
@@ -84,7 +92,7 @@ def one(args):
     def show(name, form):
         return form.format(figures[name]) if name in figures else "not measured"
 
-    print(f"lock {args.corner} {args.fin_mhz} MHz {args.duty_in} % (whole transistor loop, schematic): "
+    print(f"lock {args.corner} {args.fin_mhz} MHz {args.duty_in} % (whole transistor loop, the line extracted): "
           f"locked {show('locked', '{:.0f}')}, SPE {show('spe_ps', '{:.2f} ps')}, "
           f"vctrl {show('vctrl_v', '{:.3f} V')}, duty {show('duty_pct', '{:.2f} %')}, "
           f"power {show('power_mw', '{:.2f} mW')}, {minutes:.1f} minutes; plot {args.plot}", flush=True)
@@ -112,7 +120,7 @@ def corners(args):
                       flush=True)
         time.sleep(10)
     rows = [f"# make lock-corners: benches/lock_job.py --corners, signoff sim {CONFIG} loop (python3 benches/loop.py "
-            f"--whole), the whole transistor loop on the schematic, {args.fin_mhz} MHz, {args.duty_in} % input",
+            f"--whole), the whole transistor loop (the line extracted, the other blocks their schematics), {args.fin_mhz} MHz, {args.duty_in} % input",
             "corner,fin_mhz,duty_in," + ",".join(COLUMNS) + ",minutes,commit,status"]
     failed = 0
     for corner, (out, job, _) in jobs.items():
@@ -120,11 +128,15 @@ def corners(args):
         values = [f"{found[c]:g}" if c in found else "" for c in COLUMNS]
         if "locked" not in found:
             status = f"failed: no figures (signoff exit {job.returncode})"
-        elif job.returncode or found["locked"] != 1:
-            status = f"failed: signoff exit {job.returncode}" + ("" if found["locked"] == 1 else ", not locked")
+        elif found["locked"] != 1:
+            status = f"failed: not locked (signoff exit {job.returncode})"
+        elif job.returncode:
+            missed = missed_rows(out.parent / f"{out.name}.signoff.log")
+            status = (f"locked; missed here: {' '.join(missed)}" if missed
+                      else f"failed: signoff exit {job.returncode}")
         else:
             status = "ok"
-        failed += status != "ok"
+        failed += status.startswith("failed")
         rows.append(f"{corner},{args.fin_mhz},{args.duty_in}," + ",".join(values) +
                     f",{ended[corner]:.1f},{commit}{'+' if dirty else ''},{status}")
     Path(args.csv).parent.mkdir(parents=True, exist_ok=True)

@@ -130,7 +130,8 @@ def pick_band(at_vtest, period):
     return 3
 
 
-CAL_CODES = [0, 16, 32, 64, 96, 128, 160, 192, 224, 255]  # trim codes read a calibration run
+CAL_GRID = [0, 16, 32, 64, 96, 128, 160, 192, 224, 255]  # the earlier fixed grid, printed for comparison
+CAL_SPAN = 16           # codes: a trial between two read codes this close is interpolated, not read
 CAL_CYCLES = 12         # cycles a code from its operating point; duty read on the last four
 
 
@@ -195,37 +196,90 @@ def sar(duty_at, offset_pct=0.0):
     return pol, code
 
 
-def calibrate(folder, fin, duty, band, vlock):
-    """The trim code for this corner: output duty against code on its transistors, the
-    detector's trip (rx, obuf, dutydet), and the SAR on that curve (interpolated between the
-    codes read) against that trip. One deck after another. Returns (pol, code, minutes)."""
-    import model_blocks
-    started = time.monotonic()
+def bracket(reads, code):
+    """The read codes either side of code (either None)."""
+    below = [c for c in reads if c <= code]
+    above = [c for c in reads if c >= code]
+    return (max(below) if below else None), (min(above) if above else None)
 
-    def held(name, pol, codes):
-        return dict(zip(codes, held_duty(folder, name, fin, duty, band, vlock, {"pol": [(0, pol)]}, codes)[0]))
 
-    (folder / "det").mkdir(exist_ok=True)
-    offset = model_blocks.detector(folder / "det", fin)[0]["det_offset"]
-    code0 = held("cal_code0", 0, [0])[0]
-    print(f"calibration: duty at code 0: {code0:.2f} %; the detector trips at {50 + offset:.2f} %", flush=True)
-    print(f"det_offset_pct = {offset:.3f}")
-    pol = 0 if code0 > 50 + offset else 1
-    found = held(f"cal_pol{pol}", pol, CAL_CODES)
-    duties = [found[c] for c in CAL_CODES]
-    print("calibration pol %d: " % pol + ", ".join(f"{c}: {d:.2f} %" for c, d in zip(CAL_CODES, duties)), flush=True)
-    known = [(c, d) for c, d in zip(CAL_CODES, duties) if np.isfinite(d)]
+def trial_duty(reads, code, read, span=CAL_SPAN):
+    """The duty at a SAR trial: read where no two read codes within span bracket it with a
+    pulse at both, else interpolated between them. reads: code -> duty, filled by read."""
+    if code not in reads:
+        low, high = bracket(reads, code)
+        if low is None and code <= span:
+            reads[0] = read(0)
+            low = 0
+        if (low is None or high is None or high - low > span
+                or not (np.isfinite(reads[low]) and np.isfinite(reads[high]))):
+            reads[code] = read(code)
+        else:
+            return float(np.interp(code, [low, high], [reads[low], reads[high]]))
+    return reads[code]
+
+
+def grid_code(reads, pol, code0, offset):
+    """The earlier calibration's code: the SAR on the fixed grid, interpolated, from the grid
+    codes read here; None where one it needs was not read."""
+    known = [(c, reads[c]) for c in CAL_GRID if c in reads and np.isfinite(reads[c])]
+    if not known:
+        return None
+    last = max(c for c, _ in known)
 
     def duty_at(p, code):
         if p != pol:
             return code0 if code == 0 else np.nan
-        last = max(c for c, _ in known)
         if code > last:
-            return np.nan  # past the last code with a pulse
+            if any(c not in reads for c in CAL_GRID if c > last):
+                raise KeyError(code)
+            return np.nan
+        low, high = bracket([c for c, _ in known], code)
+        if low is None or any(c not in reads for c in CAL_GRID if low < c < high):
+            raise KeyError(code)
         return float(np.interp(code, [c for c, _ in known], [d for _, d in known]))
+    try:
+        return sar(duty_at, offset)[1]
+    except KeyError:
+        return None
+
+
+def calibrate(folder, fin, duty, band, vlock):
+    """The trim code for this corner: output duty against code on its transistors, the
+    detector's trip (rx, obuf, dutydet), and the logic's SAR on that curve against that trip.
+    Each trial is one held deck from its own operating point, read where the codes read so far
+    leave more than CAL_SPAN codes open around it, else interpolated between its two
+    neighbours (ten fixed codes before: doc/notes/loop-calibration-sar.md). Returns (pol, code,
+    minutes)."""
+    import model_blocks
+    started = time.monotonic()
+
+    def held(name, pol, code):
+        return held_duty(folder, name, fin, duty, band, vlock, {"pol": [(0, pol)]}, [code])[0][0]
+
+    (folder / "det").mkdir(exist_ok=True)
+    offset = model_blocks.detector(folder / "det", fin)[0]["det_offset"]
+    code0 = held("cal_code0", 0, 0)
+    print(f"calibration: duty at code 0: {code0:.2f} %; the detector trips at {50 + offset:.2f} %", flush=True)
+    print(f"det_offset_pct = {offset:.3f}")
+    pol = 0 if code0 > 50 + offset else 1
+    reads = {0: code0} if pol == 0 else {}
+
+    def read(code):
+        value = held(f"cal_pol{pol}_{code}", pol, code)
+        print(f"calibration pol {pol}: {code}: {value:.2f} %", flush=True)
+        return value
+
+    def duty_at(p, code):
+        if p != pol:
+            return code0 if code == 0 else np.nan
+        return trial_duty(reads, code, read)
     chosen, code = sar(duty_at, offset)
     if chosen != pol:
         raise wave.MeasureError(f"the SAR chose pol {chosen}, the calibration read pol {pol}")
+    print(f"calibration pol {pol}, {len(reads)} codes read: " + ", ".join(f"{c}: {reads[c]:.2f} %" for c in sorted(reads)))
+    grid = grid_code(reads, pol, code0, offset)
+    print(f"note: the fixed grid's code from these reads: {'not all its codes read' if grid is None else grid}")
     return pol, code, (time.monotonic() - started) / 60
 
 
@@ -294,11 +348,12 @@ def top_with(cells=None, defs="", left_out=()):
 
 
 def loop_deck(folder, name, fin, duty, band, v0, pol, code, cycles, reset=RESET_CYCLES, cells=None, defs="",
-              left_out=(), saves=(), hold_codes=False):
+              left_out=(), saves=(), hold_codes=False, optran=False):
     """The loop deck with the logic's RTL in d_cosim, from the preset codes and vctrl at v0:
     the whole transistor deck, or with instances swapped or left out (top_with). hold_codes:
     the trim pins held at the strap's code by the deck from t = 0, so the corrector's followers
-    start settled at the trimmed code (the logic drives its strap only after reset)."""
+    start settled at the trimmed code (the logic drives its strap only after reset). optran:
+    the held decks' transient operating point (deck.OPTRAN) in place of ngspice's own."""
     period = 1 / fin
     text, instances = top_with(cells, defs, left_out)
     top = folder / f"top_{name}.spice"
@@ -320,7 +375,8 @@ def loop_deck(folder, name, fin, duty, band, v0, pol, code, cycles, reset=RESET_
     # the held decks' op options; never noopalter: the logic's strapped band then never
     # reaches its dac bridges (doc/notes/loop-held-decks-op.md)
     lines += [".options klu", *(HELD_OP[0] if HELD_OP else []),
-              f".tran {period / 50:.4e} {cycles * period:.6e}", ".control", "set filetype=binary", "run",
+              f".tran {period / 50:.4e} {cycles * period:.6e}", ".control", "set filetype=binary",
+              *([deck.OPTRAN] if optran else []), "run",
               "rusage all", f"write {name}.raw {' '.join(kept)}", ".endc", ".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -417,11 +473,13 @@ def model_step(folder, fin, duty, band, curve, vtest, v0, vlock):
 
 REF_CYCLES = 10         # reference cycles of the whole deck after start
 REF_ERROR = 20e-12      # the reference run starts ck8 this early
+REF_PLACE_TOL = 12e-12  # the start is placed again past this from REF_ERROR
 REF_RESET = 1           # rst_n rises here in the reference run; start two clk_ctl cycles later
 REF_START = REF_RESET + 20   # start came 19.2 cycles after reset on the stand-ins
 FIT = {"xvcdl": "vcdl_fit", "xdiv8": "div8_fit", "xdcc": "dcc_fit"}
 SETTLE_LEFT_OUT = ("xinterp", "xobuf")   # doc/notes/loop-block-cost.md
 FIT_CYCLES = 4          # a fitted line point: no bias to settle from its operating point
+FIT_BELOW = 0.2         # V: the fit's lowest point under the lock point
 LOAD_HZ = 1e7
 QS = [f"q{k}" for k in range(1, 9)]
 
@@ -502,20 +560,40 @@ def reference_run(folder, fin, duty, vdd, band, curve, pol, code):
         raise wave.MeasureError(f"no vctrl of band {band} puts the line {REF_ERROR * 1e12:.0f} ps short of T")
     cycles = REF_START + REF_CYCLES + 3
     figures = {}
-    say(figures, "ref_vctrl_start_v", vref, "{:.4f}")
     say(figures, "ref_cycles", cycles, "{:d}")
-    plot, instances, minutes = loop_deck(folder, "ref", fin, duty, band, vref, pol, code, cycles, reset=REF_RESET,
-                                         saves=[f"v({q})" for q in QS], hold_codes=True)
+    minutes = 0.0
+    for placing in (1, 2):
+        try:
+            plot, instances, more = loop_deck(folder, "ref", fin, duty, band, vref, pol, code, cycles, reset=REF_RESET,
+                                              saves=[f"v({q})" for q in QS], hold_codes=True)
+        except deck.SimError as error:
+            # ff_cold, pol 1 code 68: no operating point by ngspice's own transient op
+            # (doc/notes/loop-calibration-codes.md); the held decks' one finds it
+            if "Transient op failed" not in str(error) and "initial timepoint" not in str(error):
+                raise
+            print(f"note: ref: no operating point by ngspice's own; the held decks' transient op: {error}")
+            plot, instances, more = loop_deck(folder, "ref", fin, duty, band, vref, pol, code, cycles, reset=REF_RESET,
+                                              saves=[f"v({q})" for q in QS], hold_codes=True, optran=True)
+        minutes += more
+        ck0 = wave.edges(plot.time, plot["v(xk.ck0)"], vdd / 2)
+        ck8 = wave.edges(plot.time, plot["v(xk.ck8)"], vdd / 2)
+        released = wave.edges(plot.time, plot["v(start)"], vdd / 2)
+        if not len(released) or released[0] > REF_START * period:
+            raise wave.MeasureError(f"ref: the logic raised start at {released[:1] / period} cycles, not by {REF_START}")
+        started = released[0] + period
+        at, errors = wave.phase_errors(ck0[ck0 > started], ck8[ck8 > started])
+        if len(errors) < REF_CYCLES:
+            raise wave.MeasureError(f"ref: {len(errors)} cycles of phase error after start, not {REF_CYCLES}")
+        # the line decks read the extracted line 16..33 ps shorter than the whole deck does
+        # (ss_hot, tt): the start is placed again from the whole deck's own first error, once
+        off = errors[0] + REF_ERROR
+        if placing == 2 or abs(off) <= REF_PLACE_TOL:
+            break
+        say(figures, "ref_first_placed_error_ps", errors[0] * 1e12)
+        slope = (line.td_at(curve, vref + 0.02) - line.td_at(curve, vref - 0.02)) / 0.04
+        vref -= off / slope
+    say(figures, "ref_vctrl_start_v", vref, "{:.4f}")
     say(figures, "ref_minutes", minutes)
-    ck0 = wave.edges(plot.time, plot["v(xk.ck0)"], vdd / 2)
-    ck8 = wave.edges(plot.time, plot["v(xk.ck8)"], vdd / 2)
-    released = wave.edges(plot.time, plot["v(start)"], vdd / 2)
-    if not len(released) or released[0] > REF_START * period:
-        raise wave.MeasureError(f"ref: the logic raised start at {released[:1] / period} cycles, not by {REF_START}")
-    started = released[0] + period
-    at, errors = wave.phase_errors(ck0[ck0 > started], ck8[ck8 > started])
-    if len(errors) < REF_CYCLES:
-        raise wave.MeasureError(f"ref: {len(errors)} cycles of phase error after start, not {REF_CYCLES}")
     np.savetxt(folder / "phase_error_ref.csv", np.column_stack([at, errors]), header="time_s error_s", fmt="%.6e")
     at, errors = at[:REF_CYCLES], errors[:REF_CYCLES]
     begin, end = started, at[-1]
@@ -590,7 +668,12 @@ def fitted(folder, fin, duty, vdd, band, params, ref):
     error at each of its points, in the settling run's top with vctrl held. A table
     corrected once by the first check's errors where they pass FIT_TOL (at T/50 the fitted
     stage reads up to 7 ps long: doc/notes/loop-two-run.md). Returns (defs, errors s, minutes)."""
-    curve = [(v, td) for v, td in zip(params.vgrid, params.td[band]) if math.isfinite(td)]
+    # fitted where the settling run goes: the fitted stage lost band 2's pulse at 0.567 V at ff_cold
+    # (lock at 1.208 V), 0.6 V under any point the run reaches
+    curve = [(v, td) for v, td in zip(params.vgrid, params.td[band])
+             if math.isfinite(td) and v >= ref["vlock"] - FIT_BELOW]
+    if len(curve) < 2:
+        raise wave.MeasureError(f"the line fit has {len(curve)} points within {FIT_BELOW} V under the lock point")
     load, minutes = vctrl_load(folder, fin, band, ref["vlock"])
     print(f"fit_vctrl_load_ff = {load * 1e15:.1f}")
     table = curve

@@ -54,6 +54,17 @@ def first_run(folder, name, lines, control, raw_path):
     return deck.gmin_options(name, folder / f"{name}_first.log"), minutes
 
 
+def probe_lines(folder, name):
+    """After the deck's first point, ngspice's own op: `option gminsteps=0` for the rest of the
+    run where that op reached source stepping, as first_run reads it, with no second load of the
+    deck (72 s for the line deck at a load of 8). The log so far stays as NAME_first.log."""
+    script = folder / f"{name}_op.sh"
+    # ngspice's notes go to stderr, unbuffered: the first op's are in the log by now
+    script.write_text(f"cp {name}.log {name}_first.log\n"
+                      f'if grep -q -e "Starting source stepping" -e "Transient op started" {name}_first.log; then echo 1; else echo 0; fi\n')
+    return [f"set gmin_failed = `sh {script.name}`", "if $gmin_failed = 1", "option gminsteps=0", "end"]
+
+
 # ---- line, dcc, interp, obuf: the loop's own netlist with vctrl held ----
 
 LINE_DROP = ("xcp", "xdiv8", "xdutydet")
@@ -113,15 +124,15 @@ def held_points(folder, name, fin, duty, points, saves, drop=LINE_DROP, step=Non
     keys = list(runs)
     control = [alter(*key) + [f"tran {step or period / 50:.4e} {runs[key] * period:.6e}", f"write {name}{index}.raw {saves}"]
                for index, key in enumerate(keys)]
-    options, minutes = first_run(folder, name, lines, control[0], folder / f"{name}0.raw")
-    lines += options + [".control", "set num_threads=1", "set filetype=binary"]
+    lines += [".control", "set num_threads=1", "set filetype=binary", *control[0], *probe_lines(folder, name)]
     # alter, not alterparam: a reset a point re-reads the kit's models (20 s of a 40 s point)
     lines += [line for point in control[1:] for line in point]
     lines += [line for step in tail for line in (alter(*step[0]) + list(step[1:]))] + [".endc", ".end"]
     path = folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
     last = tail[-1][-1].split()[1] if tail else f"{name}{len(keys) - 1}.raw"
-    minutes += deck.run(path, folder / f"{name}.log", folder / last)
+    minutes = deck.run(path, folder / f"{name}.log", folder / last)
+    options = deck.gmin_options(name, folder / f"{name}_first.log")
     plots = []
     for band, volts, pol, code, cycles in points:
         plot = raw.last(folder / f"{name}{keys.index((band, round(volts, 4), pol, code))}.raw")
@@ -150,6 +161,11 @@ def line_deck(folder, fin, duty, points, bias_at=None):
             td = sum(wave.stage_delays(taps, (cycles - 2) * period, (cycles - 0.9) * period))
         except wave.MeasureError:
             td = math.inf                  # the clock did not get through
+        # ck8 short of ck0's rises: the clock lost pulses on the way, whatever the stages read
+        # (band 3 at 0.6 V, ff_cold 800 MHz: two ck8 rises for ck0's three, read 3848 ps); falls
+        # alone are not counted: a line still settling moves one across the window's end
+        if len(wave.window(taps[8], start, stop)) < len(wave.window(taps[0], start, stop)):
+            td = math.inf
         try:
             def late(node, tap):
                 launched = wave.window(rise(tap), start, stop)
@@ -626,6 +642,9 @@ def measure(folder, fin_hz, duty_pct):
         aperture=nominal.aperture)
 
 
+PATH_APART = 0.03     # V: the loop's curve points this close to a path point are left out
+
+
 def measure_for_loop(folder, fin_hz, duty_pct, band, curve, vtest, v0, vlock):
     """Params for the loop bench's step, at its corner: the line from the loop bench's own curve
     of the kept band, with points added on the step's path (v0 to vlock, where the loop spends
@@ -650,7 +669,10 @@ def measure_for_loop(folder, fin_hz, duty_pct, band, curve, vtest, v0, vlock):
     node, m3 = vctrl_cap(folder, fin_hz, band, [round(vlock, 3)])
     win, m4 = window(folder, fin_hz)
     print(f"model_block_minutes = {m1 + m2 + m3 + m4:.2f}")
-    known = {round(v, 4): td for v, td in curve if math.isfinite(td)}
+    # the two decks differ by ~1 %: a curve point beside a path point (0.701 by 0.691 V) read
+    # the delay rising with vctrl on the extracted line, so the path point stands alone there
+    known = {round(v, 4): td for v, td in curve
+             if math.isfinite(td) and all(abs(v - u) >= PATH_APART for u, _ in added)}
     known.update({round(v, 4): td for v, td in added})
     grid = sorted(known)
     td = [[math.inf] * len(grid) for _ in range(4)]   # other bands: not measured, not used

@@ -1,15 +1,15 @@
-* tapsamp: eight rising-edge TSPC samplers of ck1..ck8 on ck0 (clk), then a second TSPC rank, so q1..q8 are settled, full-swing levels.
+* tapsamp: eight rising-edge TSPC samplers of ck1..ck8 on ck0 (clk), then a static rank, so q1..q8 are settled, full-swing levels.
 .include ../build/xschem/tapsamp_clkbuf.spice
 .include ../build/xschem/tapsamp_smp.spice
-.include ../build/xschem/tapsamp_tspc.spice
+.include ../build/xschem/tapsamp_sff.spice
 .include ../build/xschem/tapsamp_ibuf.spice
 .include ../build/xschem/tapsamp_drv.spice
 .include ../build/xschem/tapsamp_arb.spice
 .include ../build/xschem/tapsamp_hold.spice
 .subckt tapsamp clk ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 q1 q2 q3 q4 q5 q6 q7 q8 qe ql vdd vss
 * clock: ck0 sees one small inverter (clkb, which also freezes the rank-1 x pull-downs); its buffer drives rank 1 (clki has clk's polarity), and
-* clk2 = not clki clocks rank 2 on clki's falling edge, half a cycle after rank 1 has settled
-xclk clk clkb clki clk2 vdd vss tapsamp_clkbuf
+* clk2 = not clki clocks rank 2 on clki's falling edge, half a cycle after rank 1 has settled; clk2b = not clk2
+xclk clk clkb clki clk2 clk2b vdd vss tapsamp_clkbuf
 * rank 1: samples tap k on clk's rising edge; nk = not ck_k, held while clk is low
 xs1 ck1 clki clkb n1 vdd vss tapsamp_smp
 xs2 ck2 clki clkb n2 vdd vss tapsamp_smp
@@ -19,15 +19,15 @@ xs5 ck5 clki clkb n5 vdd vss tapsamp_smp
 xs6 ck6 clki clkb n6 vdd vss tapsamp_smp
 xs7 ck7 clki clkb n7 vdd vss tapsamp_smp
 xs8 ck8 clki clkb n8 vdd vss tapsamp_smp
-* rank 2: samples nk on clki's falling edge, while rank 1 holds it; qk = tap k as sampled, held a cycle
-xr1 n1 clk2 q1 vdd vss tapsamp_tspc
-xr2 n2 clk2 q2 vdd vss tapsamp_tspc
-xr3 n3 clk2 q3 vdd vss tapsamp_tspc
-xr4 n4 clk2 q4 vdd vss tapsamp_tspc
-xr5 n5 clk2 q5 vdd vss tapsamp_tspc
-xr6 n6 clk2 q6 vdd vss tapsamp_tspc
-xr7 n7 clk2 q7 vdd vss tapsamp_tspc
-xr8 n8 clk2 q8 vdd vss tapsamp_tspc
+* rank 2: static, samples nk on clki's falling edge, while rank 1 holds it; qk = tap k as sampled, never floating
+xr1 n1 clk2 clk2b q1 vdd vss tapsamp_sff
+xr2 n2 clk2 clk2b q2 vdd vss tapsamp_sff
+xr3 n3 clk2 clk2b q3 vdd vss tapsamp_sff
+xr4 n4 clk2 clk2b q4 vdd vss tapsamp_sff
+xr5 n5 clk2 clk2b q5 vdd vss tapsamp_sff
+xr6 n6 clk2 clk2b q6 vdd vss tapsamp_sff
+xr7 n7 clk2 clk2b q7 vdd vss tapsamp_sff
+xr8 n8 clk2 clk2b q8 vdd vss tapsamp_sff
 * lock window: qe = 1 when ck8 rises before ck0 - ~20 ps, ql = 1 when before ck0 + ~20 ps.
 * An arbiter each; the slow path's delay is mostly a res_high_po (+-15 % over the corners,
 * where a gate delay spreads 1.7x).
@@ -60,4 +60,5 @@ Cwec ec vss 0.5f
 Cwed ed vss 0.5f
 Cwld ld vss 0.5f
 Cwlc lc vss 0.5f
+Cwclk2b clk2b vss 6f $ estimated wire load: rank 2's second spine
 .ends tapsamp

@@ -3,30 +3,21 @@
 
 .subckt vcdl_vi vctrl vbp vdd vss
 XMPD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=1 $ bias diode; cells mirror it 4.5:1, for the vbp pole
-XMV vbp vctrl ns vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=61 nf=1 ad=17.69 as=17.69 pd=122.6 ps=122.6 m=1 $ V-to-I: wide, low Vt for headroom under vbp
-XRV vss ns vss sky130_fd_pr__res_high_po_0p35 W=0.35 L=3.1 mult=1 m=1 $ degeneration, ~3 kohm
-XRF vss vbp vss sky130_fd_pr__res_high_po_0p35 W=0.35 L=42 mult=1 m=1 $ floor: band 3 passes 400 MHz 40 % at 0.35 V
+XMV vbp vctrl ns vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=33 nf=1 ad=9.57 as=9.57 pd=66.58 ps=66.58 m=1 $ V-to-I, low Vt for headroom under vbp; L 0.25: its gate is most of vctrl's extra C
+XRV vss ns vss sky130_fd_pr__res_high_po_0p35 W=0.35 L=2.6 mult=1 m=1 $ degeneration, ~2.6 kohm
+XRF vss vbp vss sky130_fd_pr__res_high_po_0p35 W=0.35 L=40 mult=1 m=1 $ floor: band 3 passes 400 MHz 40 % at 0.35 V
 .ends vcdl_vi
 
 .subckt vcdl_inv in out vbp bt2 bt1 bt0 vdd vss
 XPS np vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=54 nf=4 ad=7.83 as=11.74 pd=55.16 ps=82.74 m=1 $ starve P, 2L; 4 fingers of 13.5 (LU.3); np's charge kicks out at each rise
-XP out in np vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6.5 nf=2 ad=0.9425 as=1.885 pd=7.08 ps=14.16 m=1 $ switch P, 2x: 7..10 fF of wiring a node
-XN out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.5 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16 m=1 $ unstarved pull-down, 2x: half the delay at vstart is this fall
-XB0 c0 bt0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ band switches at the bottom plate
-XC0 out c0 sky130_fd_pr__cap_mim_m3_1 W=3.000 L=3.000 MF=1 m=1 $ band 1: ~1.5x band 0, so tt keeps band 0
-XB1 c1 bt1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-XC1 out c1 sky130_fd_pr__cap_mim_m3_1 W=3.000 L=3.000 MF=1 m=1 $ band 2: ~1.45x band 1
-XB2 c2 bt2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
-XC2 out c2 sky130_fd_pr__cap_mim_m3_1 W=2.800 L=2.800 MF=1 m=1 $ band 3: ~1.3x band 2; more loses 800 MHz at 0.35 V, ff_cold
-* estimated wire loads, as drawn (b8bcc3f, extracted): plate edges; each plate over the substrate,
-* which loads out through its MIM while the band is off (layout-floating-plates.md); np
-Cwp0 out c0 1.42f
-Cwp1 out c1 1.22f
-Cwp2 out c2 1.03f
-Cwc0 c0 vss 2.2f
-Cwc1 c1 vss 2.2f
-Cwc2 c2 vss 2.2f
-Cwnp np vss 10.7f
+XP out in np vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 m=1 $ switch P; 6.5 read 2.84 mW at tt
+XN out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.2 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 m=1 $ unstarved pull-down, 2x: half the delay at vstart is this fall
+XB0 out bt0 t0 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1 $ band switch, series, top-plate side: off, out sees only this drain; lvt, 1.5: more of C0 follows the ramp
+XC0 t0 vss sky130_fd_pr__cap_mim_m3_1 W=3.800 L=3.800 MF=1 m=1 $ band 1: ~1.6x band 0 at vtest, so tt keeps band 0; met3 plate on vss
+XB1 out bt1 t1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ 1 um: each um of drain costs band 0 ~25 ps at ss_hot
+XC1 t1 vss sky130_fd_pr__cap_mim_m3_1 W=2.000 L=2.000 MF=1 m=1 $ band 2: ~1.2x band 1; 3.0 lost 800 MHz at 0.35 V, ff_cold
+XB2 out bt2 t2 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XC2 t2 vss sky130_fd_pr__cap_mim_m3_1 W=2.800 L=2.800 MF=1 m=1 $ band 3: ~1.2x band 2; max_delay at ff_cold
 .ends vcdl_inv
 
 .subckt vcdl_tap in out vdd vss
@@ -38,7 +29,7 @@ XN2 out m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.5
 
 .subckt vcdl_dum in vdd vss
 XP1 m in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ a tap buffer's input stage: loads the A node as the tap loads B
-XN1 m in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
+XN1 m in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=1 $ 2.2, not 2: evens a with b (drift)
 .ends vcdl_dum
 
 .subckt vcdl in ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 vctrl bt2 bt1 bt0 vdd vss
@@ -81,39 +72,6 @@ Xb8 a8 b8 vbp bt2 bt1 bt0 vdd vss vcdl_inv
 Xd8 a8 vdd vss vcdl_dum
 Xt8 b8 ck8 vdd vss vcdl_tap
 * b8's next stage, as a dummy (follows XP, XN)
-XM9p vdd b8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6.5 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 m=1
-XM9n vss b8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=1
-* estimated wire loads, as drawn (b8bcc3f, extracted); plate edges, plates and np in vcdl_inv
-Cwa0 a0 vss 6.8f
-Cwb0 b0 vss 7.0f
-Cwa1 a1 vss 6.8f
-Cwb1 b1 vss 7.0f
-Cwa2 a2 vss 6.8f
-Cwb2 b2 vss 7.0f
-Cwa3 a3 vss 6.8f
-Cwb3 b3 vss 7.0f
-Cwa4 a4 vss 6.8f
-Cwb4 b4 vss 7.0f
-Cwa5 a5 vss 6.8f
-Cwb5 b5 vss 7.0f
-Cwa6 a6 vss 6.8f
-Cwb6 b6 vss 7.0f
-Cwa7 a7 vss 6.8f
-Cwb7 b7 vss 7.0f
-Cwa8 a8 vss 6.8f
-Cwb8 b8 vss 6.4f
-Cwk0 ck0 vss 4.1f
-Cwk1 ck1 vss 4.1f
-Cwk2 ck2 vss 4.1f
-Cwk3 ck3 vss 4.1f
-Cwk4 ck4 vss 4.1f
-Cwk5 ck5 vss 4.1f
-Cwk6 ck6 vss 4.1f
-Cwk7 ck7 vss 4.1f
-Cwk8 ck8 vss 4.1f
-Cwin in vss 1.9f
-Cwvbp vbp vss 107f
-Cwt0 bt0 vss 31f
-Cwt1 bt1 vss 31f
-Cwt2 bt2 vss 26f
+XM9p vdd b8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1
+XM9n vss b8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.2 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 m=1
 .ends vcdl

@@ -270,19 +270,27 @@ command and commit. R24 is partly answered; R26, R27 and R29 are not answered ye
      - The drawn line cannot reach its shortest delay
      - vcdl.toml line bench on the extracted line at three corners; the
        loop's rows on the extracted line
-     - Partly answered. The stage re-sized for its drawn wiring (efd3e5e:
-       pair 2x, starve P 1.8x, bias 1.5x) and drawn with the band MIMs over
-       the N side (b8bcc3f: hop 6.55 / 7.75 um, a / b 6.8 / 7.0 fF, was 8.6 /
-       8.9; zero DRC, LVS matched without the estimated loads). Extracted,
-       alone with its loads' input gates (signoff/vcdl.toml's line bench on
-       eaabfc4): min_delay 1189.1 / 952.1 / 735.9 ps at ss_hot / tt / ff_cold,
-       met (was 1731 / 1349 / 1063). Not met: band 0 at ss_hot 1219.0 ps at
-       vstart and 1250.4 at vtest against 1060 / 1125, because an off band's
-       floating bottom plate (2.2 fF over the substrate) loads out through
-       its MIM (doc/notes/layout-floating-plates.md; vcdl_reach). The
-       schematic carries those loads and reads 1193.3 / 1227.4 ps
-       (`signoff sim line --samples 0` on 10bbf0c); signoff/khutap.toml
-       simulates it, and vcdl gets its layout key once the reach is met.
+     - Answered on the line; the loop's record on it not yet complete. The
+       band switches sit in series between out and each MIM's top plate, the
+       bottom plates on vss, so an off band leaves out only its switch's
+       drain (cb83d6a; doc/notes/vcdl-series-bands.md), drawn in 4189.5 um2
+       (9abc91c). `signoff run signoff/vcdl.toml` on d75c009's tree: DRC,
+       LVS, PEX, the drawn line's rows and the layout fault (bt1 and bt2
+       tracks swapped, caught by LVS) passed, SIGNOFF PASS. Extracted, alone
+       with its loads' gates: band 0 at ss_hot 1030.4 / 1055.1 ps at vstart /
+       vtest (aim 1060 / 1125; was 1219.0 / 1250.4), min_delay 1012.1 / 797.6
+       / 640.3 ps at ss_hot / tt / ff_cold. vcdl has its layout key in
+       signoff/khutap.toml, benches/lock.toml and benches/dcc.toml.
+       `signoff sim signoff/khutap.toml loop` on the extracted line (working
+       tree of 5d46089 with 3f9e785's bench): every loop row met at tt and
+       ss_hot; at ff_cold loop_duty_code37 47.93 % then, 48.37 % in the
+       spec stage of `.ci/run` on a clean clone of 82073f5 (the tap dummies'
+       outputs loaded, the SAR's own calibration codes; met at all three
+       corners). doc/lock_corners.csv (`make lock-corners` on a60f706, the
+       extracted line): tt locked with model_err 21.7 % against 20, ss_hot
+       locked, ff_cold past lock.toml's 90 minutes (pending). Open: the
+       pass rows of bands 2 and 3 at 800 MHz, the line's power 2.923 mW at
+       tt extracted, the vbp pole, the release step.
    * - R25
      - References scale with vdd, benches use 1.8 V values
      - line, pfdcp and dutydet benches and the model's block runs at the
@@ -331,6 +339,28 @@ command and commit. R24 is partly answered; R26, R27 and R29 are not answered ye
        after another). The loop bench 13.5 / 15.1 / 23.2 minutes a corner;
        the model's block runs 8.39 / 6.88 minutes at ff_cold 400 / 800 MHz
        against 8 (open, four attempts in doc/notes/model-block-minutes.md).
+       On the extracted line, CI's own run of eadfcae took 3604 s and
+       failed: the dcc bench's cut of the line's input stage assumed the
+       schematic's hierarchy (mended, doc/notes/dcc-bench-flat-line.md) and
+       the model read a delay where band 3 lost pulses (mended in the model
+       bench). CI 126550e on this machine (about half the speed a core):
+       spec 118 minutes, the loop bench 54.1 / 48.0 / 86.0 a corner, the
+       interp bench at ff_cold 400 MHz past its 40; faults 3 of 3 in 2484 s;
+       exit 2 after 9340 s (doc/notes/ci-minutes.md). CI's own run of
+       2126a71 ran past its 7200 s. Since: the tap dummies' outputs carry
+       the copied buffer's load (bare, they doubled Newton's work at
+       ff_cold: the line bench there 33.2 -> 10.8 minutes,
+       doc/notes/tapdum-output-load.md); corner runs merge the extracted
+       line's fingers (one held point 178 -> 144 s); the loop's calibration
+       reads the SAR's own codes (27.9 -> 12.25 minutes at ff_cold); the
+       interp bench takes the sampler and pfd as loads (ff_cold 400 MHz
+       past 40 -> 17.5 minutes). `.ci/run` on a clean clone of 82073f5,
+       beside `make lock-corners` for its first 85 minutes: loop 69.7 /
+       62.0 / 84.2 minutes, dcc 12.0..16.0 a sample; spec stage 7012 s,
+       every miss on pending but the stale loop_duty_code37 row (met now,
+       48.37 % at ff_cold; removed after it); faults 3 of 3 in 2186 s; exit 2
+       after 9216 s. Open: the dcc bench's 24 samples (~330
+       job-minutes) and the faults stage's six model runs.
        The pfd's arm now opens on the first ref rise after start (46d8816):
        the reference run counts right, reads the sampler right and corrects
        with the right sign at all three corners (ratio 0.86 / 0.96 / 0.91;

@@ -236,7 +236,76 @@ def alter_pulse(source, values):
 
 
 def env(name, default=None):
+    """An environment variable that signoff sets; $SIGNOFF_NETLIST gives merged_netlist's copy."""
     value = os.environ.get(name, default)
     if value is None:
         raise SimError(f"${name} is not set: run this bench through signoff (see README)")
+    if name == "SIGNOFF_NETLIST":
+        return str(merged_netlist(Path(value), Path(env("SIGNOFF_HEADER"))))
     return value
+
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+FINGER = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet\S*)\s+(.*)$", re.I)
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.e]+)(meg|[tgkmunpf])?", text.lower())
+    if not match:
+        raise SimError(f"not a SPICE number: {text!r}")
+    return float(match[1]) * SUFFIX.get(match[2], 1.0)
+
+
+def merge_fingers(text):
+    """Each .subckt's transistors that share drain, gate, source, bulk, model and size, as one
+    device with m=N and the mean of their junction areas and perimeters (junction charge is
+    linear in both, so the sum is kept). Magic writes every finger of a device as its own line:
+    the extracted vcdl's 265 devices become 165, 19 % off a whole-deck point at ff_cold."""
+    out, groups = [], {}
+    for line in text.replace("\n+", " ").split("\n"):
+        match = FINGER.match(line.strip())
+        if match:
+            drain, gate, source, bulk, model, rest = match.groups()
+            params = dict(word.split("=", 1) for word in rest.split())
+            if set(params) - {"ad", "as", "pd", "ps", "w", "l"}:
+                out.append(line)  # m, mult, nf or sa/sb: left as written
+                continue
+            ad, as_, pd, ps = (spice_number(params.get(key, "0")) for key in ("ad", "as", "pd", "ps"))
+            if source < drain:
+                drain, source, ad, as_, pd, ps = source, drain, as_, ad, ps, pd
+            key = (drain, gate, source, bulk, model, params["w"], params["l"])
+            if key not in groups:
+                groups[key] = []
+                out.append(key)
+            groups[key].append((ad, as_, pd, ps))
+            continue
+        out.append(line)
+    lines = []
+    for index, item in enumerate(out):
+        if isinstance(item, str):
+            lines.append(item)
+            continue
+        drain, gate, source, bulk, model, width, length = item
+        areas = groups[item]
+        count = len(areas)
+        ad, as_, pd, ps = (sum(one[k] for one in areas) / count for k in range(4))
+        lines.append(f"Xf{index} {drain} {gate} {source} {bulk} {model} w={width} l={length} "
+                     f"ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g}" + (f" m={count}" if count > 1 else ""))
+    return "\n".join(lines)
+
+
+def merged_netlist(path, header):
+    """path's text with merge_fingers, written beside it once. Mismatch runs keep every finger:
+    the kit draws each device's offset once, with a sigma from its own w and l, and a merged
+    device would draw one offset for N fingers."""
+    if re.search(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*1\b", header.read_text()):
+        return path
+    merged = path.with_name(path.stem + "_merged" + path.suffix)
+    if merged.is_file() and merged.stat().st_mtime >= path.stat().st_mtime:
+        return merged
+    text = path.read_text()
+    fewer = merge_fingers(text)
+    if fewer.count("\n") == text.replace("\n+", " ").count("\n"):
+        return path  # nothing drawn: no copy
+    merged.write_text(fewer)
+    return merged

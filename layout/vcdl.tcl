@@ -3,15 +3,17 @@
 
 # ---- sizes (blocks/vcdl.spice) -------------------------------------------------------
 set psW 13.5; set psNF 4; set psL 0.35     ;# starve P, psNF x psW; psW <= 13.5 (LU.3)
-set pW 3.25; set nW 2.25                     ;# switch pair, a finger; 2 on one drain (out)
-set capW {3.0 3.0 2.8}                       ;# bands 0 1 2
-set swW  {2 2 2}                             ;# their switches
-set t1P 1;  set t1N 2;  set t2P 6;  set t2N 3 ;# tap, and the dummy's first stage
-set e9P 6.5; set e9N 4.5                     ;# b8's dummy, one finger
-set mimES 0.4                                ;# MIM end contact; the kit's 1.2 tail loads the floating plate
+set pW 3; set nW 2.1                         ;# switch pair, a finger; 2 on one drain (out)
+set capW {3.8 2.0 2.8}                       ;# bands 0 1 2
+set swW  {1.5 1 1}                           ;# their switches (lvt), in series to the top plates
+set t1P 1;  set t1N 2;  set t2P 6;  set t2N 3 ;# tap
+set d1N 2.2                                  ;# the dummy's N
+set e9P 6; set e9N 4.2                       ;# b8's dummy, one finger
+set mimES 0.4                                ;# MIM end contact; the tail takes the vss tie
 set mimT [expr {0.66+$mimES}]                ;# plate cell width less w
-set pdW 12; set mvW 6.1; set mvNF 10; set mvL 0.5
-set rfL 10.5; set rfN 4; set rvL 3.1         ;# RF as rfN legs in series (rfN even)
+set pdW 12; set mvW 3.3; set mvNF 10; set mvL 0.25
+set mvP [expr {$mvL+0.29}]                   ;# MV's finger pitch
+set rfL 10; set rfN 4; set rvL 2.6           ;# RF as rfN legs in series (rfN even)
 
 proc f {v} {format %.3f $v}
 proc r {layer x1 y1 x2 y2} {
@@ -45,9 +47,10 @@ proc lab {name layer x1 y1 x2 y2} {
 # ---- row heights -------------------------------------------------------------------
 # N side: the band plates stacked over the switches and N; P side: PS and P.
 lassign $capW c0 c1 c2
-set yc2 0.25                                 ;# plates, bottom up: 2 1 0
-set yc1 [expr {$yc2 + $c2 + 0.4 + 1.2}]      ;# bt2 between 2 and 1
-set yc0 [expr {$yc1 + $c1 + 0.4 + 1.6}]      ;# bt1, bt0 between 1 and 0
+set gC 0.84                                  ;# capm to capm on one bottom plate (capm.2a)
+set yc2 0.25                                 ;# plates' m3, bottom up: 2 1 0; one sheet on vss
+set yc1 [expr {$yc2 + $c2 + $gC}]
+set yc0 [expr {$yc1 + $c1 + $gC}]
 set ynt [expr {$yc0 + $c0 + 0.4 + 0.31}]     ;# nfet gate pads, top; 0.3 over plate 0
 set yio  [expr {$ynt+0.2}]  ;# in / out track (m2), 0.5 over plate 0
 set yvbp [expr {$yio+0.9}]  ;# vbp track (m2), on the pfet pads
@@ -104,11 +107,10 @@ pdev vcdl_t2p $t2P
 ndev vcdl_n  $nW
 ndev vcdl_n9 $e9N
 ndev vcdl_t1n $t1N
+ndev vcdl_d1n $d1N
 ndev vcdl_t2n $t2N
-# band 0's switch: pad below, in the gap with bt1
-dev vcdl_b0 sky130_fd_pr__nfet_01v8 [list guard 0 topc 0 botc 1 w [lindex $swW 0] l 0.15]
-foreach k {1 2} {ndev vcdl_b$k [lindex $swW $k]}
-ndev vcdl_mv $mvW sky130_fd_pr__nfet_01v8_lvt $mvL $mvNF
+foreach k {0 1 2} {ndev vcdl_b$k [lindex $swW $k] sky130_fd_pr__nfet_01v8_lvt}
+ndev vcdl_mv $mvW sky130_fd_pr__nfet_01v8_lvt $mvL
 foreach k {0 1 2} {
     set w [lindex $capW $k]
     dev vcdl_c$k sky130_fd_pr__cap_mim_m3_1 [list w $w l $w end_spacing $mimES]
@@ -117,62 +119,66 @@ dev vcdl_rf sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $rfL guard 0]
 dev vcdl_rv sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $rvL guard 0]
 
 # ---- starved inverter ------------------------------------------------------------------
-# Plates stacked on the N side, capm to the right (turned 180), their top-plate contacts
-# under one m4 strap from out. Each switch under its plate; its drain meets the plate in
-# the plate's tail, clear of capm (capm.8). Plates 1.2 / 1.6 apart (capm.2b), the bt
-# tracks between them; out's m3 island 1.2 above the stack.
-set WD  1.6
-set xs  1.35    ;# switches
-set xv  0.5     ;# their vss strap
+# Plates stacked on the N side, capm to the right (turned 180), their m3 one sheet on vss,
+# tied in the tails. The band switches stand in a column right of out's m1 spine, drains
+# on it; each source on m2 to an m3 island right of the plates, m4 back to its top plate.
+set xv  0.5     ;# plates' vss strap
 set hp  [expr {0.32*$psNF}]
 set xps [expr {0.44+$hp}]                        ;# PS
 set xp  [expr {$xps+$hp+1.0}]                    ;# P over N
-set xo  [expr {$xp+0.88}]                        ;# out's bar and m4 strap
+set xo  [expr {$xp+0.88}]                        ;# out's bar and spine
 set xr  [expr {$xo+0.6}]                         ;# plates' right edge
+set xsw [expr {$xo+0.44}]                        ;# switch gates; gate vias 0.14 off the spine
+set xis [expr {$xr+1.39}]                        ;# islands, 1.34 from capm (capm.11)
 set cmax [tcl::mathfunc::max {*}$capW]
-set WI  [expr {ceil(20*max($xo+0.055, $cmax+$mimT+1.2-$WD))/20.0}]
-# band k: plate bottom, switch pad top (band 0: diff bottom, pad below), drain via.
-# The bt tracks run in the gaps: under a floating plate each put 0.4..1 fF on it.
-lassign $swW s0 s1 s2
-set yt2 [expr {$yc1-0.7}]
-set yt1 [expr {$yc0-1.2}]
-set yd0 [expr {$yc0-0.2}]
-set band [list \
-    0 [list $yc0 $yd0 [expr {max($yc0+0.25, $yd0+0.3)}]] \
-    1 [list $yc1 $yt1 [expr {$yt1-0.39-$s1/2.0}]] \
-    2 [list $yc2 $yt2 [expr {$yt2-0.39-$s2/2.0}]]]
+set WI  [expr {ceil(20*($xo+0.055))/20.0}]
+# dummy: a's islands 1.34 from b's widest capm too
+set WD  [expr {max(1.6, ceil(20*($xis+1.79-$xr+$cmax-$WI))/20.0)}]
+# switch k's gate pad, top: band 0 under the dummy's vss jog, then w + 0.8 a band (poly.2)
+set ysw [expr {[nbot [expr {max($t1N,$d1N)}]]-0.63}]
+set yts {}
+foreach ws $swW {lappend yts $ysw; set ysw [expr {$ysw-$ws-0.8}]}
 set ybt {}
+set yvs {}
 load vcdl_inv -silent
 foreach k {0 1 2} {
-    lassign [dict get $band $k] yc yt yv
+    set yc [lindex [list $yc0 $yc1 $yc2] $k]
     set w  [lindex $capW $k]
     set ws [lindex $swW $k]
-    at vcdl_c$k [expr {$xr - ($w+$mimT)/2.0}] [expr {$yc + ($w+0.4)/2.0}] 180
-    if {$k == 0} {
-        at vcdl_b0 $xs [expr {$yt + $ws/2.0 - 0.155}]
-        set yb $yt
-        set yg [expr {$yt-0.3}]
-    } else {
-        nat vcdl_b$k $ws $xs $yt
-        set yb [nbot $ws $yt]
-        set yg [expr {$yt+0.1}]
-    }
-    # source: to the rail (band 2) or the strap
-    if {$k == 2} {
-        tovss [expr {$xs-0.22}] $yb
-    } else {
-        r m1 [expr {$xv-0.115}] [expr {$yb+0.1}] [expr {$xs-0.105}] [expr {$yb+0.4}]
-    }
-    # drain to the plate's tail, clear of capm
-    set xd [expr {$xs+0.22}]
-    set x2 [expr {min(max($xd, $xr-$w-$mimT+0.205), $xr-0.48-$w)}]
-    via 1 $xd $yv
-    via 2 $x2 $yv
-    if {$x2 != $xd} {r m2 [expr {$xd-0.15}] [expr {$yv-0.15}] [expr {$x2+0.15}] [expr {$yv+0.15}]}
-    via 1 $xs $yg
-    lappend ybt $yg
+    set ysw [lindex $yts $k]
+    set ym [expr {$yc + ($w+0.4)/2.0}]
+    at vcdl_c$k [expr {$xr - ($w+$mimT)/2.0}] $ym 180
+    # bottom plate: via2 in the tail, clear of capm and the bt tracks, to the vss strap
+    set x2 [expr {$xr-$w-$mimT+0.205}]
+    foreach y $yts {if {abs($ym-$y+0.115) < 0.45} {set ym [expr {$yc+0.5}]}}
+    via 1 $x2 $ym
+    via 2 $x2 $ym
+    r m1 [expr {$xv-0.115}] [expr {$ym-0.15}] [expr {$x2+0.145}] [expr {$ym+0.15}]
+    lappend yvs $ym
+    # switch: drain on the spine, source to the island, gate on bt_k
+    nat vcdl_b$k $ws $xsw $ysw
+    set yb [nbot $ws $ysw]
+    set yl [expr {$yb+min(0.3, $ws/2.0)}]
+    r m1 $xo $yb [expr {$xsw-0.115}] [expr {$yb+$ws}]
+    via 1 [expr {$xsw+0.22}] $yl
+    r m2 [expr {$xsw+0.09}] [expr {$yl-0.15}] [expr {$xis+0.15}] [expr {$yl+0.15}]
+    via 2 $xis $yl
+    via 3 $xis $yl
+    r m3 [expr {$xis-0.25}] [expr {$yl-0.25}] [expr {$xis+0.25}] [expr {$yl+0.25}]
+    # m4 into the plate's top contact (yc+0.4 .. yc+w, right edge xr-0.4)
+    set yj [expr {min(max($yl, $yc+0.6), $yc+$w-0.2)}]
+    r m4 [expr {$xr-0.5}] [expr {$yj-0.2}] [expr {$xis+0.25}] [expr {$yj+0.2}]
+    r m4 [expr {$xis-0.25}] [expr {min($yl,$yj)-0.25}] [expr {$xis+0.25}] [expr {max($yl,$yj)+0.25}]
+    via 1 $xsw [expr {$ysw-0.115}]
+    lappend ybt [expr {$ysw-0.115}]
+    if {$k == 2} {set ysb $yb}
 }
-r m1 [expr {$xv-0.115}] 0.3 [expr {$xv+0.115}] [expr {$yd0+0.4}]
+r m1 [expr {$xv-0.115}] 0.3 [expr {$xv+0.115}] [expr {[tcl::mathfunc::max {*}$yvs]+0.15}]
+# plate gaps filled as wide as the wider plate: one m3 sheet (capm.2b)
+foreach {ylo yhi w} [list [expr {$yc2+$c2+0.4}] $yc1 [expr {max($c2,$c1)}] \
+                          [expr {$yc1+$c1+0.4}] $yc0 [expr {max($c1,$c0)}]] {
+    r m3 [expr {$xr-$w-$mimT}] [expr {$ylo-0.1}] $xr [expr {$yhi+0.1}]
+}
 # N and P, 2 fingers on one drain (out): one-finger cells 0.44 apart, their gate pads
 # joined by one contact bar. The kit's 2-finger cell at L 0.15 puts one pad on each side.
 foreach dx {-0.22 0.22} {
@@ -189,20 +195,23 @@ glink $xp
 r m1 [expr {$xp-0.18}] [expr {$ynt-0.23}] [expr {$xp+0.18}] [expr {$yio+0.13}]
 io $xp
 iotrack 0 [expr {$xp+0.13}]
-foreach dx {-0.44 0.44} {tovss [expr {$xp+$dx}] [nbot $nW]}
-# out: N's drain on m2 to the track, P's to the bar, the bar to m4 over the plates
+# N's sources: one stripe to the rail; the other joins it under N, off out's spine
+set ynv [expr {[nbot $nW]-0.45}]
+tovss [expr {$xp-0.44}] [nbot $nW]
+r m1 [expr {$xp-0.555}] $ynv [expr {$xp+0.555}] [expr {$ynv+0.3}]
+r m1 [expr {$xp+0.325}] $ynv [expr {$xp+0.555}] [expr {[nbot $nW]+0.3}]
+# out: N's drain on m2 to the track, P's to the bar, the bar down as the switches' spine
 set ynj [expr {$ynt-0.39-0.25}]
 via 1 $xp $ynj
-r m2 [expr {$xp-0.13}] [expr {$ynj-0.15}] [expr {$xp+0.53}] [expr {$ynj+0.15}]
-r m2 [expr {$xp+0.27}] $ynj [expr {$xp+0.53}] $yio
-iotrack [expr {$xp+0.27}] $WI
+r m2 [expr {$xp-0.13}] [expr {$ynj-0.15}] [expr {$xo+0.13}] [expr {$ynj+0.15}]
+via 1 $xo $ynj
+iotrack [expr {$xo-0.13}] $WI
 set yup [expr {$yvbp+0.5}]
 via 1 $xp $yup
 r m2 [expr {$xp-0.13}] [expr {$yup-0.15}] $xo [expr {$yup+0.15}]
-r m1 [expr {$xo-0.115}] [expr {$yio-0.18}] [expr {$xo+0.115}] [expr {$yup+0.18}]
+r m1 [expr {$xo-0.115}] $ysb [expr {$xo+0.115}] [expr {$yup+0.18}]
 io $xo
-up4 $xo $yup
-r m4 [expr {$xo-0.2}] 0.65 [expr {$xo+0.2}] [expr {$yup+0.165}]
+via 1 $xo $yup
 # PS: gates on vbp, even stripes to vdd, odd to np with P's source
 pat vcdl_ps $psW $xps
 r m1 [expr {$xps-$hp+0.165}] $ypb [expr {$xps+$hp-0.165}] [expr {$ypb+0.23}]
@@ -217,24 +226,28 @@ via 1 [expr {$xp+0.44}] $ynp
 r m2 [expr {$xps-$hp+0.64-0.13}] [expr {$ynp-0.15}] [expr {$xp+0.57}] [expr {$ynp+0.15}]
 
 # ---- dummy on a: a tap's input stage ----------------------------------------------------
-# 1/2, drawn alike in the dummy and the tap; returns its drain bar's x
-proc first {} {
+# 1/2 (N 2.2 in the dummy), drawn alike in the dummy and the tap; returns its drain bar's x
+proc first {nc nw} {
     pat vcdl_t1p $::t1P 0.6
-    nat vcdl_t1n $::t1N 0.6
+    nat $nc $nw 0.6
     tovdd 0.38 [ptop $::t1P]
-    tovss 0.38 [nbot $::t1N]
+    # source to the rail at x 1.3: the inverter's switch column runs below x 0.38
+    set yj [expr {[nbot $nw]-0.47}]
+    r m1 0.265 $yj 0.495 [expr {[nbot $nw]+0.3}]
+    r m1 0.265 $yj 1.415 [expr {$yj+0.31}]
+    tovss 1.3 [expr {$yj+0.1}]
     glink 0.6
     io 0.6
-    dbar 0.6 $::t1N
+    dbar 0.6 $nw
 }
 load vcdl_dum -silent
-first
+first vcdl_d1n $d1N
 iotrack 0 $WD
 
 # ---- tap on b: 1/2 then 6/3, ck on m4 to the top edge ------------------------------------
 set WT 2.8
 load vcdl_tap -silent
-set xm [first]
+set xm [first vcdl_t1n $t1N]
 pat vcdl_t2p $t2P 2.0
 nat vcdl_t2n $t2N 2.0
 tovss 1.78 [nbot $t2N]
@@ -288,15 +301,17 @@ r m2 [expr {$xrl-0.13}] [expr {$yr0+0.8}] [expr {$xrl+0.13}] [expr {$yvbp+0.15}]
 set xrv [expr {$xrl+0.9}]
 at vcdl_rv $xrv [expr {$yr0+$hv}]
 tovss $xrv [expr {$yr0+0.5}]
-set hm [expr {0.79*$mvNF/2.0}]
+set hm [expr {$mvP*$mvNF/2.0}]
 set xmv [expr {$xrv+1.24+$hm}]
 set ymv [expr {3.7 + $mvW/2.0 + 0.235}]
-at vcdl_mv $xmv $ymv 180
+# one-finger cells on a shared pitch: at L < 0.26 the kit's multi-finger cell
+# alternates its gate pads, one side on the sources' risers
+for {set k 0} {$k < $mvNF} {incr k} {at vcdl_mv [expr {$xmv-$hm+$mvP*($k+0.5)}] $ymv 180}
 # sources up to ns, drains to vbp on m2
 set ymt [expr {$ymv + $mvW/2.0}]
 set yns [expr {$ymt+1.2}]
 for {set k 0} {$k <= $mvNF} {incr k} {
-    set xs [expr {$xmv-$hm+0.79*$k}]
+    set xs [expr {$xmv-$hm+$mvP*$k}]
     if {$k % 2 == 0} {
         r m1 [expr {$xs-0.115}] $ymt [expr {$xs+0.115}] [expr {$yns+0.3}]
     } else {
@@ -307,7 +322,7 @@ for {set k 0} {$k <= $mvNF} {incr k} {
 r m1 [expr {$xrv-0.125}] $yns [expr {$xmv+$hm+0.115}] [expr {$yns+0.3}]
 r m1 [expr {$xrv-0.125}] [expr {$yr0+2*$hv-2.1}] [expr {$xrv+0.125}] [expr {$yns+0.3}]
 r m1 [expr {$xmv-$hm+0.165}] 3.7 [expr {$xmv+$hm-0.165}] 3.93
-set xpd [expr {$xmv-$hm+0.79*(2*round(($hm-0.8)/1.58-0.5)+1)}]   ;# on a drain stripe: its via joins the riser
+set xpd [expr {$xmv-$hm+$mvP*(2*round(($hm-0.8)/(2*$mvP)-0.5)+1)}]   ;# on a drain stripe: its via joins the riser
 pat vcdl_pd $pdW $xpd
 tovdd [expr {$xpd-0.32}] [ptop $pdW]
 r m1 [expr {$xpd-0.18}] [expr {$yvbp-0.13}] [expr {$xpd+0.435}] [expr {$yvbp+0.13}]

@@ -74,8 +74,8 @@ def step_response(params, fin_hz, duty_pct, band, seed=1, cycles=LOOP_CYCLES):
     period = 1 / fin_hz
     v0 = vctrl_for(params, band, (1 - START_SHORT) * period)
     if v0 is None:
-        # as the loop bench: the shortest point of the band's range, still short of T
-        v0 = 1.35
+        # as the loop bench: the shortest point the band was measured at, still short of T
+        v0 = max(v for v, td in zip(params.vgrid, params.td[band]) if np.isfinite(td))
     return start_response(params, fin_hz, duty_pct, band, v0, seed, cycles), v0
 
 

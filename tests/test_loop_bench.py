@@ -125,3 +125,16 @@ def test_reference_cycles_catch_a_swapped_pump(tmp_path):
     reference_ran(done)
     assert figures["ref_vctrl_move_mv"] > 0
     assert figures["ref_correction_ok"] == 0 and figures["ref_right"] == 0
+
+
+def test_lock_job_simulates_the_loop_benchs_cells():
+    """make lock's configuration names every cell, and each cell's layout, that CI's loop bench simulates."""
+    import tomllib
+    ci = tomllib.loads((ROOT / "signoff" / "khutap.toml").read_text())
+    lock = tomllib.loads((ROOT / "benches" / "lock.toml").read_text())
+    loop = next(bench for bench in ci["bench"] if bench["name"] == "loop")
+    whole = next(bench for bench in lock["bench"] if bench["name"] == "loop")
+    assert whole["cell"] == loop["cell"]
+    assert lock["library"]["cells"] == ci["library"]["cells"]
+    assert lock["library"].get("layout") == ci["library"].get("layout")
+    assert lock.get("cell", []) == ci.get("cell", [])

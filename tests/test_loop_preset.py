@@ -72,6 +72,38 @@ def test_sar_without_a_pulse_at_code_0_fails():
         loop.sar(lambda pol, code: np.nan)
 
 
+def sar_on_trials(curve, code0, offset=0.0):
+    """The calibration's SAR with its trials read from curve (pol's duty against code)."""
+    pol = 0 if code0 > 50 + offset else 1
+    reads, read = ({0: code0} if pol == 0 else {}), []
+
+    def duty_at(p, code):
+        if p != pol:
+            return code0 if code == 0 else np.nan
+        return loop.trial_duty(reads, code, lambda c: read.append(c) or curve(c))
+    return loop.sar(duty_at, offset), sorted(read), reads
+
+
+def test_sar_trials_read_until_the_bracket_is_narrow():
+    # a bowed curve: the trials read 128, 64, 96, 80 and interpolate the last four bits
+    def curve(code):
+        return 47.2 + 0.04 * code + 0.00005 * code * code
+    (pol, code), read, reads = sar_on_trials(curve, 47.0)
+    assert (pol, code) == loop.sar(lambda p, c: curve(c) if p else 47.0)
+    assert read == [64, 80, 96, 128]
+    # the fixed grid's code from the same reads: its 64..96 span is read
+    assert loop.grid_code(reads, pol, 47.0, 0.0) == code
+
+
+def test_sar_trials_read_code_0_and_a_vanished_pulse():
+    # low crossing: the bracket under 16 needs the pol's own code 0
+    (pol, code), read, _ = sar_on_trials(lambda c: 49.9 + 0.04 * c, 47.0)
+    assert (pol, code, read[0]) == (1, 2, 0)
+    # a trial next to a lost pulse is read, not interpolated
+    (pol, code), read, _ = sar_on_trials(lambda c: np.nan if c > 90 else 47.0 + 0.02 * c, 47.0)
+    assert (pol, code) == (1, 90) and 90 in read
+
+
 def test_loop_length_follows_the_model():
     # start, half again the model's settling, the lock window, a margin; a floor; fixed without it
     assert loop.loop_length(100) == loop.START_AT + 150 + loop.WINDOW + loop.LOOP_MARGIN

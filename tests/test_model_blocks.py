@@ -121,3 +121,14 @@ def test_trim_top_keeps_the_line_and_its_caps(tmp_path):
 def test_line_top_is_the_metered_top(tmp_path):
     top, _ = model_blocks.held_top(tmp_path, "line", model_blocks.LINE_DROP)
     assert top.read_text() == model_blocks.deck.metered_top(drop=model_blocks.LINE_DROP)[0]
+
+
+@pytest.mark.parametrize("log, failed", [(FF_COLD_OP, "1"), (TT_OP, "0")])
+def test_probe_inside_the_run(tmp_path, log, failed):
+    import subprocess
+    lines = model_blocks.probe_lines(tmp_path, "line")
+    assert lines[0] == "set gmin_failed = `sh line_op.sh`" and "option gminsteps=0" in lines
+    (tmp_path / "line.log").write_text(log)
+    done = subprocess.run(["sh", "line_op.sh"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.stdout.strip() == failed
+    assert model_blocks.deck.gmin_options("line", tmp_path / "line_first.log") == ([".options gminsteps=0"] if failed == "1" else [])

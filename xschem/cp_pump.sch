@@ -134,7 +134,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 900 0 0 {name=CREP model=cap_mim_m3_1 W=16
 T {0.5 pF on vrep: dominant pole of the match loop; holds the dump node steady} 440 820 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 870 0 0 {name=l79 lab=vrep}
 C {lab_pin.sym} 400 930 0 0 {name=l80 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 900 0 0 {name=CL model=cap_mim_m3_1 W=29 L=29 MF=2 spiceprefix=X}
-T {loop capacitor: 2 x 29 x 29 um = 3.4 pF; a <= 0.22 at band 3's foot} 640 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 900 0 0 {name=CL model=cap_mim_m3_1 W=32 L=32 MF=2 spiceprefix=X}
+T {loop capacitor: 2 x 32 x 32 um = 4.1 pF; bandwidth <= fin / 20 in band 3 at tt, 400 MHz (3.4 pF read fin / 17.7)} 640 820 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 870 0 0 {name=l81 lab=vctrl}
 C {lab_pin.sym} 600 930 0 0 {name=l82 lab=vss}

@@ -4,11 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {tapsamp_clkbuf: one small inverter (the load ck0 sees; yb = not a, closes the rank-1 x pull-downs) driving the rank-1 clock buffer (y = a); y2 = not y clocks rank 2 half a cycle later.} -400 -400 0 0 0.3 0.3 {}
+T {tapsamp_clkbuf: one small inverter (the load ck0 sees; yb = not a, closes the rank-1 x pull-downs) driving the rank-1 clock buffer (y = a); y2 = not y clocks rank 2 half a cycle later, y3 = not y2 is rank 2's other phase.} -400 -400 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=a}
 C {opin.sym} -400 -260 0 0 {name=p2 lab=yb}
 C {opin.sym} -400 -220 0 0 {name=p3 lab=y}
 C {opin.sym} -400 -180 0 0 {name=p4 lab=y2}
+C {opin.sym} -400 -160 0 0 {name=p7 lab=y3}
 C {iopin.sym} -400 -140 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -120 0 0 {name=MP1 W=1.0 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -47,3 +48,15 @@ C {lab_pin.sym} 420 90 0 0 {name=l22 lab=y2}
 C {lab_pin.sym} 420 150 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 420 120 0 0 {name=l24 lab=vss}
 T {half the PMOS} 440 100 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -120 0 0 {name=MP4 W=1.5 L=0.15 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 -120 0 0 {name=l41 lab=y2}
+C {lab_pin.sym} 620 -150 0 0 {name=l42 lab=vdd}
+C {lab_pin.sym} 620 -90 0 0 {name=l43 lab=y3}
+C {lab_pin.sym} 620 -120 0 0 {name=l44 lab=vdd}
+T {rank-2 ckb from y2, not from y: y's load sets rank 1's aperture} 640 -140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 120 0 0 {name=MN4 W=0.75 L=0.15 nf=1 mult=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 nrd=0.3867 nrs=0.3867 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 120 0 0 {name=l45 lab=y2}
+C {lab_pin.sym} 620 90 0 0 {name=l46 lab=y3}
+C {lab_pin.sym} 620 150 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} 620 120 0 0 {name=l48 lab=vss}
+T {half the PMOS} 640 100 0 0 0.15 0.15 {}

@@ -49,49 +49,49 @@ Blocks are SPICE subcircuits in `blocks/`, most built from xschem leaf cells in 
 
 ## Results
 
-Every figure below is from the transistor schematic (kit devices with junction areas,
-estimated wire loads; the line's are its drawing's, measured by extraction), except the model's
-rows, which are the phase-domain model with parameters from block runs at the same corner, the
-logic's rows (RTL in Icarus around the model) and the flow's (the routed logic). The extracted
-line's own figures are below the table. "CI 1d9a0ca" is `.ci/run` on a clean clone of 1d9a0ca
-with an empty HOME and the machine to itself; "lock-corners" is `make lock-corners`
-(doc/lock_corners.csv).
+Every figure below is from the spec stage of `.ci/run` on a clean clone of 82073f5, empty HOME,
+on this machine (8 cores, AMD EPYC, about half the speed a core of CI 1d9a0ca's), unless its row
+names CI 126550e (the same machine; its benches have not changed since). The line is its
+extraction (signoff's PEX of build/layout/vcdl.gds); the other blocks are their transistor
+schematics. The model's rows are the phase-domain model with parameters from block runs at the
+same corner. The logic's rows are RTL in Icarus around the model; the flow's are the routed logic.
+"lock-corners" is `make lock-corners` (doc/lock_corners.csv).
 
 | row (limit) | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| duty_trimmed (>= 48 <= 52 %) | 49.61 | 50.22 | 49.94 | CI 1d9a0ca, reference run |
-| duty_trimmed_mismatch (>= 48 <= 52 %), 8 samples | 49.92..50.18 | 50.38..50.82 | 49.58..49.80 | CI 1d9a0ca, dcc bench |
-| tap_spacing (<= 12 ps), worst of 8 | 7.56 | 6.60 | 6.72 | CI 1d9a0ca |
-| tap_spacing_stretch (<= 8 ps), stretch | 7.56 | 6.60 | 6.72 | CI 1d9a0ca |
-| line_min_delay (<= 1190 ps) | 923.6 | 1168.2 | 738.2 | CI 1d9a0ca |
-| line_max_delay (>= 2625 ps) | 4832.9 | 5968.0 | 3622.9 | CI 1d9a0ca |
-| band_overlap (>= 10 %) | 54.2 | 41.8 | 61.9 | CI 1d9a0ca |
-| interp_dnl (<= 0.5 LSB), 800 / 400 MHz | 0.2955 / 0.2250 | 0.2531 / 0.2226 | 0.3823 / 0.2931 | CI 1d9a0ca |
-| interp_monotonic (>= 1), 800 / 400 MHz | 1 / 1 | 1 / 1 | 1 / 1 | CI 1d9a0ca |
-| lock_typical, lock_corners (>= 1) | 1 | 0 (missed) | 1 | CI 1d9a0ca, settling and reference runs (ss_hot: the logic's flag, signoff/pending) |
-| static_phase_error (<= 25 ps) | 1.996 | 0.282 | 4.899 | CI 1d9a0ca, settling run |
-| vctrl_locked (>= 0.35 <= 1.35 V) | 0.716 | 1.034 | 0.923 | CI 1d9a0ca, settling run |
-| power (<= 8 mW) | 7.546 | - | - | CI 1d9a0ca, reference run |
-| model_agreement (<= 20 %) | 3.4 | 68.3 (missed) | 3.4 | CI 1d9a0ca, settling run against the model |
-| lock_cycles (<= 8000 cycles), 800 / 400 MHz | 1984 / 2200 | 1984 / 2064 | 2112 / 2168 | CI 1d9a0ca, model bench |
-| loop_bandwidth (<= 0.05), 800 / 400 MHz | 0.0257 / 0.0448 | 0.0102 / 0.0427 | 0.0317 / 0.0415 | CI 1d9a0ca, model bench |
-| jitter (<= 3.5 ps) | - | not run | - | no bench yet |
-| logic rows (failures 0, unknown outputs 0, trim_fail and false lock flagged) | 0, 0, 1, 1 | - | - | CI 1d9a0ca |
-| flow setup / hold slack (>= 0 ns), violations (<= 0) | 0.792 / 0.107 / 0 | - | - | CI 1d9a0ca, flow bench |
-| vctrl_node_flat (<= 5 %) | 4.71 | 4.02 | 5.72 (missed) | CI 1d9a0ca |
-| window_kick (<= 2 mV) | 1.231 | 1.044 | 1.468 | CI 1d9a0ca |
-| detector_offset (<= 0.5 %) | 0.0039 | 0.0430 | 0.0195 | CI 1d9a0ca |
-| detector_ripple (<= 0.2 %) | 0.223 (missed) | 0.136 | 0.377 (missed) | CI 1d9a0ca |
-| pump_offset (<= 8 ps) | 6.10 | 7.93 | 8.13 (missed) | CI 1d9a0ca |
-| pump_match (<= 2 %) | 0.123 | 0.416 | 0.280 | CI 1d9a0ca |
-| pfd_reset_pulse (<= 250 ps) | 181.5 | 230.1 | 141.4 | CI 1d9a0ca |
-| line_pass_400 (<= 0.35 V) | 0.35 | 0.35 | 0.35 | CI 1d9a0ca |
-| line_pass_800_b2 (<= 0.35 V) | 1.159 (missed) | 1.101 (missed) | 0.35 | CI 1d9a0ca |
-| line_pass_800_b3 (<= 0.35 V) | 1.159 (missed) | no point passes (missed) | 1.217 (missed) | CI 1d9a0ca |
-| line_drift (<= 1 %) | 1.44 (missed) | 1.11 (missed) | 0.57 | CI 1d9a0ca |
-| interp_duty_spread (<= 0.5 %), 800 / 400 MHz | 2.64 / 1.78 (missed) | 1.85 / 1.66 (missed) | 2.38 / 2.78 (missed) | CI 1d9a0ca |
-| loop_duty_code37 (>= 48 <= 52 %) | 50.35 | 50.96 | 48.65 | CI 1d9a0ca, held deck |
-| loop_lock_flag (>= 1) | 1 | 0 (missed) | 1 | CI 1d9a0ca, settling run |
+| duty_trimmed (>= 48 <= 52 %) | 49.86 | 50.02 | 49.76 | reference run |
+| duty_trimmed_mismatch (>= 48 <= 52 %), 8 samples | 49.98..50.26 | 50.46..50.84 | 49.60..49.90 | dcc bench |
+| tap_spacing (<= 12 ps), worst of 8 | 10.51 | 8.19 | 6.48 | line bench |
+| tap_spacing_stretch (<= 8 ps), stretch | 10.51 (missed) | 8.19 (missed) | 6.48 | line bench |
+| line_min_delay (<= 1190 ps) | 800.9 | 1015.1 | 649.0 | line bench |
+| line_max_delay (>= 2625 ps) | 4861 | 5688 | 3815 | line bench |
+| band_overlap (>= 10 %) | 28.1 | 22.5 | 31.7 | line bench |
+| interp_dnl (<= 0.5 LSB), 800 / 400 MHz | 0.4079 / 0.1944 | 0.1837 / 0.4586 | 0.2762 / 0.2907 | interp bench |
+| interp_monotonic (>= 1), 800 / 400 MHz | 1 / 1 | 1 / 1 | 1 / 1 | interp bench |
+| lock_typical, lock_corners (>= 1) | 1 | 1 | 1 | settling and reference runs |
+| static_phase_error (<= 25 ps) | 4.889 | 1.448 | 3.458 | settling run |
+| vctrl_locked (>= 0.35 <= 1.35 V) | 0.556 | 0.749 | 1.191 | settling run |
+| power (<= 8 mW) | 7.355 | - | - | reference run |
+| model_agreement (<= 20 %) | 3.4 | 5.3 | 16.0 | settling run against the model |
+| lock_cycles (<= 8000 cycles), 800 / 400 MHz | 1984 / 2192 | 2024 / 2200 | 2288 / 2168 | model bench |
+| loop_bandwidth (<= 0.05), 800 / 400 MHz | 0.0243 / 0.0459 | 0.0160 / 0.0432 | 0.0365 / 0.0471 | model bench |
+| jitter (<= 3.5 ps rms) | - | no bench yet | - | signoff/pending |
+| logic rows (failures 0, unknown outputs 0, trim_fail and false lock flagged) | 0, 0, 1, 1 | - | - | logic bench |
+| flow setup / hold slack (>= 0 ns), violations (<= 0) | 0.792 / 0.107 / 0 | - | - | flow bench |
+| vctrl_node_flat (<= 5 %) | 2.44 | 2.11 | 2.93 | model bench |
+| window_kick (<= 2 mV) | 1.013 | 0.860 | 1.208 | dutydet bench (126550e) |
+| detector_offset (<= 0.5 %) | 0.0039 | 0.0430 | 0.0195 | dutydet bench (126550e) |
+| detector_ripple (<= 0.2 %) | 0.223 (missed) | 0.136 | 0.377 (missed) | dutydet bench (126550e) |
+| pump_offset (<= 8 ps) | 6.10 | 7.93 | 8.13 (missed) | pfdcp bench (126550e) |
+| pump_match (<= 2 %) | 0.123 | 0.416 | 0.280 | pfdcp bench (126550e) |
+| pfd_reset_pulse (<= 250 ps) | 181.5 | 230.1 | 141.4 | pfdcp bench (126550e) |
+| line_pass_400 (<= 0.35 V) | 0.35 | 0.35 | 0.35 | line bench |
+| line_pass_800_b2 (<= 0.35 V) | 1.159 (missed) | 1.101 (missed) | 0.35 | line bench |
+| line_pass_800_b3 (<= 0.35 V) | 1.159 (missed) | 1.101 (missed) | 1.217 (missed) | line bench |
+| line_drift (<= 1 %) | 0.65 | 0.52 | 0.85 | line bench |
+| interp_duty_spread (<= 0.5 %), 800 / 400 MHz | 2.74 / 2.01 (missed) | 2.64 / 1.51 (missed) | 2.03 / 2.70 (missed) | interp bench |
+| loop_duty_code37 (>= 48 <= 52 %) | 49.57 | 49.24 | 48.37 | held deck |
+| loop_lock_flag (>= 1) | 1 | 1 | 1 | settling run |
 
 Rows missed are on signoff/pending with their reasons; of the locked rows, jitter has no bench
 yet. The logic's flow: setup +0.792 ns and hold +0.107 ns, worst of slow and fast with the 5 %
@@ -120,13 +120,14 @@ loop_two_run). At ss_hot in CI 1d9a0ca the settling run settles (0.28 ps) but th
 stays down (pending, lock_corners).
 
 The whole transistor loop is the main job (`make lock`) and `make lock-corners`
-(doc/lock_corners.csv, d3a2837: the first line sizes with 1 fF wire loads and the pfd before its
-arm on ref; its tree then held edits to model/ that stay inert with that commit's bench, t_arm at
-0, and to benches/model_blocks.py that move no figure, 5043af3; three corners side by side
-beside design runs, a load of 8..10): all three locked. tt SPE 6.54 ps, duty 49.70 %, 6.57 mW,
-model_err 17.6 %, 359 cycles, 54.2 minutes; ss_hot 3.43 ps, 50.75 %, 13.1 %, 395 cycles, 51.3
-minutes; ff_cold 7.76 ps, 49.28 %, 7.51 mW, 13.0 %, 289 cycles, 69.7 minutes, all under the
-bench's 90. At 400 MHz (`make lock CORNER=tt FIN_MHZ=400` on dad86b5) the whole loop locked in
+(doc/lock_corners.csv: `make lock-corners` on a60f706, the extracted line, three corners side by
+side beside CI's run of 82073f5 on 8 cores; the "+" after the commit is the tree's own
+doc/lock_corners.csv from an earlier run, its only change). tt locked: SPE 0.68 ps, duty 49.74 %,
+7.37 mW, 274 cycles, 79.7 minutes, but model_err 21.7 % against 20 (46 cycles on transistors, 56
+in the model; lock_model_agreement on signoff/pending). ss_hot locked: 3.41 ps, 50.25 %,
+model_err 5.3 %, 325 cycles, 77.8 minutes. ff_cold ran past lock.toml's 90 minutes in its loop
+(line 4.3, calibration 25.4, the model's block runs 17.9; the same at b63707d, 90.2 minutes),
+so it has no figures there (lock_corners_ff_cold on signoff/pending). At 400 MHz (`make lock CORNER=tt FIN_MHZ=400` on dad86b5) the whole loop locked in
 40.0 minutes: SPE 4.89 ps, vctrl 0.760 V, duty 49.94 %, 4.26 mW; its model_err read 68.8 %
 (n_tr 16 against 27) before the model had the pfd's start (model_agreement_400 on
 signoff/pending). Neither has been run on the re-sized line yet. The pfd's arm now opens on the
@@ -135,7 +136,18 @@ reference run, started 20 ps short, corrects with the right sign at every corner
 -18.5 -> -17.6, -17.0 -> -15.0 ps at tt / ss_hot / ff_cold, CI 1d9a0ca; at ff_cold it went -10.3
 -> +31.7 before, doc/notes/pfd-start-arm-late.md).
 
-CI took 45 minutes (`.ci/run` on a clean clone of 1d9a0ca, empty HOME, the machine to itself,
+CI's own run of 2126a71 ran past its 7200 s. `.ci/run` on a clean clone of 82073f5 here: its spec
+stage ended after 7012 s (117 minutes, beside `make lock-corners` for its first 85), 37 of 44
+items passed; every miss is on signoff/pending but the pending row of loop_duty_code37, now met
+(48.37 % at ff_cold), which went after that run. Its jobs took 62..84 minutes a loop corner,
+12..16 a dcc sample, 8.5..17.5 an interp run and 13.2..19.8 a model run
+(doc/notes/ci-minutes.md). Faults 3 of 3 in 2186 s; exit 2 after 9216 s on the stale row alone.
+This machine runs a core at about half the speed of CI 1d9a0ca's. The extracted line also costs
+the whole deck ~1.5x: one held point at ff_cold took 150 s, against 100 s on the schematic line;
+merging its fingers took 19 % back, loading the tap dummies' outputs half the transient.
+CI's own run of eadfcae took 3604 s and failed: the dcc bench gave no value
+(doc/notes/dcc-bench-flat-line.md), and loop_bandwidth read 0.0760 at ff_cold 800 MHz. Both are
+mended. Before the extracted line: CI took 45 minutes (`.ci/run` on a clean clone of 1d9a0ca, empty HOME, the machine to itself,
 8 cores), green: signoff's spec 31.6 minutes (77 jobs, 240 job-minutes by their folders' file
 times: dcc 60, loop 52, line 42, interp 41, model 33), its faults 13.9 (the pump-mirror fault's
 model bench a corner after another), vcdl.toml beside them, pytest beside them (173 passed).
@@ -156,11 +168,12 @@ for its wiring (efd3e5e: switch pair 6.5 / 4.5 um in two fingers, starve P 54 um
 1.5x on a 4.5:1 mirror, bands 3.0 / 3.0 / 2.8 um MIMs), drawn with the band MIMs over the N side
 and each switch under its plate (b8bcc3f): 149.2 x 29.9 um, 4462.7 um2, 895 fF of wiring in
 Magic's capacitance-only extraction (a / b 6.8 / 7.0 fF a node, 8.6 / 8.9 on the first drawing),
-zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS matched against the
-schematic without its estimated wire loads (doc/notes/layout-compact.md). The schematic carries
-the drawing's measured loads, each band plate's 2.2 fF over the substrate among them
-(doc/notes/layout-floating-plates.md), and signoff/khutap.toml still simulates it; the extracted
-line is signoff/vcdl.toml's, alone with its loads' input gates (doc/notes/line-alone-loads.md).
+zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS matched against
+blocks/vcdl.spice, which carries no estimated wire loads (doc/notes/layout-compact.md,
+layout-floating-plates.md). Both configurations simulate the extraction: signoff/khutap.toml in
+every bench (vcdl's layout key), signoff/vcdl.toml alone with its loads' input gates
+(doc/notes/line-alone-loads.md). Corner runs merge its fingers into devices with m
+(doc/notes/extracted-fingers-merged.md); mismatch runs keep them.
 
 | line, ps | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|

@@ -58,3 +58,51 @@ CI's own run at the landing of d290451 had read 56 minutes (3357 s).
 Job-minutes by their run folders' file times: dcc 60, loop 52, line 42, interp 41, model 33, the
 rest 12; 240 in all (312). The loop's parts, tt / ss_hot / ff_cold: calibration 2.8 / 2.5 / 8.1,
 settling run 4.0 / 6.4 / 4.3 (8.4 / 9.9 / 4.1 before), loop_cycles 281 / 482 / 302.
+
+## CI 126550e: the extracted line on a slower machine
+
+`.ci/run` on a clean clone of 126550e, empty HOME, CI=true, the machine to itself (8 cores, AMD
+EPYC, about half the speed a core of 1d9a0ca's machine: the dcc bench's trim took 5.8 minutes a
+sample here beside three other runs against 2.0..3.0 there). The spec stage ended after 118
+minutes; the faults stage caught 3 of 3 in 2484 s; `.ci/run` exited 2 after 9340 s (khutap
+SIGNOFF FAIL on the interp time-out alone; vcdl.toml SIGNOFF PASS; pytest 174 passed).
+
+| part | minutes | what sets it |
+|---|---|---|
+| loop bench, tt / ss_hot / ff_cold | 54.1 / 48.0 / 86.0 | ff_cold: calibration 27.9, settling run 21.1 (370 cycles), model 14.2, line 12.4 |
+| dcc bench, a sample | 7.0..13.2 | ff_cold the longest |
+| interp bench | 9.1..15.6 a sweep; ff_cold 400 MHz past its 40 | |
+
+The extracted line costs the whole deck ~1.5x: the calibration's code-0 point at ff_cold took
+150 s on the extraction and 100 s with the schematic line in its place (ngspice on the deck alone,
+the two side by side).
+
+## CI 82073f5: the tap dummies loaded, the fingers merged, the calibration on the SAR's codes
+
+`.ci/run` on a clean clone of 82073f5, empty HOME, CI=true, this machine (8 cores, AMD EPYC).
+For its first 85 minutes `make lock-corners` ran beside it (three more ngspice), so its jobs
+shared 8 cores with 11 processes until 00:52. Its spec stage's jobs, by their own timers:
+
+| bench | minutes a job (CI 126550e) | what changed |
+|---|---|---|
+| loop tt / ss_hot / ff_cold | 69.7 / 62.0 / 84.2 (54.1 / 48.0 / 86.0) | calibration 6.6 / 6.0 / 13.4 (9.8 / 9.0 / 27.9): the SAR's own codes; settling run 24.5 / 27.5 / 29.8 (18.6 / 15.5 / 21.1) under the heavier load |
+| dcc, a sample | 12.0..16.0 (7.0..13.2) | no change of method that shows under this load (10.6..11.0 at ff_cold beside seven runs, dcc-trim-op.md) |
+| line tt / ss_hot / ff_cold | 12.2 / 9.5 / 18.3 (11 / 9 / 32.6) | the tap dummies' outputs loaded |
+| line, a mismatch sample | 3.5..5.9 (2..8) | |
+| interp tt / ss_hot / ff_cold 400 MHz | 13.7 / 12.1 / 17.5 (21 / 18 / past 40) | the sampler and the pfd as loads |
+| interp tt / ss_hot / ff_cold 800 MHz | 8.5 / 8.5 / 12.8 (13 / 12 / 37) | |
+| model, a run (block runs) | 13.2..19.8 (12..27) | one deck load less a held deck |
+
+The tap dummies' bare outputs had doubled Newton's work at ff_cold in every deck with the taps
+(tapdum-output-load.md); the line bench at ff_cold fell from 33 to 11 minutes alone. The dcc
+bench's 24 samples, ~330 job-minutes here, are now the largest part: nine SAR trials of 12
+cycles at T/250 each, with no cut found that keeps every trial's mean (dcc-trim-op.md).
+
+The spec stage ended after 7012 s, 37 of 44 items passed; the one failure off signoff/pending
+was the pending row of loop_duty_code37, now met (48.37 % at ff_cold), removed after the run.
+The faults stage began at 01:25, three faults side by side. The pump-mirror fault's model runs
+took 9.4..11.9 minutes each at tt and ss_hot, two at a time, with fewer processes than cores,
+and read loop_bandwidth 0.034..0.127 under the fault against 0.05 (ff_cold: 13.1 / 16.5
+minutes). Faults 3 of 3 caught in 2186 s. `.ci/run` exited 2 after 9216 s (154 minutes): khutap
+SIGNOFF FAIL on the stale loop_duty_code37 row alone; signoff/vcdl.toml SIGNOFF PASS; pytest 179
+passed.

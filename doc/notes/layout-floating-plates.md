@@ -32,3 +32,8 @@ Runs: `signoff sim <scratch copy of signoff/vcdl.toml, the Cw-free efd3e5e schem
 ss_hot -j 1` on the bench of eaabfc4, one scratch layout a row; the dropped rows set `extracted` to a copy
 of build/extracted/vcdl.spice without those capacitors. Schematic: `signoff sim signoff/vcdl.toml line
 --corner ss_hot --schematic`.
+
+Closed by the stage (vcdl_sizes.md, 05:14 and 05:25): each switch now stands between out and its
+MIM's top plate, and the bottom plates are one m3 sheet on vss. Nothing floats on out when a band is
+off. Band 0 at ss_hot, extracted: 1028.5 / 1056.0 ps at vstart / vtest, min_delay 1008.2 ps
+(doc/notes/layout-compact.md, "The series bands").

@@ -45,3 +45,26 @@ point at pol 1, code 16 (`Transient op failed`, node xk.xdcc.pb5).
 30.82, ff_cold 2.89 + 7.55 + 28.58 (310) = 40.12 minutes. Alone (three loops and one dcc bench
 on 8 cores, build/work/me/loop2_C): 25.1, 24.3 and 32.4. ff_cold's line and calibration take
 twice tt's, and its loop cycle costs ~5.5 s under CI's load.
+
+## The settling run's 2.7 s a ns at ff_cold (CI 126550e: 21.1 minutes, 370 cycles)
+
+Its deck cut to 40 cycles (build/exp on 2126a71's tree: the fitted line, divider and clock from a
+made-up band-2 curve near 1.19 V, pol 1 code 70, the logic in d_cosim; `ngspice -b` with the
+run's .spiceinit and `rusage all`, beside five other runs):
+
+| deck, 40 cycles | accepted / rejected timepoints | iterations | analysis, s |
+|---|---|---|---|
+| as the bench writes it | 5996 / 1916 | 31685 | 132.1 |
+| tapsamp out | 6064 / 1963 | 30777 | 57.8 |
+| `.options trtol=10` (7) | 5996 / 1916 | 31685 | 122.6 (load) |
+| `.options bypass=1` | 6010 / 1922 | 31774 | 111.9 |
+| ckin and the fitted clock as smooth sources (no corners) | 4926 / 2249 | 29862 | 117.9 |
+
+- ~150 accepted and ~48 rejected timepoints a cycle, four Newton iterations each: the steps
+  (median 7.8 ps) are not set by the truncation error (trtol moved no count) but by breakpoints
+  and rejections. The small steps sit at the corners of the two pulse sources (ckin and the
+  fitted corrector's clock); smooth sources cut the accepted points by a fifth but raised the
+  rejections, 6 % fewer iterations in all.
+- tapsamp sets none of the timepoints but 57 % of the load time (1.8 of 3.1 ms an iteration).
+- bypass=1 moved the cycle's phase error by up to 0.76 ps, the smooth sources by 1.35 ps, against
+  the bench's own run: neither is kept. What rejects a quarter of the steps is not found yet.

@@ -92,3 +92,18 @@ above), `signoff sim signoff/khutap.toml loop --corner tt,ss_hot,ff_cold -j 3` (
 
 model_agreement is met at the three corners and leaves signoff/pending; the issue's 10 % aim is
 missed at ff_cold by 1.6 %.
+
+## The model's start point when band 0 cannot reach 0.9 T (ss_hot, drawn loads)
+
+**What failed.** CI's run of 1d9a0ca: model_err_pct 68.3 at ss_hot (n_model 234 against n_tr
+139); 3.4 at tt and ff_cold. With the drawn loads band 0 at ss_hot is 1188 ps at its top measured
+point (1.201 V), short of 0.9 T = 1125 ps, so the bench starts the loop there.
+
+**Cause.** model.loop.step_response started such a case at 1.35 V, above the line's measured
+points. The line's table holds its last value past 1.201 V, so the model's error stood still for
+~90 cycles while vctrl walked down to the table, then settled as the transistors did.
+
+**Fix.** The model starts where the bench does: the band's highest measured point still short of
+T. From the same run's params (build/.../model/params.json of `signoff sim signoff/khutap.toml loop
+--corner ss_hot` on b0e08b0): n_model 155 against n_tr 139, 11.5 %. tt and ff_cold start inside the
+band and do not move.

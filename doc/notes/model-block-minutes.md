@@ -265,3 +265,64 @@ out 0.01..0.15 %.
   would move every Td point and the model's figures with it. For review.
 - At 800 MHz the trim at (0, 255) has not settled in its five cycles (306, 286, 276, 271 ps a
   pulse at 5 ps): s(255) of pol 0 reads ~8 ps short. At 400 it settles by the third cycle.
+
+## ff_cold 400 MHz, extracted line: each held deck loaded twice
+
+**What failed.** 27.1 minutes at ff_cold 400 MHz in CI 126550e, 29.87 on this machine
+(`signoff sim signoff/khutap.toml model --corner ff_cold --at fin_mhz=400 --out
+build/sim-model-ff400-base`, 2126a71, load 6..8 on 8 cores), against 8.
+
+**Cause.** Minutes by deck (file times):
+
+| run | line (probe) | trims (probe) | pump | det | cap | win | all |
+|---|---|---|---|---|---|---|---|
+| sim-model-ff400-base (2126a71) | 18.69 (1.77) | 3.87 (0.87) | 3.73 | 0.27 | 1.10 | 2.23 | 29.87 |
+
+One grid point alone (`ngspice -b build/exp/e0.sp`, point 2 of that run's line.sp, rusage, load 8):
+
+| part | s | |
+|---|---|---|
+| deck load | 71.8 | subckt and param expansion 56.2, parsing 15.6 |
+| op | 22.7 | source stepping, 2529 iterations |
+| transient, 12.5 ns | 75.1 | 539 accepted, 166 rejected timepoints, 7073 iterations; device load 59.3 |
+
+The same header and cells with one device expand in 0.04 s: the expansion is the deck's own
+devices (the kit's fet subcircuits), paid at each load. The line and trim decks were each
+loaded twice: the first point alone as the op probe, then the deck again for the rest.
+
+**Fix (benches/model_blocks.py).** The held decks run their first point in the deck itself,
+with ngspice's own op. A control line then reads the log so far (ngspice's notes go to stderr,
+unbuffered) and sets `option gminsteps=0` for the rest of the run where that op reached source
+stepping; the option takes effect without a reset. NAME_first.log keeps the probe's part of the
+log. The cap deck keeps first_run where it has no line reading (the loop bench's path).
+
+The decision and the ops are the same: every raw file of the line deck (13 points and the AC)
+reads bit for bit as in the base run.
+
+**Tried, not kept.**
+- `.options bypass=1` on the grid point: its source stepping failed and the transient op
+  started (e1.sp); stopped.
+- A 25 ps step in place of T/50 (e2.sp): 639 accepted and 60 rejected timepoints, 6344
+  iterations against 7073; every Td would move for 10 % of the transient.
+
+The same grid point read alone (e0.sp) and in the deck's sequence reads Td 2016.9 against
+2021.9 ps and ckout's width 1092.1 against 1079.5 ps: T/50's read moves with what ran before
+in the circuit.
+
+| run (`... --corner ff_cold --at fin_mhz=400 --out build/RUN`) | line | trims | pump | det | cap | win | all | load |
+|---|---|---|---|---|---|---|---|---|
+| sim-model-ff400-base (2126a71) | 18.69 | 3.87 | 3.73 | 0.27 | 1.10 | 2.23 | 29.87 | 6..8 |
+| sim-model-ff400 (working tree) | 17.82 | 3.38 | 2.70 | 0.13 | 0.75 | 1.78 | 26.58 | 7..8 |
+
+The two loads are 1.3 minutes of the 3.3; the pump, cap and window decks did not change. params.json
+of the two runs agrees in all 114 fields, and every printed figure is the same: lock_cycles 2168,
+loop_bandwidth 0.0475097, vctrl_cap_dev_pct 2.934, bias pole 3.4666 ns.
+
+**Still open.** 26.6 minutes against 8 (10 asked). The line's 13 points are 17 minutes of it:
+at ff_cold each is an op by source stepping (~23 s) and a transient at ~10 Newton iterations a
+timepoint, on 1238 devices. No change of the bench's method in this list cuts that threefold:
+the step (10 % fewer iterations at 25 ps, every Td moved) and the cycles are the row's. What is
+left, for review: the corrector in the grid's deck only as ckd's source (dcc is 418 of
+the deck's 1238 transistors; dcc_dw needs it at one point only), measured against the
+whole deck before it is kept; the vcdl's fingers merged (khutap/deck.py, pending), which cuts
+the line's share of each load and each timepoint.

@@ -35,3 +35,7 @@ PMOS and the slave's only its NMOS (s1 and s2b then float for at most one phase 
 and arm), and dnb's load as gate capacitors with no output. In the dev deck that is 381 / 409
 uW at tt / ff_cold against 378 / 406 old and 388 / 417 now; its pairing, pfdcp rows and loop
 are not run.
+
+**Power, read at tt.** The architecture's block budgets are stated at tt. There the pfd with its arm
+takes 0.329 mW against 0.35 (`signoff sim signoff/khutap.toml loop --corner tt`, reference run, on
+b0e08b0); 0.359 at ff_cold and 0.314 at ss_hot in the same bench's runs.

@@ -95,3 +95,60 @@ current (mirror ~2:1, ~0.1 mW more at lock) or a buffered vbp. Left open. K_DL a
   and 3 did already: the kick's recovery above.
 - Drift at tt 1.83 % at the new lock point (0.57 V); a dummy input N of 1.5 um fixes it at every
   corner but costs band 2 at ff_cold.
+
+## Second round: the series bands (vcdl-series-bands.md), the rows still open
+
+Figures are schematic with the drawn loads. Full runs: `signoff sim signoff/khutap.toml line --corner C
+--samples 0 -j 1` (build/runs_vcdl2/NAME_C). Quick runs: the line bench's own deck on chosen points
+(build/runs_vcdl2/quick.py, signoff's .spiceinit; folder q/NAME).
+
+**line_pass_800_b2, line_pass_800_b3.** At 0.35 V a slow band's starved ramp does not finish inside
+the clock's 500 ps phase: at tt, band 2, b0 peaks at 1.18 V, a1 at 0.98 V, and b1 creeps up each
+cycle until it sticks high by 5 ns (q/P2). A band passes up to ~2.9 ns at tt (band 1, 2910 ps, passes;
+band 2, 4317, lost; t3_tt), ~2.8 ns at ff_cold (q/vX20_ff, t3_ff_cold), ~1.7 ns at ss_hot (band 0
+passes with ck8 at 27 %; t3_ss_hot). max_delay
+needs band 3 at 0.35 V >= 2625 ps at ff_cold, and the floor spreads 1.27x to tt and 1.48x to ss_hot
+(t7: 3760 / 4770 / 5565 ps): band 3 cannot pass at tt and ss_hot with this stage and one floor.
+
+| attempt | band 2 at 0.35 V, 800 MHz | cost | run |
+|---|---|---|---|
+| before (10bbf0c) | 1.101 / 1.159 / 0.350 V at ss_hot / tt / ff_cold | | base_C |
+| band 1 plate 4.0, band 2 3.0 um | ff_cold lost (3411 ps at 400 MHz) | | t3_ff_cold |
+| band 2 plate 2.0 um (kept) | ff_cold passes (2779 ps) | ff_cold keeps band 2 | q/vX20_ff, t7_ff_cold |
+| floor 1.4x (XRF 21.5 -> 15 um) | ff_cold passes (2651 ps) | band 0 at 0.35 V 1010 ps under band 1 at 1.35 V 1041: no overlap at ff_cold | q/vF1_ff |
+
+Band 3 at ss_hot now passes from vtest (1.101 V; none before). What might reach the rows: a stage
+whose full swing is short against its delay (the plan's one inverter per rail and stage, or a
+reduced-swing chain), or a floor that tracks the corner.
+
+**vbp pole >= 10x the loop's bandwidth.** The pole is gm of the diode over the starve gates; at a fixed
+cell current it rises with the diode's share of the current, which is power. An AC current into vbp,
+clock stopped, vctrl 0.35 V (scratch deck); power at tt from quick runs at Td = T:
+
+| bias (diode W, XMV, XRV, XRF) | pole ss_hot / tt / ff_cold, MHz | power at tt, mW |
+|---|---|---|
+| 1x: 12, 33 / 0.25, 2.6, 40 (kept) | 23.5 / 29.1 / 36.6 | 2.784 |
+| 1.3x: 15.6, 43 / 0.25, 1.9, 30.5 | 30.4 / 37.6 / 47.3 | 2.809 |
+| 1.8x: 21.6, 60 / 0.25, 1.15, 21.5 | 41.8 / 51.7 / 65.0 | 2.851 |
+| 1.8x with starve P 44 um | 44.1 / 53.6 / 66.4 | 2.859, band 0 at vstart 1045 ps at ss_hot |
+
+Against the first round's loop (5.2 / 7.4 MHz at tt / ff_cold) the kept pole is 5.6x / 4.9x. On
+this line the model bench (`signoff sim signoff/khutap.toml model --corner C --at fin_mhz=800 -j 1`,
+runs m7_tt, m7_ff_cold) reads a = 0.0521 at lock at tt (6.6 MHz: the pole 4.4x) and 0.0260 at
+ff_cold (3.3 MHz, K_DL 0.56 ns/V high in band 2: 11.1x). a_max over bands and vctrl is 0.162 / 0.243
+(band 3 near 0.6 V). 10x at tt (66 MHz) is past even the 1.8x bias (51.7 MHz, 0.05 mW over the
+power budget).
+
+**release_step >= 30 ps (the sequence's step 4, not a row).** 25.2 / 17.9 / 48.5 ps at ss_hot / tt /
+ff_cold (34.1 / 31.3 / 42.5 before). At vstart the faster stage is limited by its switch pair, not by
+the starve current, so 0.1 V of vctrl moves it little. Trials on the 05:25 sizes, ss_hot (q/T4s..S3s):
+
+| trial | vstart / vtest, ps | release_step, ps |
+|---|---|---|
+| 05:25 sizes | 1004.9 / 1031.6 | 26.7 |
+| starve P 44 um, diode 9.8 (same current) | 1029.5 / 1058.0 | 28.5 |
+| starve P 44 um, diode 12 (current 0.81x) | 1079.1 / 1115.5 | 36.4 |
+| XRV 3.1 -> 5 um | 1074.6 / 1105.9 | 31.3 |
+
+7 to 15 ps of band 0 at vstart for each ps of step: 30 ps at tt would put band 0 past 1060 at ss_hot.
+A wider vtest-to-vstart gap on the ladder (dcc_ref) would give it without the line.
