@@ -85,4 +85,10 @@ include flow/flow.mk
 # outside CI (hours of one core); the trim itself is the dcc bench in signoff/khutap.toml
 .PHONY: dcc-bench
 dcc-bench: all
-	signoff sim benches/dcc.toml dcc_curve -j $(JOBS) --out build/dcc-bench
+	signoff sim benches/dcc.toml dcc_curve -j $(shell nproc) --out build/dcc-bench
+
+# the line and the window comparator at the crossings ss_cold and ff at 1.89 V, 105 C, outside CI;
+# its rows are judged and printed, failures too (benches/crossings.toml)
+.PHONY: crossings
+crossings: all layout
+	signoff run benches/crossings.toml --only spec -j 3

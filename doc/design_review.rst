@@ -30,6 +30,12 @@ First review of the plan
        interp on its taps, it reads 1731 ps at ss_hot, and no band reaches T
        at 800 MHz (`signoff sim signoff/vcdl.toml line --corner ss_hot`;
        doc/notes/layout-wire-loads.md).
+   * - R1, ss_cold
+     - Line too slow at slow, cold, low supply
+     - `make crossings`: line at ss_cold, extracted
+     - Met: min_delay 1078.2 ps, 800 MHz lock point 1.032 V inside
+       vlo..vstart (d349b79; 1291.8 ps, 1.427 V on 50f1474). Open: bands 2,
+       3 lose 400 MHz at 0.35 V; window misses vstart + 10 mV.
    * - R2
      - Bands do not span the corners
      - line bench at three corners: min_delay_ps, max_delay_ps, overlap_pct,

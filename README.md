@@ -93,6 +93,13 @@ same corner. The logic's rows are RTL in Icarus around the model; the flow's are
 | loop_duty_code37 (>= 48 <= 52 %) | 49.57 | 49.24 | 48.37 | held deck |
 | loop_lock_flag (>= 1) | 1 | 1 | 1 | settling run |
 
+At the crossings (`make crossings`: benches/crossings.toml, outside CI, on d349b79's tree, the
+line extracted), ss_cold (ss, 1.71 V, -40 C) reads min_delay 1078.2 ps and an 800 MHz lock point
+at 1.032 V in band 0, inside vlo..vstart (0.380..1.197 V); ff at 1.89 V and 105 C reads max_delay
+2986.8 ps and overlap 10.9 %. Missed at ss_cold: bands 2 and 3 lose a 400 MHz clock at 0.35 V, and
+the window comparator reads vstart + 10 mV as below vstart (line_ss_cold, window_ss_cold;
+doc/notes/line-ss-cold.md).
+
 Rows missed are on signoff/pending with their reasons; of the locked rows, jitter has no bench
 yet. The logic's flow: setup +0.792 ns and hold +0.107 ns, worst of slow and fast with the 5 %
 derate, 0 routing and antenna violations, 7.4 minutes on 2 cores (`signoff sim` on the flow

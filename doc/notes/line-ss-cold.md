@@ -1,0 +1,48 @@
+# line: no 800 MHz lock point at slow, cold and low supply
+
+**What failed.** At ss, 1.71 V, -40 C (res and cap high; ss_cold) the drawn line of 50f1474 read
+band 0 at 1291.8 ps at vctrl 1.35 V against the specification's 1190, and 1424.3 ps at the
+ladder's vtest (1.101 V), more than T = 1250 ps. The band search kept no band, and band 0 reached T
+only at 1.427 V, 230 mV above vstart (1.197 V): no lock at 800 MHz there. The locked corners pair
+slow transistors with 105 C only, and the line was sized at ss_hot alone.
+
+**Cause.** At ss the line is slower cold than hot. The starve current at vctrl 1.35 V falls with
+temperature's fall: MV's threshold rises at -40 C, and res_high_po's own tc1 (+0.5e-3/K) gives back
+only part of it. DC op of vcdl_vi with one starve P (drain at 0.9 V), uA at 1.1 / 1.35 V:
+
+| V-to-I | ss 1.71 V -40 C | ss 1.71 V 105 C | ff 1.89 V 105 C |
+|---|---|---|---|
+| 50f1474 (MV 61 / 0.5, RV 3.1 um) | 514 / 697 | 592 / 766 | 903 / 1131 |
+| now (MV 33 / 0.25, RV 2.6 um) | 524 / 730 | 610 / 806 | 951 / 1209 |
+
+On 50f1474 each band's bottom plate also floated while the band was off, and its 2.2 fF over the
+substrate loaded out through the MIM (layout-floating-plates.md): band 0 carried three plates' worth.
+
+**Fix.** The band switches sit in series between out and each MIM's top plate, the bottom plates on
+vss (vcdl-series-bands.md): an off band leaves on out only its switch's drain. With the re-sized
+switch pair and V-to-I this takes band 0 at ss_cold from 1291.8 to 1078.2 ps, 112 ps inside the
+limit, without a new branch in the bias.
+
+**Runs.** `signoff sim benches/crossings.toml line --corner C`, the line extracted from
+layout/vcdl.tcl; 50f1474's line with d349b79's bench, and `signoff run benches/crossings.toml
+--only spec -j 2` on d349b79's tree (`make crossings`).
+
+| figure | ss_cold, 50f1474 | ss_cold, d349b79 | ff 1.89 V 105 C, d349b79 | limit |
+|---|---|---|---|---|
+| min_delay_ps | 1291.8 | 1078.2 | 677.4 | <= 1190 |
+| td_vtest_b0_ps | 1424.3 | 1197.0 | 675.6 | band kept: < 1250 |
+| band_kept | 0 (long: no band) | 0 | 2 | |
+| vctrl_lock_v (800 MHz) | 1.427 | 1.032 | | vlo..vstart |
+| lock_window_mv | -230.2 | 165.4 | 220.6 | >= 0 |
+| max_delay_ps | | | 2986.8 | >= 2625 |
+| overlap_pct | not read | not read | 10.9 | >= 10 |
+| drift_pct | 1.64 | 1.38 | 0.25 | 1 (architecture) |
+
+**Left at ss_cold** (signoff/pending, line_ss_cold and window_ss_cold):
+- Bands 2 and 3 lose a 400 MHz 40 % clock at 0.35 V, and bands 1..3 an 800 MHz one (band 1 at
+  0.35 V is 5530 ps): a slow band's starved ramp does not end inside the clock's phase, as in
+  line_pass_800_b2 and _b3 at the locked corners. So overlap_pct is not read there.
+- The window comparator reads vctrl = vstart + 10 mV as below vstart (window_errors 1;
+  `signoff sim benches/crossings.toml dutydet --corner ss_cold`, schematic): its lvt pfet pair has
+  ~0.5 V of Vsg at 1.197 V (dutydet-window-direct-gate.md). Lock is still judged; a vctrl that
+  rises past vstart is not seen as loss of lock there.
