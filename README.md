@@ -71,7 +71,7 @@ same corner. The logic's rows are RTL in Icarus around the model; the flow's are
 | lock_typical, lock_corners (>= 1) | 1 | 1 | 1 | settling and reference runs |
 | static_phase_error (<= 25 ps) | 4.889 | 1.448 | 3.458 | settling run |
 | vctrl_locked (>= 0.35 <= 1.35 V) | 0.556 | 0.749 | 1.191 | settling run |
-| power (<= 8 mW) | 7.355 | - | - | reference run |
+| power (<= 8 mW) | 8.85 (missed): analog 7.355 + logic 1.49 | - | - | analog: reference run; logic: flow bench (c21bddc) |
 | model_agreement (<= 20 %) | 3.4 | 5.3 | 16.0 | settling run against the model |
 | lock_cycles (<= 8000 cycles), 800 / 400 MHz | 1984 / 2192 | 2024 / 2200 | 2288 / 2168 | model bench |
 | loop_bandwidth (<= 0.05), 800 / 400 MHz | 0.0243 / 0.0459 | 0.0160 / 0.0432 | 0.0365 / 0.0471 | model bench |
@@ -165,7 +165,9 @@ ff_cold (line 1.5 / 1.4 / 3.3, calibration 2.8 / 2.5 / 8.1, the model's block ru
 
 Power at tt by block (reference run, CI 1d9a0ca), mW: rx 0.07, dcc 1.01, dcc_ref 0.03, vcdl 3.17,
 pfd 0.33, cp 0.26, tapsamp 0.42, div8 0.04, interp 0.92, obuf 1.24, dutydet 0.00, tap dummies
-0.05; 7.55 in all (the logic's 1.49 from the flow is not in it). The line's 3.17 is over its
+0.05; 7.55 for the analog blocks, and the routed logic's 1.49 (flow bench, c21bddc) makes 9.04 mW
+at tt against the specification's 8: the power requirement is missed (power_total on
+signoff/pending). The locked row power reads the analog blocks alone. The line's 3.17 is over its
 budget of 2.8 (vcdl_targets).
 
 ![lock transient at tt](doc/plots/lock_tt.png)
