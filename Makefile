@@ -50,7 +50,9 @@ plots: layout
 
 # ---- tests: everything from source, pytest, every signoff configuration --------
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-JOBS ?= $(shell nproc)
+# one job over the cores: signoff's faults stage splits -j among khutap.toml's three faults
+# (9 // 3 = 3 each), so the pump-mirror fault's six model runs take two rounds, not three
+JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 .PHONY: test pytest signoff
 # pytest beside signoff (one core against signoff's eight); its log is printed when both end
 test: all rtl-check cosim-smoke layout
