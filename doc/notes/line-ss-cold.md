@@ -38,6 +38,23 @@ layout/vcdl.tcl; 50f1474's line with d349b79's bench, and `signoff run benches/c
 | overlap_pct | not read | not read | 10.9 | >= 10 |
 | drift_pct | 1.64 | 1.38 | 0.25 | 1 (architecture) |
 
+**Tried and dropped** (on d349b79's tree with the change; none kept, as the tree meets the rows):
+- A top branch into vbp, nfet_01v8 W 1 L 0.15 from vctrl on res_high_po L 3 to vss, drawn over
+  RF with its own tap (zero DRC errors, LVS match). Off at 0.5 V at ff_cold; at ss_cold 524 / 730
+  -> 635 / 955 uA at 1.1 / 1.35 V. Extracted, ss_cold min_delay 1078.2 -> 1013.9 ps, band 0 at
+  vtest 1197.0 -> 1117.2, lock window 165.4 -> 234.2 mV; overlap at ff, 1.89 V, 105 C 10.9 ->
+  20.9 %. But the model's bw_ratio at ff_cold 400 MHz read 0.0496 (0.0471 before; limit 0.05):
+  band 3 is measured at 0.6 and 1.35 V, so a faster top steepens its fitted foot. ss_hot's
+  spacing_err rose 3.55 -> 4.57 ps (`signoff sim signoff/khutap.toml model --corner ff_cold
+  --at fin_mhz=400` and `line --corner ss_hot --samples 0`).
+- RV shorter (DC op only): L 2.2 / 1.9 give 797 / 859 uA at 1.35 V at ss_cold, but raise the
+  slope at 0.5 V at ff_cold, where the loop's a peaks, by 6.6 / 12 %. Not drawn.
+- MV's body on its source (DC op only): 806 uA at 1.35 V at ss_cold, the ff_cold slope +9 %, and
+  MV would need a deep n-well. Not drawn.
+
+At ss_cold MV's source sits at 0.566 V on RV, so body effect lifts its threshold to 0.743 V; MV is
+saturated at the edge of moderate inversion and the current is (vctrl - Vgs) / RV.
+
 **Left at ss_cold** (signoff/pending, line_ss_cold and window_ss_cold):
 - Bands 2 and 3 lose a 400 MHz 40 % clock at 0.35 V, and bands 1..3 an 800 MHz one (band 1 at
   0.35 V is 5530 ps): a slow band's starved ramp does not end inside the clock's phase, as in
