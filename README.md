@@ -49,9 +49,9 @@ Blocks are SPICE subcircuits in `blocks/`, most built from xschem leaf cells in 
 
 ## Results
 
-Every figure below is from the spec stage of `.ci/run` on a clean clone of 82073f5, empty HOME,
-on this machine (8 cores, AMD EPYC, about half the speed a core of CI 1d9a0ca's), unless its row
-names CI 126550e (the same machine; its benches have not changed since). The line is its
+Every figure below is from the spec stage of `.ci/run` on a clean clone of 221cb8b, empty HOME,
+8 cores (the same figures as 82073f5's run), unless its row names CI 126550e (its benches have
+not changed since). The line is its
 extraction (signoff's PEX of build/layout/vcdl.gds); the other blocks are their transistor
 schematics. The model's rows are the phase-domain model with parameters from block runs at the
 same corner. The logic's rows are RTL in Icarus around the model; the flow's are the routed logic.
@@ -143,25 +143,15 @@ reference run, started 20 ps short, corrects with the right sign at every corner
 -18.5 -> -17.6, -17.0 -> -15.0 ps at tt / ss_hot / ff_cold, CI 1d9a0ca; at ff_cold it went -10.3
 -> +31.7 before, doc/notes/pfd-start-arm-late.md).
 
-CI's own run of 2126a71 ran past its 7200 s. `.ci/run` on a clean clone of 82073f5 here: its spec
-stage ended after 7012 s (117 minutes, beside `make lock-corners` for its first 85), 37 of 44
-items passed; every miss is on signoff/pending but the pending row of loop_duty_code37, now met
-(48.37 % at ff_cold), which went after that run. Its jobs took 62..84 minutes a loop corner,
-12..16 a dcc sample, 8.5..17.5 an interp run and 13.2..19.8 a model run
-(doc/notes/ci-minutes.md). Faults 3 of 3 in 2186 s; exit 2 after 9216 s on the stale row alone.
-This machine runs a core at about half the speed of CI 1d9a0ca's. The extracted line also costs
-the whole deck ~1.5x: one held point at ff_cold took 150 s, against 100 s on the schematic line;
-merging its fingers took 19 % back, loading the tap dummies' outputs half the transient.
-CI's own run of eadfcae took 3604 s and failed: the dcc bench gave no value
-(doc/notes/dcc-bench-flat-line.md), and loop_bandwidth read 0.0760 at ff_cold 800 MHz. Both are
-mended. Before the extracted line: CI took 45 minutes (`.ci/run` on a clean clone of 1d9a0ca, empty HOME, the machine to itself,
-8 cores), green: signoff's spec 31.6 minutes (77 jobs, 240 job-minutes by their folders' file
-times: dcc 60, loop 52, line 42, interp 41, model 33), its faults 13.9 (the pump-mirror fault's
-model bench a corner after another), vcdl.toml beside them, pytest beside them (173 passed).
-CI's own run at the landing of d290451 took 56 minutes (3357 s); CI 4cdbfb5 here took 66
-(doc/notes/ci-minutes.md). The loop bench took 13.5 / 15.1 / 23.2 minutes at tt / ss_hot /
-ff_cold (line 1.5 / 1.4 / 3.3, calibration 2.8 / 2.5 / 8.1, the model's block runs 2.9 / 2.8 /
-4.3, reference run 1.7 / 1.6 / 2.2, fit 0.3..0.4, settling run 4.0 / 6.4 / 4.3).
+`.ci/run` on a clean clone of 221cb8b (empty HOME, CI=true, the machine to itself, 8 cores):
+exit 0, "CI wall time: 49 minutes". khutap.toml SIGNOFF OPEN: spec 37 of 43 items in 2021 s,
+every miss on signoff/pending; faults 3 of 3 in 916 s (signoff at nproc + 1 jobs, so 3 a fault).
+vcdl.toml SIGNOFF PASS beside it; pytest 179 passed. Jobs by their run folders' file times:
+loop 21.7 / 18.7 / 27.2 minutes at tt / ss_hot / ff_cold, dcc 3.0..5.2 a sample, model
+5.1..8.4 a run, interp 2.7..5.7, line 4.4 / 3.7 / 6.4 and 1.0..1.7 a mismatch sample. Every
+figure in the table above is the same as in the spec stage of 82073f5's run, which took 7012 s on
+a machine about a third of this one's speed, beside `make lock-corners`; CI's own run of 2126a71
+there ran past its 7200 s (doc/notes/ci-minutes.md).
 
 Power at tt by block (reference run, CI 1d9a0ca), mW: rx 0.07, dcc 1.01, dcc_ref 0.03, vcdl 3.17,
 pfd 0.33, cp 0.26, tapsamp 0.42, div8 0.04, interp 0.92, obuf 1.24, dutydet 0.00, tap dummies

@@ -106,3 +106,21 @@ and read loop_bandwidth 0.034..0.127 under the fault against 0.05 (ff_cold: 13.1
 minutes). Faults 3 of 3 caught in 2186 s. `.ci/run` exited 2 after 9216 s (154 minutes): khutap
 SIGNOFF FAIL on the stale loop_duty_code37 row alone; signoff/vcdl.toml SIGNOFF PASS; pytest 179
 passed.
+
+## 49 minutes (CI 221cb8b)
+
+`.ci/run` on a clean clone of 221cb8b, empty HOME, CI=true, the machine to itself (8 cores, AMD
+EPYC, about three times the speed a core of 82073f5's machine: a dcc sample at ff_cold 3.3..3.8
+minutes against 10.6..11.0). Exit 0, "CI wall time: 49 minutes"; khutap.toml SIGNOFF OPEN (spec
+37 of 43, every miss on signoff/pending), vcdl.toml SIGNOFF PASS, pytest 179 passed. Every
+figure of the spec stage is the same as in 82073f5's run.
+
+| part | minutes | what sets it |
+|---|---|---|
+| signoff spec | 33.7 | loop 21.7 / 18.7 / 27.2 at tt / ss_hot / ff_cold (settling run 7.3 / 7.6 / 9.5); dcc 3.0..5.2 a sample; model 5.1..8.4; interp 2.7..5.7; line 3.7..6.4 and 1.0..1.7 a mismatch sample |
+| signoff faults | 15.3 | the pump-mirror fault's six model runs, three at a time |
+| vcdl.toml, pytest | beside | |
+
+The Makefile runs khutap.toml at nproc + 1 jobs: signoff gives each of its three faults
+9 // 3 = 3 jobs, so the pump-mirror fault's model runs take two rounds, not three (at 8 jobs,
+2 a fault).
