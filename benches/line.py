@@ -262,8 +262,7 @@ def main():
         print(f"spacing_err_ps = {err * 1e12:.2f}")
         print(f"spacing_worst_tap = {worst}")
         print(f"vctrl_lock_v = {vlock:.4f}")
-        # the lock point's distance to the nearer end of the window (negative: outside it)
-        print(f"lock_window_mv = {min(vlock - refs['vlo'], refs['vstart'] - vlock) * 1e3:.1f}")
+        print(f"lock_window_mv = {line.window_margin(vlock, refs['vlo'], refs['vstart']) * 1e3:.1f}")
 
     if not sample:
         def pick(band, volts, pulse):

@@ -119,3 +119,10 @@ def lowest_passing(results):
             break
         lowest = volts
     return lowest
+
+
+def window_margin(vlock, vlo, vstart):
+    """The lock point's distance to the nearer end of vlo..vstart, V; negative outside it."""
+    if not all(np.isfinite([vlock, vlo, vstart])) or vlo >= vstart:
+        raise wave.MeasureError(f"no window: vlock {vlock}, vlo {vlo}, vstart {vstart}")
+    return min(vlock - vlo, vstart - vlock)

@@ -174,3 +174,17 @@ def test_ladder_must_be_steady_and_present():
         line_bench.ladder_volts(ladder_plot([0.380, 1.101, 1.101], names=("vlo", "vtest", "vctrl")), 1.71, 12e-9)
     with pytest.raises(wave.MeasureError):
         line_bench.ladder_volts(ladder_plot([0.380, 1.101, 1.197, 1.101]), 1.71, 30e-9)
+
+
+def test_window_margin_nearer_end_either_side():
+    assert line.window_margin(1.032, 0.380, 1.197) == pytest.approx(0.165)
+    assert line.window_margin(0.45, 0.380, 1.197) == pytest.approx(0.070)
+    assert line.window_margin(1.427, 0.380, 1.197) == pytest.approx(-0.230)
+    assert line.window_margin(0.30, 0.380, 1.197) == pytest.approx(-0.080)
+
+
+def test_window_margin_refuses_a_bad_window():
+    with pytest.raises(wave.MeasureError):
+        line.window_margin(1.0, 1.197, 0.380)
+    with pytest.raises(wave.MeasureError):
+        line.window_margin(float("nan"), 0.380, 1.197)
