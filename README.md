@@ -149,7 +149,10 @@ every miss on signoff/pending; faults 3 of 3 in 916 s (signoff at nproc + 1 jobs
 vcdl.toml SIGNOFF PASS beside it; pytest 179 passed. Jobs by their run folders' file times:
 loop 21.7 / 18.7 / 27.2 minutes at tt / ss_hot / ff_cold, dcc 3.0..5.2 a sample, model
 5.1..8.4 a run, interp 2.7..5.7, line 4.4 / 3.7 / 6.4 and 1.0..1.7 a mismatch sample. Every
-figure in the table above is the same as in the spec stage of 82073f5's run, which took 7012 s on
+figure in the table above is the same as in the spec stage of 82073f5's run and of the run on a
+clean clone of 0b20987 (exit 0 in 56 minutes: spec 2574 s with the loop 27.3 / 22.9 / 35.6 minutes
+at tt / ss_hot / ff_cold, faults 822 s, vcdl.toml SIGNOFF PASS, pytest 181 passed). 82073f5's spec
+stage which took 7012 s on
 a machine about a third of this one's speed, beside `make lock-corners`; CI's own run of 2126a71
 there ran past its 7200 s (doc/notes/ci-minutes.md).
 

@@ -124,3 +124,8 @@ figure of the spec stage is the same as in 82073f5's run.
 The Makefile runs khutap.toml at nproc + 1 jobs: signoff gives each of its three faults
 9 // 3 = 3 jobs, so the pump-mirror fault's model runs take two rounds, not three (at 8 jobs,
 2 a fault).
+
+The same command on a clean clone of 0b20987 (documents and line.window_margin since): exit 0, "CI
+wall time: 56 minutes"; spec 2574 s with every figure as in 221cb8b's run, the loop 27.3 / 22.9 /
+35.6 minutes at tt / ss_hot / ff_cold; faults 3 of 3 in 822 s; vcdl.toml SIGNOFF PASS; pytest 181
+passed. The same jobs ran 10..60 % longer than in 221cb8b's run on the same machine, an hour later.
