@@ -152,8 +152,7 @@ loop 21.7 / 18.7 / 27.2 minutes at tt / ss_hot / ff_cold, dcc 3.0..5.2 a sample,
 figure in the table above is the same as in the spec stage of 82073f5's run and of the run on a
 clean clone of 0b20987 (exit 0 in 56 minutes: spec 2574 s with the loop 27.3 / 22.9 / 35.6 minutes
 at tt / ss_hot / ff_cold, faults 822 s, vcdl.toml SIGNOFF PASS, pytest 181 passed). 82073f5's spec
-stage which took 7012 s on
-a machine about a third of this one's speed, beside `make lock-corners`; CI's own run of 2126a71
+stage took 7012 s on a machine about a third of this one's speed, beside `make lock-corners`; CI's own run of 2126a71
 there ran past its 7200 s (doc/notes/ci-minutes.md).
 
 Power at tt by block (reference run, CI 1d9a0ca), mW: rx 0.07, dcc 1.01, dcc_ref 0.03, vcdl 3.17,
