@@ -143,7 +143,8 @@ reference run, started 20 ps short, corrects with the right sign at every corner
 -18.5 -> -17.6, -17.0 -> -15.0 ps at tt / ss_hot / ff_cold, CI 1d9a0ca; at ff_cold it went -10.3
 -> +31.7 before, doc/notes/pfd-start-arm-late.md).
 
-`.ci/run` on a clean clone of 221cb8b (empty HOME, CI=true, the machine to itself, 8 cores):
+`.ci/run` on a clean clone of 221cb8b (empty HOME, CI=true, 8 cores; one other bench run beside it
+for its first 11 minutes):
 exit 0, "CI wall time: 49 minutes". khutap.toml SIGNOFF OPEN: spec 37 of 43 items in 2021 s,
 every miss on signoff/pending; faults 3 of 3 in 916 s (signoff at nproc + 1 jobs, so 3 a fault).
 vcdl.toml SIGNOFF PASS beside it; pytest 179 passed. Jobs by their run folders' file times:

@@ -109,7 +109,8 @@ passed.
 
 ## 49 minutes (CI 221cb8b)
 
-`.ci/run` on a clean clone of 221cb8b, empty HOME, CI=true, the machine to itself (8 cores, AMD
+`.ci/run` on a clean clone of 221cb8b, empty HOME, CI=true, one other bench run beside it for its
+first 11 minutes (8 cores, AMD
 EPYC, about three times the speed a core of 82073f5's machine: a dcc sample at ff_cold 3.3..3.8
 minutes against 10.6..11.0). Exit 0, "CI wall time: 49 minutes"; khutap.toml SIGNOFF OPEN (spec
 37 of 43, every miss on signoff/pending), vcdl.toml SIGNOFF PASS, pytest 179 passed. Every
