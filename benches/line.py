@@ -26,6 +26,12 @@ REFS = ("vlo", "vtest", "vstart")   # the dcc ladder's taps; a point's vctrl may
 SETTLE = 12e-9          # bias settled from the operating point (vcdl-bias-settling.md)
 CYCLES = 2              # cycles read after SETTLE
 SLOW, FAST = (400, 40), (800, 40)   # the pulses each band must pass: MHz, duty %
+# band ends, read at 400 MHz: held from the operating point, a 5 ps step (T/50 read band 0 at
+# 1.35 V 26 ps long at ff, 1.89 V, 105 C; 5 ps reads within 0.6 ps of 2 ps; vcdl-band-overlap-ff-hot.md)
+HOLD_STEP = 5e-12
+HOLD = {VHI: 8, VLO: 16}   # cycles after ck8's first edge; 0.35 V moves < 1 ps a cycle from ~cycle 8
+SETTLED = 1e-12            # most a held end may move a cycle
+FILL = 3                   # band 3 at 0.35 V is 5.7 ns at ss_hot, under three 400 MHz cycles
 
 
 def top_text():
@@ -95,7 +101,7 @@ def write_deck(folder, name, points):
     # rshunt: the dynamic sampler nodes have no DC path (op fails at ff_cold without it)
     lines += [".options klu method=trap rshunt=1e10", ".control", "set filetype=binary"]
     sets, runs = [], []
-    for band, volts, mhz, duty in points:
+    for band, volts, mhz, duty, *hold in points:
         period = 1e-6 / mhz
         if isinstance(volts, str):
             level = {"vc": "0", "rt": int(volts == "vtest"), "rs": int(volts == "vstart")}
@@ -103,7 +109,11 @@ def write_deck(folder, name, points):
             level = {"vc": f"{volts:.4f}", "rt": 0, "rs": 0}
         sets.append({**deck.band_params(band), **level, "per": f"{period:.6e}",
                      "wid": f"{duty / 100 * period - deck.EDGE:.6e}"})
-        runs.append(f"tran {period / 50:.4e} {SETTLE + (CYCLES + 1) * period + 0.2e-9:.6e}")
+        if hold:
+            # FILL cycles for the first edge to reach ck8, the held cycles, one for the last edges
+            runs.append(f"tran {HOLD_STEP:.4e} {0.2e-9 + (FILL + hold[0] + 1) * period:.6e}")
+        else:
+            runs.append(f"tran {period / 50:.4e} {SETTLE + (CYCLES + 1) * period + 0.2e-9:.6e}")
     # a reset a point, not alter: without it a point's op starts from the run before and band 0
     # at 0.35 V, 400 MHz read 5 ps longer at ff_cold (line-bench-minutes.md)
     lines += deck.points(sets, runs, name, saves)
@@ -158,7 +168,7 @@ def run(folder, name, points):
     path, vdd = write_deck(folder, name, points)
     minutes = deck.run(path, folder / f"{name}.log", folder / f"{name}0.raw")
     found = []
-    for index, (band, volts, mhz, duty) in enumerate(points):
+    for index, (band, volts, mhz, duty, *hold) in enumerate(points):
         period = 1e-6 / mhz
         plot = raw.last(folder / f"{name}{index}.raw")
         refs = ladder_volts(plot, vdd, SETTLE)
@@ -171,17 +181,29 @@ def run(folder, name, points):
         falls = [wave.edges(plot.time, plot[f"v({tap})"], vdd / 2, rising=False) for tap in TAPS]
         start, stop = SETTLE, SETTLE + CYCLES * period
         ok, duties = line.passes(rises, falls, start, plot.time[-1], period)
+        held = ""
         try:
-            gaps = line.spacings(rises, start, stop)
-        except wave.MeasureError:
+            if hold and len(rises[8]):
+                # every cycle from ck8's first edge to one before the run's end
+                delays, gaps, move = line.held_delay(rises, rises[8][0], plot.time[-1] - period, period, SETTLED)
+                held = f" (cycle {len(delays)} after ck8's first edge; moved {move * 1e12:.2f} ps)"
+            else:
+                gaps = line.spacings(rises, start, stop)
+        except wave.MeasureError as error:
             gaps = np.full(8, np.nan)
+            held = f" ({error})" if hold else ""
         keep = plot.time >= start
         power = float(np.trapezoid(plot["i(vam_xvcdl)"][keep], plot.time[keep]) / (plot.time[-1] - start)) * vdd
+        read = bool(np.all(np.isfinite(gaps)))
+        # a held end that passes but has not settled still passes; its delay is not read
         found.append({"band": band, "v": volts, "mhz": mhz, "td": float(np.sum(gaps)), "gaps": gaps,
-                      "ok": ok and bool(np.all(np.isfinite(gaps))), "duty": duties, "power": power,
-                      "tap": tap, "refs": refs})
-        note = f"{np.sum(gaps) * 1e12:.0f} ps" if np.all(np.isfinite(gaps)) else "no edge"
-        print(f"{name}: band {band} {volts:.3f} V {mhz} MHz {duty} %: {note}, "
+                      "ok": ok and read, "passes": ok and (read or bool(hold)), "duty": duties,
+                      "power": power, "tap": tap, "refs": refs})
+        if read:
+            note = f"{np.sum(gaps) * 1e12:.1f} ps" if hold else f"{np.sum(gaps) * 1e12:.0f} ps"
+        else:
+            note = "no delay read" if hold else "no edge"
+        print(f"{name}: band {band} {volts:.3f} V {mhz} MHz {duty} %: {note}{held}, "
               f"{'passes' if ok else 'lost'}, duty ck0 {duties[0]:.1f} ck8 {duties[8]:.1f} %, {power * 1e3:.3f} mW")
     return found, minutes
 
@@ -232,7 +254,8 @@ def main():
     if sample:
         found, minutes = run(folder, "search", search)
     else:
-        ends = [(b, v, *pulse) for b in range(4) for v, pulse in ((VHI, FAST), (VHI, SLOW), (VLO, FAST), (VLO, SLOW))]
+        ends = [(b, v, *pulse, *([HOLD[v]] if pulse == SLOW else [])) for b in range(4)
+                for v, pulse in ((VHI, FAST), (VHI, SLOW), (VLO, FAST), (VLO, SLOW))]
         release = [(band, "vstart", fin, FAST[1]) for band in range(4)]
         found, minutes = run(folder, "range", search + ends + release)
     at_vtest = [next(p for p in found if p["band"] == b and p["tap"] == "vtest") for b in range(4)]
@@ -268,7 +291,7 @@ def main():
         def pick(band, volts, pulse):
             return next(p for p in found if p["band"] == band and not p["tap"] and p["v"] == volts
                         and p["mhz"] == pulse[0])
-        # band ends read with the 400 MHz pulse, which every band must pass
+        # band ends: the held 400 MHz runs, a pulse every band must pass
         slow = [pick(b, VLO, SLOW) for b in range(4)]
         fast = [pick(b, VHI, SLOW) for b in range(4)]
         print(f"td_vtest_b0_ps = {at_vtest[0]['td'] * 1e12:.1f}" if at_vtest[0]["ok"] else "td_vtest_b0 lost")
@@ -293,7 +316,7 @@ def main():
             print(f"span_ratio = {slow[3]['td'] / fast[0]['td']:.3f}")
         for b in range(4):
             for pulse in (SLOW, FAST):
-                results = {p["v"]: p["ok"] for p in found if p["band"] == b and p["mhz"] == pulse[0]}
+                results = {p["v"]: p["passes"] for p in found if p["band"] == b and p["mhz"] == pulse[0]}
                 lowest = line.lowest_passing(results)
                 if lowest is None:
                     print(f"band {b} passes no {pulse[0]} MHz {pulse[1]} % pulse at {sorted(results)} V")

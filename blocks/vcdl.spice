@@ -13,9 +13,9 @@ XPS np vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=54 nf=4 ad=7.83 as=11.74
 XP out in np vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 m=1 $ switch P; 6.5 read 2.84 mW at tt
 XN out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.2 nf=2 ad=0.609 as=1.218 pd=4.78 ps=9.56 m=1 $ unstarved pull-down, 2x: half the delay at vstart is this fall
 XB0 out bt0 t0 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1 $ band switch, series, top-plate side: off, out sees only this drain; lvt, 1.5: more of C0 follows the ramp
-XC0 t0 vss sky130_fd_pr__cap_mim_m3_1 W=3.800 L=3.800 MF=1 m=1 $ band 1: ~1.6x band 0 at vtest, so tt keeps band 0; met3 plate on vss
+XC0 t0 vss sky130_fd_pr__cap_mim_m3_1 W=3.500 L=3.500 MF=1 m=1 $ band 1: 1.56x band 0 at vtest, so tt keeps band 0; no larger: 10 % overlap at ff, 1.89 V, 105 C
 XB1 out bt1 t1 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ 1 um: each um of drain costs band 0 ~25 ps at ss_hot
-XC1 t1 vss sky130_fd_pr__cap_mim_m3_1 W=2.000 L=2.000 MF=1 m=1 $ band 2: ~1.2x band 1; 3.0 lost 800 MHz at 0.35 V, ff_cold
+XC1 t1 vss sky130_fd_pr__cap_mim_m3_1 W=2.400 L=2.400 MF=1 m=1 $ band 2: ~1.2x band 1, passes 800 MHz at 0.35 V at ff_cold; 2.45 put plate 1's via2 by bt2's m2
 XB2 out bt2 t2 vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 XC2 t2 vss sky130_fd_pr__cap_mim_m3_1 W=2.800 L=2.800 MF=1 m=1 $ band 3: ~1.2x band 2; max_delay at ff_cold
 .ends vcdl_inv

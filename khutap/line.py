@@ -36,6 +36,32 @@ def delay(rises, start, stop):
     return float(sum(wave.stage_delays(rises, start, stop)))
 
 
+def held_delay(rises, start, stop, period, settled):
+    """Line delay of each whole input cycle in [start, stop] (edges launched in [start + kT,
+    start + (k+1)T)), the last one's stage gaps, and the most the last three moved a cycle.
+    start follows the first edge's arrival at ck8; a cycle in which a stage launched no edge
+    (a pulse lost while the bias settles) reads NaN. Raises where one of the last three is
+    NaN or the delay still moves settled or more a cycle."""
+    cycles = int((stop - start) / period + 1e-9)
+    if cycles < 3:
+        raise wave.MeasureError(f"a held delay needs three whole cycles, got {cycles}")
+    edge = 1e-6 * period  # half-open windows: an edge on a boundary is read once
+    gaps = []
+    for k in range(cycles):
+        try:
+            gaps.append(spacings(rises, start + k * period, start + (k + 1) * period - edge))
+        except wave.MeasureError:
+            gaps.append(np.full(8, np.nan))
+    delays = np.array([float(np.sum(one)) for one in gaps])
+    if not np.all(np.isfinite(delays[-3:])):
+        raise wave.MeasureError(f"a stage launched no edge in one of the last three of {cycles} cycles")
+    move = float(np.max(np.abs(np.diff(delays[-3:]))))
+    if not move < settled:
+        raise wave.MeasureError(f"the delay still moves {move * 1e12:.2f} ps a cycle after {cycles} cycles "
+                                f"(last {delays[-1] * 1e12:.1f} ps)")
+    return delays, gaps[-1], move
+
+
 def spacings(rises, start, stop):
     """Mean spacing of taps k-1 to k, k = 1..8, for edges launched in [start, stop]."""
     if len(rises) != 9:

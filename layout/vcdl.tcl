@@ -4,7 +4,7 @@
 # ---- sizes (blocks/vcdl.spice) -------------------------------------------------------
 set psW 13.5; set psNF 4; set psL 0.35     ;# starve P, psNF x psW; psW <= 13.5 (LU.3)
 set pW 3; set nW 2.1                         ;# switch pair, a finger; 2 on one drain (out)
-set capW {3.8 2.0 2.8}                       ;# bands 0 1 2
+set capW {3.5 2.4 2.8}                       ;# bands 0 1 2
 set swW  {1.5 1 1}                           ;# their switches (lvt), in series to the top plates
 set t1P 1;  set t1N 2;  set t2P 6;  set t2N 3 ;# tap
 set d1N 2.2                                  ;# the dummy's N

@@ -188,3 +188,50 @@ def test_window_margin_refuses_a_bad_window():
         line.window_margin(1.0, 1.197, 0.380)
     with pytest.raises(wave.MeasureError):
         line.window_margin(float("nan"), 0.380, 1.197)
+
+
+def settling_taps(final, tau_cycles, cycles=14):
+    """Rising edges of nine taps whose line delay settles to final as exp(-k / tau) a cycle."""
+    rises = [[] for _ in range(9)]
+    for k in range(cycles + 1):
+        total = final * (1 - 0.03 * np.exp(-k / tau_cycles))
+        for tap in range(9):
+            rises[tap].append(0.2e-9 + k * T + tap * total / 8)
+    return [np.array(one) for one in rises]
+
+
+def test_held_delay_last_cycle_once_settled():
+    rises = settling_taps(1.0e-9, 1.0)
+    delays, gaps, move = line.held_delay(rises, rises[8][0], rises[8][0] + 12 * T, T, 1e-12)
+    assert len(delays) == 12
+    # window k reads launch k + 1: launch 0 reached ck8 at start
+    assert delays[-1] == pytest.approx(1.0e-9 * (1 - 0.03 * np.exp(-12)), abs=0.01e-12)
+    assert np.sum(gaps) == pytest.approx(delays[-1]) and move < 1e-12
+
+
+def test_held_delay_refuses_a_delay_still_moving():
+    # 30 ps settling with a 4-cycle time constant still moves ~1.5 ps a cycle at cycle 7
+    rises = settling_taps(1.0e-9, 4.0)
+    with pytest.raises(wave.MeasureError, match="still moves"):
+        line.held_delay(rises, rises[8][0], rises[8][0] + 8 * T, T, 1e-12)
+    with pytest.raises(wave.MeasureError, match="three whole cycles"):
+        line.held_delay(rises, rises[8][0], rises[8][0] + 2.5 * T, T, 1e-12)
+
+
+def test_held_delay_line_longer_than_a_cycle():
+    # a 3 ns line at T = 1.25 ns: from ck8's first edge each window reads one edge a stage
+    rises = settling_taps(3.0e-9, 1.0, cycles=16)
+    delays, _, _ = line.held_delay(rises, rises[8][0], rises[8][0] + 12 * T, T, 1e-12)
+    assert delays[-1] == pytest.approx(3.0e-9, rel=1e-4)
+
+
+def test_held_delay_skips_a_cycle_with_a_lost_pulse():
+    rises = settling_taps(1.0e-9, 1.0)
+    start = rises[8][0]
+    # tap 4 loses its edge in the first window: that cycle reads NaN, the rest stand
+    lost = list(rises)
+    lost[4] = rises[4][(rises[4] < start) | (rises[4] >= start + T)]
+    delays, _, _ = line.held_delay(lost, start, start + 12 * T, T, 1e-12)
+    assert np.isnan(delays[0]) and np.all(np.isfinite(delays[1:]))
+    with pytest.raises(wave.MeasureError, match="launched no edge"):
+        line.held_delay(lost, start, start + 3 * T, T, 1e-12)
