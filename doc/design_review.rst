@@ -43,6 +43,10 @@ First review of the plan
      - Met: min 1089 / 844 / 667 ps, max 5423 / 4236 / 3077 ps, overlap
        53 / 63 / 67 % at ss_hot / tt / ff_cold (CI's signoff run). Band 0 spans
        1.74x at ss_hot against the plan's 1.8x.
+   * - R2, ff 1.89 V
+     - Bands 0, 1 overlap 5.7 % at ff, 1.89 V, 105 C
+     - `make crossings`: band_overlap, held band ends
+     - Met: 15.5 % (8681fe1, XC0 3.5 um). d349b79: 5.7 %, read 10.9 % at T/50.
    * - R3
      - Interpolator slew does not follow the rate
      - interp bench at 400 and 800 MHz, three corners: replica_slew_sp

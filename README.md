@@ -93,12 +93,13 @@ same corner. The logic's rows are RTL in Icarus around the model; the flow's are
 | loop_duty_code37 (>= 48 <= 52 %) | 49.57 | 49.24 | 48.37 | held deck |
 | loop_lock_flag (>= 1) | 1 | 1 | 1 | settling run |
 
-At the crossings (`make crossings`: benches/crossings.toml, outside CI, on d349b79's tree, the
-line extracted), ss_cold (ss, 1.71 V, -40 C) reads min_delay 1078.2 ps and an 800 MHz lock point
-at 1.032 V in band 0, inside vlo..vstart (0.380..1.197 V); ff at 1.89 V and 105 C reads max_delay
-2986.8 ps and overlap 10.9 %. Missed at ss_cold: bands 2 and 3 lose a 400 MHz clock at 0.35 V, and
-the window comparator reads vstart + 10 mV as below vstart (line_ss_cold, window_ss_cold;
-doc/notes/line-ss-cold.md).
+At the crossings (`make crossings`: benches/crossings.toml, outside CI, on 8681fe1, the line
+extracted, band ends held at 5 ps), ss_cold (ss, 1.71 V, -40 C) reads min_delay 1063.4 ps and an
+800 MHz lock point at 1.031 V in band 0, inside vlo..vstart (0.380..1.197 V); ff at 1.89 V and
+105 C reads max_delay 3005.2 ps and band overlap 15.5 % (5.7 % on d349b79's line,
+doc/notes/vcdl-band-overlap-ff-hot.md). Missed at ss_cold: bands 2 and 3 lose a 400 MHz clock at
+0.35 V, so overlap is not read there, and the window comparator reads vstart + 10 mV as below
+vstart (line_ss_cold, window_ss_cold; doc/notes/line-ss-cold.md).
 
 Rows missed are on signoff/pending with their reasons; of the locked rows, jitter has no bench
 yet. The logic's flow: setup +0.792 ns and hold +0.107 ns, worst of slow and fast with the 5 %
@@ -165,17 +166,19 @@ budget of 2.8 (vcdl_targets).
 
 ![lock transient at tt](doc/plots/lock_tt.png)
 
-The drawn line (layout/vcdl.tcl, `make layout`; picture by `make plots`) is the stage re-sized
-for its wiring (efd3e5e: switch pair 6.5 / 4.5 um in two fingers, starve P 54 um in four, bias
-1.5x on a 4.5:1 mirror, bands 3.0 / 3.0 / 2.8 um MIMs), drawn with the band MIMs over the N side
-and each switch under its plate (b8bcc3f): 149.2 x 29.9 um, 4462.7 um2, 895 fF of wiring in
-Magic's capacitance-only extraction (a / b 6.8 / 7.0 fF a node, 8.6 / 8.9 on the first drawing),
-zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS matched against
-blocks/vcdl.spice, which carries no estimated wire loads (doc/notes/layout-compact.md,
-layout-floating-plates.md). Both configurations simulate the extraction: signoff/khutap.toml in
+The drawn line (layout/vcdl.tcl, `make layout`; picture by `make plots`) has the switch pair
+6 / 4.2 um in two fingers, the starve P 54 um in four on a 4.5:1 mirror, and band MIMs of 3.5 /
+2.4 / 2.8 um, each behind its own lvt switch (1.5 / 1 / 1 um) in series with its top plate. The
+MIMs sit over the N side. The cell is 148.0 x 27.9 um (4129.3 um2), with 888 fF of wiring in
+Magic's capacitance-only extraction (a / b 8.1 / 8.3 fF a node). It has zero DRC errors in the
+kit's KLayout deck and Magic's full rules, and its LVS matches blocks/vcdl.spice, which carries
+no estimated wire loads (doc/notes/layout-compact.md, vcdl-series-bands.md,
+vcdl-band-overlap-ff-hot.md). Both configurations simulate the extraction: signoff/khutap.toml in
 every bench (vcdl's layout key), signoff/vcdl.toml alone with its loads' input gates
 (doc/notes/line-alone-loads.md). Corner runs merge its fingers into devices with m
-(doc/notes/extracted-fingers-merged.md); mismatch runs keep them.
+(doc/notes/extracted-fingers-merged.md); mismatch runs keep them. The line bench reads each band
+end at 400 MHz held from its operating point at a 5 ps step, and only once it moves less than
+1 ps a cycle.
 
 | line, ps | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
@@ -184,9 +187,6 @@ every bench (vcdl's layout key), signoff/vcdl.toml alone with its loads' input g
 | min_delay, re-sized, extracted | 952.1 | 1189.1 | 735.9 | signoff/vcdl.toml's line bench on eaabfc4, b8bcc3f's drawing |
 | band 0 at vstart / vtest, re-sized, extracted (aim at ss_hot 1060 / 1125) | 956.7 / 988.1 | 1219.0 / 1250.4 | 742.9 / 768.9 | the same |
 | band 0 at vstart / vtest, re-sized, schematic with the drawn loads | | 1193.3 / 1227.4 | | `signoff sim signoff/khutap.toml line --samples 0` on 10bbf0c |
-
-The reach at ss_hot is not met (vcdl_reach on signoff/pending): an off band's floating plate
-loads out through its MIM.
 
 ![vcdl layout](doc/plots/layout_vcdl.png)
 

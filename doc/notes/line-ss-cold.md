@@ -38,6 +38,9 @@ layout/vcdl.tcl; 50f1474's line with d349b79's bench, and `signoff run benches/c
 | overlap_pct | not read | not read | 10.9 | >= 10 |
 | drift_pct | 1.64 | 1.38 | 0.25 | 1 (architecture) |
 
+The 10.9 % was read at T/50; band ends held at 5 ps read 5.7 % on d349b79's line, 15.5 % on
+8681fe1's (vcdl-band-overlap-ff-hot.md).
+
 **Tried and dropped** (on d349b79's tree with the change; none kept, as the tree meets the rows):
 - A top branch into vbp, nfet_01v8 W 1 L 0.15 from vctrl on res_high_po L 3 to vss, drawn over
   RF with its own tap (zero DRC errors, LVS match). Off at 0.5 V at ff_cold; at ss_cold 524 / 730
