@@ -161,10 +161,7 @@ def line_deck(folder, fin, duty, points, bias_at=None):
             td = sum(wave.stage_delays(taps, (cycles - 2) * period, (cycles - 0.9) * period))
         except wave.MeasureError:
             td = math.inf                  # the clock did not get through
-        # ck8 short of ck0's rises: the clock lost pulses on the way, whatever the stages read
-        # (band 3 at 0.6 V, ff_cold 800 MHz: two ck8 rises for ck0's three, read 3848 ps); falls
-        # alone are not counted: a line still settling moves one across the window's end
-        if len(wave.window(taps[8], start, stop)) < len(wave.window(taps[0], start, stop)):
+        if skips_a_cycle(taps[8], start, stop, period):
             td = math.inf
         try:
             def late(node, tap):
@@ -187,6 +184,15 @@ def line_deck(folder, fin, duty, points, bias_at=None):
         print(f"bias_tau_ns = {tau * 1e9:.4f}")
         return found, tau, options, minutes
     return found, None, options, minutes
+
+
+def skips_a_cycle(rises, start, stop, period):
+    """Whether a tap lost pulses on the way, whatever the stages read: 1.5 T or more without a
+    rise anywhere in [start, stop], its ends included (band 3 at 0.6 V, ff_cold 800 MHz: ck8's
+    last rise 2.2 ns before the run's end). Rises are not counted against ck0's: ck8's last one
+    can land just past the run's end (band 0 at 0.6 V there, by 9 ps)."""
+    marks = np.concatenate([[start], wave.window(rises, start, stop), [stop]])
+    return bool(np.any(np.diff(marks) >= 1.5 * period))
 
 
 def width(time, volts, vdd, period, cycles):

@@ -132,3 +132,16 @@ def test_probe_inside_the_run(tmp_path, log, failed):
     done = subprocess.run(["sh", "line_op.sh"], cwd=tmp_path, capture_output=True, text=True)
     assert done.stdout.strip() == failed
     assert model_blocks.deck.gmin_options("line", tmp_path / "line_first.log") == ([".options gminsteps=0"] if failed == "1" else [])
+
+
+def test_skips_a_cycle_reads_gaps_not_counts():
+    t = 1.25e-9
+    every = 0.229e-9 + t * np.arange(8)
+    # ck8's last rise 9 ps past the run's end: two rises in the window where ck0 has three
+    late = 1.234e-9 + t * np.arange(6)
+    assert not model_blocks.skips_a_cycle(late, 5e-9, 8.75e-9, t)
+    assert not model_blocks.skips_a_cycle(every, 5e-9, 8.75e-9, t)
+    assert model_blocks.skips_a_cycle(every[::2], 5e-9, 8.75e-9, t)       # one rise each 2 T
+    # band 3 at 0.6 V, ff_cold 800 MHz, CI e4ac4e0: two rises, then none for 2.16 ns
+    assert model_blocks.skips_a_cycle(np.array([5.621e-9, 6.593e-9]), 5e-9, 8.75e-9, t)
+    assert model_blocks.skips_a_cycle(np.array([]), 5e-9, 8.75e-9, t)
