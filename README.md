@@ -49,9 +49,8 @@ Blocks are SPICE subcircuits in `blocks/`, most built from xschem leaf cells in 
 
 ## Results
 
-Every figure below is from the spec stage of `.ci/run` on a clean clone of 221cb8b, empty HOME,
-8 cores (the same figures as 82073f5's run), unless its row names CI 126550e (its benches have
-not changed since). The line is its
+Every figure below is from the spec stage of `.ci/run` on a clean clone of f7b0733, empty HOME,
+8 cores, unless its row names CI 126550e (its benches have not changed since). The line is its
 extraction (signoff's PEX of build/layout/vcdl.gds); the other blocks are their transistor
 schematics. The model's rows are the phase-domain model with parameters from block runs at the
 same corner. The logic's rows are RTL in Icarus around the model; the flow's are the routed logic.
@@ -59,22 +58,22 @@ same corner. The logic's rows are RTL in Icarus around the model; the flow's are
 
 | row (limit) | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| duty_trimmed (>= 48 <= 52 %) | 49.86 | 50.02 | 49.76 | reference run |
-| duty_trimmed_mismatch (>= 48 <= 52 %), 8 samples | 49.98..50.26 | 50.46..50.84 | 49.60..49.90 | dcc bench |
-| tap_spacing (<= 12 ps), worst of 8 | 10.51 | 8.19 | 6.48 | line bench |
-| tap_spacing_stretch (<= 8 ps), stretch | 10.51 (missed) | 8.19 (missed) | 6.48 | line bench |
-| line_min_delay (<= 1190 ps) | 800.9 | 1015.1 | 649.0 | line bench |
-| line_max_delay (>= 2625 ps) | 4861 | 5688 | 3815 | line bench |
-| band_overlap (>= 10 %) | 28.1 | 22.5 | 31.7 | line bench |
-| interp_dnl (<= 0.5 LSB), 800 / 400 MHz | 0.4079 / 0.1944 | 0.1837 / 0.4586 | 0.2762 / 0.2907 | interp bench |
+| duty_trimmed (>= 48 <= 52 %) | 49.83 | 49.99 | 49.85 | reference run |
+| duty_trimmed_mismatch (>= 48 <= 52 %), 8 samples | 49.91..50.24 | 50.47..50.84 | 49.59..49.89 | dcc bench |
+| tap_spacing (<= 12 ps), worst of 8 | 11.70 | 10.21 | 6.44 | line bench |
+| tap_spacing_stretch (<= 8 ps), stretch | 11.70 (missed) | 10.21 (missed) | 6.44 | line bench |
+| line_min_delay (<= 1190 ps) | 790.5 | 992.7 | 632.6 | line bench |
+| line_max_delay (>= 2625 ps) | 4876.7 | 5745.3 | 3811.1 | line bench |
+| band_overlap (>= 10 %) | 37.5 | 32.7 | 39.6 | line bench |
+| interp_dnl (<= 0.5 LSB), 800 / 400 MHz | 0.4097 / 0.1980 | 0.1785 / 0.4584 | 0.2603 / 0.2792 | interp bench |
 | interp_monotonic (>= 1), 800 / 400 MHz | 1 / 1 | 1 / 1 | 1 / 1 | interp bench |
 | lock_typical, lock_corners (>= 1) | 1 | 1 | 1 | settling and reference runs |
-| static_phase_error (<= 25 ps) | 4.889 | 1.448 | 3.458 | settling run |
-| vctrl_locked (>= 0.35 <= 1.35 V) | 0.556 | 0.749 | 1.191 | settling run |
-| power (<= 8 mW) | 8.85 (missed): analog 7.355 + logic 1.49 | - | - | analog: reference run; logic: flow bench (c21bddc) |
-| model_agreement (<= 20 %) | 3.4 | 5.3 | 16.0 | settling run against the model |
-| lock_cycles (<= 8000 cycles), 800 / 400 MHz | 1984 / 2192 | 2024 / 2200 | 2288 / 2168 | model bench |
-| loop_bandwidth (<= 0.05), 800 / 400 MHz | 0.0243 / 0.0459 | 0.0160 / 0.0432 | 0.0365 / 0.0471 | model bench |
+| static_phase_error (<= 25 ps) | 4.922 | 1.608 | 3.700 | settling run |
+| vctrl_locked (>= 0.35 <= 1.35 V) | 0.555 | 0.742 | 1.184 | settling run |
+| power (<= 8 mW) | 8.84 (missed): analog 7.354 + logic 1.49 | - | - | analog: reference run; logic: flow bench (c21bddc) |
+| model_agreement (<= 20 %) | 1.7 | 3.0 | 17.9 | settling run against the model |
+| lock_cycles (<= 8000 cycles), 800 / 400 MHz | 1984 / 2192 | 2024 / 2192 | 2288 / 2168 | model bench |
+| loop_bandwidth (<= 0.05), 800 / 400 MHz | 0.0232 / 0.0467 | 0.0114 / 0.0411 | 0.0357 / 0.0456 | model bench |
 | jitter (<= 3.5 ps rms) | - | no bench yet | - | signoff/pending |
 | logic rows (failures 0, unknown outputs 0, trim_fail and false lock flagged) | 0, 0, 1, 1 | - | - | logic bench |
 | flow setup / hold slack (>= 0 ns), violations (<= 0) | 0.792 / 0.107 / 0 | - | - | flow bench |
@@ -88,9 +87,9 @@ same corner. The logic's rows are RTL in Icarus around the model; the flow's are
 | line_pass_400 (<= 0.35 V) | 0.35 | 0.35 | 0.35 | line bench |
 | line_pass_800_b2 (<= 0.35 V) | 1.159 (missed) | 1.101 (missed) | 0.35 | line bench |
 | line_pass_800_b3 (<= 0.35 V) | 1.159 (missed) | 1.101 (missed) | 1.217 (missed) | line bench |
-| line_drift (<= 1 %) | 0.65 | 0.52 | 0.85 | line bench |
-| interp_duty_spread (<= 0.5 %), 800 / 400 MHz | 2.74 / 2.01 (missed) | 2.64 / 1.51 (missed) | 2.03 / 2.70 (missed) | interp bench |
-| loop_duty_code37 (>= 48 <= 52 %) | 49.57 | 49.24 | 48.37 | held deck |
+| line_drift (<= 1 %) | 0.57 | 0.50 | 0.82 | line bench |
+| interp_duty_spread (<= 0.5 %), 800 / 400 MHz | 2.81 / 2.04 (missed) | 2.58 / 1.52 (missed) | 2.10 / 2.78 (missed) | interp bench |
+| loop_duty_code37 (>= 48 <= 52 %) | 49.43 | 49.08 | 48.43 | held deck |
 | loop_lock_flag (>= 1) | 1 | 1 | 1 | settling run |
 
 At the crossings (`make crossings`: benches/crossings.toml, outside CI, on 8681fe1, the line
@@ -144,18 +143,15 @@ reference run, started 20 ps short, corrects with the right sign at every corner
 -18.5 -> -17.6, -17.0 -> -15.0 ps at tt / ss_hot / ff_cold, CI 1d9a0ca; at ff_cold it went -10.3
 -> +31.7 before, doc/notes/pfd-start-arm-late.md).
 
-`.ci/run` on a clean clone of 221cb8b (empty HOME, CI=true, 8 cores; one other bench run beside it
-for its first 11 minutes):
-exit 0, "CI wall time: 49 minutes". khutap.toml SIGNOFF OPEN: spec 37 of 43 items in 2021 s,
-every miss on signoff/pending; faults 3 of 3 in 916 s (signoff at nproc + 1 jobs, so 3 a fault).
-vcdl.toml SIGNOFF PASS beside it; pytest 179 passed. Jobs by their run folders' file times:
-loop 21.7 / 18.7 / 27.2 minutes at tt / ss_hot / ff_cold, dcc 3.0..5.2 a sample, model
-5.1..8.4 a run, interp 2.7..5.7, line 4.4 / 3.7 / 6.4 and 1.0..1.7 a mismatch sample. Every
-figure in the table above is the same as in the spec stage of 82073f5's run and of the run on a
-clean clone of 0b20987 (exit 0 in 56 minutes: spec 2574 s with the loop 27.3 / 22.9 / 35.6 minutes
-at tt / ss_hot / ff_cold, faults 822 s, vcdl.toml SIGNOFF PASS, pytest 181 passed). 82073f5's spec
-stage took 7012 s on a machine about a third of this one's speed, beside `make lock-corners`; CI's own run of 2126a71
-there ran past its 7200 s (doc/notes/ci-minutes.md).
+`.ci/run` on a clean clone of f7b0733 (empty HOME, CI=true, 8 cores, nothing else running): exit 0,
+"CI wall time: 69 minutes", past the 60 aimed at (bench_minutes on signoff/pending).
+khutap.toml SIGNOFF OPEN: spec 37 of 43 items in 3069 s, every miss on signoff/pending; faults
+3 of 3 in 1066 s. vcdl.toml SIGNOFF PASS beside it; pytest 186 passed. Jobs by their run folders'
+file times: loop 29.7 / 28.2 / 37.7 minutes at tt / ss_hot / ff_cold, line 18.6 / 17.0 / 20.3 at tt / ss_hot /
+ff_cold, of which the eight held band ends took 13.8 at tt. The same command on e4ac4e0, an hour before
+on the same machine, ran 56.7 minutes with every bench 18..27 % shorter. It exited 2 on lock_cycles
+at ff_cold, 800 MHz: the model bench read band 0 at 0.6 V as losing pulses
+(doc/notes/model-line-lost-pulse-count.md, mended in 5e99d89). Earlier runs: doc/notes/ci-minutes.md.
 
 Power at tt by block (reference run, CI 1d9a0ca), mW: rx 0.07, dcc 1.01, dcc_ref 0.03, vcdl 3.17,
 pfd 0.33, cp 0.26, tapsamp 0.42, div8 0.04, interp 0.92, obuf 1.24, dutydet 0.00, tap dummies

@@ -130,3 +130,32 @@ The same command on a clean clone of 0b20987 (documents and line.window_margin s
 wall time: 56 minutes"; spec 2574 s with every figure as in 221cb8b's run, the loop 27.3 / 22.9 /
 35.6 minutes at tt / ss_hot / ff_cold; faults 3 of 3 in 822 s; vcdl.toml SIGNOFF PASS; pytest 181
 passed. The same jobs ran 10..60 % longer than in 221cb8b's run on the same machine, an hour later.
+
+## 69 minutes (CI f7b0733)
+
+`.ci/run` on a clean clone of f7b0733, empty HOME, CI=true, nothing else on the machine: exit 0,
+"CI wall time: 69 minutes". khutap.toml SIGNOFF OPEN (spec 37 of 43, every miss on
+signoff/pending), vcdl.toml SIGNOFF PASS, pytest 186 passed. The same command on a clean clone of
+e4ac4e0, an hour before on the same machine, took 56.7 minutes and exited 2 on lock_cycles
+(model-line-lost-pulse-count.md).
+
+| part | e4ac4e0 | f7b0733 | what sets it |
+|---|---|---|---|
+| signoff spec | 40.9 | 51.2 | line 13.7 / 12.6 / 16.1 -> 18.6 / 17.0 / 20.3 at tt / ss_hot / ff_cold; loop 24.9 / 21.4 / 31.7 -> 29.7 / 28.2 / 37.7 |
+| signoff faults | 15.6 | 17.8 | the pump-mirror fault's six model runs, three at a time |
+| vcdl.toml, pytest | beside | beside | vcdl.toml's drc 458 / 294 s, spec 670 / 771 s |
+
+Job-minutes by the run folders' file times, e4ac4e0 -> f7b0733: dcc 105 -> 129, line 78 -> 104,
+loop 78 -> 96, model 43 -> 58, interp 27 -> 34. Every bench ran 22..37 % longer in the later run.
+The code changes between them touch the model bench alone.
+
+The line bench's eight band ends at 400 MHz are now held from their operating point at a 5 ps
+step (vcdl-band-overlap-ff-hot.md). In f7b0733's tt run they took 13.8 of its 18.6 minutes, and
+the other range points 4.2. In 221cb8b's run the whole line bench took 3.7..6.4 minutes a corner.
+About 30 job-minutes are added, some 4 minutes of wall time on 8 cores.
+
+**Left.** 69 minutes against 60 (bench_minutes).
+- A 1.35 V end settles within three cycles, but it runs three fill cycles and eight held ones.
+  Cutting those to one and five would save about an eighth of the held time.
+- The dcc samples, 105..129 job-minutes, are the largest part.
+- Neither cut has been made or run.

@@ -76,6 +76,8 @@ which stopped at tt's band 3 at 0.35 V (below). After: 8681fe1. Locked corners:
 
 - tt's before overlap is computed from its printed ends. Band 3 at 0.35 V lost its first pulses
   there, and the first held reading stopped at that window. held_delay now skips such a cycle.
+- The spec stage of `.ci/run` on a clean clone of f7b0733 reads the same figures at tt, ss_hot and
+  ff_cold.
 - At ss_cold the T/50 bench had read min_delay 1078.2 ps and a lock window of 165.4 mV.
 - The model at ff_cold, 400 MHz, where band 3 is kept, reads loop_bandwidth 0.0456, against
   0.0471 (`signoff sim signoff/khutap.toml model --corner ff_cold --at fin_mhz=400`).
