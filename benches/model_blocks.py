@@ -190,7 +190,7 @@ def skips_a_cycle(rises, start, stop, period):
     """Whether a tap lost pulses on the way, whatever the stages read: 1.5 T or more without a
     rise anywhere in [start, stop], its ends included (band 3 at 0.6 V, ff_cold 800 MHz: ck8's
     last rise 2.2 ns before the run's end). Rises are not counted against ck0's: ck8's last one
-    can land just past the run's end (band 0 at 0.6 V there, by 9 ps)."""
+    can land just past the run's end (band 0 at 0.6 V there, by 4 ps)."""
     marks = np.concatenate([[start], wave.window(rises, start, stop), [stop]])
     return bool(np.any(np.diff(marks) >= 1.5 * period))
 

@@ -137,8 +137,8 @@ def test_probe_inside_the_run(tmp_path, log, failed):
 def test_skips_a_cycle_reads_gaps_not_counts():
     t = 1.25e-9
     every = 0.229e-9 + t * np.arange(8)
-    # ck8's last rise 9 ps past the run's end: two rises in the window where ck0 has three
-    late = 1.234e-9 + t * np.arange(6)
+    # ck8's next rise 4 ps past the run's end: two rises in the window where ck0 has three
+    late = 1.254e-9 + t * np.arange(6)
     assert not model_blocks.skips_a_cycle(late, 5e-9, 8.75e-9, t)
     assert not model_blocks.skips_a_cycle(every, 5e-9, 8.75e-9, t)
     assert model_blocks.skips_a_cycle(every[::2], 5e-9, 8.75e-9, t)       # one rise each 2 T

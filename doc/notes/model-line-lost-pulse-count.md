@@ -6,9 +6,10 @@ then kept band 3, where the line cannot reach T, and vctrl stopped at vstart (1.
 
 **Cause.** The bench's check counted ck8's rises against ck0's in the last three cycles of each
 run. A lost pulse gives ck8 fewer. At 0.6 V band 0 delays ck0's edge by about 1.0 ns, so ck8 rises
-1234 ps into each cycle. Its last rise then lands just past the run's end: two rises against three, with no
-pulse lost. XC0's cut (8681fe1) moved band 0 by a few ps across that edge. The count had worked
-before by chance.
+1.24 ns into each cycle. Its last rise then lands 4 ps past the run's end (ck8 at 0.82 V there):
+two rises against three, with no pulse lost. Before 8681fe1 the same point read as passing
+(lock_cycles 2288 at ff_cold, 800 MHz, in CI 221cb8b). XC0's cut changes band 0 only through its off
+switch; the old line's ck8 edge there was not read again.
 
 **Fix.** `model_blocks.skips_a_cycle` replaces the count. A tap loses pulses when it goes 1.5 T
 or more without a rise anywhere in the window, the window's two ends included. On the CI run's
