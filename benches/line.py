@@ -183,7 +183,9 @@ def run(folder, name, points):
         ok, duties = line.passes(rises, falls, start, plot.time[-1], period)
         held = ""
         try:
-            if hold and len(rises[8]):
+            if hold:
+                if not len(rises[8]):
+                    raise wave.MeasureError("no edge reached ck8")
                 # every cycle from ck8's first edge to one before the run's end
                 delays, gaps, move = line.held_delay(rises, rises[8][0], plot.time[-1] - period, period, SETTLED)
                 held = f" (cycle {len(delays)} after ck8's first edge; moved {move * 1e12:.2f} ps)"
