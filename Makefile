@@ -94,3 +94,9 @@ dcc-bench: all
 .PHONY: crossings
 crossings: all layout
 	signoff run benches/crossings.toml --only spec -j 3
+
+# tap spacing at tt over 24 mismatch draws, outside CI (about 6 minutes on 8 cores); its row is
+# judged and printed, failures too (benches/spacing.toml)
+.PHONY: spacing
+spacing: all layout
+	signoff run benches/spacing.toml --only spec -j $(shell nproc)

@@ -100,6 +100,10 @@ doc/notes/vcdl-band-overlap-ff-hot.md). Missed at ss_cold: bands 2 and 3 lose a 
 0.35 V, so overlap is not read there, and the window comparator reads vstart + 10 mV as below
 vstart (line_ss_cold, window_ss_cold; doc/notes/line-ss-cold.md).
 
+Over 24 mismatch draws at tt (`make spacing`: benches/spacing.toml, outside CI, on 588b306's line,
+extracted), tap spacing reads 15.38 ps at draw 9 against 12; CI's row reads 8 draws
+(tap_spacing_draws, doc/notes/tap-spacing-draws.md).
+
 Rows missed are on signoff/pending with their reasons; of the locked rows, jitter has no bench
 yet. The logic's flow: setup +0.792 ns and hold +0.107 ns, worst of slow and fast with the 5 %
 derate, 0 routing and antenna violations, 7.4 minutes on 2 cores (`signoff sim` on the flow
