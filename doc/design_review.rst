@@ -182,11 +182,10 @@ Second round: the first built loop
      - Met: monotonic at all six points (CI's signoff run).
    * - R16
      - Tap spacing leaves no room for mismatch
-     - line bench, 8 mismatch samples at each corner
-     - Met: worst of the 8 samples 8.78 / 8.19 / 5.97 ps at tt / ss_hot /
-       ff_cold (CI's signoff run); the interpolator's larger tap inverters
-       added ~2 fF a tap. The tap buffer's small
-       input NMOS set the variance (doc/notes/vcdl-spacing-mismatch.md).
+     - line bench, 8 mismatch samples at each corner; `make spacing`, 24 at tt
+     - Missed: 15.38 ps at draw 9 of 24 at tt (`make spacing`, 588b306's
+       line, extracted); CI f7b0733's 8 draws 11.70. ck7 to ck8 is 4.95 ps
+       short with no mismatch (doc/notes/tap-spacing-draws.md).
    * - R17
      - Two line measurements disagree
      - one line bench with the loop's loads and a settled bias
