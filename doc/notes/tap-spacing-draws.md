@@ -44,7 +44,8 @@ Not finished. Each is a change not yet committed, run on 588b306's tree:
    - Against T/50: 7.93, 2.62 and 15.38.
    - The first guess (vtest - 0.3 V) was far from lock, so brackets spanned up to 280 mV.
 3. **Tap input stage 1.5x; its second stage at 2/3 size; both.** `make layout` wrote the three
-   layouts. DRC, LVS and the draws were not run. The N side's height limits N1 to about 3.5 um
+   layouts, each with a9: DRC and LVS clean (`signoff run signoff/vcdl.toml --only drc,lvs`).
+   Their draws were not run. The N side's height limits N1 to about 3.5 um
    at one finger.
 
 Still to do: a9, then the tap's input stage and its load together. Size each by
