@@ -45,8 +45,12 @@ Not finished. Each is a change not yet committed, run on 588b306's tree:
    - The first guess (vtest - 0.3 V) was far from lock, so brackets spanned up to 280 mV.
 3. **Tap input stage 1.5x; its second stage at 2/3 size; both.** `make layout` wrote the three
    layouts, each with a9: DRC and LVS clean (`signoff run signoff/vcdl.toml --only drc,lvs`).
-   Their draws were not run. The N side's height limits N1 to about 3.5 um
-   at one finger.
+   The N side's height limits N1 to about 3.5 um at one finger.
+   - Both together (first stage 1.5/3 um, its dummy's N 3.3, second stage 4/2), with a9 and
+     lock points held at 5 ps: `signoff sim signoff/khutap.toml line --corner tt --samples 24`
+     on that copy read mean 5.02, sd 1.52, worst 8.67 ps (draw 4), none over 12.
+   - vctrl at lock rises 0.608 -> 0.676 V (draw 1 of each run): the line is slower.
+   - ss_hot, ff_cold and the other rows were not run; the two alone were not run.
 
 Still to do: a9, then the tap's input stage and its load together. Size each by
 `make spacing` at tt, then ss_hot and ff_cold. min_delay at ss_cold (1063.4 of 1190 ps) bounds
