@@ -95,7 +95,7 @@ dcc-bench: all
 crossings: all layout
 	signoff run benches/crossings.toml --only spec -j 3
 
-# tap spacing at tt over 24 mismatch draws, outside CI (about 6 minutes on 8 cores); its row is
+# tap spacing at tt and ss_hot over 24 mismatch draws each, outside CI (about 15 minutes on 8 cores); its row is
 # judged and printed, failures too (benches/spacing.toml)
 .PHONY: spacing
 spacing: all layout
