@@ -21,15 +21,15 @@ XC2 t2 vss sky130_fd_pr__cap_mim_m3_1 W=2.800 L=2.800 MF=1 m=1 $ band 3: ~1.2x b
 .ends vcdl_inv
 
 .subckt vcdl_tap in out vdd vss
-XP1 m in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ small input: the tap's load stays off the line
-XN1 m in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 $ trips on the ramp's steep part; W 0.75 read 9 ps sigma a gap
-XP2 out m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1 $ drives 13..36 fF: 4.5 fF more costs ~4 ps
-XN2 out m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
+XP1 m in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1 $ 1.5x with N1
+XN1 m in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1 $ trips on b's slow ramp: its Vt offset moves m; 2 um read 2.6 ps sigma a tap edge
+XP2 out m vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 $ 2/3 of 6/3: less load on m; drives 13..36 fF
+XN2 out m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 .ends vcdl_tap
 
 .subckt vcdl_dum in vdd vss
-XP1 m in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ a tap buffer's input stage: loads the A node as the tap loads B
-XN1 m in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=1 $ 2.2, not 2: evens a with b (drift)
+XP1 m in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1 $ a tap buffer's input stage: loads the A node as the tap loads B
+XN1 m in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.3 nf=1 ad=0.957 as=0.957 pd=7.18 ps=7.18 m=1 $ 1.1x the tap's N1, as 2.2 to 2: evens a with b (drift)
 .ends vcdl_dum
 
 .subckt vcdl in ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 ck8 vctrl bt2 bt1 bt0 vdd vss
@@ -71,7 +71,10 @@ Xa8 b7 a8 vbp bt2 bt1 bt0 vdd vss vcdl_inv
 Xb8 a8 b8 vbp bt2 bt1 bt0 vdd vss vcdl_inv
 Xd8 a8 vdd vss vcdl_dum
 Xt8 b8 ck8 vdd vss vcdl_tap
-* b8's next stage, as a dummy (follows XP, XN)
-XM9p vdd b8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1
-XM9n vss b8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.2 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 m=1
+* b8 into a9, as b0..b7 into their next stage: a rail-tied gate at b8 read ck8 5 ps early
+Xa9 b8 a9 vbp bt2 bt1 bt0 vdd vss vcdl_inv
+Xd9 a9 vdd vss vcdl_dum
+* a9's next stage, as a dummy (follows XP, XN)
+XM9p vdd a9 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=1
+XM9n vss a9 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.2 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 m=1
 .ends vcdl

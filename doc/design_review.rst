@@ -183,9 +183,10 @@ Second round: the first built loop
    * - R16
      - Tap spacing leaves no room for mismatch
      - line bench, 8 mismatch samples at each corner; `make spacing`, 24 at tt
-     - Missed: 15.38 ps at draw 9 of 24 at tt (`make spacing`, 588b306's
-       line, extracted); CI f7b0733's 8 draws 11.70. ck7 to ck8 is 4.95 ps
-       short with no mismatch (doc/notes/tap-spacing-draws.md).
+       and at ss_hot
+     - Met on the extracted line with a9 and the tap's first stage 1.5x:
+       worst 8.45 / 8.04 ps over 24 draws at tt / ss_hot (`make spacing`),
+       7.31 over 8 at ff_cold (doc/notes/tap-spacing-draws.md).
    * - R17
      - Two line measurements disagree
      - one line bench with the loop's loads and a settled bias

@@ -6,9 +6,9 @@ set psW 13.5; set psNF 4; set psL 0.35     ;# starve P, psNF x psW; psW <= 13.5 
 set pW 3; set nW 2.1                         ;# switch pair, a finger; 2 on one drain (out)
 set capW {3.5 2.4 2.8}                       ;# bands 0 1 2
 set swW  {1.5 1 1}                           ;# their switches (lvt), in series to the top plates
-set t1P 1;  set t1N 2;  set t2P 6;  set t2N 3 ;# tap
-set d1N 2.2                                  ;# the dummy's N
-set e9P 6; set e9N 4.2                       ;# b8's dummy, one finger
+set t1P 1.5; set t1N 3; set t2P 4;  set t2N 2 ;# tap
+set d1N 3.3                                  ;# the dummy's N
+set e9P 6; set e9N 4.2                       ;# a9's dummy load, one finger
 set mimES 0.4                                ;# MIM end contact; the tail takes the vss tie
 set mimT [expr {0.66+$mimES}]                ;# plate cell width less w
 set pdW 12; set mvW 3.3; set mvNF 10; set mvL 0.25
@@ -261,7 +261,7 @@ up4 2.22 $yck
 r m4 2.02 [expr {$yck-0.165}] 2.42 $H
 iotrack 0 $WT
 
-# ---- b8's next stage, as a dummy, its gate where an inverter's is: b8 as long as b0..b7 ----
+# ---- a9's next stage, as a dummy, its gate where an inverter's is ----
 set WE [expr {$xp+1.0}]
 load vcdl_end -silent
 pat vcdl_p9 $e9P $xp
@@ -331,11 +331,14 @@ via 1 $xpd $yvbp
 
 # ---- top: rails, wells, tracks, ports ---------------------------------------------------------
 set X0 [expr {$xmv+$hm+0.74}]
-set XE [expr {$X0 + 9*$WS + $WE + 0.4}]
+set XE [expr {$X0 + 9*$WS + $WI + $WD + $WE + 0.4}]
 load vcdl -silent
 at vcdl_vi 0 0
 for {set k 0} {$k < 9} {incr k} {at vcdl_stage [expr {$X0 + $k*$WS}] 0}
-at vcdl_end [expr {$X0 + 9*$WS}] 0
+# b8 drives a9, drawn as every a: the same load, coupling and Miller charge as b0..b7
+at vcdl_inv [expr {$X0 + 9*$WS}] 0
+at vcdl_dum [expr {$X0 + 9*$WS + $WI}] 0
+at vcdl_end [expr {$X0 + 9*$WS + $WI + $WD}] 0
 # vss rail and substrate ties
 r m1 0 0 $XE 0.6
 r psd 0.075 0.09 [expr {$XE-0.075}] 0.51

@@ -92,17 +92,17 @@ same corner. The logic's rows are RTL in Icarus around the model; the flow's are
 | loop_duty_code37 (>= 48 <= 52 %) | 49.43 | 49.08 | 48.43 | held deck |
 | loop_lock_flag (>= 1) | 1 | 1 | 1 | settling run |
 
-At the crossings (`make crossings`: benches/crossings.toml, outside CI, on 8681fe1, the line
-extracted, band ends held at 5 ps), ss_cold (ss, 1.71 V, -40 C) reads min_delay 1063.4 ps and an
-800 MHz lock point at 1.031 V in band 0, inside vlo..vstart (0.380..1.197 V); ff at 1.89 V and
-105 C reads max_delay 3005.2 ps and band overlap 15.5 % (5.7 % on d349b79's line,
-doc/notes/vcdl-band-overlap-ff-hot.md). Missed at ss_cold: bands 2 and 3 lose a 400 MHz clock at
+At the crossings (`make crossings`: benches/crossings.toml, outside CI, the line extracted, band
+ends held at 5 ps), ss_cold (ss, 1.71 V, -40 C) reads min_delay 1146.0 ps and an 800 MHz lock
+point at 1.153 V in band 0, inside vlo..vstart (0.380..1.197 V); ff at 1.89 V and 105 C reads
+max_delay 3140.4 ps and band overlap 25.8 % (5.7 % on d349b79's line,
+doc/notes/vcdl-band-overlap-ff-hot.md). Missed at ss_cold: bands 1..3 lose a 400 MHz clock at
 0.35 V, so overlap is not read there, and the window comparator reads vstart + 10 mV as below
 vstart (line_ss_cold, window_ss_cold; doc/notes/line-ss-cold.md).
 
-Over 24 mismatch draws at tt (`make spacing`: benches/spacing.toml, outside CI, on 588b306's line,
-extracted), tap spacing reads 15.38 ps at draw 9 against 12; CI's row reads 8 draws
-(tap_spacing_draws, doc/notes/tap-spacing-draws.md).
+Over 24 mismatch draws at each of tt and ss_hot (`make spacing`: benches/spacing.toml, outside
+CI, the line extracted), tap spacing reads 8.45 ps worst at tt (draw 4) and 8.04 at ss_hot (draw 5)
+against 12; CI's row reads 8 draws (doc/notes/tap-spacing-draws.md).
 
 Rows missed are on signoff/pending with their reasons; of the locked rows, jitter has no bench
 yet. The logic's flow: setup +0.792 ns and hold +0.107 ns, worst of slow and fast with the 5 %
@@ -169,8 +169,10 @@ budget of 2.8 (vcdl_targets).
 The drawn line (layout/vcdl.tcl, `make layout`; picture by `make plots`) has the switch pair
 6 / 4.2 um in two fingers, the starve P 54 um in four on a 4.5:1 mirror, and band MIMs of 3.5 /
 2.4 / 2.8 um, each behind its own lvt switch (1.5 / 1 / 1 um) in series with its top plate. The
-MIMs sit over the N side. The cell is 148.0 x 27.9 um (4129.3 um2), with 888 fF of wiring in
-Magic's capacitance-only extraction (a / b 8.1 / 8.3 fF a node). It has zero DRC errors in the
+MIMs sit over the N side. b8 drives a ninth a stage, a9, drawn as every a, so ck8 sees the load
+ck1..ck7 see. Each tap's first stage is 1.5 / 3 um, its second 4 / 2 um. The cell is 154.7 x
+27.9 um (4316.2 um2), with 938 fF of wiring in Magic's capacitance-only extraction (signoff's
+extraction of it, summed). It has zero DRC errors in the
 kit's KLayout deck and Magic's full rules, and its LVS matches blocks/vcdl.spice, which carries
 no estimated wire loads (doc/notes/layout-compact.md, vcdl-series-bands.md,
 vcdl-band-overlap-ff-hot.md). Both configurations simulate the extraction: signoff/khutap.toml in

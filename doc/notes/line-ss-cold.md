@@ -66,3 +66,7 @@ saturated at the edge of moderate inversion and the current is (vctrl - Vgs) / R
   `signoff sim benches/crossings.toml dutydet --corner ss_cold`, schematic): its lvt pfet pair has
   ~0.5 V of Vsg at 1.197 V (dutydet-window-direct-gate.md). Lock is still judged; a vctrl that
   rises past vstart is not seen as loss of lock there.
+
+**Since.** With a9 and the resized tap (tap-spacing-draws.md) the line is slower: `make crossings`
+on that line reads min_delay 1146.0 ps, the lock point at 1.153 V (window 43.8 mV) and drift
+0.73 % at ss_cold; band 1 now also loses a 400 MHz clock at 0.35 V there.
