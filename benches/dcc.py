@@ -133,7 +133,9 @@ def trim_deck(folder, netlist, fin, duty, vdd):
     # source stepping first: at ff_cold gmin stepping took 9.9 s an op, source stepping 5.5 (dcc-trim-op.md)
     lines += [".options gminsteps=0"]
     # let const.X sets only a vector that const already holds; a kept plot slows the runs after it
-    c = [".control", "set num_threads=1", "set filetype=binary", "setplot const",
+    # ngspice's own fallback transient op (100 ns steps, 10 us) hung at ff_cold, sample 5, once the
+    # line's tap grew; 1 ns for 1 us, iteration and source stepping as before (dcc-trim-op-hang.md)
+    c = [".control", "set num_threads=1", "optran 1 0 1 1n 1u 0", "set filetype=binary", "setplot const",
          *[f"let {name} = 0" for name in ("vo0", "vob0", "mid", "dm", "dd", "sw")],
          "* comparator offset: clock stopped, filters on vdd/2 +- dv/2",
          "op", "let const.vo0 = v(ckout)", "let const.vob0 = v(ckoutb)", "setplot const", "destroy all",
