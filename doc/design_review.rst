@@ -185,8 +185,8 @@ Second round: the first built loop
      - line bench, 8 mismatch samples at each corner; `make spacing`, 24 at tt
        and at ss_hot
      - Met on the extracted line with a9 and the tap's first stage 1.5x:
-       worst 8.45 / 8.04 ps over 24 draws at tt / ss_hot (`make spacing`),
-       7.31 over 8 at ff_cold (doc/notes/tap-spacing-draws.md).
+       worst 8.45 / 8.04 ps over 24 draws at tt / ss_hot (`make spacing`,
+       545a9f5), 7.31 over 8 at ff_cold (doc/notes/tap-spacing-draws.md).
    * - R17
      - Two line measurements disagree
      - one line bench with the loop's loads and a settled bias

@@ -49,7 +49,7 @@ Blocks are SPICE subcircuits in `blocks/`, most built from xschem leaf cells in 
 
 ## Results
 
-Every figure below is from the spec stage of `.ci/run` on a clean clone of f7b0733, empty HOME,
+Every figure below is from the spec stage of `.ci/run` on a clean clone of 9c4380c, empty HOME,
 8 cores, unless its row names CI 126550e (its benches have not changed since). The line is its
 extraction (signoff's PEX of build/layout/vcdl.gds); the other blocks are their transistor
 schematics. The model's rows are the phase-domain model with parameters from block runs at the
@@ -58,26 +58,26 @@ same corner. The logic's rows are RTL in Icarus around the model; the flow's are
 
 | row (limit) | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| duty_trimmed (>= 48 <= 52 %) | 49.83 | 49.99 | 49.85 | reference run |
+| duty_trimmed (>= 48 <= 52 %) | 49.81 | 50.05 | 49.48 | reference run |
 | duty_trimmed_mismatch (>= 48 <= 52 %), 8 samples | 49.91..50.24 | 50.47..50.84 | 49.59..49.89 | dcc bench |
-| tap_spacing (<= 12 ps), worst of 8 | 11.70 | 10.21 | 6.44 | line bench |
-| tap_spacing_stretch (<= 8 ps), stretch | 11.70 (missed) | 10.21 (missed) | 6.44 | line bench |
-| line_min_delay (<= 1190 ps) | 790.5 | 992.7 | 632.6 | line bench |
-| line_max_delay (>= 2625 ps) | 4876.7 | 5745.3 | 3811.1 | line bench |
-| band_overlap (>= 10 %) | 37.5 | 32.7 | 39.6 | line bench |
-| interp_dnl (<= 0.5 LSB), 800 / 400 MHz | 0.4097 / 0.1980 | 0.1785 / 0.4584 | 0.2603 / 0.2792 | interp bench |
+| tap_spacing (<= 12 ps), worst of 8 | 8.45 | 8.04 | 7.31 | line bench |
+| tap_spacing_stretch (<= 8 ps), stretch | 8.45 (missed) | 8.04 (missed) | 7.31 | line bench |
+| line_min_delay (<= 1190 ps) | 853.3 | 1068.3 | 684.6 | line bench |
+| line_max_delay (>= 2625 ps) | 5017.1 | 5871.5 | 3961.1 | line bench |
+| band_overlap (>= 10 %) | 44.6 | 40.2 | 46.8 | line bench |
+| interp_dnl (<= 0.5 LSB), 800 / 400 MHz | 0.2489 / 0.2063 | 0.2312 / 0.2036 | 0.2282 / 0.2715 | interp bench |
 | interp_monotonic (>= 1), 800 / 400 MHz | 1 / 1 | 1 / 1 | 1 / 1 | interp bench |
 | lock_typical, lock_corners (>= 1) | 1 | 1 | 1 | settling and reference runs |
-| static_phase_error (<= 25 ps) | 4.922 | 1.608 | 3.700 | settling run |
-| vctrl_locked (>= 0.35 <= 1.35 V) | 0.555 | 0.742 | 1.184 | settling run |
-| power (<= 8 mW) | 8.84 (missed): analog 7.354 + logic 1.49 | - | - | analog: reference run; logic: flow bench (c21bddc) |
-| model_agreement (<= 20 %) | 1.7 | 3.0 | 17.9 | settling run against the model |
-| lock_cycles (<= 8000 cycles), 800 / 400 MHz | 1984 / 2192 | 2024 / 2192 | 2288 / 2168 | model bench |
-| loop_bandwidth (<= 0.05), 800 / 400 MHz | 0.0232 / 0.0467 | 0.0114 / 0.0411 | 0.0357 / 0.0456 | model bench |
+| static_phase_error (<= 25 ps) | 3.470 | 0.231 | 5.515 | settling run |
+| vctrl_locked (>= 0.35 <= 1.35 V) | 0.651 | 0.866 | 0.978 | settling run |
+| power (<= 8 mW) | 9.06 (missed): analog 7.572 + logic 1.49 | - | - | analog: reference run; logic: flow bench (c21bddc) |
+| model_agreement (<= 20 %) | 1.9 | 4.2 | 3.0 | settling run against the model |
+| lock_cycles (<= 8000 cycles), 800 / 400 MHz | 1992 / 2192 | 2016 / 2200 | 2120 / 2168 | model bench |
+| loop_bandwidth (<= 0.05), 800 / 400 MHz | 0.0192 / 0.0475 | 0.0113 / 0.0429 | 0.0306 / 0.0464 | model bench |
 | jitter (<= 3.5 ps rms) | - | no bench yet | - | signoff/pending |
 | logic rows (failures 0, unknown outputs 0, trim_fail and false lock flagged) | 0, 0, 1, 1 | - | - | logic bench |
 | flow setup / hold slack (>= 0 ns), violations (<= 0) | 0.792 / 0.107 / 0 | - | - | flow bench |
-| vctrl_node_flat (<= 5 %) | 2.44 | 2.11 | 2.93 | model bench |
+| vctrl_node_flat (<= 5 %) | 2.44 | 2.36 | 2.93 | model bench |
 | window_kick (<= 2 mV) | 1.013 | 0.860 | 1.208 | dutydet bench (126550e) |
 | detector_offset (<= 0.5 %) | 0.0039 | 0.0430 | 0.0195 | dutydet bench (126550e) |
 | detector_ripple (<= 0.2 %) | 0.223 (missed) | 0.136 | 0.377 (missed) | dutydet bench (126550e) |
@@ -87,13 +87,13 @@ same corner. The logic's rows are RTL in Icarus around the model; the flow's are
 | line_pass_400 (<= 0.35 V) | 0.35 | 0.35 | 0.35 | line bench |
 | line_pass_800_b2 (<= 0.35 V) | 1.159 (missed) | 1.101 (missed) | 0.35 | line bench |
 | line_pass_800_b3 (<= 0.35 V) | 1.159 (missed) | 1.101 (missed) | 1.217 (missed) | line bench |
-| line_drift (<= 1 %) | 0.57 | 0.50 | 0.82 | line bench |
-| interp_duty_spread (<= 0.5 %), 800 / 400 MHz | 2.81 / 2.04 (missed) | 2.58 / 1.52 (missed) | 2.10 / 2.78 (missed) | interp bench |
-| loop_duty_code37 (>= 48 <= 52 %) | 49.43 | 49.08 | 48.43 | held deck |
+| line_drift (<= 1 %) | 0.74 | 0.12 | 0.82 | line bench |
+| interp_duty_spread (<= 0.5 %), 800 / 400 MHz | 2.94 / 2.02 (missed) | 2.33 / 1.51 (missed) | 2.49 / 2.82 (missed) | interp bench |
+| loop_duty_code37 (>= 48 <= 52 %) | 49.61 | 50.40 | 48.28 | held deck |
 | loop_lock_flag (>= 1) | 1 | 1 | 1 | settling run |
 
-At the crossings (`make crossings`: benches/crossings.toml, outside CI, the line extracted, band
-ends held at 5 ps), ss_cold (ss, 1.71 V, -40 C) reads min_delay 1146.0 ps and an 800 MHz lock
+At the crossings (`make crossings`: benches/crossings.toml, outside CI, on 545a9f5's line,
+extracted, band ends held at 5 ps), ss_cold (ss, 1.71 V, -40 C) reads min_delay 1146.0 ps and an 800 MHz lock
 point at 1.153 V in band 0, inside vlo..vstart (0.380..1.197 V); ff at 1.89 V and 105 C reads
 max_delay 3140.4 ps and band overlap 25.8 % (5.7 % on d349b79's line,
 doc/notes/vcdl-band-overlap-ff-hot.md). Missed at ss_cold: bands 1..3 lose a 400 MHz clock at
@@ -101,7 +101,7 @@ doc/notes/vcdl-band-overlap-ff-hot.md). Missed at ss_cold: bands 1..3 lose a 400
 vstart (line_ss_cold, window_ss_cold; doc/notes/line-ss-cold.md).
 
 Over 24 mismatch draws at each of tt and ss_hot (`make spacing`: benches/spacing.toml, outside
-CI, the line extracted), tap spacing reads 8.45 ps worst at tt (draw 4) and 8.04 at ss_hot (draw 5)
+CI, on 545a9f5's line, extracted), tap spacing reads 8.45 ps worst at tt (draw 4) and 8.04 at ss_hot (draw 5)
 against 12; CI's row reads 8 draws (doc/notes/tap-spacing-draws.md).
 
 Rows missed are on signoff/pending with their reasons; of the locked rows, jitter has no bench
@@ -157,11 +157,11 @@ on the same machine, ran 56.7 minutes with every bench 18..27 % shorter. It exit
 at ff_cold, 800 MHz: the model bench read band 0 at 0.6 V as losing pulses
 (doc/notes/model-line-lost-pulse-count.md, mended in 5e99d89). Earlier runs: doc/notes/ci-minutes.md.
 
-Power at tt by block (reference run, CI 1d9a0ca), mW: rx 0.07, dcc 1.01, dcc_ref 0.03, vcdl 3.17,
-pfd 0.33, cp 0.26, tapsamp 0.42, div8 0.04, interp 0.92, obuf 1.24, dutydet 0.00, tap dummies
-0.05; 7.55 for the analog blocks, and the routed logic's 1.49 (flow bench, c21bddc) makes 9.04 mW
+Power at tt by block (reference run, CI 9c4380c), mW: rx 0.07, dcc 1.01, dcc_ref 0.03, vcdl 3.10,
+pfd 0.33, cp 0.26, tapsamp 0.45, div8 0.04, interp 0.91, obuf 1.24, dutydet 0.00, tap dummies
+0.13; 7.57 for the analog blocks, and the routed logic's 1.49 (flow bench, c21bddc) makes 9.06 mW
 at tt against the specification's 8: the power requirement is missed (power_total on
-signoff/pending). The locked row power reads the analog blocks alone. The line's 3.17 is over its
+signoff/pending). The locked row power reads the analog blocks alone. The line's 3.10 is over its
 budget of 2.8 (vcdl_targets).
 
 ![lock transient at tt](doc/plots/lock_tt.png)

@@ -68,5 +68,5 @@ saturated at the edge of moderate inversion and the current is (vctrl - Vgs) / R
   rises past vstart is not seen as loss of lock there.
 
 **Since.** With a9 and the resized tap (tap-spacing-draws.md) the line is slower: `make crossings`
-on that line reads min_delay 1146.0 ps, the lock point at 1.153 V (window 43.8 mV) and drift
+on 545a9f5's line reads min_delay 1146.0 ps, the lock point at 1.153 V (window 43.8 mV) and drift
 0.73 % at ss_cold; band 1 now also loses a 400 MHz clock at 0.35 V there.

@@ -32,7 +32,7 @@ Two parts add. Gap figures are from the 24 draws at tt.
 - **Trip offsets** (DC, 40 draws, tt): 8.1 mV sigma at 1/2 um, 5.5 at 2/4, 5.4 at L 0.3.
 
 ## Fix
-One circuit change, in blocks/vcdl.spice and layout/vcdl.tcl:
+One circuit change (545a9f5), in blocks/vcdl.spice and layout/vcdl.tcl:
 
 - **b8 into a9.** a9 is a vcdl_inv with its dummy, then the rail-tied gate. b8 now sees what
   b0..b7 see. The eight stages between ck0 and ck8 are as they were.
@@ -46,8 +46,8 @@ The drawing is 154.7 x 27.9 um (4316.2 um2; 148.0 x 27.9 before). It is DRC and 
 
 ## Results
 Extracted line, lock points at T/50. Spacing at tt and ss_hot is `make spacing`; ff_cold is
-`signoff sim signoff/khutap.toml line --corner ff_cold --samples 8`. Both were run on a copy of
-the fix's tree.
+`signoff sim signoff/khutap.toml line --corner ff_cold --samples 8`. Both were run on a copy
+holding 545a9f5's line and benches, before it was committed.
 
 | figure | tt, 24 draws | ss_hot, 24 draws | ff_cold, 8 draws |
 |---|---|---|---|
@@ -60,8 +60,8 @@ the fix's tree.
 The stretch row (8 ps) is still missed at tt and ss_hot.
 
 The cost is a slower line. The larger tap input and dummy load every a and b node, and vctrl at
-lock rises 0.10..0.14 V. The rows the issue names, extracted; before is `make crossings` on 8681fe1 (the same line) and CI
-f7b0733 at ff_cold, with the fix is the same copy:
+lock rises 0.10..0.14 V. The rows that bound the change, extracted; before is `make crossings` on
+8681fe1 (the same line) and CI f7b0733 at ff_cold, with the fix is the same copy of 545a9f5:
 
 | row (limit) | before | with the fix | run |
 |---|---|---|---|
@@ -71,8 +71,10 @@ f7b0733 at ff_cold, with the fix is the same copy:
 | max_delay at ff, 1.89 V, 105 C (>= 2625 ps) | 3005.2 | 3140.4 | the same |
 | max_delay at ff_cold (>= 2625 ps) | 3811.1 | 3961.1 | `signoff sim signoff/khutap.toml line --corner ff_cold` |
 
-The line at lock takes ~0.2 mW more at tt (3.07 against 2.92 mW near 0.62 V, the line bench's
-lock points on sample 1). The loop rows and the power at tt are the CI run's (README, results).
+The line takes ~0.15 mW more at the same vctrl (3.07 against 2.92 mW at 0.619 V, tt, the line
+bench's lock points on sample 1). The analog blocks take 7.572 mW at tt in the reference run, the
+line 3.10 of it (the spec stage of `.ci/run` on a clean clone of 9c4380c), against 7.354 in CI
+f7b0733. The loop's rows there hold at all three corners (README, results).
 
 ## Trials before the fix
 Run on copies of 588b306's tree and not landed; none counts as an attempt.
