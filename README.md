@@ -49,8 +49,9 @@ Blocks are SPICE subcircuits in `blocks/`, most built from xschem leaf cells in 
 
 ## Results
 
-Every figure below is from the spec stage of `.ci/run` on a clean clone of 9c4380c, empty HOME,
-8 cores, unless its row names CI 126550e (its benches have not changed since). The line is its
+Every figure below is from the spec stage of `.ci/run` on a clean clone of 545a9f5, empty HOME,
+8 cores, unless its row names CI 126550e (its benches have not changed since) or f7b0733 (the dcc
+bench's mismatch row: 545a9f5's run hung in one of its samples, doc/notes/dcc-trim-op-hang.md). The line is its
 extraction (signoff's PEX of build/layout/vcdl.gds); the other blocks are their transistor
 schematics. The model's rows are the phase-domain model with parameters from block runs at the
 same corner. The logic's rows are RTL in Icarus around the model; the flow's are the routed logic.
@@ -59,7 +60,7 @@ same corner. The logic's rows are RTL in Icarus around the model; the flow's are
 | row (limit) | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
 | duty_trimmed (>= 48 <= 52 %) | 49.81 | 50.05 | 49.48 | reference run |
-| duty_trimmed_mismatch (>= 48 <= 52 %), 8 samples | 49.91..50.24 | 50.47..50.84 | 49.59..49.89 | dcc bench |
+| duty_trimmed_mismatch (>= 48 <= 52 %), 8 samples | 49.91..50.24 | 50.47..50.84 | 49.59..49.89 | dcc bench (f7b0733) |
 | tap_spacing (<= 12 ps), worst of 8 | 8.45 | 8.04 | 7.31 | line bench |
 | tap_spacing_stretch (<= 8 ps), stretch | 8.45 (missed) | 8.04 (missed) | 7.31 | line bench |
 | line_min_delay (<= 1190 ps) | 853.3 | 1068.3 | 684.6 | line bench |
@@ -157,7 +158,7 @@ on the same machine, ran 56.7 minutes with every bench 18..27 % shorter. It exit
 at ff_cold, 800 MHz: the model bench read band 0 at 0.6 V as losing pulses
 (doc/notes/model-line-lost-pulse-count.md, mended in 5e99d89). Earlier runs: doc/notes/ci-minutes.md.
 
-Power at tt by block (reference run, CI 9c4380c), mW: rx 0.07, dcc 1.01, dcc_ref 0.03, vcdl 3.10,
+Power at tt by block (reference run, CI 545a9f5), mW: rx 0.07, dcc 1.01, dcc_ref 0.03, vcdl 3.10,
 pfd 0.33, cp 0.26, tapsamp 0.45, div8 0.04, interp 0.91, obuf 1.24, dutydet 0.00, tap dummies
 0.13; 7.57 for the analog blocks, and the routed logic's 1.49 (flow bench, c21bddc) makes 9.06 mW
 at tt against the specification's 8: the power requirement is missed (power_total on

@@ -73,7 +73,7 @@ lock rises 0.10..0.14 V. The rows that bound the change, extracted; before is `m
 
 The line takes ~0.15 mW more at the same vctrl (3.07 against 2.92 mW at 0.619 V, tt, the line
 bench's lock points on sample 1). The analog blocks take 7.572 mW at tt in the reference run, the
-line 3.10 of it (the spec stage of `.ci/run` on a clean clone of 9c4380c), against 7.354 in CI
+line 3.10 of it (the spec stage of `.ci/run` on a clean clone of 545a9f5), against 7.354 in CI
 f7b0733. The loop's rows there hold at all three corners (README, results).
 
 ## Trials before the fix
