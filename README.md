@@ -158,6 +158,12 @@ on the same machine, ran 56.7 minutes with every bench 18..27 % shorter. It exit
 at ff_cold, 800 MHz: the model bench read band 0 at 0.6 V as losing pulses
 (doc/notes/model-line-lost-pulse-count.md, mended in 5e99d89). Earlier runs: doc/notes/ci-minutes.md.
 
+`.ci/run` on a clean clone of 545a9f5, twice: the dcc bench's trim deck at ff_cold, sample 5,
+hung in ngspice's fallback transient op for signoff's 40 minutes, so duty_trimmed_mismatch gave no
+value and the spec stage failed (doc/notes/dcc-trim-op-hang.md, mended in 9c4380c). Every other
+row of the first run is in the table above. On a clean clone of 9c4380c the same sample's three
+transient ops finished; that run had not ended when these documents were written.
+
 Power at tt by block (reference run, CI 545a9f5), mW: rx 0.07, dcc 1.01, dcc_ref 0.03, vcdl 3.10,
 pfd 0.33, cp 0.26, tapsamp 0.45, div8 0.04, interp 0.91, obuf 1.24, dutydet 0.00, tap dummies
 0.13; 7.57 for the analog blocks, and the routed logic's 1.49 (flow bench, c21bddc) makes 9.06 mW
