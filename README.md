@@ -50,8 +50,9 @@ Blocks are SPICE subcircuits in `blocks/`, most built from xschem leaf cells in 
 ## Results
 
 Every figure below is from the spec stage of `.ci/run` on a clean clone of 545a9f5, empty HOME,
-8 cores, unless its row names CI 126550e (its benches have not changed since) or f7b0733 (the dcc
-bench's mismatch row: 545a9f5's run hung in one of its samples, doc/notes/dcc-trim-op-hang.md). The line is its
+8 cores, unless its row names CI 126550e (its benches have not changed since) or 9c4380c (the dcc
+bench's mismatch row, read off its samples' logs: 545a9f5's run hung in one of its samples,
+doc/notes/dcc-trim-op-hang.md). The line is its
 extraction (signoff's PEX of build/layout/vcdl.gds); the other blocks are their transistor
 schematics. The model's rows are the phase-domain model with parameters from block runs at the
 same corner. The logic's rows are RTL in Icarus around the model; the flow's are the routed logic.
@@ -60,7 +61,7 @@ same corner. The logic's rows are RTL in Icarus around the model; the flow's are
 | row (limit) | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
 | duty_trimmed (>= 48 <= 52 %) | 49.81 | 50.05 | 49.48 | reference run |
-| duty_trimmed_mismatch (>= 48 <= 52 %), 8 samples | 49.91..50.24 | 50.47..50.84 | 49.59..49.89 | dcc bench (f7b0733) |
+| duty_trimmed_mismatch (>= 48 <= 52 %), 8 samples | 49.82..50.23 | 50.31..50.63 | 49.58..49.84 | dcc bench (9c4380c) |
 | tap_spacing (<= 12 ps), worst of 8 | 8.45 | 8.04 | 7.31 | line bench |
 | tap_spacing_stretch (<= 8 ps), stretch | 8.45 (missed) | 8.04 (missed) | 7.31 | line bench |
 | line_min_delay (<= 1190 ps) | 853.3 | 1068.3 | 684.6 | line bench |
@@ -162,7 +163,8 @@ at ff_cold, 800 MHz: the model bench read band 0 at 0.6 V as losing pulses
 hung in ngspice's fallback transient op for signoff's 40 minutes, so duty_trimmed_mismatch gave no
 value and the spec stage failed (doc/notes/dcc-trim-op-hang.md, mended in 9c4380c). Every other
 row of the first run is in the table above. On a clean clone of 9c4380c the same sample's three
-transient ops finished; that run had not ended when these documents were written.
+transient ops finished and all 24 dcc samples read a duty; that run had not ended when these
+documents were written.
 
 Power at tt by block (reference run, CI 545a9f5), mW: rx 0.07, dcc 1.01, dcc_ref 0.03, vcdl 3.10,
 pfd 0.33, cp 0.26, tapsamp 0.45, div8 0.04, interp 0.91, obuf 1.24, dutydet 0.00, tap dummies
